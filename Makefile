@@ -1,0 +1,50 @@
+# breve-sizer build: sizes, netlists and Magic layouts of the cells built so far
+PYTHON ?= python3
+BUILD ?= build
+SIZES_SRC ?= spec/starting_sizes.yaml
+PDK ?= sky130A
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CELLS = mos_resistor core_mirror
+
+SIZES = $(BUILD)/sizing/sizes.json
+NETLISTS = $(CELLS:%=$(BUILD)/netlists/%.spice)
+LAYOUTS = $(CELLS:%=$(BUILD)/gds/%.gds)
+PACKAGE = $(wildcard breve_sizer/*.py)
+
+.PHONY: all sizes netlists layout check-layout test clean
+.DELETE_ON_ERROR:
+
+all: netlists layout
+
+sizes: $(SIZES)
+netlists: $(NETLISTS)
+layout: $(LAYOUTS)
+
+$(SIZES): $(SIZES_SRC) $(PACKAGE)
+	$(PYTHON) -m breve_sizer sizes $(SIZES_SRC) -o $@
+
+$(NETLISTS) &: $(SIZES) $(wildcard templates/cells/*.j2) $(PACKAGE)
+	$(PYTHON) -m breve_sizer netlists $(SIZES) -o $(BUILD)/netlists
+
+# Magic runs in a scratch folder of its own because it leaves files in the working directory
+$(BUILD)/gds/%.gds: layout/%.tcl $(wildcard layout/*.tcl) $(SIZES)
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
+	mkdir -p $(BUILD)/gds $(BUILD)/magic/$*
+	cd $(BUILD)/magic/$* && BREVE_SIZES=$(abspath $(SIZES)) BREVE_GDS=$(abspath $@) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/$*.tcl) </dev/null >magic.out 2>&1 \
+	  || { tail -n 20 magic.out; exit 1; }
+	@test -s $@ || { echo "make: Magic wrote no $@"; tail -n 20 $(BUILD)/magic/$*/magic.out; exit 1; }
+
+check-layout: $(LAYOUTS)
+	$(PYTHON) layout/check_rules.py --rules layout/rules.yaml $(LAYOUTS)
+
+# Both halves run even when the first fails, so CI always prints the sign-off table
+test: all
+	@status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	signoff run signoff/rectifier.toml || status=1; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

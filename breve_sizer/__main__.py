@@ -1,0 +1,3 @@
+from breve_sizer.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,147 @@
+"""Reading and checking a sizes file before anything is drawn from it."""
+
+import json
+import math
+import os
+import tempfile
+from pathlib import Path
+
+import yaml
+
+MODELS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")
+
+# Smallest drawn width and length per model, in um
+MINIMUM_W = {"nfet_01v8": 0.42, "pfet_01v8": 0.42, "nfet_01v8_lvt": 0.42}
+MINIMUM_L = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15}
+
+DEVICES = ("MA1", "MA2", "M19", "M20")
+TARGETS = ("ra_kohm", "vdd")
+DEVICE_KEYS = ("model", "w", "l", "nf", "units")
+
+
+class SizesError(Exception):
+    """A sizes file that can't be used; the message is one line naming the key."""
+
+
+def _number(value, key):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizesError(f"{key}: expected a number, got {value!r}")
+    if not math.isfinite(value):
+        raise SizesError(f"{key}: expected a finite number, got {value!r}")
+    return float(value)
+
+
+def _count(value, key):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SizesError(f"{key}: expected a whole number, got {value!r}")
+    if value < 1:
+        raise SizesError(f"{key}: must be at least 1, got {value}")
+    return value
+
+
+def _device(name, entry):
+    if not isinstance(entry, dict):
+        raise SizesError(f"devices.{name}: expected a table of {', '.join(DEVICE_KEYS)}")
+    for key in DEVICE_KEYS:
+        if key not in entry:
+            raise SizesError(f"devices.{name}.{key}: missing")
+    for key in entry:
+        if key not in DEVICE_KEYS:
+            raise SizesError(f"devices.{name}.{key}: unknown key")
+
+    model = entry["model"]
+    if model not in MODELS:
+        raise SizesError(f"devices.{name}.model: unknown device {model!r} (known: {', '.join(MODELS)})")
+
+    w = _number(entry["w"], f"devices.{name}.w")
+    l = _number(entry["l"], f"devices.{name}.l")
+    if w <= 0:
+        raise SizesError(f"devices.{name}.w: width must be positive, got {w:g}")
+    if l <= 0:
+        raise SizesError(f"devices.{name}.l: length must be positive, got {l:g}")
+    if w < MINIMUM_W[model]:
+        raise SizesError(f"devices.{name}.w: {w:g} um is below the {model} minimum of {MINIMUM_W[model]:g} um")
+    if l < MINIMUM_L[model]:
+        raise SizesError(f"devices.{name}.l: {l:g} um is below the {model} minimum of {MINIMUM_L[model]:g} um")
+
+    return {
+        "model": model,
+        "w": w,
+        "l": l,
+        "nf": _count(entry["nf"], f"devices.{name}.nf"),
+        "units": _count(entry["units"], f"devices.{name}.units"),
+    }
+
+
+def check(data):
+    """Return a clean copy of a sizes table, or raise SizesError."""
+    if not isinstance(data, dict):
+        raise SizesError("top level: expected a table with targets and devices")
+    for key in ("targets", "devices"):
+        if key not in data:
+            raise SizesError(f"{key}: missing")
+    for key in data:
+        if key not in ("targets", "devices"):
+            raise SizesError(f"{key}: unknown key")
+
+    targets = data["targets"]
+    if not isinstance(targets, dict):
+        raise SizesError("targets: expected a table")
+    for key in TARGETS:
+        if key not in targets:
+            raise SizesError(f"targets.{key}: missing")
+    for key in targets:
+        if key not in TARGETS:
+            raise SizesError(f"targets.{key}: unknown key")
+    clean_targets = {}
+    for key in TARGETS:
+        value = _number(targets[key], f"targets.{key}")
+        if value <= 0:
+            raise SizesError(f"targets.{key}: must be positive, got {value:g}")
+        clean_targets[key] = value
+
+    devices = data["devices"]
+    if not isinstance(devices, dict):
+        raise SizesError("devices: expected a table")
+    for name in devices:
+        if name not in DEVICES:
+            raise SizesError(f"devices.{name}: unknown device name (known: {', '.join(DEVICES)})")
+    for name in DEVICES:
+        if name not in devices:
+            raise SizesError(f"devices.{name}: missing")
+
+    return {
+        "targets": clean_targets,
+        "devices": {name: _device(name, devices[name]) for name in DEVICES},
+    }
+
+
+def load(path):
+    """Read a YAML or JSON sizes file and check it."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SizesError(f"{path}: can't read ({error.strerror})") from None
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as error:
+        where = getattr(error, "problem_mark", None)
+        line = f" at line {where.line + 1}" if where else ""
+        raise SizesError(f"{path}: not valid YAML or JSON{line}") from None
+    return check(data)
+
+
+def write(sizes, path):
+    """Write sizes.json whole or not at all."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=".sizes.", suffix=".tmp")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            json.dump(sizes, stream, indent=2, sort_keys=True)
+            stream.write("\n")
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
