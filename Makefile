@@ -42,6 +42,7 @@ check-layout: $(LAYOUTS)
 test: all
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
+	$(MAKE) --no-print-directory check-layout || status=1; \
 	signoff run signoff/rectifier.toml || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status

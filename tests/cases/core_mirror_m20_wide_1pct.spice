@@ -1,0 +1,7 @@
+* core_mirror with M20 1% wider than M19
+.subckt core_mirror IN OUT VSS
+XM19_0 IN IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
+XM19_1 IN IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2
+XM20_0 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W=4.04 L=4 nf=2
+XM20_1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8 W=4.04 L=4 nf=2
+.ends core_mirror
