@@ -26,9 +26,11 @@ $(SIZES): $(SIZES_SRC) $(PACKAGE)
 $(NETLISTS) &: $(SIZES) $(wildcard templates/cells/*.j2) $(PACKAGE)
 	$(PYTHON) -m breve_sizer netlists $(SIZES) -o $(BUILD)/netlists
 
-# Magic runs in a scratch folder of its own because it leaves files in the working directory
+# Magic runs in a scratch folder of its own because it leaves files in the working directory.
+# It exits 0 even after a Tcl error at start-up, so the old GDS goes first and its absence is the failure.
 $(BUILD)/gds/%.gds: layout/%.tcl $(wildcard layout/*.tcl) $(SIZES)
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
+	rm -f $@
 	mkdir -p $(BUILD)/gds $(BUILD)/magic/$*
 	cd $(BUILD)/magic/$* && BREVE_SIZES=$(abspath $(SIZES)) BREVE_GDS=$(abspath $@) \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/$*.tcl) </dev/null >magic.out 2>&1 \

@@ -14,6 +14,11 @@ MODELS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")
 MINIMUM_W = {"nfet_01v8": 0.42, "pfet_01v8": 0.42, "nfet_01v8_lvt": 0.42}
 MINIMUM_L = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15}
 
+# Magic's kit generator centres each finger on the 5 nm grid, so a finger width must be a
+# whole number of 10 nm or the drawn device comes out wider than the schematic's
+WIDTH_GRID = 0.01
+LENGTH_GRID = 0.005
+
 DEVICES = ("MA1", "MA2", "M19", "M20")
 TARGETS = ("ra_kohm", "vdd")
 DEVICE_KEYS = ("model", "w", "l", "nf", "units")
@@ -37,6 +42,11 @@ def _count(value, key):
     if value < 1:
         raise SizesError(f"{key}: must be at least 1, got {value}")
     return value
+
+
+def _on_grid(value, grid):
+    steps = value / grid
+    return abs(steps - round(steps)) < 1e-6
 
 
 def _device(name, entry):
@@ -63,6 +73,11 @@ def _device(name, entry):
         raise SizesError(f"devices.{name}.w: {w:g} um is below the {model} minimum of {MINIMUM_W[model]:g} um")
     if l < MINIMUM_L[model]:
         raise SizesError(f"devices.{name}.l: {l:g} um is below the {model} minimum of {MINIMUM_L[model]:g} um")
+
+    if not _on_grid(w, WIDTH_GRID):
+        raise SizesError(f"devices.{name}.w: {w:g} um is off the {WIDTH_GRID:g} um finger-width grid")
+    if not _on_grid(l, LENGTH_GRID):
+        raise SizesError(f"devices.{name}.l: {l:g} um is off the {LENGTH_GRID:g} um length grid")
 
     return {
         "model": model,

@@ -26,7 +26,7 @@ def error_of(data):
 
 def test_starting_sizes_pass():
     checked = sizes.load(STARTING)
-    assert checked["devices"]["MA1"]["w"] == pytest.approx(1.355)
+    assert checked["devices"]["MA1"]["w"] == pytest.approx(1.36)
     assert checked["devices"]["M20"]["units"] == 2
 
 
@@ -37,8 +37,8 @@ def test_netlists_follow_sizes():
     assert "W=4 L=4 nf=2" in mirror
     assert ".subckt core_mirror IN OUT VSS" in mirror
     resistor = texts["mos_resistor"]
-    assert "XMA1_0 VDD VDD X X sky130_fd_pr__nfet_01v8 W=1.355 L=4 nf=1" in resistor
-    assert "XMA2_0 X X VSS VSS sky130_fd_pr__nfet_01v8 W=1.355 L=4 nf=1" in resistor
+    assert "XMA1_0 VDD VDD X X sky130_fd_pr__nfet_01v8 W=1.36 L=4 nf=1" in resistor
+    assert "XMA2_0 X X VSS VSS sky130_fd_pr__nfet_01v8 W=1.36 L=4 nf=1" in resistor
     for text in texts.values():
         assert " m=" not in text.lower()
 
@@ -71,8 +71,8 @@ def test_unknown_model(table):
 
 
 def test_negative_width(table):
-    table["devices"]["MA1"]["w"] = -1.355
-    assert error_of(table) == "devices.MA1.w: width must be positive, got -1.355"
+    table["devices"]["MA1"]["w"] = -1.36
+    assert error_of(table) == "devices.MA1.w: width must be positive, got -1.36"
 
 
 def test_zero_length(table):
@@ -93,6 +93,16 @@ def test_width_at_minimum(table):
 def test_length_just_below_minimum(table):
     table["devices"]["M20"]["l"] = 0.149
     assert error_of(table).startswith("devices.M20.l: 0.149 um is below the nfet_01v8 minimum")
+
+
+def test_width_off_grid(table):
+    table["devices"]["MA1"]["w"] = 1.355
+    assert error_of(table) == "devices.MA1.w: 1.355 um is off the 0.01 um finger-width grid"
+
+
+def test_length_off_grid(table):
+    table["devices"]["MA1"]["l"] = 4.002
+    assert error_of(table) == "devices.MA1.l: 4.002 um is off the 0.005 um length grid"
 
 
 def test_fractional_fingers(table):

@@ -5,13 +5,13 @@ targets:
 devices:
   MA1:
     model: nfet_01v8
-    w: 1.355
+    w: 1.36
     l: 4.0
     nf: 1
     units: 1
   MA2:
     model: nfet_01v8
-    w: 1.355
+    w: 1.36
     l: 4.0
     nf: 1
     units: 1
