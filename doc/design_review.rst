@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, against the requirements alone. Each fault below was shown with a failing case, and the plan was changed as the fix column says. No limit was eased. A second review of the plan, also by reading only, added row 10. The last column names the test or sign-off row that covers each fault, and says so where that part is not built yet.
+The plan's design review worked concrete cases through it by reading and hand calculation, from the requirements alone, before any design work. Each fault below came with a failing case, and the plan was changed as the fix column says. No limit was eased. A second round, also by reading only, added row 10. The last column names the test or sign-off row that covers each fault, and says so where that part is not built yet.
 
 .. list-table::
    :header-rows: 1

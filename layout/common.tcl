@@ -115,6 +115,11 @@ proc breve::fet_cell {model w l nf args} {
     if {[info commands ::sky130::${device}_draw] eq ""} {
         error "the kit generator has no device $device"
     }
+    # The generator centres each finger on the grid, so an odd number of 5 nm steps would
+    # be drawn 5 nm wider than asked
+    if {abs($w / 0.01 - round($w / 0.01)) > 1e-6} {
+        error "$device: finger width $w is off the 10 nm grid"
+    }
     set request [dict merge [dict create w $w l $l nf $nf m 1 guard 0] $args]
     set parameters [dict merge [sky130::${device}_defaults] $request]
     set parameters [sky130::${device}_check $parameters]
