@@ -518,6 +518,13 @@ def main(argv=None):
         for passed, message in findings:
             print(f"{'PASS' if passed else 'FAIL'} {cell_name}: {message}")
             failed = failed or not passed
+
+    # A cell of the rules with no layout on the command line would otherwise go unchecked
+    given = {Path(path).stem for path in args.gds}
+    for cell_name in rules.cells:
+        if cell_name not in given:
+            print(f"FAIL {cell_name}: no layout given for this cell of {args.rules}")
+            failed = True
     return 1 if failed else 0
 
 

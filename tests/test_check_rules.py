@@ -293,11 +293,25 @@ def test_gds_without_expected_top_cell_fails(tmp_path, capsys):
     assert lines == [f"FAIL core_mirror: {gds} has no top cell core_mirror (top cells: other)"]
 
 
+def test_rules_cell_without_layout_fails(tmp_path, capsys):
+    rules = write_rules(tmp_path, MIRROR_RULES + """\
+  mos_resistor:
+    groups:
+      - {name: lower, gate: X, source: VSS, ring: {type: p, net: VSS}}
+""")
+    code, lines = run(capsys, rules, draw_mirror(tmp_path))
+    assert code == 1
+    assert failures(lines) == [f"FAIL mos_resistor: no layout given for this cell of {rules}"]
+
+
 def test_cell_not_in_rules_fails(tmp_path, capsys):
     rules = write_rules(tmp_path)
     code, lines = run(capsys, rules, draw_mirror(tmp_path, name="spare_mirror"))
     assert code == 1
-    assert lines == [f"FAIL spare_mirror: no entry in {rules}"]
+    assert lines == [
+        f"FAIL spare_mirror: no entry in {rules}",
+        f"FAIL core_mirror: no layout given for this cell of {rules}",
+    ]
 
 
 @pytest.mark.parametrize("text, message", [

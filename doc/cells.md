@@ -56,7 +56,7 @@ Both benches run at every locked corner on the extracted cells, and on the schem
 | resistor_dc | X swept from 0.6 to 1.2 V in 1 mV steps | null_v, r_pos_kohm and r_neg_kohm (secant at null +/- 100 mV), resistance_mismatch_pct |
 | mirror_ratio | 1, 5 and 10 uA into IN, OUT held at V(IN) | ratio_error_1u_pct, ratio_error_5u_pct, ratio_error_10u_pct, ratio_shift_300mv_pct |
 
-The project rows hold resistance_mismatch_pct = |r_pos - r_neg| / mean to at most 0.5%, and each ratio error |I(OUT)/I(IN) - 1| to at most 0.5%. These figures are magnitudes on purpose. A signed error under a lone maximum would pass however far it fell below zero, so every error figure of this project is printed as a magnitude, the worst over both halves and both polarities where there are two. The tests run each bench on netlists with one device 1% wider and 1% narrower and check that both fail the row.
+The project rows hold resistance_mismatch_pct = |r_pos - r_neg| / mean to at most 0.5%, and each ratio error |I(OUT)/I(IN) - 1| to at most 0.5%. These figures are magnitudes on purpose. A signed error under a lone maximum would pass however far it fell below zero, so every error figure of this project is printed as a magnitude, the worst over both halves and both polarities where there are two. The tests run the mirror bench with M20 1% wider and 1% narrower than M19 and check that both fail the row (0.4% wider stays inside it), and run the resistor bench with MA1 10% wider than MA2 and the other way round, which give the same positive figure.
 
 The mirror bench holds OUT at V(IN) with a VCVS of the bench, so that M19 and M20 see the same drain voltage and only the mirror's own error is measured. With OUT at a fixed 0.9 V the drain-voltage difference alone gave 0.5 to 0.64% at 10 uA and 125 C, and a PMOS diode load gave -0.69 to -0.97%, which would have been the bench's error and not the mirror's. ratio_shift_300mv_pct is the signed ratio change with OUT 0.3 V above V(IN) at 10 uA. It has no row and shows the output conductance that the rectifier's own drain-voltage matching must deal with.
 
