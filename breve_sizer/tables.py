@@ -27,12 +27,20 @@ CORNERS = {
 }
 
 AXES = ("l", "w", "vsb", "vds", "vgs")
-QUANTITIES = ("id_w", "gm_id", "gm_gds", "vt", "vdsat", "cgg_w")
+QUANTITIES = ("id_w", "gm_id", "gm_gds", "vt", "vdsat", "cgg_w", "cdd_w", "cdiode_w")
 UNITS = {"l": "um", "w": "um", "vsb": "V", "vds": "V", "vgs": "V", "id_w": "A/um", "gm_id": "1/V",
-         "gm_gds": "", "vt": "V", "vdsat": "V", "cgg_w": "F/um"}
+         "gm_gds": "", "vt": "V", "vdsat": "V", "cgg_w": "F/um", "cdd_w": "F/um", "cdiode_w": "F/um"}
 
-# Operating-point outputs of the kit's BSIM4 instance, in table order before scaling
-OUTPUTS = ("id", "gm", "gds", "vth", "vdsat", "cgg")
+# Operating-point outputs of the kit's BSIM4 instance, in table order before scaling. The
+# transcapacitances cgd and cdg are kept with their signs.
+OUTPUTS = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cdd", "capbd", "cgd", "cdg")
+
+# Source and drain as Magic extracts a single finger: 0.29 um of diffusion beyond the gate
+DIFFUSION = 0.29
+
+
+# Quantities that span decades are interpolated on their logarithms
+LOGARITHMIC = ("id_w", "cgg_w", "cdd_w", "cdiode_w", "gm_gds")
 
 
 class TableError(Exception):
@@ -61,7 +69,7 @@ class Grid:
 
 # Full tables, and the small one committed as a test fixture
 GRID = Grid(
-    lengths=(0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0),
+    lengths=(0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0),
     widths=(0.5, 1.0, 2.0, 4.0, 8.0),
     vsb=(0.0, 0.3, 0.6, 0.9),
     vds=_steps(0.1, 1.8, 0.1),
@@ -125,7 +133,9 @@ def deck(device, corner, grid, models):
         "Vb b 0 0",
     ]
     for index, length, width in instances:
-        lines.append(f"X{index} d g 0 b sky130_fd_pr__{device} W={width:g} L={length:g} nf=1")
+        area, perimeter = width * DIFFUSION, 2 * (width + DIFFUSION)
+        lines.append(f"X{index} d g 0 b sky130_fd_pr__{device} W={width:g} L={length:g} nf=1"
+                     f" ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
 
     vectors = [_vector(index, device, output) for index, _, _ in instances for output in OUTPUTS]
     vgs, vds = grid.vgs, grid.vds
@@ -166,9 +176,12 @@ def _read_sweep(text, source, device, grid):
 
 def _quantities(raw, width):
     """Table quantities from the raw outputs of one instance, all as magnitudes."""
-    current, gm, gds, vth, vdsat, cgg = (np.abs(raw[number]) for number in range(len(OUTPUTS)))
+    current, gm, gds, vth, vdsat, cgg, cdd, junction = (np.abs(raw[number]) for number in range(8))
+    gate_drain, drain_gate = raw[8], raw[9]
     if np.any(current <= 0) or np.any(gm <= 0) or np.any(gds <= 0):
         raise TableError("a swept device carries no current, gm or gds at some point of the grid")
+    if np.any(cgg + cdd + junction + gate_drain + drain_gate <= 0):
+        raise TableError("a swept device has no positive capacitance with gate and drain tied")
     return {
         "id_w": current / width,
         "gm_id": gm / current,
@@ -176,6 +189,9 @@ def _quantities(raw, width):
         "vt": vth,
         "vdsat": vdsat,
         "cgg_w": cgg / width,
+        "cdd_w": (cdd + junction) / width,
+        # Gate and drain tied, as in a diode: the transcapacitances between them take charge back
+        "cdiode_w": (cgg + cdd + junction + gate_drain + drain_gate) / width,
     }
 
 
@@ -277,7 +293,7 @@ class Table:
             # so those are interpolated on logarithms
             coordinates = [np.log(self.axes[axis]) if axis in ("l", "w") else self.axes[axis] for axis in AXES]
             values = self.values[name]
-            if name in ("id_w", "cgg_w", "gm_gds"):
+            if name in LOGARITHMIC:
                 values = np.log(values)
             self._interpolators[name] = RegularGridInterpolator(coordinates, values, method="linear")
         return self._interpolators[name]
@@ -296,7 +312,24 @@ class Table:
             point[axis] = min(max(value, low), high)
         coordinates = [math.log(point[axis]) if axis in ("l", "w") else point[axis] for axis in AXES]
         result = float(self._interpolator(name)(coordinates)[0])
-        return math.exp(result) if name in ("id_w", "cgg_w", "gm_gds") else result
+        return math.exp(result) if name in LOGARITHMIC else result
+
+    def lookup_array(self, name, l, w, vgs, vds, vsb=0.0):
+        """lookup over arrays that broadcast together; any point outside the grid is refused."""
+        if name not in QUANTITIES:
+            raise TableError(f"no quantity {name!r} in the tables (known: {', '.join(QUANTITIES)})")
+        arrays = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (l, w, vsb, vds, vgs)))
+        coordinates = []
+        for axis, values in zip(AXES, arrays):
+            low, high = self.axes[axis][0], self.axes[axis][-1]
+            if np.any(values < low - 1e-9) or np.any(values > high + 1e-9) or not np.all(np.isfinite(values)):
+                bad = values[(values < low - 1e-9) | (values > high + 1e-9) | ~np.isfinite(values)].ravel()[0]
+                raise TableError(f"{self.device} at {self.corner}: {axis} = {bad:g} is outside the table"
+                                 f" ({low:g} to {high:g} {UNITS[axis]})")
+            values = np.clip(values, low, high)
+            coordinates.append(np.log(values) if axis in ("l", "w") else values)
+        result = self._interpolator(name)(np.stack(coordinates, axis=-1))
+        return np.exp(result) if name in LOGARITHMIC else result
 
     def ranges(self):
         return {axis: (float(self.axes[axis][0]), float(self.axes[axis][-1]), len(self.axes[axis])) for axis in AXES}

@@ -73,6 +73,51 @@ def test_lookup_matches_direct_point(typical, direct, quantity):
     assert typical.lookup(quantity, 4.0, 2.72, 0.925, 0.9) == pytest.approx(direct[quantity], rel=0.02)
 
 
+@pytest.mark.parametrize("tied, quantity", [(True, "cdiode_w"), (False, "cgg_w")])
+def test_capacitance_matches_direct_point(typical, tied, quantity):
+    """The diode's node capacitance and a gate's, each against an AC run of one device."""
+    w, l, vgs = 2.0, 4.0, 0.9
+    if tied:
+        node = "\n".join([
+            "* diode node capacitance",
+            f".lib {spice.pdk_root() / spice.MODELS} tt",
+            f"Xdut d d 0 0 sky130_fd_pr__nfet_01v8 W={w} L={l} nf=1"
+            f" ad={w * tables.DIFFUSION} as={w * tables.DIFFUSION} pd={2 * (w + tables.DIFFUSION)}"
+            f" ps={2 * (w + tables.DIFFUSION)}",
+            f"Vd d 0 DC {vgs} AC 1",
+            ".control",
+            "ac lin 1 1e6 1e6",
+            "let capacitance = imag(-i(vd)) / (2 * pi * 1e6)",
+            "print capacitance",
+            ".endc",
+            ".end",
+        ])
+    else:
+        node = "\n".join([
+            "* gate capacitance",
+            f".lib {spice.pdk_root() / spice.MODELS} tt",
+            f"Xdut d g 0 0 sky130_fd_pr__nfet_01v8 W={w} L={l} nf=1",
+            f"Vg g 0 DC {vgs} AC 1",
+            f"Vd d 0 {vgs}",
+            ".control",
+            "ac lin 1 1e6 1e6",
+            "let capacitance = imag(-i(vg)) / (2 * pi * 1e6)",
+            "print capacitance",
+            ".endc",
+            ".end",
+        ])
+    measured = spice.collect(spice.simulate(node, name="capacitance"), expect=("capacitance",))["capacitance"]
+    assert typical.lookup(quantity, l, w, vgs, vgs) * w == pytest.approx(measured, rel=0.03)
+
+
+def test_lookup_array_matches_lookup(typical):
+    gates = [0.5, 0.725, 1.1]
+    many = typical.lookup_array("id_w", 4.0, 2.72, gates, 0.9)
+    assert many == pytest.approx([typical.lookup("id_w", 4.0, 2.72, gate, 0.9) for gate in gates], rel=1e-12)
+    with pytest.raises(tables.TableError, match="vgs = 1.85 is outside the table"):
+        typical.lookup_array("id_w", 4.0, 2.72, [0.9, 1.85], 0.9)
+
+
 @pytest.mark.parametrize("point, axis", [
     ({"l": 4.0, "w": 2.0, "vgs": 1.85, "vds": 0.9}, "vgs = 1.85"),
     ({"l": 4.0, "w": 2.0, "vgs": 0.25, "vds": 0.9}, "vgs = 0.25"),
