@@ -19,8 +19,10 @@ TEMPERATURE = 27
 DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p"}
 
 # Gate W and L of each pair member, in um. The kit's VT draw grows for narrow and short
-# devices beyond 1/sqrt(W L), so the areas stay near the ones the design draws.
-AREAS = ((1.0, 1.0), (2.0, 2.0), (4.0, 4.0), (8.0, 4.0), (8.0, 8.0))
+# devices beyond 1/sqrt(W L), so the sizes span the narrow and short ones that the study
+# draws as well as square ones.
+AREAS = ((1.0, 1.0), (2.0, 2.0), (4.0, 4.0), (8.0, 4.0), (8.0, 8.0), (0.5, 2.0), (0.5, 8.0), (1.0, 4.0),
+         (2.0, 0.5))
 PAIRS = 300
 SEED = 1
 JOBS = 2
@@ -37,6 +39,7 @@ CHUNK = 100
 POINT_KEYS = ("w", "l", "seed", "samples", "vt_sigma_v", "vt_mean_v", "beta_sigma", "beta_mean",
               "beta_vt_correlation")
 DEVICE_KEYS = ("A_vt_mv_um", "residual_vt", "A_beta_pct_um", "residual_beta")
+GEOMETRY_KEYS = ("wide_mv_um", "narrow_mv_um2", "short_mv_um2", "residual")
 TOP_KEYS = ("kit", "section", "temperature_c", "seed", "pairs", "drain_v", "overdrive_v", "devices")
 
 
@@ -221,6 +224,30 @@ def fit(points):
     return Coefficient(value, float(np.max(np.abs(scaled / value - 1))))
 
 
+def fit_geometry(points):
+    """A(W, L) = A_wide + a / W + b / L for sigma = A(W, L) / sqrt(W L), from (w, l, sigma) points.
+
+    The three terms are fitted by least squares on the relative error, so each size weighs the
+    same; the residual is the largest |measured / fitted - 1|.
+    """
+    points = [(float(w), float(l), float(sigma)) for w, l, sigma in points]
+    for w, l, sigma in points:
+        if not (w > 0 and l > 0 and math.isfinite(w * l)):
+            raise MismatchError(f"W/L {w:g}/{l:g}: width and length must be positive")
+        if not (sigma > 0 and math.isfinite(sigma)):
+            raise MismatchError(f"sigma {sigma:g} at W/L {w:g}/{l:g}: must be a finite number above zero")
+    if len({(w, l) for w, l, _ in points}) < 3 or len({w for w, _, _ in points}) < 2 or len({l for _, l, _ in points}) < 2:
+        raise MismatchError("the geometry fit needs three sizes at least, over two widths and two lengths")
+    scaled = np.array([sigma * math.sqrt(w * l) for w, l, sigma in points])
+    rows = np.array([[1.0, 1.0 / w, 1.0 / l] for w, l, _ in points]) / scaled[:, None]
+    terms = np.linalg.lstsq(rows, np.ones(len(points)), rcond=None)[0]
+    fitted = rows @ terms
+    if np.any(fitted <= 0):
+        raise MismatchError("the geometry fit gives a coefficient of zero or below at a measured size")
+    return {"wide_mv_um": float(terms[0]) * 1e3, "narrow_mv_um2": float(terms[1]) * 1e3,
+            "short_mv_um2": float(terms[2]) * 1e3, "residual": float(np.max(np.abs(1 / fitted - 1)))}
+
+
 def coefficients(devices=tuple(DEVICES), areas=AREAS, pairs=PAIRS, seed=SEED, jobs=JOBS, kit=PDK):
     """Measure and fit every device; one ngspice thread a run, jobs runs at once.
 
@@ -255,6 +282,7 @@ def coefficients(devices=tuple(DEVICES), areas=AREAS, pairs=PAIRS, seed=SEED, jo
             "residual_vt": vt.residual,
             "A_beta_pct_um": beta.value * 1e2,
             "residual_beta": beta.residual,
+            "vt_geometry": fit_geometry([(point["w"], point["l"], point["vt_sigma_v"]) for point in measured]),
             "points": measured,
         }
     return data
@@ -288,11 +316,16 @@ def _check(data, source):
 
     for device, entry in data["devices"].items():
         _table(entry, f"devices.{device}", source)
-        for key in DEVICE_KEYS + ("points",):
+        for key in DEVICE_KEYS + ("vt_geometry", "points"):
             if key not in entry:
                 raise MismatchError(f"{source}: devices.{device}.{key} is missing")
         for key in DEVICE_KEYS:
             _number(entry[key], f"devices.{device}.{key}", source)
+        _table(entry["vt_geometry"], f"devices.{device}.vt_geometry", source)
+        for key in GEOMETRY_KEYS:
+            if key not in entry["vt_geometry"]:
+                raise MismatchError(f"{source}: devices.{device}.vt_geometry.{key} is missing")
+            _number(entry["vt_geometry"][key], f"devices.{device}.vt_geometry.{key}", source)
         if not isinstance(entry["points"], list) or not entry["points"]:
             raise MismatchError(f"{source}: devices.{device}.points must be a list of measured areas")
         for index, point in enumerate(entry["points"]):
@@ -328,12 +361,29 @@ def read(path):
 
 # Use
 
-def mirror_ratio_sigma(gm_id, area_um2, coefficients, device):
-    """Signed sigma (fraction) of a mirror's current ratio, two sides of area_um2 gate area each."""
+def vt_coefficient(coefficients, device, w=None, l=None):
+    """A of the VT difference in V um: the size's own from the geometry fit, or the mean one without a size."""
     try:
         entry = coefficients["devices"][device]
-        vt = entry["A_vt_mv_um"] * 1e-3
-        beta = entry["A_beta_pct_um"] * 1e-2
+        if w is None and l is None:
+            return entry["A_vt_mv_um"] * 1e-3
+        geometry = entry["vt_geometry"]
+        value = geometry["wide_mv_um"] + geometry["narrow_mv_um2"] / w + geometry["short_mv_um2"] / l
+    except (KeyError, TypeError):
+        raise MismatchError(f"no mismatch coefficients for {device!r} with a geometry fit") from None
+    if not (w > 0 and l > 0) or not value > 0:
+        raise MismatchError(f"{device} W/L {w:g}/{l:g}: no positive VT coefficient from the geometry fit")
+    return value * 1e-3
+
+
+def mirror_ratio_sigma(gm_id, area_um2, coefficients, device, w=None, l=None):
+    """Signed sigma (fraction) of a mirror's current ratio, two sides of area_um2 gate area each.
+
+    Given the finger width and length, the VT coefficient is the geometry fit's for that size.
+    """
+    vt = vt_coefficient(coefficients, device, w, l)
+    try:
+        beta = coefficients["devices"][device]["A_beta_pct_um"] * 1e-2
     except (KeyError, TypeError):
         raise MismatchError(f"no mismatch coefficients for {device!r}") from None
     if not (gm_id > 0 and math.isfinite(gm_id)):
