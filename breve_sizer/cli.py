@@ -6,10 +6,12 @@ import sys
 import time
 from pathlib import Path
 
-from breve_sizer import engine, equations, files, measure, mismatch, render, report, sizes, spec, tables
+from breve_sizer import (charge, engine, equations, files, measure, mismatch, render, report, sizes, spec, study,
+                         tables, trim)
 
 ERRORS = (sizes.SizesError, spec.SpecError, tables.TableError, equations.EquationError,
-          mismatch.MismatchError, engine.EngineError, measure.MeasureError, report.ReportError)
+          mismatch.MismatchError, engine.EngineError, measure.MeasureError, report.ReportError,
+          study.StudyError, charge.ChargeError, trim.TrimError)
 
 
 def _sizes(arguments):
@@ -27,14 +29,24 @@ def _size(arguments):
     predictions_path = output.with_name("predictions.json")
     predicted = files.write_json(predictions, predictions_path)
     written = sizes.write(checked, output)
+    for row in predictions["study"]["levels"]:
+        margins = ", ".join(f"{name} {value * 100:+.0f}%" for name, value in row["margins"].items())
+        print(f"size: RA = {row['ra_ohm'] / 1e3:g} kOhm: charge loss {row['loss']:.3f}, half sigma"
+              f" {row['sigma_half'] * 100:.2f}%, supply {row['supply'] * 1e6:.1f} uA; margins {margins}")
+    level = predictions["level"]
     resistor = predictions["resistor"]
+    core = level["core"]
     typical = resistor["corners"]["tt"]["ra_ohm"]
-    print(f"size: {arguments.spec}: RA unit W/L {resistor['w']:g}/{resistor['l']:g} um,"
-          f" {typical / 1e3:.2f} kOhm at tt ({time.monotonic() - start:.1f} s)")
+    window = "" if predictions["study"]["meets_all"] else ", trim window not met (mis-sized mirror fault uncaught)"
+    print(f"size: {arguments.spec}: RA = {level['ra_ohm'] / 1e3:g} kOhm chosen{window}; RA unit W/L"
+          f" {resistor['w']:g}/{resistor['l']:g} um x{resistor['nf']}, {typical / 1e3:.2f} kOhm at tt; core"
+          f" {core['w']:g}/{core['l']:g} um x{core['nf'] * core['units']} ({time.monotonic() - start:.1f} s)")
     print(f"size: {'wrote' if written else 'unchanged'} {output}, {'wrote' if predicted else 'unchanged'} {predictions_path}")
 
 
 PACKAGE = Path(__file__).resolve().parent
+DIRECT_RECORDS = ["tests/cases/core_mirror_mc300.yaml", "tests/cases/core_mirror_narrow_mc300.yaml",
+                  "tests/cases/core_mirror_w1_l4_mc300.yaml", "tests/cases/core_mirror_w2_l1p5_mc300.yaml"]
 
 
 def _tables(arguments):
@@ -90,7 +102,7 @@ def _prediction(arguments):
 
 def _report(arguments):
     text = report.render(measure.read_predictions(arguments.predictions), arguments.tables,
-                         mismatch.read(arguments.mismatch), arguments.direct, arguments.signoff)
+                         mismatch.read(arguments.mismatch), arguments.direct or DIRECT_RECORDS, arguments.signoff)
     files.write_text(text, arguments.output)
     print(f"report: wrote {arguments.output}")
 
@@ -138,7 +150,8 @@ def main(argv=None):
     command.add_argument("--predictions", default="build/sizing/predictions.json")
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--mismatch", default="build/tables/mismatch.json")
-    command.add_argument("--direct", default="tests/cases/core_mirror_mc300.yaml")
+    command.add_argument("--direct", action="append", help="a direct Monte Carlo record of the core mirror"
+                         " (default: the four in tests/cases)")
     command.add_argument("--signoff", default="build/signoff/rectifier")
     command.add_argument("-o", "--output", default="doc/sizing.md")
     command.set_defaults(run=_report)

@@ -1,6 +1,6 @@
 """The sizing engine: specification in, sizes.json and the per-corner predictions out."""
 
-from breve_sizer import equations, mismatch, sizes, spec as spec_module, tables
+from breve_sizer import equations, mismatch, sizes, spec as spec_module, study, tables
 
 MIRROR_CURRENTS = (1e-6, 5e-6, 10e-6)
 
@@ -25,20 +25,6 @@ def least(values):
     return key, values[key]
 
 
-def _resistor(specification, found):
-    design = specification["design"]
-    unit = design["resistor"]
-    vdd = specification["targets"]["vdd"]
-    typical = found[unit["model"], "tt"]
-    width = equations.unit_width(typical, design["ra"], unit["l"], vdd)
-
-    corners = {}
-    for corner in tables.CORNERS:
-        resistance, point = equations.pair_resistance(found[unit["model"], corner], width, unit["l"], vdd)
-        corners[corner] = {"ra_ohm": resistance, **point}
-    return {"model": unit["model"], "w": width, "l": unit["l"], "nf": unit["nf"], "corners": corners}
-
-
 def _limits(specification, resistor):
     targets = specification["targets"]
 
@@ -55,18 +41,64 @@ def _limits(specification, resistor):
                           f" resistor pair alone draws {current * 1e6:.1f} uA at {corner}")
 
 
-def _mirror(specification, found, coefficients):
-    core = specification["design"]["core"]
+def mirror_sigma(core, found, coefficients, currents=MIRROR_CURRENTS):
+    """Predicted signed sigma of a core's ratio at each test current of the mirror bench."""
     table = found[core["model"], "tt"]
     fingers = core["nf"] * core["units"]
     area = core["w"] * fingers * core["l"]
     predictions = {}
-    for current in MIRROR_CURRENTS:
+    for current in currents:
         vgs = equations.diode_gate_voltage(table, core["w"], core["l"], current / fingers)
         gm_id = table.lookup("gm_id", core["l"], core["w"], vgs, vgs)
-        sigma = mismatch.mirror_ratio_sigma(gm_id, area, coefficients, core["model"])
+        sigma = mismatch.mirror_ratio_sigma(gm_id, area, coefficients, core["model"], core["w"], core["l"])
         predictions[f"{current * 1e6:g}u"] = {"vgs": vgs, "gm_id": gm_id, "sigma_pct": sigma * 100}
     return {"area_um2": area, "currents": predictions}
+
+
+def _device(entry, nf=None, units=1):
+    return {"model": entry["model"], "w": entry["w"], "l": entry["l"], "nf": entry["nf"] if nf is None else nf,
+            "units": units}
+
+
+def _sizes(specification, chosen):
+    core = chosen["core"]
+    output = chosen["output"]
+    mirror = {"model": output["model"], "w": output["w"], "l": output["l"], "nf": output["fingers"] // 2, "units": 2}
+    devices = {}
+    for names, entry in ((("MA1", "MA2"), chosen["resistor"]), (("MB1", "MB2"), chosen["rb"]),
+                         (("MR1", "MR2"), chosen["replica"])):
+        for name in names:
+            devices[name] = _device(entry)
+    for name in ("M19", "M20", "M21", "M22"):
+        devices[name] = dict(core)
+    for name in ("M23", "M24"):
+        devices[name] = dict(mirror)
+    segments = chosen["trim"]
+    return {
+        "targets": {"ra_kohm": chosen["ra_ohm"] / 1e3, "vdd": specification["targets"]["vdd"]},
+        "devices": devices,
+        "trim": {
+            "bits": specification["trim_bits"],
+            "nominal_code": segments["nominal_code"],
+            "unit": {"model": core["model"], "w": segments["unit_w"], "l": core["l"]},
+            "segments": segments["segments"],
+        },
+    }
+
+
+def _summary(result):
+    """One row of the study table."""
+    return {
+        "ra_ohm": result["ra_ohm"],
+        "core": result["core"],
+        "loss": result["charge"]["loss"],
+        "bound": result["charge"]["bound"],
+        "sigma_half": result["sigma"]["half"],
+        "room_below": min(result["trim"]["room_below"].values()),
+        "supply": result["supply"]["total"],
+        "supply_corner": result["supply"]["corner"],
+        "margins": result["margins"],
+    }
 
 
 def size(spec_path, tables_folder, mismatch_path):
@@ -78,25 +110,31 @@ def size(spec_path, tables_folder, mismatch_path):
         raise EngineError(f"kit: {error}") from None
 
     design = specification["design"]
-    models = {design["resistor"]["model"], design["core"]["model"]}
+    models = {design["resistor"]["model"], design["core"]["model"], design["output"]["model"]}
+    models |= {design["planning"][name]["model"] for name in spec_module.PLANNING_DEVICES}
     unknown = sorted(model for model in models if model not in tables.DEVICES)
     if unknown:
         raise EngineError(f"design: no gm/ID table for {', '.join(unknown)} (known: {', '.join(tables.DEVICES)})")
     found = tables.load_tables(tables_folder, devices=sorted(models))
     coefficients = mismatch.read(mismatch_path)
 
-    resistor = _resistor(specification, found)
-    _limits(specification, resistor)
-    mirror = _mirror(specification, found, coefficients)
+    # Equation (2) and the input pair's own current come first, at every level
+    unit = design["resistor"]
+    for target in design["levels"]:
+        try:
+            resistor = study.resistor_pair(found, unit["model"], target, unit["l"], unit["nf"],
+                                      specification["targets"]["vdd"])
+        except study.StudyError as error:
+            raise EngineError(f"design.levels: {error}") from None
+        _limits(specification, resistor)
 
-    unit = {"model": resistor["model"], "w": resistor["w"], "l": resistor["l"], "nf": resistor["nf"], "units": 1}
-    core = dict(design["core"])
-    table = {
-        "targets": {"ra_kohm": design["ra"] / 1e3, "vdd": specification["targets"]["vdd"]},
-        "devices": {"MA1": dict(unit), "MA2": dict(unit), "M19": dict(core), "M20": dict(core)},
-    }
     try:
-        checked = sizes.check(table)
+        results, chosen, met = study.run(specification, found, coefficients)
+    except (study.StudyError, equations.EquationError) as error:
+        raise EngineError(str(error)) from None
+
+    try:
+        checked = sizes.check(_sizes(specification, chosen))
     except sizes.SizesError as error:
         raise EngineError(f"the engine's sizes fail the sizes check: {error}") from None
 
@@ -104,8 +142,11 @@ def size(spec_path, tables_folder, mismatch_path):
         "spec": str(spec_path),
         "kit": specification["kit"],
         "vdd": specification["targets"]["vdd"],
-        "ra_target_ohm": design["ra"],
-        "resistor": resistor,
-        "mirror": mirror,
+        "ra_target_ohm": chosen["ra_ohm"],
+        "resistor": chosen["resistor"],
+        "mirror": mirror_sigma(chosen["core"], found, coefficients),
+        "study": {"levels": [_summary(result) for result in results], "chosen_ohm": chosen["ra_ohm"],
+                  "meets_all": met},
+        "level": chosen,
     }
     return checked, predictions

@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 
 class EquationError(Exception):
     """An operating point outside the equations' validity; the message is one line."""
@@ -26,8 +28,8 @@ def input_current(vin, k, vdt):
     return 2.0 * k * vdt * vin
 
 
-def operating_point(table, w, l, vdd):
-    """K, VT and VDT of one device of a MOS resistor pair at its null.
+def operating_point(table, w, l, vdd, nf=1):
+    """K, VT and VDT of one device of a MOS resistor pair at its null, nf fingers of width w.
 
     At the null both devices sit at VGS = VDS = VDD/2 with their bodies on their sources.
     K is taken from the table's gm there (gm = K VDT for a square-law device), because the
@@ -39,35 +41,36 @@ def operating_point(table, w, l, vdd):
     vdt = half - vt
     if vdt <= 0:
         raise EquationError(f"{table.device} at {table.corner}: VT = {vt:.3f} V leaves no VDT at VDD/2 = {half:g} V")
-    current = table.lookup("id_w", l, w, half, half) * w
+    current = table.lookup("id_w", l, w, half, half) * w * nf
     gm = table.lookup("gm_id", l, w, half, half) * current
     return {"k": gm / vdt, "vt": vt, "vdt": vdt, "current": current}
 
 
-def pair_resistance(table, w, l, vdd):
-    point = operating_point(table, w, l, vdd)
+def pair_resistance(table, w, l, vdd, nf=1):
+    point = operating_point(table, w, l, vdd, nf)
     return resistance(point["k"], point["vdt"]), point
 
 
-def unit_width(table, target, l, vdd, grid=0.01):
+def unit_width(table, target, l, vdd, grid=0.01, nf=1):
     """Finger width on the grid whose pair resistance at the table's corner lies closest to target."""
     low, high = float(table.axes["w"][0]), float(table.axes["w"][-1])
-    r_low = pair_resistance(table, low, l, vdd)[0]
-    r_high = pair_resistance(table, high, l, vdd)[0]
+    r_low = pair_resistance(table, low, l, vdd, nf)[0]
+    r_high = pair_resistance(table, high, l, vdd, nf)[0]
     if not r_high <= target <= r_low:
-        raise EquationError(f"RA = {target / 1e3:g} kOhm needs a width outside the table at L = {l:g} um"
-                            f" ({r_high / 1e3:.3g} to {r_low / 1e3:.3g} kOhm for W = {low:g} to {high:g} um)")
+        raise EquationError(f"R = {target / 1e3:g} kOhm needs a width outside the table at L = {l:g} um"
+                            f" and {nf} finger{'' if nf == 1 else 's'} ({r_high / 1e3:.3g} to"
+                            f" {r_low / 1e3:.3g} kOhm for W = {low:g} to {high:g} um)")
 
     # R falls as W rises, so bisect on W
     for _ in range(60):
         middle = math.sqrt(low * high)
-        if pair_resistance(table, middle, l, vdd)[0] > target:
+        if pair_resistance(table, middle, l, vdd, nf)[0] > target:
             low = middle
         else:
             high = middle
     candidates = {round(math.floor(low / grid) * grid, 6), round(math.ceil(high / grid) * grid, 6)}
     candidates = [width for width in candidates if table.axes["w"][0] <= width <= table.axes["w"][-1]]
-    return min(candidates, key=lambda width: abs(pair_resistance(table, width, l, vdd)[0] - target))
+    return min(candidates, key=lambda width: abs(pair_resistance(table, width, l, vdd, nf)[0] - target))
 
 
 def diode_gate_voltage(table, w, l, current, vsb=0.0):
@@ -87,4 +90,26 @@ def diode_gate_voltage(table, w, l, current, vsb=0.0):
             low = middle
         else:
             high = middle
+    return (low + high) / 2.0
+
+
+def diode_gate_voltages(table, w, l, current, vsb=0.0, iterations=32):
+    """diode_gate_voltage over arrays of w, l and current that broadcast together."""
+    w, l, current = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (w, l, current)))
+    low = np.full(w.shape, max(float(table.axes["vgs"][0]), float(table.axes["vds"][0])))
+    high = np.full(w.shape, float(min(table.axes["vgs"][-1], table.axes["vds"][-1])))
+
+    def carried(vgs):
+        return table.lookup_array("id_w", l, w, vgs, vgs, vsb) * w
+
+    outside = (carried(low) > current) | (carried(high) < current)
+    if np.any(outside):
+        index = np.flatnonzero(outside.ravel())[0]
+        raise EquationError(f"{table.device}: {current.ravel()[index]:g} A is outside what W/L"
+                            f" {w.ravel()[index]:g}/{l.ravel()[index]:g} um carries as a diode in the table")
+    for _ in range(iterations):
+        middle = (low + high) / 2.0
+        below = carried(middle) < current
+        low = np.where(below, middle, low)
+        high = np.where(below, high, middle)
     return (low + high) / 2.0

@@ -19,9 +19,15 @@ LENGTH_GRID = 0.005
 # also over 28 um, and then loops without end, so such a device is refused before Magic runs
 KIT_LIMIT = 28.0
 
-DEVICES = ("MA1", "MA2", "M19", "M20")
+DEVICES = ("MA1", "MA2", "MB1", "MB2", "MR1", "MR2", "M19", "M20", "M21", "M22", "M23", "M24")
 TARGETS = ("ra_kohm", "vdd")
 DEVICE_KEYS = ("model", "w", "l", "nf", "units")
+TRIM_KEYS = ("bits", "nominal_code", "unit", "segments")
+UNIT_KEYS = ("model", "w", "l")
+SEGMENT_KEYS = ("series", "parallel")
+
+# Every MOS resistor pair is drawn by the mos_resistor generator
+PAIRS = (("MA1", "MA2"), ("MB1", "MB2"), ("MR1", "MR2"))
 
 
 class SizesError(Exception):
@@ -91,35 +97,103 @@ def _device(name, entry):
     }
 
 
+def _must_match(devices, name, twin, why):
+    for key in DEVICE_KEYS:
+        if devices[name][key] != devices[twin][key]:
+            raise SizesError(f"devices.{name}.{key}: {why} ({devices[name][key]!r} against {devices[twin][key]!r})")
+
+
 def _cell_rules(devices):
     """What the Magic generators refuse, so that make stops before anything is drawn."""
-    for name in ("MA1", "MA2"):
-        model = devices[name]["model"]
-        if model != "nfet_01v8":
-            raise SizesError(f"devices.{name}.model: mos_resistor is drawn with nfet_01v8 only, not {model}")
+    for pair in PAIRS:
+        for name in pair:
+            model = devices[name]["model"]
+            if model != "nfet_01v8":
+                raise SizesError(f"devices.{name}.model: mos_resistor is drawn with nfet_01v8 only, not {model}")
 
     diode, output = devices["M19"], devices["M20"]
     if not diode["model"].startswith("nfet"):
         raise SizesError(f"devices.M19.model: core_mirror is drawn in a p+ ring on VSS, so it needs an"
                          f" nfet, not {diode['model']}")
-    for key in DEVICE_KEYS:
-        if diode[key] != output[key]:
-            raise SizesError(f"devices.M20.{key}: core_mirror is common centroid, so M20 must match M19"
-                             f" ({output[key]!r} against {diode[key]!r})")
+    _must_match(devices, "M20", "M19", "core_mirror is common centroid, so M20 must match M19")
     units = diode["units"]
     if units % 2:
         raise SizesError(f"devices.M19.units: core_mirror needs an even number of units, got {units}")
+
+    # The negative core is the positive one again
+    for name, twin in (("M21", "M19"), ("M22", "M20")):
+        _must_match(devices, name, twin, f"the negative core must match the positive one, so {name} must match {twin}")
+
+    if not devices["M23"]["model"].startswith("pfet"):
+        raise SizesError(f"devices.M23.model: the output mirror sources from VDD, so it needs a pfet,"
+                         f" not {devices['M23']['model']}")
+    _must_match(devices, "M24", "M23", "the output mirror is 1:1, so M24 must match M23")
+
+
+def _table_of(entry, keys, where):
+    if not isinstance(entry, dict):
+        raise SizesError(f"{where}: expected a table of {', '.join(keys)}")
+    for key in keys:
+        if key not in entry:
+            raise SizesError(f"{where}.{key}: missing")
+    for key in entry:
+        if key not in keys:
+            raise SizesError(f"{where}.{key}: unknown key")
+
+
+def _trim(entry, devices):
+    """The trim segments of M20 and M22: binary weights from unit devices at M20's length."""
+    _table_of(entry, TRIM_KEYS, "trim")
+    bits = _count(entry["bits"], "trim.bits")
+    code = entry["nominal_code"]
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 1 << bits:
+        raise SizesError(f"trim.nominal_code: expected a whole number from 0 to {(1 << bits) - 1}, got {code!r}")
+
+    unit = entry["unit"]
+    _table_of(unit, UNIT_KEYS, "trim.unit")
+    main = devices["M20"]
+    if unit["model"] != main["model"]:
+        raise SizesError(f"trim.unit.model: the segments are drawn like M20 ({main['model']}), not {unit['model']!r}")
+    w = _number(unit["w"], "trim.unit.w")
+    l = _number(unit["l"], "trim.unit.l")
+    if l != main["l"]:
+        raise SizesError(f"trim.unit.l: the segments share M20's length ({main['l']:g} um), got {l:g}")
+    if w < MINIMUM_W[main["model"]]:
+        raise SizesError(f"trim.unit.w: {w:g} um is below the {main['model']} minimum of {MINIMUM_W[main['model']]:g} um")
+    if not _on_grid(w, WIDTH_GRID):
+        raise SizesError(f"trim.unit.w: {w:g} um is off the {WIDTH_GRID:g} um finger-width grid")
+
+    parts = entry["segments"]
+    if not isinstance(parts, list) or len(parts) != bits:
+        raise SizesError(f"trim.segments: expected a list of {bits} segments, LSB first")
+    clean = []
+    for bit, part in enumerate(parts):
+        where = f"trim.segments[{bit}]"
+        _table_of(part, SEGMENT_KEYS, where)
+        series = _count(part["series"], f"{where}.series")
+        parallel = _count(part["parallel"], f"{where}.parallel")
+        if series > 1 and parallel > 1:
+            raise SizesError(f"{where}: a segment is a series stack or parallel devices, not both")
+        clean.append({"series": series, "parallel": parallel})
+
+    # Binary weights: each segment twice the one below it
+    weights = [part["parallel"] / part["series"] for part in clean]
+    for bit in range(1, bits):
+        if abs(weights[bit] - 2 * weights[bit - 1]) > 1e-9 * weights[bit]:
+            raise SizesError(f"trim.segments[{bit}]: weighs {weights[bit]:g} units, twice segment {bit - 1}'s"
+                             f" {weights[bit - 1]:g} expected")
+    return {"bits": bits, "nominal_code": code, "unit": {"model": unit["model"], "w": w, "l": l}, "segments": clean}
 
 
 def check(data):
     """Return a clean copy of a sizes table, or raise SizesError."""
     if not isinstance(data, dict):
-        raise SizesError("top level: expected a table with targets and devices")
-    for key in ("targets", "devices"):
+        raise SizesError("top level: expected a table with targets, devices and trim")
+    for key in ("targets", "devices", "trim"):
         if key not in data:
             raise SizesError(f"{key}: missing")
     for key in data:
-        if key not in ("targets", "devices"):
+        if key not in ("targets", "devices", "trim"):
             raise SizesError(f"{key}: unknown key")
 
     targets = data["targets"]
@@ -150,7 +224,7 @@ def check(data):
 
     clean_devices = {name: _device(name, devices[name]) for name in DEVICES}
     _cell_rules(clean_devices)
-    return {"targets": clean_targets, "devices": clean_devices}
+    return {"targets": clean_targets, "devices": clean_devices, "trim": _trim(data["trim"], clean_devices)}
 
 
 def load(path):

@@ -17,12 +17,20 @@ TARGETS = {
     "bandwidth": "Hz",
     "supply_max": "A",
 }
-DESIGN = {"ra": "Ohm"}
-DEVICE_UNITS = {"l": "m", "w": "m"}
-TOP_KEYS = ("kit", "targets", "trim_bits", "design")
-DESIGN_KEYS = ("ra", "resistor", "core")
+TOP_KEYS = ("kit", "targets", "trim_bits", "budgets", "design")
+DESIGN_KEYS = ("levels", "resistor", "core", "output", "planning")
 RESISTOR_KEYS = ("model", "l", "nf")
-CORE_KEYS = ("model", "w", "l", "nf", "units")
+MODEL_KEYS = ("model",)
+DEVICE_KEYS = ("model", "w", "l", "nf")
+
+# Budgets of the current-level study: quantities with their units, and plain fractions
+BUDGET_QUANTITIES = {"turn_on": "A", "catch_below": "V"}
+BUDGET_FRACTIONS = ("charge_loss", "iq_over_peak", "mirror_fault", "gain_error")
+
+# Planning values of the parts that the input path sizes later
+PLANNING_DEVICES = ("feed_source", "feed_sink", "clip_copy", "catch")
+PLANNING_CURRENTS = ("ibias", "ota_tail", "catch_bias")
+PLANNING_KEYS = PLANNING_DEVICES + PLANNING_CURRENTS
 
 
 class SpecError(Exception):
@@ -72,10 +80,31 @@ def _length_um(text, key):
     return quantity(text, "m", key) * 1e6
 
 
+def _fraction(value, key):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SpecError(f"{key}: expected a plain number above zero, got {value!r}")
+    return float(value)
+
+
+def _levels(values, key):
+    if not isinstance(values, list) or not values:
+        raise SpecError(f"{key}: expected a list of resistances such as '10 kOhm'")
+    levels = [quantity(value, "Ohm", f"{key}[{index}]") for index, value in enumerate(values)]
+    if len(set(levels)) != len(levels):
+        raise SpecError(f"{key}: a level is listed twice")
+    return levels
+
+
+def _planning_device(entry, key):
+    _keys(entry, DEVICE_KEYS, key)
+    return {"model": _model(entry["model"], f"{key}.model"), "w": _length_um(entry["w"], f"{key}.w"),
+            "l": _length_um(entry["l"], f"{key}.l"), "nf": _count(entry["nf"], f"{key}.nf")}
+
+
 def check(data):
     """Return the specification in base units (lengths in um), or raise SpecError."""
     if not isinstance(data, dict):
-        raise SpecError("top level: expected a table with kit, targets, trim_bits and design")
+        raise SpecError("top level: expected a table with kit, targets, trim_bits, budgets and design")
     _keys(data, TOP_KEYS, "")
     kit = data["kit"]
     if not isinstance(kit, str) or not kit:
@@ -86,30 +115,39 @@ def check(data):
     if targets["peak_small"] >= targets["peak_large"]:
         raise SpecError("targets.peak_small: must be below targets.peak_large")
 
+    budgets = data["budgets"]
+    _keys(budgets, tuple(BUDGET_QUANTITIES) + BUDGET_FRACTIONS, "budgets")
+    checked_budgets = {key: quantity(budgets[key], unit, f"budgets.{key}") for key, unit in BUDGET_QUANTITIES.items()}
+    checked_budgets.update({key: _fraction(budgets[key], f"budgets.{key}") for key in BUDGET_FRACTIONS})
+    if checked_budgets["gain_error"] >= checked_budgets["mirror_fault"]:
+        raise SpecError("budgets.gain_error: must be below budgets.mirror_fault, or the fault can't fail the row")
+
     design = data["design"]
     _keys(design, DESIGN_KEYS, "design")
     resistor = design["resistor"]
     _keys(resistor, RESISTOR_KEYS, "design.resistor")
-    core = design["core"]
-    _keys(core, CORE_KEYS, "design.core")
+    for name in ("core", "output"):
+        _keys(design[name], MODEL_KEYS, f"design.{name}")
+    planning = design["planning"]
+    _keys(planning, PLANNING_KEYS, "design.planning")
 
     return {
         "kit": kit,
         "targets": targets,
         "trim_bits": _count(data["trim_bits"], "trim_bits"),
+        "budgets": checked_budgets,
         "design": {
-            "ra": quantity(design["ra"], "Ohm", "design.ra"),
+            "levels": _levels(design["levels"], "design.levels"),
             "resistor": {
                 "model": _model(resistor["model"], "design.resistor.model"),
                 "l": _length_um(resistor["l"], "design.resistor.l"),
                 "nf": _count(resistor["nf"], "design.resistor.nf"),
             },
-            "core": {
-                "model": _model(core["model"], "design.core.model"),
-                "w": _length_um(core["w"], "design.core.w"),
-                "l": _length_um(core["l"], "design.core.l"),
-                "nf": _count(core["nf"], "design.core.nf"),
-                "units": _count(core["units"], "design.core.units"),
+            "core": {"model": _model(design["core"]["model"], "design.core.model")},
+            "output": {"model": _model(design["output"]["model"], "design.output.model")},
+            "planning": {
+                **{name: _planning_device(planning[name], f"design.planning.{name}") for name in PLANNING_DEVICES},
+                **{name: quantity(planning[name], "A", f"design.planning.{name}") for name in PLANNING_CURRENTS},
             },
         },
     }

@@ -88,7 +88,7 @@ def test_unchanged_sizes_build_nothing(earlier_build):
 @pytest.mark.parametrize("case, start", [
     ("sizes_missing_key.yaml", "devices.M20.l: missing"),
     ("sizes_negative_width.yaml", "devices.MA1.w: width must be positive"),
-    ("sizes_unknown_device.yaml", "devices.M21: unknown device name"),
+    ("sizes_unknown_device.yaml", "devices.M25: unknown device name"),
     ("sizes_ma1_pfet.yaml", "devices.MA1.model: mos_resistor is drawn with nfet_01v8 only"),
     ("sizes_odd_units.yaml", "devices.M19.units: core_mirror needs an even number of units, got 3"),
     ("sizes_m20_wider.yaml", "devices.M20.w: core_mirror is common centroid"),

@@ -1,38 +1,21 @@
-import json
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 import yaml
 
 import spice
-from breve_sizer import engine, measure, render, sizes, tables
+from breve_sizer import engine, measure, mismatch, render, study, tables
+from conftest import MISMATCH, TABLES, run_engine
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "rectifier.yaml"
 SPECS = ROOT / "tests" / "cases" / "specs"
-TABLES = ROOT / "build" / "tables"
-MISMATCH = TABLES / "mismatch.json"
 DIRECT = ROOT / "tests" / "cases" / "core_mirror_mc300.yaml"
-
-
-def run_engine(spec_path, output):
-    return subprocess.run(
-        [sys.executable, "-m", "breve_sizer", "size", str(spec_path), "--tables", str(TABLES),
-         "--mismatch", str(MISMATCH), "-o", str(output)],
-        cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-    )
-
-
-@pytest.fixture(scope="module")
-def sized(tmp_path_factory):
-    # The tables come from make, which runs before pytest in make test
-    assert (TABLES / "done").is_file() and MISMATCH.is_file(), "no tables in build/tables: run make tables first"
-    output = tmp_path_factory.mktemp("sizing") / "sizes.json"
-    result = run_engine(SPEC, output)
-    assert result.returncode == 0, result.stderr
-    return sizes.load(output), json.loads(output.with_name("predictions.json").read_text())
+DIRECT_NARROW = ROOT / "tests" / "cases" / "core_mirror_narrow_mc300.yaml"
+DIRECT_LONG = ROOT / "tests" / "cases" / "core_mirror_w1_l4_mc300.yaml"
+DIRECT_CHOSEN = ROOT / "tests" / "cases" / "core_mirror_w2_l1p5_mc300.yaml"
+DIRECT_RESISTOR = ROOT / "tests" / "cases" / "mos_resistor_mc300.yaml"
 
 
 # The default specification
@@ -41,8 +24,10 @@ def test_sizes_pass_the_check_and_hit_the_target(sized):
     checked, predictions = sized
     unit = checked["devices"]["MA1"]
     assert checked["devices"]["MA2"] == unit
-    assert unit["model"] == "nfet_01v8" and unit["l"] == 4.0
-    assert predictions["resistor"]["corners"]["tt"]["ra_ohm"] == pytest.approx(10e3, rel=0.01)
+    assert unit["model"] == "nfet_01v8" and unit["l"] == 8.0
+    target = predictions["study"]["chosen_ohm"]
+    assert target in [level["ra_ohm"] for level in predictions["study"]["levels"]]
+    assert predictions["resistor"]["corners"]["tt"]["ra_ohm"] == pytest.approx(target, rel=0.01)
     assert set(predictions["resistor"]["corners"]) == set(tables.CORNERS)
 
 
@@ -59,14 +44,28 @@ def test_prediction_against_schematic_at_tt(sized, tmp_path):
     assert error < 15
 
 
-def test_mirror_sigma_against_direct_monte_carlo(sized):
-    _, predictions = sized
-    record = yaml.safe_load(DIRECT.read_text())
-    core = yaml.safe_load(SPEC.read_text())["design"]["core"]
-    assert record["core"]["w"] == float(core["w"].split()[0]) and record["core"]["units"] == core["units"]
+@pytest.mark.parametrize("path", [DIRECT, DIRECT_NARROW, DIRECT_LONG, DIRECT_CHOSEN])
+def test_mirror_sigma_against_direct_monte_carlo(path):
+    """The sigma model at the four cores that have a direct 300-sample run, the first cells' one among them."""
+    record = yaml.safe_load(path.read_text())
+    found = tables.load_tables(TABLES, devices=[record["core"]["model"]], corners=["tt"])
+    predicted = engine.mirror_sigma(record["core"], found, mismatch.read(MISMATCH))
     for current, direct in record["sigma_pct"].items():
-        predicted = predictions["mirror"]["currents"][current]["sigma_pct"]
-        assert predicted == pytest.approx(direct, rel=0.2), current
+        assert predicted["currents"][current]["sigma_pct"] == pytest.approx(direct, rel=0.1), current
+
+
+def test_resistor_sigmas_against_direct_monte_carlo():
+    """Null and conductance sigma of one pair, against a direct 300-sample run of the drawn unit."""
+    record = yaml.safe_load(DIRECT_RESISTOR.read_text())
+    unit = record["unit"]
+    found = tables.load_tables(TABLES, devices=[unit["model"]])
+    coefficients = mismatch.read(MISMATCH)
+    vdt = study.resistor_pair(found, unit["model"], 7.5e3, unit["l"], unit["nf"], 1.8)["corners"]["tt"]["vdt"]
+    null = study.null_sigma(unit["w"], unit["l"], unit["nf"], coefficients, unit["model"], vdt)
+    conductance = study.conductance_sigma(unit["w"], unit["l"], unit["nf"], coefficients, unit["model"], vdt)
+    assert null * 1e3 == pytest.approx(record["null_v_sigma_mv"], rel=0.15)
+    # A resistance's sigma is its conductance's, to first order
+    assert conductance * 100 == pytest.approx(record["r_pos_sigma_pct"], rel=0.15)
 
 
 def test_predicted_sigma_falls_with_current(sized):
@@ -83,6 +82,7 @@ def test_predicted_sigma_falls_with_current(sized):
     ("spec_peak_1v.yaml", "targets.peak_large: 1000 mV is past equation (2)"),
     ("spec_not_yaml.yaml", "not valid YAML"),
     ("spec_nokit.yaml", "kit: no nokit under PDK_ROOT"),
+    ("spec_supply_60ua.yaml", "no level meets the charge and supply budgets; the nearest, RA = 20 kOhm, fails supply"),
 ])
 def test_bad_specification(tmp_path, case, message):
     output = tmp_path / "sizing" / "sizes.json"

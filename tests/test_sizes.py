@@ -17,6 +17,14 @@ def table():
     return yaml.safe_load(STARTING.read_text())
 
 
+def set_cores(table, key, value):
+    """Both cores alike, and the trim units where they share M20's length or model."""
+    for name in ("M19", "M20", "M21", "M22"):
+        table["devices"][name][key] = value
+    if key in ("l", "model"):
+        table["trim"]["unit"][key] = value
+
+
 def error_of(data):
     with pytest.raises(sizes.SizesError) as caught:
         sizes.check(data)
@@ -57,8 +65,8 @@ def test_missing_device(table):
 
 
 def test_unknown_device_name(table):
-    table["devices"]["M21"] = table["devices"].pop("M20")
-    assert error_of(table).startswith("devices.M21: unknown device name")
+    table["devices"]["M25"] = table["devices"].pop("M20")
+    assert error_of(table).startswith("devices.M25: unknown device name")
 
 
 def test_unknown_key(table):
@@ -87,14 +95,12 @@ def test_width_just_below_minimum(table):
 
 
 def test_width_at_minimum(table):
-    table["devices"]["M19"]["w"] = 0.42
-    table["devices"]["M20"]["w"] = 0.42
+    set_cores(table, "w", 0.42)
     assert sizes.check(table)["devices"]["M19"]["w"] == 0.42
 
 
 def test_length_at_minimum(table):
-    table["devices"]["M19"]["l"] = 0.15
-    table["devices"]["M20"]["l"] = 0.15
+    set_cores(table, "l", 0.15)
     assert sizes.check(table)["devices"]["M20"]["l"] == 0.15
 
 
@@ -169,8 +175,7 @@ def test_mirror_needs_an_nfet(table):
 
 
 def test_mirror_of_lvt_devices_passes(table):
-    for name in ("M19", "M20"):
-        table["devices"][name]["model"] = "nfet_01v8_lvt"
+    set_cores(table, "model", "nfet_01v8_lvt")
     assert sizes.check(table)["devices"]["M20"]["model"] == "nfet_01v8_lvt"
 
 
@@ -187,8 +192,7 @@ def test_mirror_halves_must_match(table, key, diode, output):
 
 @pytest.mark.parametrize("units, passed", [(1, False), (3, False), (4, True)])
 def test_mirror_units_even(table, units, passed):
-    for name in ("M19", "M20"):
-        table["devices"][name]["units"] = units
+    set_cores(table, "units", units)
     if passed:
         assert sizes.check(table)["devices"]["M19"]["units"] == units
     else:
@@ -247,3 +251,66 @@ def test_write_keeps_unchanged_file(tmp_path):
     table["devices"]["MA1"]["w"] = 1.46
     assert sizes.write(table, target)
     assert sizes.load(target)["devices"]["MA1"]["w"] == 1.46
+
+
+# The rest of the rectifier's devices and the trim
+
+def test_negative_core_must_match(table):
+    table["devices"]["M22"]["w"] = 2.1
+    assert error_of(table) == ("devices.M22.w: the negative core must match the positive one, so M22 must match M20"
+                               " (2.1 against 2.0)")
+
+
+def test_output_mirror_needs_a_pfet(table):
+    for name in ("M23", "M24"):
+        table["devices"][name]["model"] = "nfet_01v8"
+    assert error_of(table).startswith("devices.M23.model: the output mirror sources from VDD, so it needs a pfet")
+
+
+def test_output_mirror_halves_must_match(table):
+    table["devices"]["M24"]["l"] = 2.0
+    assert error_of(table) == "devices.M24.l: the output mirror is 1:1, so M24 must match M23 (2.0 against 1.0)"
+
+
+def test_resistor_pairs_need_nfets(table):
+    table["devices"]["MR2"]["model"] = "pfet_01v8"
+    assert error_of(table) == "devices.MR2.model: mos_resistor is drawn with nfet_01v8 only, not pfet_01v8"
+
+
+def test_trim_is_required(table):
+    del table["trim"]
+    assert error_of(table) == "trim: missing"
+
+
+def test_trim_unit_shares_m20_length(table):
+    table["trim"]["unit"]["l"] = 2.0
+    assert error_of(table) == "trim.unit.l: the segments share M20's length (4 um), got 2"
+
+
+@pytest.mark.parametrize("code, passed", [(31, True), (32, False), (-1, False), (1.5, False)])
+def test_trim_nominal_code_range(table, code, passed):
+    table["trim"]["nominal_code"] = code
+    if passed:
+        assert sizes.check(table)["trim"]["nominal_code"] == code
+    else:
+        assert error_of(table).startswith("trim.nominal_code: expected a whole number from 0 to 31")
+
+
+def test_trim_segments_must_be_binary(table):
+    table["trim"]["segments"][2] = {"series": 3, "parallel": 1}
+    assert error_of(table) == "trim.segments[2]: weighs 0.333333 units, twice segment 1's 0.125 expected"
+
+
+def test_trim_segment_is_stack_or_parallel(table):
+    table["trim"]["segments"][4] = {"series": 2, "parallel": 2}
+    assert error_of(table) == "trim.segments[4]: a segment is a series stack or parallel devices, not both"
+
+
+def test_trim_segment_count(table):
+    table["trim"]["segments"].pop()
+    assert error_of(table) == "trim.segments: expected a list of 5 segments, LSB first"
+
+
+def test_trim_unit_below_minimum(table):
+    table["trim"]["unit"]["w"] = 0.41
+    assert error_of(table).startswith("trim.unit.w: 0.41 um is below the nfet_01v8 minimum")

@@ -26,8 +26,10 @@ def test_default_specification():
     checked = spec.load(SPEC)
     assert checked["targets"] == pytest.approx(
         {"vdd": 1.8, "peak_large": 0.1, "peak_small": 0.01, "load": 0.5e-12, "bandwidth": 10e6, "supply_max": 200e-6})
-    assert checked["design"]["ra"] == pytest.approx(10e3)
-    assert checked["design"]["resistor"]["l"] == pytest.approx(4.0)
+    assert checked["design"]["levels"] == pytest.approx([5e3, 7.5e3, 10e3, 14e3, 20e3])
+    assert checked["design"]["resistor"]["l"] == pytest.approx(8.0)
+    assert checked["budgets"]["turn_on"] == pytest.approx(50e-9)
+    assert checked["design"]["planning"]["catch"] == {"model": "nfet_01v8", "w": 4.0, "l": 0.5, "nf": 1}
     assert checked["trim_bits"] == 5
 
 
@@ -63,8 +65,32 @@ def test_unknown_key(data):
 
 
 def test_wrong_unit(data):
-    data["design"]["ra"] = "10 kF"
-    assert error_of(data) == "design.ra: '10 kF' is in F, expected Ohm"
+    data["design"]["levels"][1] = "10 kF"
+    assert error_of(data) == "design.levels[1]: '10 kF' is in F, expected Ohm"
+
+
+def test_level_listed_twice(data):
+    data["design"]["levels"].append("10 kOhm")
+    assert error_of(data) == "design.levels: a level is listed twice"
+
+
+@pytest.mark.parametrize("value, message", [
+    (0, "expected a plain number above zero"), ("0.15", "expected a plain number above zero"),
+    (float("nan"), "expected a plain number above zero"),
+])
+def test_budget_fraction_refused(data, value, message):
+    data["budgets"]["charge_loss"] = value
+    assert error_of(data) == f"budgets.charge_loss: {message}, got {value!r}"
+
+
+def test_fault_below_the_gain_row(data):
+    data["budgets"]["mirror_fault"] = 0.03
+    assert error_of(data) == "budgets.gain_error: must be below budgets.mirror_fault, or the fault can't fail the row"
+
+
+def test_planning_device_needs_its_fingers(data):
+    del data["design"]["planning"]["feed_sink"]["nf"]
+    assert error_of(data) == "design.planning.feed_sink.nf: missing"
 
 
 def test_small_peak_must_be_below_large(data):

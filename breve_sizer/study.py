@@ -1,0 +1,505 @@
+"""The current-level study: resistors, cores, output mirror, trim and supply at each signal level."""
+
+import math
+
+import numpy as np
+
+from breve_sizer import charge, equations, mismatch, sizes, tables, trim
+
+TYPICAL = "tt"
+CHARGE_CORNERS = ("ss_hot", "tt_hot", "ff_hot")
+
+# Core and output-mirror candidates: finger width and length in um, fingers a device. Every
+# candidate is drawn as two units, so the finger count is even.
+WIDTHS = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+LENGTHS = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
+FINGERS = (2, 4, 6, 8, 12, 16)
+UNITS = 2
+
+# Headroom, in V. BP at the peak stays FEED_HEADROOM under VDD for the feed source, M20 keeps
+# SATURATION over its VDSAT at S, the catch level stays at CATCH_FLOOR or above so that the feed
+# sink is saturated in the off half, and the output diode leaves OUTPUT_HEADROOM under it for S.
+FEED_HEADROOM = 0.3
+SATURATION = 0.1
+CATCH_FLOOR = 0.2
+OUTPUT_HEADROOM = 0.5
+
+# Gate area of one output-mirror device, in um2
+OUTPUT_AREA = 400.0
+
+# The node is tabulated up to the diode's gate voltage at this many times the peak
+TOP = 3.0
+
+# Of a sine's full-wave current, the share that reaches VDD beyond the feeds: M23 carries all
+# of it, and M24's current into RB lowers MB1's by about half as much
+SIGNAL_SUPPLY = 1.5
+
+# Feed source, feed sink copy and its PMOS mirror in class A all carry IQ on average
+FEED_BRANCHES = 4
+
+
+class StudyError(Exception):
+    """A level or specification that the study can't size; the message is one line."""
+
+
+# Picks and margins
+
+def worst(values):
+    """Key of the largest value; a tie goes to the first key."""
+    if not values:
+        raise StudyError("no values to pick the worst of")
+    return max(values, key=lambda name: values[name])
+
+
+def pick(*keys):
+    """Index of the smallest entry, comparing keys[0] first; a full tie goes to the lowest index."""
+    if not keys or len(keys[0]) == 0:
+        raise StudyError("no candidates to pick from")
+    return int(np.lexsort(tuple(np.asarray(key, dtype=float) for key in reversed(keys)))[0])
+
+
+def charge_margin(loss, limit):
+    return 1 - loss / limit
+
+
+def supply_margin(current, limit):
+    return 1 - current / limit
+
+
+def window_margin(room_below, fault):
+    """Margin of the trim window: the fault is caught while the least room below is under fault."""
+    return 1 - room_below / fault
+
+
+# Resistors
+
+def resistor_pair(found, model, target, l, nf, vdd):
+    """Finger width and per-corner figures of a pair whose resistance is target at tt."""
+    while True:
+        try:
+            w = equations.unit_width(found[model, TYPICAL], target, l, vdd, nf=nf)
+            break
+        except equations.EquationError as error:
+            widest = pair_resistance_limit(found[model, TYPICAL], l, vdd, nf)
+            if target < widest and nf < 16:
+                nf *= 2
+                continue
+            raise StudyError(f"resistor: {error}") from None
+    corners = {}
+    for corner in tables.CORNERS:
+        resistance, point = equations.pair_resistance(found[model, corner], w, l, vdd, nf)
+        corners[corner] = {"ra_ohm": resistance, **point}
+    return {"model": model, "w": w, "l": l, "nf": nf, "corners": corners}
+
+
+def pair_resistance_limit(table, l, vdd, nf):
+    return equations.pair_resistance(table, float(table.axes["w"][-1]), l, vdd, nf)[0]
+
+
+def _narrow(w, l, grid=0.01, longest=16.0):
+    """The replica: half as wide and twice as long where the table reaches, so the same gate area."""
+    if 2 * l <= longest and w / 2 >= 0.5:
+        return round(math.floor(w / 2 / grid + 1e-9) * grid, 6), 2 * l
+    return w, l
+
+
+def null_sigma(w, l, nf, coefficients, model, vdt):
+    """Signed sigma of a pair's null voltage, in V: half the VT difference and a quarter of VDT x beta."""
+    vt = mismatch.vt_coefficient(coefficients, model, w, l)
+    root = math.sqrt(w * l * nf)
+    beta = coefficients["devices"][model]["A_beta_pct_um"] * 1e-2
+    return math.hypot(vt / (2 * root), vdt * beta / (4 * root))
+
+
+def conductance_sigma(w, l, nf, coefficients, model, vdt):
+    """Signed sigma of a pair's conductance, as a fraction."""
+    vt = mismatch.vt_coefficient(coefficients, model, w, l)
+    root = math.sqrt(w * l * nf)
+    beta = coefficients["devices"][model]["A_beta_pct_um"] * 1e-2
+    return math.hypot(vt / (2 * vdt * root), beta / (2 * root))
+
+
+# Mirrors
+
+def _candidates():
+    return np.array([(w, l, f) for w in WIDTHS for l in LENGTHS for f in FINGERS], dtype=float)
+
+
+def _diode(table, w, l, fingers, current):
+    return equations.diode_gate_voltages(table, w, l, current / fingers)
+
+
+def _carries(table, w, l, fingers, current):
+    """Candidates whose diode reaches current within the table's gate voltages."""
+    top = float(min(table.axes["vgs"][-1], table.axes["vds"][-1]))
+    return table.lookup_array("id_w", l, w, top, top) * w * fingers >= current
+
+
+def _output_mirror(found, model, peaks, vdd, vout, coefficients):
+    """The PMOS pair at S with the least ratio sigma under the area cap and the headroom."""
+    grid = _candidates()
+    w, l, fingers = grid.T
+    keep = w * l * fingers <= OUTPUT_AREA
+    for corner, peak in peaks.items():
+        keep &= _carries(found[model, corner], w, l, fingers, peak)
+    w, l, fingers = w[keep], l[keep], fingers[keep]
+    gates, ratios = {}, {}
+    for corner, peak in peaks.items():
+        table = found[model, corner]
+        gates[corner] = _diode(table, w, l, fingers, peak)
+        drain = np.clip(vdd - vout, 0.1, 1.8)
+        ratios[corner] = (table.lookup_array("id_w", l, w, gates[corner], drain)
+                          / table.lookup_array("id_w", l, w, gates[corner], gates[corner]))
+    fits = np.all([gates[corner] <= vdd - OUTPUT_HEADROOM for corner in peaks], axis=0)
+    if not np.any(fits):
+        raise StudyError(f"output: no {model} mirror under {OUTPUT_AREA:g} um2 leaves {OUTPUT_HEADROOM:g} V for S")
+    table = found[model, TYPICAL]
+    gm_id = table.lookup_array("gm_id", l, w, gates[TYPICAL], gates[TYPICAL])
+    sigma = np.array([mismatch.mirror_ratio_sigma(g, a, coefficients, model, width, length)
+                      for g, a, width, length in zip(gm_id, w * l * fingers, w, l)])
+    best = pick(np.where(fits, sigma, np.inf), w * l * fingers)
+    return {
+        "model": model, "w": float(w[best]), "l": float(l[best]), "fingers": int(fingers[best]),
+        "sigma": float(sigma[best]),
+        "vsg": {corner: float(gates[corner][best]) for corner in peaks},
+        "ratio": {corner: float(ratios[corner][best]) for corner in peaks},
+    }
+
+
+def _planning(spec):
+    planning = spec["design"]["planning"]
+    return {name: dict(planning[name]) for name in ("feed_source", "feed_sink", "clip_copy", "catch")}
+
+
+def _extra_capacitance(found, devices, corner, voltages, vdd):
+    """Drain capacitance of the planning devices on the node at each tabulated voltage.
+
+    Each drain counts with its gate off. In saturation a drain's own capacitance is little more
+    than its junction and overlap, so the off value stands for it, and a bench can hold the
+    same devices off without their currents.
+    """
+    total = np.zeros_like(voltages)
+    for device in devices.values():
+        table = found[device["model"], corner]
+        drain = np.clip(vdd - voltages if device["model"].startswith("p") else voltages, 0.1, 1.8)
+        total = total + device["w"] * device["nf"] * table.lookup_array("cdd_w", device["l"], device["w"], 0.1,
+                                                                        drain)
+    return total
+
+
+def _feed_sigma(found, devices, coefficients, current):
+    """Ratio sigma of the positive feed copy and of the negative one with its PMOS mirror."""
+    values = {}
+    for name in ("feed_source", "feed_sink"):
+        device = devices[name]
+        table = found[device["model"], TYPICAL]
+        gate = equations.diode_gate_voltage(table, device["w"], device["l"], current / device["nf"])
+        gm_id = table.lookup("gm_id", device["l"], device["w"], gate, gate)
+        values[name] = mismatch.mirror_ratio_sigma(gm_id, device["w"] * device["l"] * device["nf"], coefficients,
+                                                   device["model"], device["w"], device["l"])
+    return values["feed_source"], math.hypot(values["feed_source"], values["feed_sink"])
+
+
+def _charge(found, model, w, l, fingers, segment_w, peaks, gates, catches, output, planning, vdd, frequency):
+    """Charge loss and swing bound of each candidate core at each low-current (hot) corner."""
+    width = (fingers * w)[:, None]
+    segment_w = np.asarray(segment_w, dtype=float)[:, None]
+    span = np.linspace(0.0, 1.0, charge.POINTS)
+    rows = np.arange(len(w))
+    works = {}
+    for corner in CHARGE_CORNERS:
+        table = found[model, corner]
+        top = _diode(table, w, l, fingers, TOP * peaks[corner])
+        voltages = catches[corner][:, None] + (top - catches[corner])[:, None] * span[None, :]
+        drain = vdd - output["vsg"][corner]
+        capacitance = (width * (table.lookup_array("cdiode_w", l[:, None], w[:, None], voltages, voltages)
+                                + table.lookup_array("cgg_w", l[:, None], w[:, None], voltages, drain))
+                       + segment_w * table.lookup_array("cgg_w", l[:, None], w[:, None], voltages, drain)
+                       + _extra_capacitance(found, planning, corner, voltages, vdd))
+        currents = width * table.lookup_array("id_w", l[:, None], w[:, None], voltages, voltages)
+        losses, ends = charge.loss(currents, charge.node_charge(voltages, capacitance), peaks[corner], frequency,
+                                   frequency / 100)
+        swing = gates[corner] - catches[corner]
+        peak_index = np.clip(np.searchsorted(span, swing / (top - catches[corner])), 0, charge.POINTS - 1)
+        peak_capacitance = capacitance[rows, peak_index]
+        works[corner] = {
+            "loss": losses,
+            "bound": math.pi * frequency * peak_capacitance * swing / peaks[corner],
+            "capacitance": peak_capacitance,
+            "end": np.array([np.interp(end, np.arange(charge.POINTS), row) for end, row in zip(ends, voltages)]),
+        }
+    return works
+
+
+def _simulated_trim(core, main, entry, conditions, gains, sigma, bits, kit, attempts=4):
+    """The trim on simulated segment weights, its unit widened until it covers 3 sigma again.
+
+    Each attempt widens the unit by the share that the worst room falls short of 3 sigma.
+    """
+    for _ in range(attempts):
+        try:
+            weights = trim.simulated_weights(core, entry["unit_w"], entry["segments"], conditions, kit)
+        except tables.TableError as error:
+            raise StudyError(f"trim weights: {error}") from None
+        settled = trim.settle(main, entry, gains, sigma, bits, weights)
+        if settled["covers"]:
+            return settled
+        least = min(min(settled["room_below"].values()), min(settled["room_above"].values()))
+        scale = 3 * sigma / max(least, 1e-3)
+        width = math.ceil(entry["unit_w"] * max(scale, 1.02) / sizes.WIDTH_GRID) * sizes.WIDTH_GRID
+        entry = dict(entry, unit_w=round(width, 6), unit=width / entry["series"],
+                     drawn_w=trim.devices(entry["series"], bits) * width)
+    return settled
+
+
+# One level
+
+def level(spec, found, coefficients, target, simulate=False):
+    """Every budget at one signal level, with the core chosen for it.
+
+    With simulate, the chosen trim's segment weights come from ngspice; without, from 1/n.
+    """
+    targets, budgets, design = spec["targets"], spec["budgets"], spec["design"]
+    vdd, peak_voltage, bits = targets["vdd"], targets["peak_large"], spec["trim_bits"]
+    unit = design["resistor"]
+    codes = (1 << bits) - 1
+
+    resistor = resistor_pair(found, unit["model"], target, unit["l"], unit["nf"], vdd)
+    peaks = {corner: peak_voltage / point["ra_ohm"] for corner, point in resistor["corners"].items()}
+    vout = vdd / 2 + peak_voltage
+    output = _output_mirror(found, design["output"]["model"], peaks, vdd, vout, coefficients)
+    planning = _planning(spec)
+
+    # Core candidates that fit the headroom at every corner
+    grid = _candidates()
+    w, l, fingers = grid.T
+    model = design["core"]["model"]
+    keep = np.ones(len(w), dtype=bool)
+    for corner in CHARGE_CORNERS:
+        keep &= _carries(found[model, corner], w, l, fingers, TOP * peaks[corner])
+    for corner, peak in peaks.items():
+        keep &= _carries(found[model, corner], w, l, fingers, peak)
+    w, l, fingers = w[keep], l[keep], fingers[keep]
+    gates, catches, ratios, saturated = {}, {}, {}, []
+    for corner, peak in peaks.items():
+        table = found[model, corner]
+        gates[corner] = _diode(table, w, l, fingers, peak)
+        catches[corner] = _diode(table, w, l, fingers, budgets["turn_on"]) - budgets["catch_below"]
+        drain = vdd - output["vsg"][corner]
+        ratios[corner] = (table.lookup_array("id_w", l, w, gates[corner], drain)
+                          / table.lookup_array("id_w", l, w, gates[corner], gates[corner]))
+        vdsat = table.lookup_array("vdsat", l, w, gates[corner], drain)
+        saturated.append((gates[corner] <= vdd - FEED_HEADROOM) & (drain >= vdsat + SATURATION)
+                         & (catches[corner] >= CATCH_FLOOR))
+    fits = np.all(saturated, axis=0)
+    if not np.any(fits):
+        raise StudyError(f"RA = {target / 1e3:g} kOhm: no core candidate fits the headroom at every corner")
+    w, l, fingers = w[fits], l[fits], fingers[fits]
+    gates = {corner: values[fits] for corner, values in gates.items()}
+    catches = {corner: values[fits] for corner, values in catches.items()}
+    ratios = {corner: values[fits] for corner, values in ratios.items()}
+
+    # Gain sigma of each half, with every term that the trim has to cover
+    typical = found[model, TYPICAL]
+    gm_id = typical.lookup_array("gm_id", l, w, gates[TYPICAL], gates[TYPICAL])
+    core_sigma = np.array([mismatch.mirror_ratio_sigma(g, a, coefficients, model, width, length)
+                           for g, a, width, length in zip(gm_id, w * l * fingers, w, l)])
+    vdt = resistor["corners"][TYPICAL]["vdt"]
+    rnull = null_sigma(resistor["w"], resistor["l"], resistor["nf"], coefficients, resistor["model"], vdt)
+    replica_w, replica_l = _narrow(resistor["w"], resistor["l"])
+    replica_null = null_sigma(replica_w, replica_l, resistor["nf"], coefficients, resistor["model"], vdt)
+    resistance = math.sqrt(2) * conductance_sigma(resistor["w"], resistor["l"], resistor["nf"], coefficients,
+                                                  resistor["model"], vdt)
+    iq = {corner: budgets["iq_over_peak"] * peak for corner, peak in peaks.items()}
+    feed_positive, feed_negative = _feed_sigma(found, planning, coefficients, iq[TYPICAL])
+    offset_positive = math.sqrt(2) * rnull / peak_voltage
+    offset_negative = math.sqrt(2 * rnull ** 2 + 4 * replica_null ** 2) / peak_voltage
+    shared = output["sigma"] ** 2 + resistance ** 2
+    sigma_positive = np.sqrt(core_sigma ** 2 + shared + feed_positive ** 2 + offset_positive ** 2)
+    sigma_negative = np.sqrt(core_sigma ** 2 + shared + feed_negative ** 2 + offset_negative ** 2)
+    sigma = np.maximum(sigma_positive, sigma_negative)
+
+    # Trim of each candidate, on the untrimmed gain per corner relative to tt
+    gains = {corner: ratios[corner] * output["ratio"][corner] for corner in peaks}
+    relative = {corner: gains[corner] / gains[TYPICAL] for corner in peaks}
+    trims = []
+    for index in range(len(w)):
+        try:
+            trims.append(trim.design(fingers[index] * w[index], {corner: float(values[index])
+                                                                 for corner, values in relative.items()},
+                                     float(sigma[index]), bits))
+        except trim.TrimError:
+            trims.append(None)
+    # Any segment can be on at one corner or another once mismatch is counted, so every segment's
+    # gate loads the node
+    frequency = targets["bandwidth"]
+    segment_w = np.array([entry["drawn_w"] if entry else 0.0 for entry in trims])
+    works = _charge(found, model, w, l, fingers, segment_w, peaks, gates, catches, output, planning, vdd, frequency)
+    losses = np.max([works[corner]["loss"] for corner in CHARGE_CORNERS], axis=0)
+
+    # Budgets of each candidate
+    fault = trim.fault_room(budgets["mirror_fault"], budgets["gain_error"])
+    charge_margins = charge_margin(losses, budgets["charge_loss"])
+    window_margins = np.array([window_margin(min(entry["room_below"].values()), fault) if entry else -np.inf
+                               for entry in trims])
+    # Candidates that meet the charge budget come first, then the larger of the two margins' least
+    score = np.minimum(charge_margins, window_margins)
+    best = pick(charge_margins < 0, -score, w * l * fingers)
+    chosen = trims[best]
+    if chosen is None:
+        raise StudyError(f"RA = {target / 1e3:g} kOhm: no core candidate has a drawable trim")
+
+    # The search takes a stack of n units as 1/n of one. Long stacks carry less than that, so the
+    # chosen trim's weights come from an operating point of every segment at each corner, and
+    # the nominal code, rooms and window are worked again on them.
+    main = fingers[best] * w[best]
+    core = {"model": model, "w": float(w[best]), "l": float(l[best]), "nf": int(fingers[best]) // UNITS,
+            "units": UNITS}
+    gains_best = {corner: float(values[best]) for corner, values in relative.items()}
+    if simulate:
+        conditions = {corner: (float(gates[corner][best]), vdd - output["vsg"][corner]) for corner in peaks}
+        chosen = _simulated_trim(core, main, chosen, conditions, gains_best, float(sigma[best]), bits, spec["kit"])
+    else:
+        weights = {corner: [chosen["unit"] * (1 << bit) for bit in range(bits)] for corner in peaks}
+        chosen = trim.settle(main, chosen, gains_best, float(sigma[best]), bits, weights)
+    chosen["simulated"] = simulate
+
+    # A widened unit adds gate to the node, so the chosen core's charge is worked again
+    pick_one = np.array([best])
+    works_best = _charge(found, model, w[pick_one], l[pick_one], fingers[pick_one],
+                         [trim.devices(chosen["series"], bits) * chosen["unit_w"]], peaks,
+                         {corner: values[pick_one] for corner, values in gates.items()},
+                         {corner: values[pick_one] for corner, values in catches.items()}, output, planning, vdd,
+                         frequency)
+    works = {corner: {key: np.array(values) for key, values in work.items()} for corner, work in works.items()}
+    for corner, work in works_best.items():
+        for key, values in work.items():
+            works[corner][key][best] = values[0]
+    losses[best] = max(work["loss"][0] for work in works_best.values())
+    charge_margins[best] = charge_margin(losses[best], budgets["charge_loss"])
+    charge_corner = worst({corner: float(work["loss"][best]) for corner, work in works.items()})
+    if chosen["covers"]:
+        window_margins[best] = window_margin(min(chosen["room_below"].values()), fault)
+    else:
+        shortfall = min(min(chosen["room_below"].values()), min(chosen["room_above"].values())) - 3 * sigma[best]
+        window_margins[best] = min(-1e-9, shortfall / fault)
+
+    # RB corrects the design point's gain at the nominal code, drawn from the RA unit
+    total = trim.width_at(main, chosen["unit"], chosen["nominal_code"], chosen["weights"][TYPICAL])
+    correction = main / total / float(gains[TYPICAL][best])
+    rb = resistor_pair(found, unit["model"], target * correction, unit["l"], resistor["nf"], vdd)
+    replica = {"model": unit["model"], "w": replica_w, "l": replica_l, "nf": resistor["nf"]}
+    replica["corners"] = {corner: equations.operating_point(found[unit["model"], corner], replica_w, replica_l,
+                                                            vdd, resistor["nf"])
+                          for corner in tables.CORNERS}
+
+    # Supply at every corner; the budget's corner is the worst
+    planning_currents = design["planning"]
+    supplies = {}
+    for corner, peak in peaks.items():
+        branches = {
+            "RA pair": resistor["corners"][corner]["current"],
+            "RB pair": rb["corners"][corner]["current"],
+            "VREF replica": replica["corners"][corner]["current"],
+            "feeds (4 IQ)": FEED_BRANCHES * iq[corner],
+            "signal": SIGNAL_SUPPLY * 2 / math.pi * peak,
+            "IBIAS and its PMOS reference": 2 * planning_currents["ibias"],
+            "OTA (twice its tail)": 2 * planning_currents["ota_tail"],
+            "catch (two a half)": 4 * planning_currents["catch_bias"],
+        }
+        supplies[corner] = {"branches": branches, "total": sum(branches.values())}
+    supply_corner = worst({corner: entry["total"] for corner, entry in supplies.items()})
+    supply = supplies[supply_corner]["total"]
+
+    # Output offset from RB's null against the replica's
+    rb_null = null_sigma(rb["w"], rb["l"], rb["nf"], coefficients, rb["model"], vdt)
+    offset = math.hypot(rb_null, replica_null)
+    small_mean = 2 / math.pi * targets["peak_small"]
+
+    return {
+        "ra_ohm": target,
+        "resistor": resistor,
+        "rb": rb,
+        "replica": replica,
+        "core": core,
+        "output": output,
+        "planning": planning,
+        "trim": chosen,
+        "peaks": peaks,
+        "iq": iq,
+        "catch_level": {corner: float(values[best]) for corner, values in catches.items()},
+        "gate": {corner: float(values[best]) for corner, values in gates.items()},
+        "gain_untrimmed": {corner: float(values[best]) for corner, values in relative.items()},
+        "core_ratio": {corner: float(values[best]) for corner, values in ratios.items()},
+        "candidates": int(fits.sum()),
+        "sigma": {
+            "core": float(core_sigma[best]), "output": output["sigma"], "resistance": resistance,
+            "feed_positive": feed_positive, "feed_negative": feed_negative,
+            "offset_positive": offset_positive, "offset_negative": offset_negative,
+            "positive": float(sigma_positive[best]), "negative": float(sigma_negative[best]),
+            "half": float(sigma[best]),
+        },
+        "charge": {
+            "corner": charge_corner, "frequency": frequency, "loss": float(losses[best]),
+            "bound": float(works[charge_corner]["bound"][best]),
+            "capacitance_f": float(works[charge_corner]["capacitance"][best]),
+            "swing_v": float(gates[charge_corner][best] - catches[charge_corner][best]),
+            "end_v": float(works[charge_corner]["end"][best]),
+            "catch_v": float(catches[charge_corner][best]),
+            "corners": {corner: {"loss": float(work["loss"][best]), "bound": float(work["bound"][best])}
+                        for corner, work in works.items()},
+        },
+        "supply": {"corner": supply_corner, "total": supply, "corners": supplies},
+        "offset": {"rb_null": rb_null, "replica_null": replica_null, "sigma": offset,
+                   "share": offset / small_mean},
+        "fault_room": fault,
+        "margins": {"charge": float(charge_margins[best]), "window": float(window_margins[best]),
+                    "supply": supply_margin(supply, targets["supply_max"])},
+    }
+
+
+# Choice
+
+BUDGETS = ("charge", "window", "supply")
+BINDING = ("charge", "supply")
+
+
+def meets(margins, names=BUDGETS):
+    return all(margins[name] >= 0 for name in names)
+
+
+def choose(results):
+    """The level that meets every budget with the most margin, else the binding ones; ties go to the lower RA.
+
+    Returns (result, met) where met is False when only the binding budgets hold, so the trim
+    window fails and the mis-sized mirror fault stays a miss.
+    """
+    if not results:
+        raise StudyError("no levels to choose from")
+
+    def rank(result, names):
+        return (min(result["margins"][name] for name in names), -result["ra_ohm"])
+
+    full = [result for result in results if meets(result["margins"])]
+    if full:
+        return max(full, key=lambda result: rank(result, BUDGETS)), True
+    binding = [result for result in results if meets(result["margins"], BINDING)]
+    if binding:
+        return max(binding, key=lambda result: rank(result, ("window",))), False
+    best = max(results, key=lambda result: rank(result, BINDING))
+    failing = [name for name in BINDING if best["margins"][name] < 0]
+    words = ", ".join(f"{name} by {-best['margins'][name] * 100:.1f}%" for name in failing)
+    raise StudyError(f"no level meets the charge and supply budgets; the nearest, RA = {best['ra_ohm'] / 1e3:g} kOhm,"
+                     f" fails {words}")
+
+
+def run(spec, found, coefficients):
+    """Every level on ideal segment weights, then the choice again until the chosen level's are simulated."""
+    results = [level(spec, found, coefficients, target) for target in spec["design"]["levels"]]
+    for _ in range(len(results)):
+        chosen, met = choose(results)
+        if chosen["trim"]["simulated"]:
+            return results, chosen, met
+        index = results.index(chosen)
+        results[index] = level(spec, found, coefficients, chosen["ra_ohm"], simulate=True)
+    raise StudyError("the choice did not settle on a level with simulated trim weights")

@@ -1,0 +1,49 @@
+# Specification with a 60 uA supply limit, which no current level meets
+kit: sky130A
+
+# The specification's targets
+targets:
+  vdd: 1.8 V
+  peak_large: 100 mV
+  peak_small: 10 mV
+  load: 0.5 pF
+  bandwidth: 10 MHz
+  supply_max: 60 uA
+trim_bits: 5
+
+# Budgets of the current-level study. The charge loss is the share of a half's mean lost at
+# BP and BN at the bandwidth target, which leaves the rest for the follower. IQ covers the
+# largest input current by iq_over_peak. The catch holds the off core catch_below under
+# the diode's gate voltage at turn_on. The mis-sized mirror fault widens M20 by
+# mirror_fault and must then fail the gain row, which allows gain_error.
+budgets:
+  charge_loss: 0.15
+  iq_over_peak: 1.3
+  turn_on: 50 nA
+  catch_below: 125 mV
+  mirror_fault: 0.08
+  gain_error: 0.03
+
+# Design choices. Each level is a signal current level, given as RA at tt 27 C; the study
+# sizes the resistors, cores, output mirror and trim at each and picks one.
+design:
+  levels: [5 kOhm, 7.5 kOhm, 10 kOhm, 14 kOhm, 20 kOhm]
+  resistor:
+    model: nfet_01v8
+    l: 8 um
+    nf: 1
+  core:
+    model: nfet_01v8
+  output:
+    model: pfet_01v8
+
+  # Planning values for the parts that the input path sizes later: the devices on BP and BN
+  # besides the core, and the bias currents
+  planning:
+    feed_source: {model: pfet_01v8, w: 8 um, l: 4 um, nf: 2}
+    feed_sink: {model: nfet_01v8, w: 8 um, l: 4 um, nf: 2}
+    clip_copy: {model: nfet_01v8, w: 2 um, l: 2 um, nf: 1}
+    catch: {model: nfet_01v8, w: 4 um, l: 0.5 um, nf: 1}
+    ibias: 2 uA
+    ota_tail: 4 uA
+    catch_bias: 2 uA

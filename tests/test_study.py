@@ -1,0 +1,388 @@
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import spice
+from breve_sizer import charge, render, spec, study, tables, trim
+from conftest import run_engine
+
+ROOT = Path(__file__).resolve().parent.parent
+SPECS = ROOT / "tests" / "cases" / "specs"
+MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def _device(name, drain, gate, source, body, model, w, l):
+    area, perimeter = w * tables.DIFFUSION, 2 * (w + tables.DIFFUSION)
+    return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} W={w:g} L={l:g} nf=1"
+            f" ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
+
+
+def core_alone(level, frequency, clamp=1e-2):
+    """The chosen core at the charge corner: a sine into the diode, its reverse half into an ideal clamp.
+
+    The node holds what the engine counts on it: M19, M20 and every trim segment, drains at S, and
+    the planning devices' drains held off.
+    """
+    corner = level["charge"]["corner"]
+    process, temperature = tables.CORNERS[corner]
+    core, segments = level["core"], level["trim"]
+    vs = 1.8 - level["output"]["vsg"][corner]
+    period = 1 / frequency
+    lines = [
+        "* core alone: charge lost at the diode node",
+        f".lib {spice.pdk_root() / MODELS} {process}",
+        f".temp {temperature}",
+        f"Iin 0 bp SIN(0 {level['peaks'][corner]:g} {frequency:g})",
+        f"Bclamp 0 bp I = {clamp:g} * max(0, {level['charge']['catch_v']:.6g} - v(bp))",
+        f"Vs s 0 {vs:.6g}",
+        "Vdd vdd 0 1.8",
+    ]
+    for finger in range(core["nf"] * core["units"]):
+        lines.append(_device(f"d{finger}", "bp", "bp", "0", "0", core["model"], core["w"], core["l"]))
+        lines.append(_device(f"o{finger}", "s", "bp", "0", "0", core["model"], core["w"], core["l"]))
+    for bit, part in enumerate(segments["segments"]):
+        for copy in range(part["parallel"]):
+            nodes = ["0"] + [f"t{bit}_{copy}_{step}" for step in range(1, part["series"])] + ["s"]
+            for step in range(part["series"]):
+                lines.append(_device(f"t{bit}_{copy}_{step}", nodes[step + 1], "bp", nodes[step], "0", core["model"],
+                                     segments["unit_w"], core["l"]))
+    for name, device in level["planning"].items():
+        rail = "vdd" if device["model"].startswith("p") else "0"
+        for finger in range(device["nf"]):
+            lines.append(_device(f"{name}{finger}", "bp", rail, rail, rail, device["model"], device["w"], device["l"]))
+    lines += [
+        ".control",
+        f"tran {period / 1000:g} {2 * period:g} 0 {period / 1000:g}",
+        f"meas tran mean_current avg i(vs) from={period:g} to={2 * period:g}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def simulated_loss(sized):
+    level = sized[1]["level"]
+    means = {}
+    for frequency in (level["charge"]["frequency"], level["charge"]["frequency"] / 100):
+        output = spice.simulate(core_alone(level, frequency), name="core_alone")
+        found = re.findall(r"^mean_current\s*=\s*(\S+)\s+from=", output, re.MULTILINE)
+        assert len(found) == 1, output[-2000:]
+        means[frequency] = -float(found[0])
+    high, low = sorted(means, reverse=True)
+    return 1 - means[high] / means[low], means
+
+
+def test_charge_loss_against_core_alone(sized, simulated_loss):
+    """The engine's loss within a third of the transient's, so a factor of 2 either way fails."""
+    estimate = sized[1]["level"]["charge"]["loss"]
+    simulated, means = simulated_loss
+    assert all(value > 0 for value in means.values())
+    assert abs(estimate / simulated - 1) <= 1 / 3, (estimate, simulated)
+
+
+def test_swing_bound_lies_above_the_loss(sized, simulated_loss):
+    """The catch-to-peak swing overstates the loss, because most of the charge comes back as the current falls."""
+    bound = sized[1]["level"]["charge"]["bound"]
+    assert bound > simulated_loss[0]
+
+
+def test_mean_at_100khz_is_the_half_wave_mean(sized, simulated_loss):
+    """At 100 kHz the output is the half-wave mean, scaled by M20's drain and all of its segments."""
+    level = sized[1]["level"]
+    corner, core, segments = level["charge"]["corner"], level["core"], level["trim"]
+    main = core["w"] * core["nf"] * core["units"]
+    scale = level["core_ratio"][corner] * (main + sum(segments["weights"][corner])) / main
+    low = min(simulated_loss[1])
+    assert simulated_loss[1][low] == pytest.approx(level["peaks"][corner] / math.pi * scale, rel=0.02)
+
+
+# Standing currents against operating points
+
+def _pair_lines(prefix, entry, node):
+    lines = []
+    for finger in range(entry["nf"]):
+        lines.append(_device(f"{prefix}1_{finger}", "vdd", "vdd", node, node, entry["model"], entry["w"], entry["l"]))
+        lines.append(_device(f"{prefix}2_{finger}", node, node, "0", "0", entry["model"], entry["w"], entry["l"]))
+    return lines
+
+
+def _operating_point(lines, corner):
+    process, temperature = tables.CORNERS[corner]
+    deck = "\n".join([
+        "* standing currents at the null",
+        f".lib {spice.pdk_root() / MODELS} {process}",
+        f".temp {temperature}",
+        "Vdd vdd 0 1.8",
+        *lines,
+        ".control",
+        "op",
+        "let supply = -i(vdd)",
+        "print supply",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    return spice.collect(spice.simulate(deck, name="standing"), expect=("supply",))["supply"]
+
+
+def test_pair_standing_current_against_operating_point(sized):
+    level = sized[1]["level"]
+    corner = level["supply"]["corner"]
+    measured = _operating_point(_pair_lines("a", level["resistor"], "x"), corner)
+    assert level["resistor"]["corners"][corner]["current"] == pytest.approx(measured, rel=0.05)
+
+
+def test_pairs_and_bias_branches_against_operating_point(sized):
+    """Every branch but the signal, built from an NMOS diode on IBIAS and mirrors of it."""
+    level = sized[1]["level"]
+    corner = level["supply"]["corner"]
+    branches = level["supply"]["corners"][corner]["branches"]
+    unit = spec.load(ROOT / "spec" / "rectifier.yaml")["design"]["planning"]["ibias"]
+    lines = _pair_lines("a", level["resistor"], "xa") + _pair_lines("b", level["rb"], "xb")
+    lines += _pair_lines("r", level["replica"], "xr")
+    lines += [f"Ibias vdd nb {unit:g}", _device("n0", "nb", "nb", "0", "0", "nfet_01v8", 2, 2)]
+
+    # Each IBIAS copy draws from VDD through a PMOS diode of its own
+    copies = round((branches["IBIAS and its PMOS reference"] + branches["OTA (twice its tail)"]
+                    + branches["catch (two a half)"]) / unit) - 1
+    for copy in range(copies):
+        lines.append(_device(f"n{copy + 1}", f"p{copy}", "nb", "0", "0", "nfet_01v8", 2, 2))
+        lines.append(_device(f"p{copy}", f"p{copy}", f"p{copy}", "vdd", "vdd", "pfet_01v8", 4, 2))
+
+    # The feed sources copy a PMOS diode of five 4/2 um fingers on IBIAS into nodes held at
+    # mid-rail, with as many fingers as their ratio needs
+    lines += [_device("nq", "pq", "nb", "0", "0", "nfet_01v8", 2, 2),
+              f"Xpq pq pq vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=5"]
+    fingers = round(5 * branches["feeds (4 IQ)"] / study.FEED_BRANCHES / unit)
+    for feed in range(study.FEED_BRANCHES):
+        lines.append(f"Xq{feed} f{feed} pq vdd vdd sky130_fd_pr__pfet_01v8 W={4 * fingers} L=2 nf={fingers}")
+        lines.append(f"Vf{feed} f{feed} 0 0.9")
+    measured = _operating_point(lines, corner)
+
+    # The PMOS diode of the feeds draws one IBIAS more than the estimate holds
+    estimate = sum(value for name, value in branches.items() if name != "signal") + unit
+    assert estimate == pytest.approx(measured, rel=0.15)
+
+
+# The choice
+
+def _result(ra, charge_margin, window_margin, supply_margin):
+    return {"ra_ohm": ra, "margins": {"charge": charge_margin, "window": window_margin, "supply": supply_margin}}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choice_takes_the_most_margin(reverse):
+    results = [_result(5e3, 0.3, 0.1, -0.1), _result(10e3, 0.2, 0.05, 0.3), _result(20e3, 0.05, 0.2, 0.6)]
+    results = results[::-1] if reverse else results
+    chosen, met = study.choose(results)
+    assert (chosen["ra_ohm"], met) == (10e3, True)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choice_tie_goes_to_the_lower_level(reverse):
+    results = [_result(7.5e3, 0.2, 0.2, 0.2), _result(14e3, 0.2, 0.2, 0.2)]
+    chosen, _ = study.choose(results[::-1] if reverse else results)
+    assert chosen["ra_ohm"] == 7.5e3
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_choice_without_the_window_keeps_the_binding_budgets(reverse):
+    results = [_result(5e3, 0.3, -0.01, -0.1), _result(10e3, 0.2, -0.4, 0.3), _result(14e3, 0.1, -0.3, 0.4)]
+    chosen, met = study.choose(results[::-1] if reverse else results)
+    assert (chosen["ra_ohm"], met) == (14e3, False)
+
+
+def test_no_level_names_the_failing_budget():
+    results = [_result(5e3, 0.3, 0.1, -0.1), _result(20e3, -0.02, 0.1, 0.5)]
+    with pytest.raises(study.StudyError, match=r"RA = 20 kOhm, fails charge by 2\.0%"):
+        study.choose(results)
+
+
+def test_choice_of_nothing():
+    with pytest.raises(study.StudyError):
+        study.choose([])
+
+
+def test_choice_with_levels_reversed(sized, tmp_path):
+    """The engine on the default specification with its levels listed in reverse order."""
+    result = run_engine(SPECS / "spec_levels_reversed.yaml", tmp_path / "sizes.json")
+    assert result.returncode == 0, result.stderr
+    reversed_predictions = json.loads((tmp_path / "predictions.json").read_text())
+    assert reversed_predictions["study"]["chosen_ohm"] == sized[1]["study"]["chosen_ohm"]
+    assert json.loads((tmp_path / "sizes.json").read_text())["devices"] == sized[0]["devices"]
+
+
+# Each budget just past its limit, both ways
+
+@pytest.mark.parametrize("loss, meets", [(0.1499, True), (0.1501, False)])
+def test_charge_budget_edge(loss, meets):
+    assert (study.charge_margin(loss, 0.15) >= 0) == meets
+
+
+@pytest.mark.parametrize("current, meets", [(199.9e-6, True), (200.1e-6, False)])
+def test_supply_budget_edge(current, meets):
+    assert (study.supply_margin(current, 200e-6) >= 0) == meets
+
+
+def test_fault_room_by_hand():
+    # An 8% wider M20 at code 0 gives 1.08 main / (main + c0 u); the gain row allows 3%
+    assert trim.fault_room(0.08, 0.03) == pytest.approx(1.08 / 1.03 - 1)
+
+
+@pytest.mark.parametrize("room, caught", [(0.0485, True), (0.0486, False)])
+def test_window_edge(room, caught):
+    fault = trim.fault_room(0.08, 0.03)
+    assert (study.window_margin(room, fault) > 0) == caught
+    # The same case by the fault itself: the widened core's gain at code 0 against the row
+    main, unit = 1.0, 0.01
+    code = round(room * main / unit, 6)
+    gain = 1.08 * main / (main + code * unit)
+    assert (gain > 1.03) == caught
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_cold"), ("ff_cold", "tt")])
+def test_supply_worst_corner_in_both_orders(order):
+    values = {"tt": 120e-6, "ff_cold": 131e-6}
+    assert study.worst({corner: values[corner] for corner in order}) == "ff_cold"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pick_least_in_both_orders(reverse):
+    sigma, area = [0.02, 0.01, 0.01], [4.0, 9.0, 6.0]
+    if reverse:
+        sigma, area = sigma[::-1], area[::-1]
+    index = study.pick(sigma, area)
+    assert (sigma[index], area[index]) == (0.01, 6.0)
+
+
+# Trim
+
+def test_segments_are_binary_and_drawable():
+    parts = trim.segments(8, 5)
+    assert parts == [{"series": 8, "parallel": 1}, {"series": 4, "parallel": 1}, {"series": 2, "parallel": 1},
+                     {"series": 1, "parallel": 1}, {"series": 1, "parallel": 2}]
+    assert trim.devices(8, 5) == 17
+
+
+def test_trim_covers_three_sigma_at_every_corner():
+    gains = {"tt": 1.0, "ss_hot": 1.012, "ff_cold": 0.991}
+    result = trim.design(4.0, gains, 0.01, 5)
+    for corner in gains:
+        assert result["room_below"][corner] >= 0.03 and result["room_above"][corner] >= 0.03
+    assert result["unit"] == pytest.approx(result["unit_w"] / result["series"])
+
+
+def test_trim_rooms_by_hand():
+    below, above = trim.rooms(10.0, 0.1, 12, {"tt": 1.0, "ss_hot": 1.02}, 31)
+    assert below["tt"] == pytest.approx(11.2 / 10 - 1)
+    assert below["ss_hot"] == pytest.approx(11.2 / (1.02 * 10) - 1)
+    assert above["tt"] == pytest.approx(1 - 11.2 / 13.1)
+
+
+def test_trim_that_cannot_cover_fails():
+    with pytest.raises(trim.TrimError):
+        trim.design(4.0, {"tt": 1.0}, 0.34, 5)
+
+
+def test_rooms_with_weights_by_hand():
+    # A short MSB: code 8 is 10 + 0.8 = 10.8 wide at tt, the top code 10 + 2.3 = 12.3
+    weights = {"tt": [0.1, 0.2, 0.4, 0.8, 0.8], "ss_hot": [0.1, 0.2, 0.4, 0.8, 0.8]}
+    below, above = trim.rooms(10.0, 0.1, 8, {"tt": 1.0, "ss_hot": 1.02}, 31, weights)
+    assert below["ss_hot"] == pytest.approx(10.8 / (1.02 * 10) - 1)
+    assert above["tt"] == pytest.approx(1 - 10.8 / 12.3)
+    # The step from code 15 to 16 is 0.8 - 1.5 = -0.7 wide, the largest of all
+    assert trim.largest_step(10.0, 0.1, 8, 31, weights["tt"]) == pytest.approx(0.7 / 10.8)
+
+
+def test_settle_takes_the_lowest_code_that_covers():
+    entry = trim.design(10.0, {"tt": 1.0, "ss_hot": 1.01}, 0.01, 5)
+    ideal = {corner: [entry["unit"] * (1 << bit) for bit in range(5)] for corner in ("tt", "ss_hot")}
+    settled = trim.settle(10.0, entry, {"tt": 1.0, "ss_hot": 1.01}, 0.01, 5, ideal)
+    assert settled["covers"] and settled["nominal_code"] == entry["nominal_code"]
+    below = trim.rooms(10.0, entry["unit"], settled["nominal_code"] - 1, {"tt": 1.0, "ss_hot": 1.01}, 31, ideal)[0]
+    assert min(below.values()) < 0.03 <= min(settled["room_below"].values())
+
+
+def test_settle_that_cannot_cover_says_so():
+    entry = trim.design(10.0, {"tt": 1.0}, 0.01, 5)
+    short = {"tt": [weight * 0.2 for weight in (entry["unit"] * (1 << bit) for bit in range(5))]}
+    assert not trim.settle(10.0, entry, {"tt": 1.0}, 0.01, 5, short)["covers"]
+
+
+def test_simulated_weight_of_one_finger():
+    """A segment of one unit as wide as M20's finger weighs one finger, and a stack of two about half."""
+    core = {"model": "nfet_01v8", "w": 1.0, "l": 4.0, "nf": 1, "units": 2}
+    parts = [{"series": 2, "parallel": 1}, {"series": 1, "parallel": 1}]
+    weights = trim.simulated_weights(core, 1.0, parts, {"tt": (0.8, 0.9)})["tt"]
+    assert weights[1] == pytest.approx(1.0, rel=0.005)
+    assert weights[0] == pytest.approx(0.5, rel=0.1) and weights[0] < 0.5
+
+
+def test_simulated_weights_without_the_kit():
+    core = {"model": "nfet_01v8", "w": 1.0, "l": 4.0, "nf": 1, "units": 2}
+    with pytest.raises(tables.TableError, match="no nokit under PDK_ROOT"):
+        trim.simulated_weights(core, 1.0, [{"series": 1, "parallel": 1}], {"tt": (0.8, 0.9)}, kit="nokit")
+
+
+# Node solver
+
+def _node(peak=5e-6, capacitance=50e-15):
+    voltages = np.linspace(0.2, 0.9, charge.POINTS)[None, :]
+    current = 1e-9 * np.exp((voltages - 0.2) / 0.05)
+    return current, charge.node_charge(voltages, np.full_like(voltages, capacitance)), peak
+
+
+def test_node_charge_by_hand():
+    voltages = np.array([[0.0, 0.1, 0.3]])
+    assert charge.node_charge(voltages, np.array([[1.0, 1.0, 3.0]])).tolist() == [[0.0, 0.1, 0.5]]
+
+
+def test_loss_grows_with_frequency_and_capacitance():
+    low = charge.loss(*_node(), 1e6, 1e4)[0][0]
+    high = charge.loss(*_node(), 1e7, 1e5)[0][0]
+    heavy = charge.loss(*_node(capacitance=150e-15), 1e7, 1e5)[0][0]
+    assert 0 < low < high < heavy
+
+
+def test_swing_bound_by_hand():
+    assert charge.swing_bound(1e7, 100e-15, 0.5, 10e-6) == pytest.approx(math.pi * 1e7 * 100e-15 * 0.5 / 10e-6)
+
+
+def test_node_past_its_table_fails():
+    current, node, _ = _node()
+    with pytest.raises(charge.ChargeError, match="past the top"):
+        charge.loss(current, node, 1.0, 1e7, 1e5)
+
+
+def test_garbled_node_fails():
+    current, node, peak = _node()
+    with pytest.raises(charge.ChargeError, match="must rise"):
+        charge.loss(current[:, ::-1], node, peak, 1e7, 1e5)
+    with pytest.raises(charge.ChargeError, match="same shape"):
+        charge.loss(current, node[:, :-1], peak, 1e7, 1e5)
+
+
+# Offset
+
+def test_null_sigma_by_hand():
+    coefficients = {"devices": {"nfet_01v8": {"A_vt_mv_um": 9.0, "A_beta_pct_um": 0.0, "vt_geometry": {
+        "wide_mv_um": 4.0, "narrow_mv_um2": 2.0, "short_mv_um2": 2.0, "residual": 0.0}}}}
+    # At 4/4 um the geometry fit gives 4 + 2 / 4 + 2 / 4 = 5 mV um
+    assert study.null_sigma(4.0, 4.0, 1, coefficients, "nfet_01v8", 0.4) == pytest.approx(5e-3 / (2 * 4.0))
+    assert study.conductance_sigma(4.0, 4.0, 1, coefficients, "nfet_01v8", 0.4) == pytest.approx(
+        5e-3 / (2 * 0.4 * 4.0))
+
+
+def test_offset_share_of_the_small_mean(sized):
+    offset = sized[1]["level"]["offset"]
+    assert offset["share"] == pytest.approx(offset["sigma"] / (2 / math.pi * 0.01))
+    assert offset["sigma"] == pytest.approx(math.hypot(offset["rb_null"], offset["replica_null"]))
+
+
+def test_chosen_cells_render(sized, tmp_path):
+    texts = render.render_cells(sized[0])
+    assert set(texts) == {"mos_resistor", "core_mirror"}
