@@ -5,7 +5,7 @@ from pathlib import Path
 
 import yaml
 
-from breve_sizer import measure, tables
+from breve_sizer import engine, measure, study, tables
 
 GENERATOR = "breve-sizer report (breve_sizer/report.py)"
 SIZE_COMMAND = "breve-sizer size spec/rectifier.yaml (run by make)"
@@ -35,7 +35,163 @@ def _simulated(signoff_folder, corner):
     return measure.read_figures(text, ("r_pos_kohm", "r_neg_kohm"))
 
 
-def render(predictions, table_folder, coefficients, direct_path, signoff_folder):
+def _percent(value, digits=1):
+    return f"{value * 100:.{digits}f}%"
+
+
+def _study(predictions):
+    """Sections of the current-level study, all from the engine's predictions."""
+    level, summary = predictions["level"], predictions["study"]
+    chosen = summary["chosen_ohm"]
+    charge, sigma, trim, supply, offset = (level[key] for key in ("charge", "sigma", "trim", "supply", "offset"))
+    lines = [
+        "",
+        "## Current level",
+        "",
+        f"At each signal level the engine sizes the resistors, the output mirror, the core and its trim and works"
+        f" the three budgets, each at its worst corner (`{SIZE_COMMAND}`). The charge loss is the share of a"
+        f" half's mean that BP or BN loses at {charge['frequency'] / 1e6:g} MHz, the worst of the three 125 C"
+        " corners, found by integrating the node from the catch level over two periods with the tables' diode"
+        " current and node capacitance, every trim segment's gate on the node. The swing bound beside it charges the node's capacitance at the peak all the way from the"
+        " catch level to the peak's gate voltage. It overstates the loss, because the charge above the node's level"
+        " at the end of the half comes back through the diode as the current falls. The window margin is 1 minus"
+        " the least room below the nominal code over the room under which the mis-sized mirror fault still fails"
+        " the gain row, and a level meets it only while the trim also covers 3 sigma on both sides.",
+        "",
+        "| RA at tt | core finger W/L, fingers | charge loss | swing bound | half sigma | least room below |"
+        " supply (worst corner) | margins: charge, window, supply |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in summary["levels"]:
+        core = row["core"]
+        margins = ", ".join(f"{row['margins'][name] * 100:+.0f}%" for name in study.BUDGETS)
+        mark = " (chosen)" if row["ra_ohm"] == chosen else ""
+        lines.append(f"| {row['ra_ohm'] / 1e3:g} kOhm{mark} | {core['w']:g}/{core['l']:g} um,"
+                     f" {core['nf'] * core['units']} | {row['loss']:.3f} | {row['bound']:.3f} |"
+                     f" {_percent(row['sigma_half'], 2)} | {_percent(row['room_below'], 2)} |"
+                     f" {row['supply'] * 1e6:.1f} uA ({row['supply_corner']}) | {margins} |")
+
+    met = [row for row in summary["levels"] if study.meets(row["margins"])]
+    if summary["meets_all"]:
+        least = min(level["margins"].values())
+        if len(met) == 1:
+            why = f"RA = {chosen / 1e3:g} kOhm is the only level that meets all three budgets (least margin {least * 100:+.0f}%)."
+        else:
+            why = (f"RA = {chosen / 1e3:g} kOhm meets all three budgets with the largest least margin"
+                   f" ({least * 100:+.0f}%) of the {len(met)} levels that meet them.")
+    else:
+        why = (f"No level meets all three budgets. RA = {chosen / 1e3:g} kOhm meets the charge and supply budgets"
+               f" with the best window margin ({level['margins']['window'] * 100:+.0f}%), so the mis-sized mirror"
+               " fault can't be caught by the gain row and stays on signoff/pending as a miss.")
+    lines += ["", why, ""]
+
+    # Core and charge
+    core, output = level["core"], level["output"]
+    lines += [
+        "### Core and charge loss",
+        "",
+        f"The core is {core['units']} units of {core['nf']} finger{'s' if core['nf'] != 1 else ''} of"
+        f" {core['w']:g}/{core['l']:g} um a device"
+        f" ({core['model']}), chosen from {level['candidates']} candidates that fit the headroom at every corner."
+        f" At {charge['corner']} the node holds {charge['capacitance_f'] * 1e15:.0f} fF at the peak, the catch"
+        f" sits at {charge['catch_v']:.3f} V, the swing to the peak's gate voltage is {charge['swing_v'] * 1e3:.0f} mV"
+        f" and the node ends the half {(charge['end_v'] - charge['catch_v']) * 1e3:.0f} mV above the catch."
+        f" The loss is {charge['loss']:.3f} and the swing bound {charge['bound']:.3f}.",
+        "",
+        "| corner | charge loss | swing bound |",
+        "|---|---|---|",
+    ]
+    for corner, entry in charge["corners"].items():
+        lines.append(f"| {corner} | {entry['loss']:.3f} | {entry['bound']:.3f} |")
+    lines += [
+        "",
+        "| corner | peak input current (uA) | IQ (uA) | core gate at the peak (V) | catch level (V) | untrimmed gain |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner in tables.CORNERS:
+        lines.append(f"| {corner} | {level['peaks'][corner] * 1e6:.2f} | {level['iq'][corner] * 1e6:.2f} |"
+                     f" {level['gate'][corner]:.3f} | {level['catch_level'][corner]:.3f} |"
+                     f" {level['gain_untrimmed'][corner]:.4f} |")
+    lines += [
+        "",
+        f"The output mirror M23/M24 is {output['fingers']} fingers of {output['w']:g}/{output['l']:g} um a device"
+        f" ({output['model']}). The untrimmed gain is each corner's, relative to tt, from the drain voltages of"
+        " M20 and M24 against their diodes.",
+        "",
+        "### Gain sigma of each half",
+        "",
+        "Signed sigmas at tt from the fitted coefficients. The resistor nulls enter at the 100 mV trim point. The"
+        " feed terms come from the planning devices of spec/rectifier.yaml, which the input path replaces.",
+        "",
+        "| term | positive half | negative half |",
+        "|---|---|---|",
+        f"| core mirror | {_percent(sigma['core'], 2)} | {_percent(sigma['core'], 2)} |",
+        f"| output mirror | {_percent(sigma['output'], 2)} | {_percent(sigma['output'], 2)} |",
+        f"| RA against RB | {_percent(sigma['resistance'], 2)} | {_percent(sigma['resistance'], 2)} |",
+        f"| feed copies | {_percent(sigma['feed_positive'], 2)} | {_percent(sigma['feed_negative'], 2)} |",
+        f"| resistor nulls | {_percent(sigma['offset_positive'], 2)} | {_percent(sigma['offset_negative'], 2)} |",
+        f"| total | {_percent(sigma['positive'], 2)} | {_percent(sigma['negative'], 2)} |",
+        "",
+        "### Trim",
+        "",
+    ]
+    drawn = sum(part["series"] * part["parallel"] for part in trim["segments"])
+    parts = ", ".join(f"{part['series']} in series" if part["series"] > 1 else f"{part['parallel']} in parallel"
+                      for part in trim["segments"])
+    lines += [
+        f"The unit device is {trim['unit_w']:g}/{core['l']:g} um, and a segment lighter than it is a series stack,"
+        f" so the LSB weighs {trim['unit']:.4f} um of M20's width. The segments, LSB first, are {parts}"
+        f" ({drawn} unit devices a half). The nominal code is {trim['nominal_code']} and one nominal step moves the"
+        f" gain by {_percent(trim['step'], 2)}. The segment weights are"
+        f" {'simulated at each corner (one operating point of every segment)' if trim['simulated'] else 'taken as 1/n of a unit for a stack of n'},"
+        f" and on them the trim {'covers' if trim['covers'] else 'does not cover'} 3 sigma"
+        f" ({_percent(3 * sigma['half'], 2)}) on both sides at every corner. Long stacks carry less than their"
+        " share, so the step where the MSB turns on is the largest one. The mis-sized mirror fault fails the gain"
+        f" row where the room below is under {_percent(level['fault_room'], 2)}.",
+        "",
+        "| corner | room below the nominal code | room above | largest step |",
+        "|---|---|---|---|",
+    ]
+    for corner in tables.CORNERS:
+        lines.append(f"| {corner} | {_percent(trim['room_below'][corner], 2)} | {_percent(trim['room_above'][corner], 2)} |"
+                     f" {_percent(trim['largest_step'][corner], 2)} |")
+
+    # Supply
+    worst = supply["corners"][supply["corner"]]
+    lines += [
+        "",
+        "### Supply",
+        "",
+        f"At {supply['corner']}, the worst corner. The pair currents come from the tables at the null. The feeds,"
+        " the bias branches and the signal are counted from their currents, with the bias currents from the"
+        " planning values of spec/rectifier.yaml.",
+        "",
+        "| branch | current (uA) |",
+        "|---|---|",
+    ]
+    for name, value in worst["branches"].items():
+        lines.append(f"| {name} | {value * 1e6:.1f} |")
+    lines += [
+        f"| total | {worst['total'] * 1e6:.1f} |",
+        "",
+        "### Resistors and output offset",
+        "",
+    ]
+    for name, key in (("RA", "resistor"), ("RB", "rb"), ("VREF replica", "replica")):
+        entry = level[key]
+        lines.append(f"- {name}: {entry['nf']} finger{'s' if entry['nf'] > 1 else ''} of {entry['w']:g}/{entry['l']:g}"
+                     f" um a device.")
+    lines += [
+        "",
+        f"RB's null against the replica's gives an output offset of {offset['sigma'] * 1e3:.2f} mV signed sigma"
+        f" (RB {offset['rb_null'] * 1e3:.2f} mV, replica {offset['replica_null'] * 1e3:.2f} mV), which is"
+        f" {_percent(offset['share'], 0)} of the {offset['sigma'] / offset['share'] * 1e3:.2f} mV mean at the"
+        " small peak. The trim can't remove it.",
+    ]
+    return lines
+
+
+def render(predictions, table_folder, coefficients, direct_paths, signoff_folder):
     lines = [
         f"<!-- generated by {GENERATOR}; edit the generator, not this file -->",
         "# Sizing",
@@ -49,9 +205,10 @@ def render(predictions, table_folder, coefficients, direct_path, signoff_folder)
         "## gm/ID tables",
         "",
         f"Made by `{TABLES_COMMAND}`: one ngspice sweep a device and corner through"
-        f" {tables.MODELS_PATH}, at all seven locked corners. Each point holds ID/W, gm/ID, gm/gds, VT, VDSAT and"
-        " Cgg/W. Lookups interpolate linearly (on logarithms of L, W, ID/W, Cgg/W and gm/gds) and refuse a point"
-        " outside the grid.",
+        f" {tables.MODELS_PATH}, at all seven locked corners. Each point holds ID/W, gm/ID, gm/gds, VT, VDSAT,"
+        " Cgg/W, the drain's own capacitance per width and the capacitance per width of the node when gate and"
+        " drain are tied. Drains are drawn with 0.29 um of diffusion, as Magic extracts them. Lookups interpolate"
+        " linearly (on logarithms of L, W, ID/W, gm/gds and the capacitances) and refuse a point outside the grid.",
         "",
         "| axis | from | to | points |",
         "|---|---|---|---|",
@@ -77,6 +234,18 @@ def render(predictions, table_folder, coefficients, direct_path, signoff_folder)
                      f" {entry['A_beta_pct_um']:.3f} | {entry['residual_beta'] * 100:.0f}% |")
     lines += [
         "",
+        "The VT coefficient grows for narrow and short devices, so the engine uses a fit of"
+        " A(W, L) = A_wide + a / W + b / L to every size, by least squares on the relative error:",
+        "",
+        "| device | A_wide (mV um) | a (mV um2) | b (mV um2) | largest residual |",
+        "|---|---|---|---|---|",
+    ]
+    for device, entry in coefficients["devices"].items():
+        geometry = entry["vt_geometry"]
+        lines.append(f"| {device} | {geometry['wide_mv_um']:.3f} | {geometry['narrow_mv_um2']:.3f} |"
+                     f" {geometry['short_mv_um2']:.3f} | {geometry['residual'] * 100:.0f}% |")
+    lines += [
+        "",
         "The points behind the fit, each the signed sigma over the pairs of one area:",
         "",
         "| device | W/L (um) | sigma of VT difference (mV) | sigma of current-factor ratio (%) |",
@@ -89,28 +258,35 @@ def render(predictions, table_folder, coefficients, direct_path, signoff_folder)
     lines += [
         "",
         "The kit draws VT mismatch alone, so the current-factor figures are what a VT draw leaves through"
-        " mobility, and the VT coefficient grows for narrow devices beyond 1/sqrt(W L) (the kit's geometry"
-        " factors), which the residuals show.",
+        " mobility.",
     ]
 
-    command, core, measured = _direct(direct_path)
-    mirror = predictions["mirror"]
     lines += [
         "",
-        f"The core mirror ({core['units']} units of {core['nf']} fingers of {core['w']:g}/{core['l']:g} um a side,"
-        f" {mirror['area_um2']:g} um2 of gate a side) predicted from the coefficients and the table's gm/ID at"
-        f" each current (`{SIZE_COMMAND}`), beside a direct run (`{command}`):",
+        "The core mirror's signed sigma predicted from the geometry fit and the table's gm/ID at each current"
+        f" (`{GENERATOR.split(' (')[0]}`), beside direct runs on the extracted cell:",
         "",
-        "| current | gm/ID (1/V) | predicted signed sigma | direct signed sigma | difference |",
-        "|---|---|---|---|---|",
+        "| core, a side | current | gm/ID (1/V) | predicted signed sigma | direct signed sigma | difference |",
+        "|---|---|---|---|---|---|",
     ]
-    for current in sorted(mirror["currents"], key=lambda name: float(name.rstrip("u"))):
-        entry = mirror["currents"][current]
-        direct = measured.get(current)
-        if direct is None:
-            raise ReportError(f"{direct_path} has no sigma at {current}")
-        difference = (entry["sigma_pct"] / direct - 1) * 100
-        lines.append(f"| {current.rstrip('u')} uA | {entry['gm_id']:.2f} | {entry['sigma_pct']:.2f}% | {direct:.2f}% | {difference:+.1f}% |")
+    commands = []
+    for direct_path in direct_paths:
+        command, core, measured = _direct(direct_path)
+        commands.append(command)
+        found = tables.load_tables(table_folder, devices=[core["model"]], corners=["tt"])
+        mirror = engine.mirror_sigma(core, found, coefficients)
+        name = f"{core['units']} x {core['nf']} finger{'s' if core['nf'] != 1 else ''} of {core['w']:g}/{core['l']:g} um"
+        for current in sorted(mirror["currents"], key=lambda value: float(value.rstrip("u"))):
+            entry = mirror["currents"][current]
+            direct = measured.get(current)
+            if direct is None:
+                raise ReportError(f"{direct_path} has no sigma at {current}")
+            difference = (entry["sigma_pct"] / direct - 1) * 100
+            lines.append(f"| {name} | {current.rstrip('u')} uA | {entry['gm_id']:.2f} | {entry['sigma_pct']:.2f}% |"
+                         f" {direct:.2f}% | {difference:+.1f}% |")
+    lines += ["", f"The direct runs come from `{'`, `'.join(sorted(set(commands)))}` with each core drawn."]
+
+    lines += _study(predictions)
 
     # Resistance
     resistor = predictions["resistor"]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was worked through by reading and hand calculation, from the requirements alone, before any design work (rows 1 to 9). A second round after the first cells added rows 10 to 18, from reading, hand calculation and short ngspice decks against the kit. Each row is a fault shown with its failing case, and the plan was changed as the fix says. No limit was eased. A row whose cover is marked pending names the sign-off item or project row on the pending list that will cover it.
+The plan was worked through by reading and hand calculation, from the requirements alone, before any design work (rows 1 to 9). A second round after the first cells added rows 10 to 18, from reading, hand calculation and short ngspice decks against the kit. A third round, on the current-level study of the sizing engine, added rows 19 to 21 from the requirements, the plan, the study's changes to it and the engine's result for the default specification, with short ngspice decks. Each row is a fault shown with its failing case, and the plan was changed as the fix says. No limit was eased. A row whose cover is marked pending names the sign-off item or project row on the pending list that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan was worked through by reading and hand calculation, from the requiremen
      - The first core's diode node carries 282 to 332 fF, so alone it keeps only 0.381 of its 100 kHz mean at 10 MHz (ss 125 C).
      - high
      - The engine works charge loss, signed mismatch and supply together over RA = 5 to 20 kOhm.
-     - plan:engine:sizing and spec:bandwidth (pending)
+     - the study table in doc/sizing.md; test_charge_loss_against_core_alone; spec:bandwidth (pending)
    * - 12
      - The cell document quoted the spread of the ratio error's magnitude, 1.7 times below the signed sigma.
      - medium
@@ -76,7 +76,7 @@ The plan was worked through by reading and hand calculation, from the requiremen
      - Null mismatch of RB against the VREF replica gives an output offset sigma of about a quarter of the 10 mV-peak mean, which nominal devices can't show.
      - medium
      - The engine prints the offset sigma, and small_signal runs on 30 samples as a stretch row.
-     - small_input_error_mismatch stretch row (pending under plan:cell:rectifier)
+     - test_resistor_sigmas_against_direct_monte_carlo (null sigma); small_input_error_mismatch stretch row (pending under plan:cell:rectifier)
    * - 14
      - A follower catch lets BP fall to 0.05 to 0.08 V at the reverse peak (ss 125 C).
      - high
@@ -91,14 +91,30 @@ The plan was worked through by reading and hand calculation, from the requiremen
      - With 3.5 sigma of trim room the 8% fault fails the gain row only below 1.43% sigma per half, while the core alone has 1.33%.
      - high
      - Node S leaves the charge budget, and the trim covers the corner spread and 3 sigma.
-     - plan:fault:mis_sized_mirror (pending)
+     - the trim rooms in doc/sizing.md; plan:fault:mis_sized_mirror (pending)
    * - 17
      - The plan took a MOS pair's standing current as VDT / (2R), twice the true VDT / (4R).
      - medium
      - The engine takes it from the tables and checks it against one operating point.
-     - spec:supply_current (pending)
+     - test_pair_standing_current_against_operating_point and test_pairs_and_bias_branches_against_operating_point; spec:supply_current (pending)
    * - 18
      - The CI table left out the 30-sample small_signal run and the second stability pass.
      - medium
      - Repriced at about 47 wall minutes, and the stretch samples are cut first.
      - the "ci: wall time" line of the CI log
+   * - 19
+     - The charge budget counted only the trim segments on at one code, but the codes that the hot corners trim to switch on the long series stacks, whose gates hold the most area. At ss 125 C the core alone then keeps 0.721 (code 9) and 0.603 (code 7) of its 100 kHz mean, against 0.884 at code 8.
+     - high
+     - Every segment's gate counts on the node, and the loss is worked at ss, tt and ff 125 C, the worst of them taken.
+     - test_charge_loss_against_core_alone (every segment on); the charge column of the study table
+   * - 20
+     - The trim assumed a stack of n units weighs 1/n of one. At 4 um the 32-deep stack carries about 7% less, so the room below the nominal code at the hot corners fell under 3 sigma while the window was reported as met.
+     - medium
+     - The chosen trim's weights come from an operating point of every segment at each corner, the nominal code and rooms are worked again on them, and the unit is widened until 3 sigma is covered. The step at the MSB is still up to 2.6%, against 0.75% nominal.
+     - test_simulated_weight_of_one_finger and test_settle_takes_the_lowest_code_that_covers; the largest step per corner in doc/sizing.md; plan:cell:trim_logic (pending)
+   * - 21
+     - The core's ratio sigma was predicted at 0.65% for 0.5 um fingers, where the kit's Monte Carlo gives about 0.77% (the review's deck, nf = 2 instances) and the mirror bench 1.11% at 10 uA (single fingers, as Magic extracts them).
+     - medium
+     - The VT coefficient is fitted over size, A(W, L) = A_wide + a / W + b / L, with narrow and short devices added to the fit. It now predicts 1.10% at 10 uA for that core, and 0.94% at the review's 13.34 uA. The review's deck used nf = 2 instances and the bench single fingers; whether that explains the review's lower figure was not run.
+     - test_mirror_sigma_against_direct_monte_carlo (three cores)
+

@@ -5,11 +5,11 @@ The sizing engine reads spec/rectifier.yaml, looks up every device in gm/ID tabl
 
 ## gm/ID tables
 
-Made by `breve-sizer tables (make tables)`: one ngspice sweep a device and corner through libs.tech/combined/sky130.lib.spice, at all seven locked corners. Each point holds ID/W, gm/ID, gm/gds, VT, VDSAT and Cgg/W. Lookups interpolate linearly (on logarithms of L, W, ID/W, Cgg/W and gm/gds) and refuse a point outside the grid.
+Made by `breve-sizer tables (make tables)`: one ngspice sweep a device and corner through libs.tech/combined/sky130.lib.spice, at all seven locked corners. Each point holds ID/W, gm/ID, gm/gds, VT, VDSAT, Cgg/W, the drain's own capacitance per width and the capacitance per width of the node when gate and drain are tied. Drains are drawn with 0.29 um of diffusion, as Magic extracts them. Lookups interpolate linearly (on logarithms of L, W, ID/W, gm/gds and the capacitances) and refuse a point outside the grid.
 
 | axis | from | to | points |
 |---|---|---|---|
-| l (um) | 0.15 | 8 | 7 |
+| l (um) | 0.15 | 16 | 8 |
 | w (um) | 0.5 | 8 | 5 |
 | vsb (V) | 0 | 0.9 | 4 |
 | vds (V) | 0.1 | 1.8 | 18 |
@@ -23,8 +23,15 @@ Made by `breve-sizer mismatch (make tables)` from the kit's own Monte Carlo (sec
 
 | device | A of VT difference (mV um) | largest residual | A of current-factor ratio (% um) | largest residual |
 |---|---|---|---|---|
-| nfet_01v8 | 5.164 | 21% | 0.049 | 65% |
-| pfet_01v8 | 8.390 | 6% | 0.154 | 39% |
+| nfet_01v8 | 5.855 | 35% | 0.044 | 62% |
+| pfet_01v8 | 8.299 | 2% | 0.103 | 92% |
+
+The VT coefficient grows for narrow and short devices, so the engine uses a fit of A(W, L) = A_wide + a / W + b / L to every size, by least squares on the relative error:
+
+| device | A_wide (mV um) | a (mV um2) | b (mV um2) | largest residual |
+|---|---|---|---|---|
+| nfet_01v8 | 4.398 | 1.512 | 0.344 | 4% |
+| pfet_01v8 | 8.329 | -0.061 | 0.034 | 2% |
 
 The points behind the fit, each the signed sigma over the pairs of one area:
 
@@ -35,34 +42,140 @@ The points behind the fit, each the signed sigma over the pairs of one area:
 | nfet_01v8 | 4/4 | 1.184 | 0.015 |
 | nfet_01v8 | 8/4 | 0.837 | 0.011 |
 | nfet_01v8 | 8/8 | 0.583 | 0.007 |
-| pfet_01v8 | 1/1 | 8.763 | 0.094 |
-| pfet_01v8 | 2/2 | 4.286 | 0.062 |
-| pfet_01v8 | 4/4 | 2.100 | 0.049 |
-| pfet_01v8 | 8/4 | 1.391 | 0.031 |
-| pfet_01v8 | 8/8 | 1.043 | 0.023 |
+| nfet_01v8 | 0.5/2 | 7.894 | 0.052 |
+| nfet_01v8 | 0.5/8 | 3.620 | 0.016 |
+| nfet_01v8 | 1/4 | 2.974 | 0.022 |
+| nfet_01v8 | 2/0.5 | 5.795 | 0.024 |
+| pfet_01v8 | 1/1 | 8.344 | 0.089 |
+| pfet_01v8 | 2/2 | 4.148 | 0.060 |
+| pfet_01v8 | 4/4 | 2.115 | 0.049 |
+| pfet_01v8 | 8/4 | 1.468 | 0.033 |
+| pfet_01v8 | 8/8 | 1.037 | 0.023 |
+| pfet_01v8 | 0.5/2 | 8.147 | 0.042 |
+| pfet_01v8 | 0.5/8 | 4.169 | 0.004 |
+| pfet_01v8 | 1/4 | 4.068 | 0.036 |
+| pfet_01v8 | 2/0.5 | 8.372 | 0.034 |
 
-The kit draws VT mismatch alone, so the current-factor figures are what a VT draw leaves through mobility, and the VT coefficient grows for narrow devices beyond 1/sqrt(W L) (the kit's geometry factors), which the residuals show.
+The kit draws VT mismatch alone, so the current-factor figures are what a VT draw leaves through mobility.
 
-The core mirror (2 units of 2 fingers of 2/4 um a side, 32 um2 of gate a side) predicted from the coefficients and the table's gm/ID at each current (`breve-sizer size spec/rectifier.yaml (run by make)`), beside a direct run (`signoff sim signoff/rectifier.toml mirror_ratio --corner tt --samples 300`):
+The core mirror's signed sigma predicted from the geometry fit and the table's gm/ID at each current (`breve-sizer report`), beside direct runs on the extracted cell:
 
-| current | gm/ID (1/V) | predicted signed sigma | direct signed sigma | difference |
-|---|---|---|---|---|
-| 1 uA | 19.60 | 1.79% | 1.94% | -7.8% |
-| 5 uA | 12.80 | 1.17% | 1.27% | -8.0% |
-| 10 uA | 9.43 | 0.86% | 0.94% | -8.3% |
+| core, a side | current | gm/ID (1/V) | predicted signed sigma | direct signed sigma | difference |
+|---|---|---|---|---|---|
+| 2 x 2 fingers of 2/4 um | 1 uA | 19.60 | 1.82% | 1.94% | -6.4% |
+| 2 x 2 fingers of 2/4 um | 5 uA | 12.80 | 1.19% | 1.27% | -6.6% |
+| 2 x 2 fingers of 2/4 um | 10 uA | 9.43 | 0.87% | 0.94% | -6.9% |
+| 2 x 2 fingers of 0.5/4 um | 1 uA | 12.91 | 3.43% | 3.34% | +2.6% |
+| 2 x 2 fingers of 0.5/4 um | 5 uA | 6.06 | 1.61% | 1.59% | +1.2% |
+| 2 x 2 fingers of 0.5/4 um | 10 uA | 4.15 | 1.10% | 1.11% | -0.7% |
+| 2 x 1 fingers of 1/4 um | 1 uA | 13.50 | 2.86% | 3.05% | -6.1% |
+| 2 x 1 fingers of 1/4 um | 5 uA | 6.30 | 1.33% | 1.44% | -7.3% |
+| 2 x 1 fingers of 1/4 um | 10 uA | 4.28 | 0.91% | 1.00% | -8.8% |
+| 2 x 1 fingers of 2/1.5 um | 1 uA | 20.14 | 4.43% | 4.63% | -4.4% |
+| 2 x 1 fingers of 2/1.5 um | 5 uA | 14.00 | 3.08% | 3.20% | -3.8% |
+| 2 x 1 fingers of 2/1.5 um | 10 uA | 10.73 | 2.36% | 2.45% | -3.7% |
+
+The direct runs come from `signoff sim signoff/rectifier.toml mirror_ratio --corner tt --samples 300` with each core drawn.
+
+## Current level
+
+At each signal level the engine sizes the resistors, the output mirror, the core and its trim and works the three budgets, each at its worst corner (`breve-sizer size spec/rectifier.yaml (run by make)`). The charge loss is the share of a half's mean that BP or BN loses at 10 MHz, the worst of the three 125 C corners, found by integrating the node from the catch level over two periods with the tables' diode current and node capacitance, every trim segment's gate on the node. The swing bound beside it charges the node's capacitance at the peak all the way from the catch level to the peak's gate voltage. It overstates the loss, because the charge above the node's level at the end of the half comes back through the diode as the current falls. The window margin is 1 minus the least room below the nominal code over the room under which the mis-sized mirror fault still fails the gain row, and a level meets it only while the trim also covers 3 sigma on both sides.
+
+| RA at tt | core finger W/L, fingers | charge loss | swing bound | half sigma | least room below | supply (worst corner) | margins: charge, window, supply |
+|---|---|---|---|---|---|---|---|
+| 5 kOhm | 1/2 um, 6 | 0.143 | 0.303 | 1.76% | 5.37% | 237.3 uA (ff_cold) | +5%, -11%, -19% |
+| 7.5 kOhm (chosen) | 2/1.5 um, 2 | 0.148 | 0.305 | 2.44% | 7.43% | 165.2 uA (ff_cold) | +1%, -53%, +17% |
+| 10 kOhm | 2/1 um, 2 | 0.130 | 0.271 | 3.74% | 11.38% | 129.4 uA (ff_cold) | +13%, -134%, +35% |
+| 14 kOhm | 2/0.75 um, 2 | 0.086 | 0.173 | 5.21% | 15.68% | 98.6 uA (ff_cold) | +43%, -223%, +51% |
+| 20 kOhm | 1/1 um, 4 | 0.138 | 0.277 | 5.09% | 15.27% | 75.1 uA (ff_cold) | +8%, -215%, +62% |
+
+No level meets all three budgets. RA = 7.5 kOhm meets the charge and supply budgets with the best window margin (-53%), so the mis-sized mirror fault can't be caught by the gain row and stays on signoff/pending as a miss.
+
+### Core and charge loss
+
+The core is 2 units of 1 fingers of 2/1.5 um a device (nfet_01v8), chosen from 139 candidates that fit the headroom at every corner. At ss_hot the node holds 206 fF at the peak, the catch sits at 0.258 V, the swing to the peak's gate voltage is 472 mV and the node ends the half 349 mV above the catch. The loss is 0.148 and the swing bound 0.305.
+
+| corner | charge loss | swing bound |
+|---|---|---|
+| ff_hot | 0.133 | 0.280 |
+| ss_hot | 0.148 | 0.305 |
+| tt_hot | 0.140 | 0.293 |
+
+| corner | peak input current (uA) | IQ (uA) | core gate at the peak (V) | catch level (V) | untrimmed gain |
+|---|---|---|---|---|---|
+| tt | 13.34 | 17.34 | 0.773 | 0.339 | 1.0000 |
+| tt_cold | 16.87 | 21.93 | 0.819 | 0.408 | 0.9857 |
+| tt_hot | 10.39 | 13.51 | 0.714 | 0.240 | 1.0175 |
+| ss_cold | 15.90 | 20.67 | 0.834 | 0.426 | 0.9839 |
+| ss_hot | 10.00 | 12.99 | 0.730 | 0.258 | 1.0158 |
+| ff_cold | 17.86 | 23.22 | 0.805 | 0.390 | 0.9875 |
+| ff_hot | 10.79 | 14.02 | 0.698 | 0.222 | 1.0192 |
+
+The output mirror M23/M24 is 16 fingers of 6/4 um a device (pfet_01v8). The untrimmed gain is each corner's, relative to tt, from the drain voltages of M20 and M24 against their diodes.
+
+### Gain sigma of each half
+
+Signed sigmas at tt from the fitted coefficients. The resistor nulls enter at the 100 mV trim point. The feed terms come from the planning devices of spec/rectifier.yaml, which the input path replaces.
+
+| term | positive half | negative half |
+|---|---|---|
+| core mirror | 2.07% | 2.07% |
+| output mirror | 0.54% | 0.54% |
+| RA against RB | 0.12% | 0.12% |
+| feed copies | 0.57% | 0.84% |
+| resistor nulls | 0.46% | 0.83% |
+| total | 2.26% | 2.44% |
+
+### Trim
+
+The unit device is 0.54/1.5 um, and a segment lighter than it is a series stack, so the LSB weighs 0.0338 um of M20's width. The segments, LSB first, are 16 in series, 8 in series, 4 in series, 2 in series, 1 in parallel (31 unit devices a half). The nominal code is 14 and one nominal step moves the gain by 0.75%. The segment weights are simulated at each corner (one operating point of every segment), and on them the trim covers 3 sigma (7.33%) on both sides at every corner. Long stacks carry less than their share, so the step where the MSB turns on is the largest one. The mis-sized mirror fault fails the gain row where the room below is under 4.85%.
+
+| corner | room below the nominal code | room above | largest step |
+|---|---|---|---|
+| tt | 9.49% | 10.72% | 2.20% |
+| tt_cold | 11.07% | 9.55% | 1.87% |
+| tt_hot | 7.61% | 12.14% | 2.47% |
+| ss_cold | 11.27% | 7.63% | 1.74% |
+| ss_hot | 7.78% | 10.50% | 2.29% |
+| ff_cold | 10.87% | 11.46% | 1.95% |
+| ff_hot | 7.43% | 13.71% | 2.59% |
+
+### Supply
+
+At ff_cold, the worst corner. The pair currents come from the tables at the null; the feeds, the bias branches and the signal are counted from their currents, with the bias currents from the planning values of spec/rectifier.yaml.
+
+| branch | current (uA) |
+|---|---|
+| IBIAS and its PMOS reference | 4.0 |
+| OTA (twice its tail) | 8.0 |
+| RA pair | 15.2 |
+| RB pair | 16.4 |
+| VREF replica | 3.6 |
+| catch (two a half) | 8.0 |
+| feeds (4 IQ) | 92.9 |
+| signal | 17.1 |
+| total | 165.2 |
+
+### Resistors and output offset
+
+- RA: 1 finger of 6.39/8 um a device.
+- RB: 1 finger of 6.89/8 um a device.
+- VREF replica: 1 finger of 3.19/16 um a device.
+
+RB's null against the replica's gives an output offset of 0.46 mV signed sigma (RB 0.31 mV, replica 0.34 mV), which is 7% of the 6.37 mV mean at the small peak. The trim can't remove it.
 
 ## Input resistor
 
-Equation (1) with K = gm / VDT and VDT = VDD/2 - VT from the table at VGS = VDS = VDD/2 gives the unit W/L 2.57/4 um for RA = 10 kOhm at tt (`breve-sizer size spec/rectifier.yaml (run by make)`). The simulated secants at +/-100 mV come from `signoff run signoff/rectifier.toml, prediction bench on the extracted mos_resistor`, and the error is the worse side's |R / R_predicted - 1|.
+Equation (1) with K = gm / VDT and VDT = VDD/2 - VT from the table at VGS = VDS = VDD/2 gives the unit W/L 6.39/8 um for RA = 7.5 kOhm at tt (`breve-sizer size spec/rectifier.yaml (run by make)`). The simulated secants at +/-100 mV come from `signoff run signoff/rectifier.toml, prediction bench on the extracted mos_resistor`, and the error is the worse side's |R / R_predicted - 1|.
 
 | corner | VT (V) | VDT (V) | pair current at the null (uA) | predicted RA (kOhm) | simulated r_pos / r_neg (kOhm) | error |
 |---|---|---|---|---|---|---|
-| tt | 0.541 | 0.359 | 9.39 | 9.98 | 9.98 / 9.98 | 0.0% |
-| tt_cold | 0.611 | 0.289 | 9.51 | 8.15 | 8.13 / 8.13 | 0.2% |
-| tt_hot | 0.440 | 0.460 | 9.20 | 12.55 | 12.57 / 12.57 | 0.2% |
-| ss_cold | 0.627 | 0.273 | 8.32 | 8.81 | 8.78 / 8.78 | 0.3% |
-| ss_hot | 0.456 | 0.444 | 8.35 | 13.23 | 13.25 / 13.25 | 0.2% |
-| ff_cold | 0.595 | 0.305 | 10.80 | 7.56 | 7.55 / 7.55 | 0.2% |
-| ff_hot | 0.423 | 0.477 | 10.10 | 11.92 | 11.95 / 11.95 | 0.3% |
+| tt | 0.527 | 0.373 | 13.03 | 7.50 | 7.44 / 7.44 | 0.8% |
+| tt_cold | 0.597 | 0.303 | 13.68 | 5.93 | 5.88 / 5.88 | 0.8% |
+| tt_hot | 0.425 | 0.475 | 12.38 | 9.63 | 9.56 / 9.56 | 0.7% |
+| ss_cold | 0.612 | 0.288 | 12.28 | 6.29 | 6.24 / 6.24 | 0.8% |
+| ss_hot | 0.440 | 0.460 | 11.48 | 10.00 | 9.94 / 9.94 | 0.7% |
+| ff_cold | 0.581 | 0.319 | 15.17 | 5.60 | 5.56 / 5.56 | 0.8% |
+| ff_hot | 0.410 | 0.490 | 13.33 | 9.27 | 9.20 / 9.20 | 0.7% |
 
-The worst error is 0.3% against the specification's 15%.
+The worst error is 0.8% against the specification's 15%.
