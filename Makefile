@@ -42,8 +42,9 @@ $(TABLES_DONE): FORCE
 $(MISMATCH): FORCE
 	$(PYTHON) -m breve_sizer mismatch -o $@ --stamp $@.key
 
-# The engine (or the check of a sizes file named by SIZES_SRC) runs on every make and rewrites
-# sizes.json only when the sizes change, so the build follows content and not dates. A refused
+# The engine (or the check of a sizes file named by SIZES_SRC) is asked on every make and rewrites
+# sizes.json only when the sizes change, so the build follows content and not dates. The engine
+# itself is skipped while the hash of all that it reads matches its stamp. A refused
 # specification or sizes file takes every earlier product with it.
 STALE = rm -rf $(BUILD)/sizing $(BUILD)/netlists $(BUILD)/gds $(BUILD)/magic
 ifdef SIZES_SRC
@@ -51,7 +52,8 @@ $(SIZES): FORCE
 	$(PYTHON) -m breve_sizer sizes $(SIZES_SRC) -o $@ || { $(STALE); exit 1; }
 else
 $(SIZES): FORCE $(TABLES_DONE) $(MISMATCH)
-	$(PYTHON) -m breve_sizer size $(SPEC) --tables $(TABLES) --mismatch $(MISMATCH) -o $@ || { $(STALE); exit 1; }
+	$(PYTHON) -m breve_sizer size $(SPEC) --tables $(TABLES) --mismatch $(MISMATCH) -o $@ \
+	  --stamp $(BUILD)/sizing/sizes.key || { $(STALE); exit 1; }
 endif
 
 $(NETLISTS) &: $(SIZES) $(wildcard templates/cells/*.j2) $(PACKAGE)

@@ -22,11 +22,30 @@ def _sizes(arguments):
         print(f"sizes: {arguments.source} checked, {arguments.output} unchanged")
 
 
+def size_key(spec_path, table_folder, mismatch_path):
+    """Hash of everything the engine reads: the specification, its own source, the tables and the coefficients."""
+    folder = Path(table_folder)
+    table_files = sorted(folder.glob("*.csv.gz")) + sorted(folder.glob("*.csv"))
+    return files.source_key(spec_path, *sorted(PACKAGE.glob("*.py")), *table_files, mismatch_path)
+
+
 def _size(arguments):
     start = time.monotonic()
-    checked, predictions = engine.size(arguments.spec, arguments.tables, arguments.mismatch)
     output = Path(arguments.output)
     predictions_path = output.with_name("predictions.json")
+    # The stamp also holds the products' own hashes, so a sizes.json written from a sizes file
+    # (make SIZES_SRC=...) is never taken for the engine's
+    key = None
+    if arguments.stamp:
+        try:
+            key = size_key(arguments.spec, arguments.tables, arguments.mismatch)
+            held = f"{key} {files.source_key(output)} {files.source_key(predictions_path)}"
+        except OSError:
+            held = None
+        if held and files.current(arguments.stamp, held, [output, predictions_path]):
+            print(f"size: {output} is current")
+            return
+    checked, predictions = engine.size(arguments.spec, arguments.tables, arguments.mismatch)
     predicted = files.write_json(predictions, predictions_path)
     written = sizes.write(checked, output)
     for row in predictions["study"]["levels"]:
@@ -37,16 +56,24 @@ def _size(arguments):
     resistor = predictions["resistor"]
     core = level["core"]
     typical = resistor["corners"]["tt"]["ra_ohm"]
-    window = "" if predictions["study"]["meets_all"] else ", trim window not met (mis-sized mirror fault uncaught)"
-    print(f"size: {arguments.spec}: RA = {level['ra_ohm'] / 1e3:g} kOhm chosen{window}; RA unit W/L"
+    outcome = {
+        "all": "chosen, every budget met",
+        "binding": "chosen, trim window not met (mis-sized mirror fault uncaught)",
+        "nearest": f"taken as the nearest, no level meets the charge, trim and supply budgets; it fails"
+                   f" {predictions['study']['failing']}",
+    }[predictions["study"]["status"]]
+    print(f"size: {arguments.spec}: RA = {level['ra_ohm'] / 1e3:g} kOhm {outcome}; RA unit W/L"
           f" {resistor['w']:g}/{resistor['l']:g} um x{resistor['nf']}, {typical / 1e3:.2f} kOhm at tt; core"
           f" {core['w']:g}/{core['l']:g} um x{core['nf'] * core['units']} ({time.monotonic() - start:.1f} s)")
     print(f"size: {'wrote' if written else 'unchanged'} {output}, {'wrote' if predicted else 'unchanged'} {predictions_path}")
+    if arguments.stamp and key:
+        files.write_text(f"{key} {files.source_key(output)} {files.source_key(predictions_path)}\n", arguments.stamp)
 
 
 PACKAGE = Path(__file__).resolve().parent
 DIRECT_RECORDS = ["tests/cases/core_mirror_mc300.yaml", "tests/cases/core_mirror_narrow_mc300.yaml",
-                  "tests/cases/core_mirror_w1_l4_mc300.yaml", "tests/cases/core_mirror_w2_l1p5_mc300.yaml"]
+                  "tests/cases/core_mirror_w1_l4_mc300.yaml", "tests/cases/core_mirror_w2_l1p5_mc300.yaml",
+                  "tests/cases/core_mirror_w2_l1_mc300.yaml"]
 
 
 def _tables(arguments):
@@ -123,6 +150,7 @@ def main(argv=None):
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--mismatch", default="build/tables/mismatch.json")
     command.add_argument("-o", "--output", default="build/sizing/sizes.json")
+    command.add_argument("--stamp", help="skip the engine when this file holds the hash of all that it reads")
     command.set_defaults(run=_size)
 
     command = commands.add_parser("tables", help="extract the gm/ID tables from ngspice sweeps")
@@ -151,7 +179,7 @@ def main(argv=None):
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--mismatch", default="build/tables/mismatch.json")
     command.add_argument("--direct", action="append", help="a direct Monte Carlo record of the core mirror"
-                         " (default: the four in tests/cases)")
+                         " (default: the five in tests/cases)")
     command.add_argument("--signoff", default="build/signoff/rectifier")
     command.add_argument("-o", "--output", default="doc/sizing.md")
     command.set_defaults(run=_report)

@@ -129,7 +129,7 @@ def size(spec_path, tables_folder, mismatch_path):
         _limits(specification, resistor)
 
     try:
-        results, chosen, met = study.run(specification, found, coefficients)
+        results, chosen, status = study.run(specification, found, coefficients)
     except (study.StudyError, equations.EquationError) as error:
         raise EngineError(str(error)) from None
 
@@ -146,7 +146,7 @@ def size(spec_path, tables_folder, mismatch_path):
         "resistor": chosen["resistor"],
         "mirror": mirror_sigma(chosen["core"], found, coefficients),
         "study": {"levels": [_summary(result) for result in results], "chosen_ohm": chosen["ra_ohm"],
-                  "meets_all": met},
+                  "status": status, "failing": study.failing(chosen, study.BUDGETS)},
         "level": chosen,
     }
     return checked, predictions

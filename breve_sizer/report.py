@@ -54,12 +54,16 @@ def _study(predictions):
         " corners, found by integrating the node from the catch level over two periods with the tables' diode"
         " current and node capacitance, every trim segment's gate on the node. The swing bound beside it charges the node's capacitance at the peak all the way from the"
         " catch level to the peak's gate voltage. It overstates the loss, because the charge above the node's level"
-        " at the end of the half comes back through the diode as the current falls. The window margin is 1 minus"
-        " the least room below the nominal code over the room under which the mis-sized mirror fault still fails"
-        " the gain row, and a level meets it only while the trim also covers 3 sigma on both sides.",
+        " at the end of the half comes back through the diode as the current falls. The trim margin is the lesser"
+        " of two: the least room on either side of the nominal code over that corner's 3 sigma, less 1, and 1"
+        " minus the largest step over half the asymmetry row. The window margin is 1 minus the least room below"
+        " the nominal code over the room under which the mis-sized mirror fault still fails the gain row. The"
+        " charge, trim and supply budgets guard rows of the specification, and the window only the fault. Only"
+        " the level taken has its trim worked on simulated segment weights, and the other rows take a stack of"
+        " n units as 1/n of one, which flatters their trim.",
         "",
         "| RA at tt | core finger W/L, fingers | charge loss | swing bound | half sigma | least room below |"
-        " supply (worst corner) | margins: charge, window, supply |",
+        " supply (worst corner) | margins: charge, trim, window, supply |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for row in summary["levels"]:
@@ -72,17 +76,20 @@ def _study(predictions):
                      f" {row['supply'] * 1e6:.1f} uA ({row['supply_corner']}) | {margins} |")
 
     met = [row for row in summary["levels"] if study.meets(row["margins"])]
-    if summary["meets_all"]:
+    if summary["status"] == "all":
         least = min(level["margins"].values())
         if len(met) == 1:
-            why = f"RA = {chosen / 1e3:g} kOhm is the only level that meets all three budgets (least margin {least * 100:+.0f}%)."
+            why = f"RA = {chosen / 1e3:g} kOhm is the only level that meets every budget (least margin {least * 100:+.0f}%)."
         else:
-            why = (f"RA = {chosen / 1e3:g} kOhm meets all three budgets with the largest least margin"
+            why = (f"RA = {chosen / 1e3:g} kOhm meets every budget with the largest least margin"
                    f" ({least * 100:+.0f}%) of the {len(met)} levels that meet them.")
-    else:
-        why = (f"No level meets all three budgets. RA = {chosen / 1e3:g} kOhm meets the charge and supply budgets"
+    elif summary["status"] == "binding":
+        why = (f"No level meets every budget. RA = {chosen / 1e3:g} kOhm meets the charge, trim and supply budgets"
                f" with the best window margin ({level['margins']['window'] * 100:+.0f}%), so the mis-sized mirror"
                " fault can't be caught by the gain row and stays on signoff/pending as a miss.")
+    else:
+        why = (f"No level meets the charge, trim and supply budgets together. RA = {chosen / 1e3:g} kOhm comes"
+               f" nearest and is sized, and it fails {summary['failing']}. Its misses stand on signoff/pending.")
     lines += ["", why, ""]
 
     # Core and charge
@@ -105,13 +112,13 @@ def _study(predictions):
         lines.append(f"| {corner} | {entry['loss']:.3f} | {entry['bound']:.3f} |")
     lines += [
         "",
-        "| corner | peak input current (uA) | IQ (uA) | core gate at the peak (V) | catch level (V) | untrimmed gain |",
+        "| corner | peak input current (uA) | core gate at the peak (V) | catch level (V) | untrimmed gain | half sigma |",
         "|---|---|---|---|---|---|",
     ]
     for corner in tables.CORNERS:
-        lines.append(f"| {corner} | {level['peaks'][corner] * 1e6:.2f} | {level['iq'][corner] * 1e6:.2f} |"
-                     f" {level['gate'][corner]:.3f} | {level['catch_level'][corner]:.3f} |"
-                     f" {level['gain_untrimmed'][corner]:.4f} |")
+        lines.append(f"| {corner} | {level['peaks'][corner] * 1e6:.2f} | {level['gate'][corner]:.3f} |"
+                     f" {level['catch_level'][corner]:.3f} | {level['gain_untrimmed'][corner]:.4f} |"
+                     f" {_percent(sigma['half_corners'][corner], 2)} |")
     lines += [
         "",
         f"The output mirror M23/M24 is {output['fingers']} fingers of {output['w']:g}/{output['l']:g} um a device"
@@ -121,7 +128,9 @@ def _study(predictions):
         "### Gain sigma of each half",
         "",
         "Signed sigmas at tt from the fitted coefficients. The resistor nulls enter at the 100 mV trim point. The"
-        " feed terms come from the planning devices of spec/rectifier.yaml, which the input path replaces.",
+        " feed terms come from the planning devices of spec/rectifier.yaml, which the input path replaces. The"
+        " mirror terms at the other corners scale with their gm/ID, and each corner's half sigma is in the table"
+        " above.",
         "",
         "| term | positive half | negative half |",
         "|---|---|---|",
@@ -144,10 +153,10 @@ def _study(predictions):
         f" ({drawn} unit devices a half). The nominal code is {trim['nominal_code']} and one nominal step moves the"
         f" gain by {_percent(trim['step'], 2)}. The segment weights are"
         f" {'simulated at each corner (one operating point of every segment)' if trim['simulated'] else 'taken as 1/n of a unit for a stack of n'},"
-        f" and on them the trim {'covers' if trim['covers'] else 'does not cover'} 3 sigma"
-        f" ({_percent(3 * sigma['half'], 2)}) on both sides at every corner. Long stacks carry less than their"
-        " share, so the step where the MSB turns on is the largest one. The mis-sized mirror fault fails the gain"
-        f" row where the room below is under {_percent(level['fault_room'], 2)}.",
+        f" and on them the trim {'covers' if trim['covers'] else 'does not cover'} each corner's 3 sigma"
+        f" (at tt {_percent(3 * sigma['half'], 2)}) on both sides. Stacks carry less than their share, and the"
+        " deepest the least, so the largest step is where a cell segment turns on. The mis-sized mirror fault"
+        f" fails the gain row where the room below is under {_percent(level['fault_room'], 2)}.",
         "",
         "| corner | room below the nominal code | room above | largest step |",
         "|---|---|---|---|",

@@ -111,7 +111,7 @@ def _cell_rules(devices):
             if model != "nfet_01v8":
                 raise SizesError(f"devices.{name}.model: mos_resistor is drawn with nfet_01v8 only, not {model}")
 
-    diode, output = devices["M19"], devices["M20"]
+    diode = devices["M19"]
     if not diode["model"].startswith("nfet"):
         raise SizesError(f"devices.M19.model: core_mirror is drawn in a p+ ring on VSS, so it needs an"
                          f" nfet, not {diode['model']}")
@@ -172,8 +172,6 @@ def _trim(entry, devices):
         _table_of(part, SEGMENT_KEYS, where)
         series = _count(part["series"], f"{where}.series")
         parallel = _count(part["parallel"], f"{where}.parallel")
-        if series > 1 and parallel > 1:
-            raise SizesError(f"{where}: a segment is a series stack or parallel devices, not both")
         clean.append({"series": series, "parallel": parallel})
 
     # Binary weights: each segment twice the one below it

@@ -25,11 +25,11 @@ DEVICE_KEYS = ("model", "w", "l", "nf")
 
 # Budgets of the current-level study: quantities with their units, and plain fractions
 BUDGET_QUANTITIES = {"turn_on": "A", "catch_below": "V"}
-BUDGET_FRACTIONS = ("charge_loss", "iq_over_peak", "mirror_fault", "gain_error")
+BUDGET_FRACTIONS = ("charge_loss", "mirror_fault", "gain_error", "largest_step")
 
 # Planning values of the parts that the input path sizes later
 PLANNING_DEVICES = ("feed_source", "feed_sink", "clip_copy", "catch")
-PLANNING_CURRENTS = ("ibias", "ota_tail", "catch_bias")
+PLANNING_CURRENTS = ("ibias", "ota_tail", "catch_bias", "feed_quiescent")
 PLANNING_KEYS = PLANNING_DEVICES + PLANNING_CURRENTS
 
 

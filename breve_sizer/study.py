@@ -34,7 +34,10 @@ TOP = 3.0
 # of it, and M24's current into RB lowers MB1's by about half as much
 SIGNAL_SUPPLY = 1.5
 
-# Feed source, feed sink copy and its PMOS mirror in class A all carry IQ on average
+# The feeds are planned as the class-AB split, whose copy errors the trim removes, so they are
+# what the gain sigma counts. Each half's current is drawn from VDD twice (the OTA's PMOS source
+# and its copy, or the PMOS mirror's diode and copy), over four branches of quiescent current.
+FEED_SUPPLY = 2.0
 FEED_BRANCHES = 4
 
 
@@ -64,6 +67,12 @@ def charge_margin(loss, limit):
 
 def supply_margin(current, limit):
     return 1 - current / limit
+
+
+def trim_margin(below, above, step, sigmas, limit):
+    """Margin of the trim: 3 sigma covered on both sides at every corner, and its largest step under limit."""
+    need = trim.needs(sigmas, below)
+    return min(trim.shortfall(below, above, need) / max(need.values()), 1 - step / limit)
 
 
 def window_margin(room_below, fault):
@@ -135,6 +144,16 @@ def _carries(table, w, l, fingers, current):
     return table.lookup_array("id_w", l, w, top, top) * w * fingers >= current
 
 
+def _ratio_sigmas(table, gates, w, l, fingers, coefficients, model):
+    """Signed ratio sigma of each candidate mirror, its diode at gates, with the table corner's gm/ID.
+
+    The coefficients are fitted at tt and 27 C, so a corner's own sigma is theirs scaled by its gm/ID.
+    """
+    gm_id = table.lookup_array("gm_id", l, w, gates, gates)
+    return np.array([mismatch.mirror_ratio_sigma(g, a, coefficients, model, width, length)
+                     for g, a, width, length in zip(gm_id, w * l * fingers, w, l)])
+
+
 def _output_mirror(found, model, peaks, vdd, vout, coefficients):
     """The PMOS pair at S with the least ratio sigma under the area cap and the headroom."""
     grid = _candidates()
@@ -153,14 +172,13 @@ def _output_mirror(found, model, peaks, vdd, vout, coefficients):
     fits = np.all([gates[corner] <= vdd - OUTPUT_HEADROOM for corner in peaks], axis=0)
     if not np.any(fits):
         raise StudyError(f"output: no {model} mirror under {OUTPUT_AREA:g} um2 leaves {OUTPUT_HEADROOM:g} V for S")
-    table = found[model, TYPICAL]
-    gm_id = table.lookup_array("gm_id", l, w, gates[TYPICAL], gates[TYPICAL])
-    sigma = np.array([mismatch.mirror_ratio_sigma(g, a, coefficients, model, width, length)
-                      for g, a, width, length in zip(gm_id, w * l * fingers, w, l)])
-    best = pick(np.where(fits, sigma, np.inf), w * l * fingers)
+    sigmas = {corner: _ratio_sigmas(found[model, corner], gates[corner], w, l, fingers, coefficients, model)
+              for corner in peaks}
+    best = pick(np.where(fits, np.max(list(sigmas.values()), axis=0), np.inf), w * l * fingers)
     return {
         "model": model, "w": float(w[best]), "l": float(l[best]), "fingers": int(fingers[best]),
-        "sigma": float(sigma[best]),
+        "sigma": float(sigmas[TYPICAL][best]),
+        "sigmas": {corner: float(values[best]) for corner, values in sigmas.items()},
         "vsg": {corner: float(gates[corner][best]) for corner in peaks},
         "ratio": {corner: float(ratios[corner][best]) for corner in peaks},
     }
@@ -187,12 +205,12 @@ def _extra_capacitance(found, devices, corner, voltages, vdd):
     return total
 
 
-def _feed_sigma(found, devices, coefficients, current):
+def _feed_sigma(found, devices, coefficients, current, corner=TYPICAL):
     """Ratio sigma of the positive feed copy and of the negative one with its PMOS mirror."""
     values = {}
     for name in ("feed_source", "feed_sink"):
         device = devices[name]
-        table = found[device["model"], TYPICAL]
+        table = found[device["model"], corner]
         gate = equations.diode_gate_voltage(table, device["w"], device["l"], current / device["nf"])
         gm_id = table.lookup("gm_id", device["l"], device["w"], gate, gate)
         values[name] = mismatch.mirror_ratio_sigma(gm_id, device["w"] * device["l"] * device["nf"], coefficients,
@@ -234,8 +252,9 @@ def _charge(found, model, w, l, fingers, segment_w, peaks, gates, catches, outpu
 def _simulated_trim(core, main, entry, conditions, gains, sigma, bits, kit, attempts=4):
     """The trim on simulated segment weights, its unit widened until it covers 3 sigma again.
 
-    Each attempt widens the unit by the share that the worst room falls short of 3 sigma.
+    Each attempt widens the unit by the share of the trim's span that the worst corner falls short.
     """
+    codes = (1 << bits) - 1
     for _ in range(attempts):
         try:
             weights = trim.simulated_weights(core, entry["unit_w"], entry["segments"], conditions, kit)
@@ -244,9 +263,11 @@ def _simulated_trim(core, main, entry, conditions, gains, sigma, bits, kit, atte
         settled = trim.settle(main, entry, gains, sigma, bits, weights)
         if settled["covers"]:
             return settled
-        least = min(min(settled["room_below"].values()), min(settled["room_above"].values()))
-        scale = 3 * sigma / max(least, 1e-3)
-        width = math.ceil(entry["unit_w"] * max(scale, 1.02) / sizes.WIDTH_GRID) * sizes.WIDTH_GRID
+        need = trim.needs(sigma, gains)
+        short = -trim.shortfall(settled["room_below"], settled["room_above"], need)
+        span = min(trim.width_at(main, entry["unit"], codes, own) / main - 1 for own in weights.values())
+        scale = 1 + short / max(span, 1e-3) + 0.01
+        width = math.ceil(entry["unit_w"] * scale / sizes.WIDTH_GRID) * sizes.WIDTH_GRID
         entry = dict(entry, unit_w=round(width, 6), unit=width / entry["series"],
                      drawn_w=trim.devices(entry["series"], bits) * width)
     return settled
@@ -262,7 +283,6 @@ def level(spec, found, coefficients, target, simulate=False):
     targets, budgets, design = spec["targets"], spec["budgets"], spec["design"]
     vdd, peak_voltage, bits = targets["vdd"], targets["peak_large"], spec["trim_bits"]
     unit = design["resistor"]
-    codes = (1 << bits) - 1
 
     resistor = resistor_pair(found, unit["model"], target, unit["l"], unit["nf"], vdd)
     peaks = {corner: peak_voltage / point["ra_ohm"] for corner, point in resistor["corners"].items()}
@@ -299,25 +319,29 @@ def level(spec, found, coefficients, target, simulate=False):
     catches = {corner: values[fits] for corner, values in catches.items()}
     ratios = {corner: values[fits] for corner, values in ratios.items()}
 
-    # Gain sigma of each half, with every term that the trim has to cover
-    typical = found[model, TYPICAL]
-    gm_id = typical.lookup_array("gm_id", l, w, gates[TYPICAL], gates[TYPICAL])
-    core_sigma = np.array([mismatch.mirror_ratio_sigma(g, a, coefficients, model, width, length)
-                           for g, a, width, length in zip(gm_id, w * l * fingers, w, l)])
+    # Gain sigma of each half at each corner, with every term that the trim has to cover
+    core_sigmas = {corner: _ratio_sigmas(found[model, corner], gates[corner], w, l, fingers, coefficients, model)
+                   for corner in peaks}
     vdt = resistor["corners"][TYPICAL]["vdt"]
     rnull = null_sigma(resistor["w"], resistor["l"], resistor["nf"], coefficients, resistor["model"], vdt)
     replica_w, replica_l = _narrow(resistor["w"], resistor["l"])
     replica_null = null_sigma(replica_w, replica_l, resistor["nf"], coefficients, resistor["model"], vdt)
     resistance = math.sqrt(2) * conductance_sigma(resistor["w"], resistor["l"], resistor["nf"], coefficients,
                                                   resistor["model"], vdt)
-    iq = {corner: budgets["iq_over_peak"] * peak for corner, peak in peaks.items()}
-    feed_positive, feed_negative = _feed_sigma(found, planning, coefficients, iq[TYPICAL])
+    feeds = {corner: _feed_sigma(found, planning, coefficients, peaks[corner], corner) for corner in peaks}
     offset_positive = math.sqrt(2) * rnull / peak_voltage
     offset_negative = math.sqrt(2 * rnull ** 2 + 4 * replica_null ** 2) / peak_voltage
-    shared = output["sigma"] ** 2 + resistance ** 2
-    sigma_positive = np.sqrt(core_sigma ** 2 + shared + feed_positive ** 2 + offset_positive ** 2)
-    sigma_negative = np.sqrt(core_sigma ** 2 + shared + feed_negative ** 2 + offset_negative ** 2)
-    sigma = np.maximum(sigma_positive, sigma_negative)
+    halves = {}
+    for corner in peaks:
+        shared = output["sigmas"][corner] ** 2 + resistance ** 2
+        positive = np.sqrt(core_sigmas[corner] ** 2 + shared + feeds[corner][0] ** 2 + offset_positive ** 2)
+        negative = np.sqrt(core_sigmas[corner] ** 2 + shared + feeds[corner][1] ** 2 + offset_negative ** 2)
+        halves[corner] = (positive, negative)
+    sigmas = {corner: np.maximum(*halves[corner]) for corner in peaks}
+    core_sigma = core_sigmas[TYPICAL]
+    feed_positive, feed_negative = feeds[TYPICAL]
+    sigma_positive, sigma_negative = halves[TYPICAL]
+    sigma = sigmas[TYPICAL]
 
     # Trim of each candidate, on the untrimmed gain per corner relative to tt
     gains = {corner: ratios[corner] * output["ratio"][corner] for corner in peaks}
@@ -327,7 +351,7 @@ def level(spec, found, coefficients, target, simulate=False):
         try:
             trims.append(trim.design(fingers[index] * w[index], {corner: float(values[index])
                                                                  for corner, values in relative.items()},
-                                     float(sigma[index]), bits))
+                                     {corner: float(values[index]) for corner, values in sigmas.items()}, bits))
         except trim.TrimError:
             trims.append(None)
     # Any segment can be on at one corner or another once mismatch is counted, so every segment's
@@ -342,9 +366,14 @@ def level(spec, found, coefficients, target, simulate=False):
     charge_margins = charge_margin(losses, budgets["charge_loss"])
     window_margins = np.array([window_margin(min(entry["room_below"].values()), fault) if entry else -np.inf
                                for entry in trims])
-    # Candidates that meet the charge budget come first, then the larger of the two margins' least
-    score = np.minimum(charge_margins, window_margins)
-    best = pick(charge_margins < 0, -score, w * l * fingers)
+    trim_margins = np.array([trim_margin(entry["room_below"], entry["room_above"], entry["step"],
+                                         {corner: values[index] for corner, values in sigmas.items()},
+                                         budgets["largest_step"]) if entry else -np.inf
+                             for index, entry in enumerate(trims)])
+
+    # Candidates that meet the charge and trim budgets come first, then the largest least margin
+    score = np.minimum(np.minimum(charge_margins, window_margins), trim_margins)
+    best = pick((charge_margins < 0) | (trim_margins < 0), -score, w * l * fingers)
     chosen = trims[best]
     if chosen is None:
         raise StudyError(f"RA = {target / 1e3:g} kOhm: no core candidate has a drawable trim")
@@ -356,12 +385,13 @@ def level(spec, found, coefficients, target, simulate=False):
     core = {"model": model, "w": float(w[best]), "l": float(l[best]), "nf": int(fingers[best]) // UNITS,
             "units": UNITS}
     gains_best = {corner: float(values[best]) for corner, values in relative.items()}
+    sigmas_best = {corner: float(values[best]) for corner, values in sigmas.items()}
     if simulate:
         conditions = {corner: (float(gates[corner][best]), vdd - output["vsg"][corner]) for corner in peaks}
-        chosen = _simulated_trim(core, main, chosen, conditions, gains_best, float(sigma[best]), bits, spec["kit"])
+        chosen = _simulated_trim(core, main, chosen, conditions, gains_best, sigmas_best, bits, spec["kit"])
     else:
         weights = {corner: [chosen["unit"] * (1 << bit) for bit in range(bits)] for corner in peaks}
-        chosen = trim.settle(main, chosen, gains_best, float(sigma[best]), bits, weights)
+        chosen = trim.settle(main, chosen, gains_best, sigmas_best, bits, weights)
     chosen["simulated"] = simulate
 
     # A widened unit adds gate to the node, so the chosen core's charge is worked again
@@ -378,11 +408,10 @@ def level(spec, found, coefficients, target, simulate=False):
     losses[best] = max(work["loss"][0] for work in works_best.values())
     charge_margins[best] = charge_margin(losses[best], budgets["charge_loss"])
     charge_corner = worst({corner: float(work["loss"][best]) for corner, work in works.items()})
-    if chosen["covers"]:
-        window_margins[best] = window_margin(min(chosen["room_below"].values()), fault)
-    else:
-        shortfall = min(min(chosen["room_below"].values()), min(chosen["room_above"].values())) - 3 * sigma[best]
-        window_margins[best] = min(-1e-9, shortfall / fault)
+    trim_margins[best] = trim_margin(chosen["room_below"], chosen["room_above"],
+                                     max(chosen["largest_step"].values()), sigmas_best, budgets["largest_step"])
+    window_margins[best] = (window_margin(min(chosen["room_below"].values()), fault) if chosen["covers"]
+                            else min(-1e-9, trim_margins[best]))
 
     # RB corrects the design point's gain at the nominal code, drawn from the RA unit
     total = trim.width_at(main, chosen["unit"], chosen["nominal_code"], chosen["weights"][TYPICAL])
@@ -401,7 +430,8 @@ def level(spec, found, coefficients, target, simulate=False):
             "RA pair": resistor["corners"][corner]["current"],
             "RB pair": rb["corners"][corner]["current"],
             "VREF replica": replica["corners"][corner]["current"],
-            "feeds (4 IQ)": FEED_BRANCHES * iq[corner],
+            "feeds, each half's current twice": FEED_SUPPLY * 2 / math.pi * peak,
+            "feeds, quiescent": FEED_BRANCHES * planning_currents["feed_quiescent"],
             "signal": SIGNAL_SUPPLY * 2 / math.pi * peak,
             "IBIAS and its PMOS reference": 2 * planning_currents["ibias"],
             "OTA (twice its tail)": 2 * planning_currents["ota_tail"],
@@ -426,7 +456,6 @@ def level(spec, found, coefficients, target, simulate=False):
         "planning": planning,
         "trim": chosen,
         "peaks": peaks,
-        "iq": iq,
         "catch_level": {corner: float(values[best]) for corner, values in catches.items()},
         "gate": {corner: float(values[best]) for corner, values in gates.items()},
         "gain_untrimmed": {corner: float(values[best]) for corner, values in relative.items()},
@@ -438,6 +467,7 @@ def level(spec, found, coefficients, target, simulate=False):
             "offset_positive": offset_positive, "offset_negative": offset_negative,
             "positive": float(sigma_positive[best]), "negative": float(sigma_negative[best]),
             "half": float(sigma[best]),
+            "half_corners": sigmas_best,
         },
         "charge": {
             "corner": charge_corner, "frequency": frequency, "loss": float(losses[best]),
@@ -453,26 +483,34 @@ def level(spec, found, coefficients, target, simulate=False):
         "offset": {"rb_null": rb_null, "replica_null": replica_null, "sigma": offset,
                    "share": offset / small_mean},
         "fault_room": fault,
-        "margins": {"charge": float(charge_margins[best]), "window": float(window_margins[best]),
-                    "supply": supply_margin(supply, targets["supply_max"])},
+        "margins": {"charge": float(charge_margins[best]), "trim": float(trim_margins[best]),
+                    "window": float(window_margins[best]), "supply": supply_margin(supply, targets["supply_max"])},
     }
 
 
 # Choice
 
-BUDGETS = ("charge", "window", "supply")
-BINDING = ("charge", "supply")
+BUDGETS = ("charge", "trim", "window", "supply")
+BINDING = ("charge", "trim", "supply")
 
 
 def meets(margins, names=BUDGETS):
     return all(margins[name] >= 0 for name in names)
 
 
-def choose(results):
-    """The level that meets every budget with the most margin, else the binding ones; ties go to the lower RA.
+def failing(result, names=BINDING):
+    """The budgets of names that a level fails, each with how far, as words."""
+    return ", ".join(f"{name} by {-result['margins'][name] * 100:.1f}%" for name in names
+                     if result["margins"][name] < 0)
 
-    Returns (result, met) where met is False when only the binding budgets hold, so the trim
-    window fails and the mis-sized mirror fault stays a miss.
+
+def choose(results):
+    """The level that meets every budget with the most margin; ties go to the lower RA.
+
+    Returns (result, status). The status is "all" when every budget holds, "binding" when only
+    the charge, trim and supply budgets hold, so the trim window fails and the mis-sized mirror
+    fault stays a miss, and "nearest" when no level meets those three and the one with the
+    largest least margin among them is taken, its misses to be listed.
     """
     if not results:
         raise StudyError("no levels to choose from")
@@ -482,24 +520,20 @@ def choose(results):
 
     full = [result for result in results if meets(result["margins"])]
     if full:
-        return max(full, key=lambda result: rank(result, BUDGETS)), True
+        return max(full, key=lambda result: rank(result, BUDGETS)), "all"
     binding = [result for result in results if meets(result["margins"], BINDING)]
     if binding:
-        return max(binding, key=lambda result: rank(result, ("window",))), False
-    best = max(results, key=lambda result: rank(result, BINDING))
-    failing = [name for name in BINDING if best["margins"][name] < 0]
-    words = ", ".join(f"{name} by {-best['margins'][name] * 100:.1f}%" for name in failing)
-    raise StudyError(f"no level meets the charge and supply budgets; the nearest, RA = {best['ra_ohm'] / 1e3:g} kOhm,"
-                     f" fails {words}")
+        return max(binding, key=lambda result: rank(result, ("window",))), "binding"
+    return max(results, key=lambda result: rank(result, BINDING)), "nearest"
 
 
 def run(spec, found, coefficients):
     """Every level on ideal segment weights, then the choice again until the chosen level's are simulated."""
     results = [level(spec, found, coefficients, target) for target in spec["design"]["levels"]]
     for _ in range(len(results)):
-        chosen, met = choose(results)
+        chosen, status = choose(results)
         if chosen["trim"]["simulated"]:
-            return results, chosen, met
+            return results, chosen, status
         index = results.index(chosen)
         results[index] = level(spec, found, coefficients, chosen["ra_ohm"], simulate=True)
     raise StudyError("the choice did not settle on a level with simulated trim weights")

@@ -14,8 +14,20 @@ class TrimError(Exception):
 
 
 def segments(series, bits):
-    """Series and parallel counts of each binary segment, LSB first, from unit devices of weight 1/series."""
-    return [{"series": max(1, series >> bit), "parallel": max(1, (1 << bit) // series)} for bit in range(bits)]
+    """Series and parallel counts of each binary segment, LSB first, with the LSB a stack of series units.
+
+    A stack carries less than 1/n of a unit, and the deeper the less, so only the two lightest
+    segments are stacks of their own depth. Every heavier segment is parallel copies of one cell,
+    a stack a quarter as deep as the LSB's, so those segments stay binary among themselves.
+    """
+    cell = max(1, series // 4)
+    parts = []
+    for bit in range(bits):
+        if (1 << bit) * cell >= series:
+            parts.append({"series": cell, "parallel": (1 << bit) * cell // series})
+        else:
+            parts.append({"series": series >> bit, "parallel": 1})
+    return parts
 
 
 def devices(series, bits):
@@ -41,6 +53,18 @@ def rooms(main, unit, code, gains, codes, weights=None, design="tt"):
     return below, above
 
 
+def needs(sigma, gains):
+    """3 sigma at each corner, from one sigma or from each corner's own."""
+    if isinstance(sigma, dict):
+        return {corner: 3 * sigma[corner] for corner in gains}
+    return {corner: 3 * sigma for corner in gains}
+
+
+def shortfall(below, above, need):
+    """Least room on either side less the corner's 3 sigma; at or above zero, the trim covers."""
+    return min(min(below[corner], above[corner]) - need[corner] for corner in need)
+
+
 def settle(main, entry, gains, sigma, bits, weights, design="tt"):
     """The trim again with simulated segment weights: the lowest nominal code that leaves 3 sigma below.
 
@@ -48,16 +72,16 @@ def settle(main, entry, gains, sigma, bits, weights, design="tt"):
     then the one that comes closest.
     """
     codes = (1 << bits) - 1
-    need = 3 * sigma
+    need = needs(sigma, gains)
     best = None
     for code in range(codes + 1):
         below, above = rooms(main, entry["unit"], code, gains, codes, weights, design)
-        shortfall = min(min(below.values()), min(above.values())) - need
-        if min(below.values()) >= need - 1e-12 and min(above.values()) >= need - 1e-12:
+        short = shortfall(below, above, need)
+        if all(below[corner] >= need[corner] - 1e-12 for corner in need) and short >= -1e-12:
             best = (code, below, above, True)
             break
-        if best is None or shortfall > best[4]:
-            best = (code, below, above, False, shortfall)
+        if best is None or short > best[4]:
+            best = (code, below, above, False, short)
     code, below, above, covers = best[:4]
     settled = dict(entry)
     settled.update({
@@ -151,14 +175,15 @@ def design(main, gains, sigma, bits, minimum=sizes.MINIMUM_W["nfet_01v8"], grid=
     a series stack of them. Of the stack depths, the one that comes closest to the lightest
     unit wins, so the step is as fine as the range allows; a tie goes to the least drawn width.
     """
-    if not (main > 0 and sigma >= 0 and gains):
-        raise TrimError("the trim needs a main width above zero, a sigma of zero or more and corner gains")
+    if not (main > 0 and gains):
+        raise TrimError("the trim needs a main width above zero and corner gains")
     codes = (1 << bits) - 1
-    need = 3 * sigma
-    high, low = max(gains.values()), min(gains.values())
-    if need >= 1 or low <= 0:
-        raise TrimError(f"3 sigma of {need * 100:.1f}% can't be trimmed by widening M20")
-    lightest = main * ((1 + need) * high / ((1 - need) * low) - 1) / codes
+    need = needs(sigma, gains)
+    if not all(0 <= value < 1 for value in need.values()) or min(gains.values()) <= 0:
+        raise TrimError(f"3 sigma of {max(need.values()) * 100:.1f}% can't be trimmed by widening M20")
+    high = max((1 + need[corner]) * gain for corner, gain in gains.items())
+    low = min((1 - need[corner]) * gain for corner, gain in gains.items())
+    lightest = main * (high / low - 1) / codes
 
     options = []
     series = 1
@@ -166,17 +191,17 @@ def design(main, gains, sigma, bits, minimum=sizes.MINIMUM_W["nfet_01v8"], grid=
         width = max(minimum, math.ceil(max(lightest, 0.0) * series / grid - 1e-9) * grid)
         while width <= widest:
             unit = width / series
-            code = max(0, math.ceil(((1 + need) * high - 1) * main / unit - 1e-9))
+            code = max(0, math.ceil((high - 1) * main / unit - 1e-9))
             if code <= codes:
                 below, above = rooms(main, unit, code, gains, codes)
-                if min(below.values()) >= need - 1e-12 and min(above.values()) >= need - 1e-12:
+                if shortfall(below, above, need) >= -1e-12:
                     drawn = devices(series, bits) * width
                     options.append((drawn, series, round(width, 6), unit, code, below, above))
                     break
             width = round(width + grid, 6)
         series *= 2
     if not options:
-        raise TrimError(f"no drawable {bits}-bit trim covers the corners and 3 sigma ({need * 100:.1f}%)")
+        raise TrimError(f"no drawable {bits}-bit trim covers the corners and 3 sigma ({max(need.values()) * 100:.1f}%)")
     drawn, series, width, unit, code, below, above = min(options, key=lambda option: (round(option[3], 9), option[0]))
     return {
         "unit_w": width,

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was worked through by reading and hand calculation, from the requirements alone, before any design work (rows 1 to 9). A second round after the first cells added rows 10 to 18, from reading, hand calculation and short ngspice decks against the kit. A third round, on the current-level study of the sizing engine, added rows 19 to 21 from the requirements, the plan, the study's changes to it and the engine's result for the default specification, with short ngspice decks. Each row is a fault shown with its failing case, and the plan was changed as the fix says. No limit was eased. A row whose cover is marked pending names the sign-off item or project row on the pending list that will cover it.
+The plan was worked through by reading and hand calculation, from the requirements alone, before any design work (rows 1 to 9). A second round after the first cells added rows 10 to 18, from reading, hand calculation and short ngspice decks against the kit. A third round, on the current-level study of the sizing engine, added rows 19 to 21 from the requirements, the plan, the study's changes to it and the engine's result for the default specification, with short ngspice decks. A fourth round on the study after those fixes added rows 22 to 25 the same way. Each row is a fault shown with its failing case, and the plan was changed as the fix says. No limit was eased. A row whose cover is marked pending names the sign-off item or project row on the pending list that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -117,4 +117,24 @@ The plan was worked through by reading and hand calculation, from the requiremen
      - medium
      - The VT coefficient is fitted over size, A(W, L) = A_wide + a / W + b / L, with narrow and short devices added to the fit. It now predicts 1.10% at 10 uA for that core, and 0.94% at the review's 13.34 uA. The review's deck used nf = 2 instances and the bench single fingers; whether that explains the review's lower figure was not run.
      - test_mirror_sigma_against_direct_monte_carlo (three cores)
+   * - 22
+     - Stacks carry 0.74 to 0.83 of their share and the one-unit MSB 0.93, so the step from code 15 to 16 is 2.2 to 2.6% of gain, over the 1.5% asymmetry row. A half 2.4% low trims to 0.9812 while a nominal half stays at 1.000 (1.90%).
+     - high
+     - Every segment above the two lightest is parallel copies of one cell, a stack a quarter as deep as the LSB's, so they stay binary among themselves. A trim budget holds the largest step on simulated weights to half the asymmetry row, at every corner.
+     - test_segments_are_binary_and_drawable and test_trim_budget_edge; the trim column of the study table; plan:engine:sizing (pending, no level meets it)
+   * - 23
+     - Coverage was worked with the tt sigma at every corner, while the core's sigma is 2.29 to 2.35% at -40 C against 2.07% at tt, which leaves ss -40 C short of 3 sigma on the high side.
+     - medium
+     - Each corner's half sigma comes from its own gm/ID, and the trim must cover each corner's 3 sigma. The review's rooms at the other corners took each corner's own width at the nominal code; the engine counts a sample's deviation against the design point's target, which the trim has to reach, so its formula stays.
+     - test_trim_budget_takes_each_corners_sigma and test_rooms_with_weights_by_hand
+   * - 24
+     - A class-A feed sink at ff 125 C moves by 0.17 uA between its drain voltages over a half, against the 25 nA feed row, and the study counted class-A supply while its sigma assumed class-AB copies.
+     - medium
+     - The study plans the class-AB split in both its sigma and its supply. The feed choice, its DC error and its headroom rule are the input path's, which is not sized yet.
+     - feed-error DC row (pending under plan:cell:rectifier); plan:engine:sizing (pending)
+   * - 25
+     - In class A the catch sources each half's reverse current from VDD (11.4 uA at ff -40 C), which the supply left out.
+     - low
+     - With the class-AB split no reverse current flows in the off half. The class-A terms come back with the feed comparison of the input path.
+     - plan:engine:sizing (pending)
 

@@ -12,17 +12,18 @@ targets:
 trim_bits: 5
 
 # Budgets of the current-level study. The charge loss is the share of a half's mean lost at
-# BP and BN at the bandwidth target, which leaves the rest for the follower. IQ covers the
-# largest input current by iq_over_peak. The catch holds the off core catch_below under
-# the diode's gate voltage at turn_on. The mis-sized mirror fault widens M20 by
-# mirror_fault and must then fail the gain row, which allows gain_error.
+# BP and BN at the bandwidth target, which leaves the rest for the follower. The catch holds
+# the off core catch_below under the diode's gate voltage at turn_on. The mis-sized mirror
+# fault widens M20 by mirror_fault and must then fail the gain row, which allows gain_error.
+# A trimmed half lands within one step of its target, so the trim's largest step is held to
+# half the asymmetry row.
 budgets:
   charge_loss: 0.15
-  iq_over_peak: 1.3
   turn_on: 50 nA
   catch_below: 125 mV
   mirror_fault: 0.08
   gain_error: 0.03
+  largest_step: 0.0075
 
 # Design choices. Each level is a signal current level, given as RA at tt 27 C; the study
 # sizes the resistors, cores, output mirror and trim at each and picks one.
@@ -38,7 +39,7 @@ design:
     model: pfet_01v8
 
   # Planning values for the parts that the input path sizes later: the devices on BP and BN
-  # besides the core, and the bias currents
+  # besides the core, and the bias currents. The feeds are planned as the class-AB split.
   planning:
     feed_source: {model: pfet_01v8, w: 8 um, l: 4 um, nf: 2}
     feed_sink: {model: nfet_01v8, w: 8 um, l: 4 um, nf: 2}
@@ -47,3 +48,4 @@ design:
     ibias: 2 uA
     ota_tail: 4 uA
     catch_bias: 2 uA
+    feed_quiescent: 0.5 uA

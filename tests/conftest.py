@@ -14,10 +14,10 @@ TABLES = ROOT / "build" / "tables"
 MISMATCH = TABLES / "mismatch.json"
 
 
-def run_engine(spec_path, output, tables=TABLES):
+def run_engine(spec_path, output, *extra, tables=TABLES):
     return subprocess.run(
         [sys.executable, "-m", "breve_sizer", "size", str(spec_path), "--tables", str(tables),
-         "--mismatch", str(MISMATCH), "-o", str(output)],
+         "--mismatch", str(MISMATCH), "-o", str(output), *extra],
         cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL,
     )
 

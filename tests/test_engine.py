@@ -1,3 +1,4 @@
+import json
 import subprocess
 from pathlib import Path
 
@@ -14,7 +15,8 @@ SPECS = ROOT / "tests" / "cases" / "specs"
 DIRECT = ROOT / "tests" / "cases" / "core_mirror_mc300.yaml"
 DIRECT_NARROW = ROOT / "tests" / "cases" / "core_mirror_narrow_mc300.yaml"
 DIRECT_LONG = ROOT / "tests" / "cases" / "core_mirror_w1_l4_mc300.yaml"
-DIRECT_CHOSEN = ROOT / "tests" / "cases" / "core_mirror_w2_l1p5_mc300.yaml"
+DIRECT_SHORT = ROOT / "tests" / "cases" / "core_mirror_w2_l1p5_mc300.yaml"
+DIRECT_CHOSEN = ROOT / "tests" / "cases" / "core_mirror_w2_l1_mc300.yaml"
 DIRECT_RESISTOR = ROOT / "tests" / "cases" / "mos_resistor_mc300.yaml"
 
 
@@ -44,9 +46,9 @@ def test_prediction_against_schematic_at_tt(sized, tmp_path):
     assert error < 15
 
 
-@pytest.mark.parametrize("path", [DIRECT, DIRECT_NARROW, DIRECT_LONG, DIRECT_CHOSEN])
+@pytest.mark.parametrize("path", [DIRECT, DIRECT_NARROW, DIRECT_LONG, DIRECT_SHORT, DIRECT_CHOSEN])
 def test_mirror_sigma_against_direct_monte_carlo(path):
-    """The sigma model at the four cores that have a direct 300-sample run, the first cells' one among them."""
+    """The sigma model at the five cores that have a direct 300-sample run, the first cells' one among them."""
     record = yaml.safe_load(path.read_text())
     found = tables.load_tables(TABLES, devices=[record["core"]["model"]], corners=["tt"])
     predicted = engine.mirror_sigma(record["core"], found, mismatch.read(MISMATCH))
@@ -60,7 +62,7 @@ def test_resistor_sigmas_against_direct_monte_carlo():
     unit = record["unit"]
     found = tables.load_tables(TABLES, devices=[unit["model"]])
     coefficients = mismatch.read(MISMATCH)
-    vdt = study.resistor_pair(found, unit["model"], 7.5e3, unit["l"], unit["nf"], 1.8)["corners"]["tt"]["vdt"]
+    vdt = study.resistor_pair(found, unit["model"], record["ra_ohm"], unit["l"], unit["nf"], 1.8)["corners"]["tt"]["vdt"]
     null = study.null_sigma(unit["w"], unit["l"], unit["nf"], coefficients, unit["model"], vdt)
     conductance = study.conductance_sigma(unit["w"], unit["l"], unit["nf"], coefficients, unit["model"], vdt)
     assert null * 1e3 == pytest.approx(record["null_v_sigma_mv"], rel=0.15)
@@ -82,7 +84,6 @@ def test_predicted_sigma_falls_with_current(sized):
     ("spec_peak_1v.yaml", "targets.peak_large: 1000 mV is past equation (2)"),
     ("spec_not_yaml.yaml", "not valid YAML"),
     ("spec_nokit.yaml", "kit: no nokit under PDK_ROOT"),
-    ("spec_supply_60ua.yaml", "no level meets the charge and supply budgets; the nearest, RA = 20 kOhm, fails supply"),
 ])
 def test_bad_specification(tmp_path, case, message):
     output = tmp_path / "sizing" / "sizes.json"
@@ -92,6 +93,17 @@ def test_bad_specification(tmp_path, case, message):
     assert len(lines) == 1, result.stderr
     assert lines[0].startswith("breve-sizer: error: ") and message in lines[0], lines[0]
     assert not (tmp_path / "sizing").exists()
+
+
+def test_unmeetable_specification_names_the_failing_budget(tmp_path):
+    """No level meets a 60 uA supply: the nearest level is sized and its failing budget named."""
+    output = tmp_path / "sizes.json"
+    result = run_engine(SPECS / "spec_supply_60ua.yaml", output)
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if "taken as the nearest" in line]
+    assert len(lines) == 1 and "fails" in lines[0] and "supply by" in lines[0], result.stdout
+    predictions = json.loads(output.with_name("predictions.json").read_text())
+    assert predictions["study"]["status"] == "nearest" and "supply by" in predictions["study"]["failing"]
 
 
 def test_make_stops_on_bad_specification(tmp_path):

@@ -301,9 +301,10 @@ def test_trim_segments_must_be_binary(table):
     assert error_of(table) == "trim.segments[2]: weighs 0.333333 units, twice segment 1's 0.125 expected"
 
 
-def test_trim_segment_is_stack_or_parallel(table):
-    table["trim"]["segments"][4] = {"series": 2, "parallel": 2}
-    assert error_of(table) == "trim.segments[4]: a segment is a series stack or parallel devices, not both"
+def test_trim_segments_of_parallel_stacks(table):
+    table["trim"]["segments"][2:] = [{"series": 4, "parallel": 1}, {"series": 4, "parallel": 2},
+                                     {"series": 4, "parallel": 4}]
+    assert sizes.check(table)["trim"]["segments"][4] == {"series": 4, "parallel": 4}
 
 
 def test_trim_segment_count(table):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 import spice
-from breve_sizer import charge, render, spec, study, tables, trim
+from breve_sizer import charge, cli, render, spec, study, tables, trim
 from conftest import run_engine
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -137,7 +137,7 @@ def test_pair_standing_current_against_operating_point(sized):
 
 
 def test_pairs_and_bias_branches_against_operating_point(sized):
-    """Every branch but the signal, built from an NMOS diode on IBIAS and mirrors of it."""
+    """Every branch that flows with no signal, built from an NMOS diode on IBIAS and mirrors of it."""
     level = sized[1]["level"]
     corner = level["supply"]["corner"]
     branches = level["supply"]["corners"][corner]["branches"]
@@ -147,39 +147,30 @@ def test_pairs_and_bias_branches_against_operating_point(sized):
     lines += [f"Ibias vdd nb {unit:g}", _device("n0", "nb", "nb", "0", "0", "nfet_01v8", 2, 2)]
 
     # Each IBIAS copy draws from VDD through a PMOS diode of its own
-    copies = round((branches["IBIAS and its PMOS reference"] + branches["OTA (twice its tail)"]
-                    + branches["catch (two a half)"]) / unit) - 1
+    quiet = ("IBIAS and its PMOS reference", "OTA (twice its tail)", "catch (two a half)", "feeds, quiescent")
+    copies = round(sum(branches[name] for name in quiet) / unit) - 1
     for copy in range(copies):
         lines.append(_device(f"n{copy + 1}", f"p{copy}", "nb", "0", "0", "nfet_01v8", 2, 2))
         lines.append(_device(f"p{copy}", f"p{copy}", f"p{copy}", "vdd", "vdd", "pfet_01v8", 4, 2))
-
-    # The feed sources copy a PMOS diode of five 4/2 um fingers on IBIAS into nodes held at
-    # mid-rail, with as many fingers as their ratio needs
-    lines += [_device("nq", "pq", "nb", "0", "0", "nfet_01v8", 2, 2),
-              f"Xpq pq pq vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 nf=5"]
-    fingers = round(5 * branches["feeds (4 IQ)"] / study.FEED_BRANCHES / unit)
-    for feed in range(study.FEED_BRANCHES):
-        lines.append(f"Xq{feed} f{feed} pq vdd vdd sky130_fd_pr__pfet_01v8 W={4 * fingers} L=2 nf={fingers}")
-        lines.append(f"Vf{feed} f{feed} 0 0.9")
     measured = _operating_point(lines, corner)
-
-    # The PMOS diode of the feeds draws one IBIAS more than the estimate holds
-    estimate = sum(value for name, value in branches.items() if name != "signal") + unit
+    estimate = sum(branches[name] for name in quiet) + sum(
+        branches[name] for name in ("RA pair", "RB pair", "VREF replica"))
     assert estimate == pytest.approx(measured, rel=0.15)
 
 
 # The choice
 
-def _result(ra, charge_margin, window_margin, supply_margin):
-    return {"ra_ohm": ra, "margins": {"charge": charge_margin, "window": window_margin, "supply": supply_margin}}
+def _result(ra, charge_margin, window_margin, supply_margin, trim_margin=0.25):
+    return {"ra_ohm": ra, "margins": {"charge": charge_margin, "trim": trim_margin, "window": window_margin,
+                                      "supply": supply_margin}}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_choice_takes_the_most_margin(reverse):
     results = [_result(5e3, 0.3, 0.1, -0.1), _result(10e3, 0.2, 0.05, 0.3), _result(20e3, 0.05, 0.2, 0.6)]
     results = results[::-1] if reverse else results
-    chosen, met = study.choose(results)
-    assert (chosen["ra_ohm"], met) == (10e3, True)
+    chosen, status = study.choose(results)
+    assert (chosen["ra_ohm"], status) == (10e3, "all")
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -192,14 +183,16 @@ def test_choice_tie_goes_to_the_lower_level(reverse):
 @pytest.mark.parametrize("reverse", [False, True])
 def test_choice_without_the_window_keeps_the_binding_budgets(reverse):
     results = [_result(5e3, 0.3, -0.01, -0.1), _result(10e3, 0.2, -0.4, 0.3), _result(14e3, 0.1, -0.3, 0.4)]
-    chosen, met = study.choose(results[::-1] if reverse else results)
-    assert (chosen["ra_ohm"], met) == (14e3, False)
+    chosen, status = study.choose(results[::-1] if reverse else results)
+    assert (chosen["ra_ohm"], status) == (14e3, "binding")
 
 
-def test_no_level_names_the_failing_budget():
+@pytest.mark.parametrize("reverse", [False, True])
+def test_no_level_takes_the_nearest_and_names_its_failing_budget(reverse):
     results = [_result(5e3, 0.3, 0.1, -0.1), _result(20e3, -0.02, 0.1, 0.5)]
-    with pytest.raises(study.StudyError, match=r"RA = 20 kOhm, fails charge by 2\.0%"):
-        study.choose(results)
+    chosen, status = study.choose(results[::-1] if reverse else results)
+    assert (chosen["ra_ohm"], status) == (20e3, "nearest")
+    assert study.failing(chosen) == "charge by 2.0%"
 
 
 def test_choice_of_nothing():
@@ -209,11 +202,33 @@ def test_choice_of_nothing():
 
 def test_choice_with_levels_reversed(sized, tmp_path):
     """The engine on the default specification with its levels listed in reverse order."""
-    result = run_engine(SPECS / "spec_levels_reversed.yaml", tmp_path / "sizes.json")
+    stamp = tmp_path / "sizes.key"
+    result = run_engine(SPECS / "spec_levels_reversed.yaml", tmp_path / "sizes.json", "--stamp", str(stamp))
     assert result.returncode == 0, result.stderr
     reversed_predictions = json.loads((tmp_path / "predictions.json").read_text())
     assert reversed_predictions["study"]["chosen_ohm"] == sized[1]["study"]["chosen_ohm"]
     assert json.loads((tmp_path / "sizes.json").read_text())["devices"] == sized[0]["devices"]
+
+    # Nothing that the engine reads has changed, so a second run stops at its stamp
+    again = run_engine(SPECS / "spec_levels_reversed.yaml", tmp_path / "sizes.json", "--stamp", str(stamp))
+    assert again.returncode == 0 and again.stdout.strip() == f"size: {tmp_path / 'sizes.json'} is current"
+
+
+def test_size_key_follows_every_input(tmp_path):
+    spec_copy = tmp_path / "rectifier.yaml"
+    spec_copy.write_text((ROOT / "spec" / "rectifier.yaml").read_text())
+    tables_copy = tmp_path / "tables"
+    tables_copy.mkdir()
+    (tables_copy / "nfet_01v8__tt.csv").write_text("a table\n")
+    mismatch_copy = tmp_path / "mismatch.json"
+    mismatch_copy.write_text("{}\n")
+    first = cli.size_key(spec_copy, tables_copy, mismatch_copy)
+    for path in (spec_copy, tables_copy / "nfet_01v8__tt.csv", mismatch_copy):
+        text = path.read_text()
+        path.write_text(text + " ")
+        assert cli.size_key(spec_copy, tables_copy, mismatch_copy) != first, path
+        path.write_text(text)
+    assert cli.size_key(spec_copy, tables_copy, mismatch_copy) == first
 
 
 # Each budget just past its limit, both ways
@@ -226,6 +241,20 @@ def test_charge_budget_edge(loss, meets):
 @pytest.mark.parametrize("current, meets", [(199.9e-6, True), (200.1e-6, False)])
 def test_supply_budget_edge(current, meets):
     assert (study.supply_margin(current, 200e-6) >= 0) == meets
+
+
+@pytest.mark.parametrize("step, room, meets", [(0.0074, 0.031, True), (0.0076, 0.031, False),
+                                               (0.005, 0.0299, False), (0.005, 0.0301, True)])
+def test_trim_budget_edge(step, room, meets):
+    below = {"tt": room, "ff_hot": 0.05}
+    above = {"tt": 0.05, "ff_hot": room}
+    assert (study.trim_margin(below, above, step, {"tt": 0.01, "ff_hot": 0.01}, 0.0075) >= 0) == meets
+
+
+def test_trim_budget_takes_each_corners_sigma():
+    below = above = {"tt": 0.04, "ss_cold": 0.04}
+    assert study.trim_margin(below, above, 0.005, {"tt": 0.013, "ss_cold": 0.0134}, 0.0075) < 0
+    assert study.trim_margin(below, above, 0.005, {"tt": 0.013, "ss_cold": 0.0133}, 0.0075) > 0
 
 
 def test_fault_room_by_hand():
@@ -262,10 +291,11 @@ def test_pick_least_in_both_orders(reverse):
 # Trim
 
 def test_segments_are_binary_and_drawable():
-    parts = trim.segments(8, 5)
-    assert parts == [{"series": 8, "parallel": 1}, {"series": 4, "parallel": 1}, {"series": 2, "parallel": 1},
-                     {"series": 1, "parallel": 1}, {"series": 1, "parallel": 2}]
-    assert trim.devices(8, 5) == 17
+    parts = trim.segments(16, 5)
+    assert parts == [{"series": 16, "parallel": 1}, {"series": 8, "parallel": 1}, {"series": 4, "parallel": 1},
+                     {"series": 4, "parallel": 2}, {"series": 4, "parallel": 4}]
+    assert trim.devices(16, 5) == 52
+    assert [part["parallel"] / part["series"] for part in trim.segments(2, 5)] == [0.5, 1, 2, 4, 8]
 
 
 def test_trim_covers_three_sigma_at_every_corner():

@@ -25,7 +25,7 @@ MA1 sits in an isolated p-well over deep n-well with its body tied to X. With th
 | VSS | ground, source of MA2, substrate ring |
 | X | resistor node, and tap of MA1's isolated p-well |
 
-The current-level study picks RA = 7.5 kOhm at tt 27 C for the default specification, which gives W/L = 6.39/8 um (doc/sizing.md). The first cells used 1.36/4 um for 20 kOhm, and tests/cases/sizes_starting.yaml keeps those sizes for the tests. RB (6.62/8 um) and the VREF replica (3.19/16 um) are sized too, and will be drawn by the same generator. Finger widths must be whole multiples of 10 nm, because the kit's generator centres each finger on the 5 nm grid and would otherwise draw a wider device than the schematic has.
+The current-level study sizes RA = 5 kOhm at tt 27 C for the default specification, the level nearest to its budgets, which gives two fingers of W/L = 4.86/8 um (doc/sizing.md). The first cells used 1.36/4 um for 20 kOhm, and tests/cases/sizes_starting.yaml keeps those sizes for the tests. RB and the VREF replica are sized too, and will be drawn by the same generator. Finger widths must be whole multiples of 10 nm, because the kit's generator centres each finger on the 5 nm grid and would otherwise draw a wider device than the schematic has.
 
 The layout places MA1 inside a p+ ring on X (the isolated p-well's tap), surrounded by the deep n-well and its n+ ring on VDD. MA2 sits beside it in the substrate inside a p+ ring on VSS, and only VSS taps the substrate. X runs on metal2 across the full cell height, east of MA1's ring.
 
@@ -52,7 +52,7 @@ M19 is the diode and M20 the output of each half's core. They are drawn as a two
 | OUT | output, drains of M20 |
 | VSS | ground, sources, dummies and guard ring |
 
-The core is 1:1. The study sizes it with the current level, and for the default specification each side is two units of one finger at W/L = 2/1.5 um. The first cells' core was two units of two fingers at 2/4 um.
+The core is 1:1. The study sizes it with the current level, and for the default specification each side is two units of one finger at W/L = 2/1 um. The first cells' core was two units of two fingers at 2/4 um.
 
 ## Layout rules
 
@@ -102,31 +102,31 @@ tests/test_benches.py runs both benches directly in ngspice at tt, 27 C, on the 
 
 ## Measured figures
 
-The sign-off run of this release (`signoff run signoff/rectifier.toml`, extracted netlists with wiring capacitance, the engine's 6.39/8 um unit and 2/1.5 um core) gave these figures. The ratio errors at nominal devices are below 1e-9% at every corner, and resistance_mismatch_pct is 0 at every corner.
+The sign-off run of this release (`signoff run signoff/rectifier.toml`, extracted netlists with wiring capacitance, the engine's two-finger 4.86/8 um unit and 2/1 um core) gave these figures. The ratio errors at nominal devices are below 1e-9% at every corner, and resistance_mismatch_pct is 0 at every corner.
 
 | corner | null_v (V) | r_pos_kohm = r_neg_kohm | ratio_shift_300mv_pct |
 |---|---|---|---|
-| tt | 0.900 | 7.44 | +1.963 |
-| tt_cold | 0.900 | 5.88 | +2.188 |
-| tt_hot | 0.900 | 9.56 | +1.801 |
-| ss_cold | 0.900 | 6.24 | +2.151 |
-| ss_hot | 0.900 | 9.94 | +1.760 |
-| ff_cold | 0.900 | 5.56 | +2.225 |
-| ff_hot | 0.900 | 9.20 | +1.844 |
+| tt | 0.900 | 4.98 | +2.666 |
+| tt_cold | 0.900 | 3.93 | +2.873 |
+| tt_hot | 0.900 | 6.41 | +2.536 |
+| ss_cold | 0.900 | 4.19 | +2.811 |
+| ss_hot | 0.900 | 6.68 | +2.462 |
+| ff_cold | 0.900 | 3.70 | +2.940 |
+| ff_hot | 0.900 | 6.16 | +2.618 |
 
-RA therefore spans 0.75 to 1.34 times its tt value, close to the 0.77 to 1.31 that the architecture's probe gave for W/L 1/4.
+RA therefore spans 0.74 to 1.34 times its tt value, close to the 0.77 to 1.31 that the architecture's probe gave for W/L 1/4.
 
 Mismatch at tt comes from `signoff sim signoff/rectifier.toml resistor_dc --corner tt --samples 300` and the same for mirror_ratio, on the extracted cells. Each sigma is the signed sigma over the 300 samples.
 
 | figure | signed sigma | mean |
 |---|---|---|
-| null_v | 0.356 mV | 0.9000 V |
-| r_pos_kohm over its mean | 0.088% | 7.438 kOhm |
-| signed_mismatch_pct | 0.0042% | -0.0003% |
-| signed_error_1u_pct | 4.63% | +0.12% |
-| signed_error_5u_pct | 3.20% | +0.06% |
-| signed_error_10u_pct | 2.45% | +0.04% |
+| null_v | 0.299 mV | 0.9000 V |
+| r_pos_kohm over its mean | 0.071% | 4.981 kOhm |
+| signed_mismatch_pct | 0.0034% | +0.0001% |
+| signed_error_1u_pct | 5.65% | +0.31% |
+| signed_error_5u_pct | 4.23% | +0.19% |
+| signed_error_10u_pct | 3.40% | +0.14% |
 
-Every one of the 300 resistor samples holds resistance_mismatch_pct under 0.5% (largest 0.014%), which the resistor_symmetry_mismatch row checks on 30 of them. The mirror's sigma is well over 0.5% at every current, so its rows are judged on nominal devices only and its mismatch is left to the gain trim and the rectifier's asymmetry rows with their 30 samples. The small core costs matching (the first cells' 2/4 um core gave 1.94, 1.27 and 0.94%), which the study trades against the charge at its diode node.
+Every one of the 300 resistor samples holds resistance_mismatch_pct under 0.5% (largest 0.010%), which the resistor_symmetry_mismatch row checks on 30 of them. The mirror's sigma is well over 0.5% at every current, so its rows are judged on nominal devices only and its mismatch is left to the gain trim and the rectifier's asymmetry rows with their 30 samples. The small core costs matching (the first cells' 2/4 um core gave 1.94, 1.27 and 0.94%), which the study trades against the charge at its diode node.
 
-The layouts measure 263.23 um2 (mos_resistor) and 136.53 um2 (core_mirror), with 46.7 fF and 10.8 fF of extracted wiring capacitance. The core's short length makes its output shift by about 2% for 300 mV of drain voltage. The same bench gave +0.65% at tt for a 1/4 um core, an earlier choice of the study, in a sign-off run of this session.
+The layouts measure 389.58 um2 (mos_resistor) and 116.03 um2 (core_mirror), with 69.5 fF and 9.4 fF of extracted wiring capacitance. The core's short length makes its output shift by about 2.7% for 300 mV of drain voltage. The same bench gave +0.65% at tt for a 1/4 um core, an earlier choice of the study, in a sign-off run of this session.

@@ -68,114 +68,118 @@ The core mirror's signed sigma predicted from the geometry fit and the table's g
 | 2 x 2 fingers of 0.5/4 um | 1 uA | 12.91 | 3.43% | 3.34% | +2.6% |
 | 2 x 2 fingers of 0.5/4 um | 5 uA | 6.06 | 1.61% | 1.59% | +1.2% |
 | 2 x 2 fingers of 0.5/4 um | 10 uA | 4.15 | 1.10% | 1.11% | -0.7% |
-| 2 x 1 fingers of 1/4 um | 1 uA | 13.50 | 2.86% | 3.05% | -6.1% |
-| 2 x 1 fingers of 1/4 um | 5 uA | 6.30 | 1.33% | 1.44% | -7.3% |
-| 2 x 1 fingers of 1/4 um | 10 uA | 4.28 | 0.91% | 1.00% | -8.8% |
-| 2 x 1 fingers of 2/1.5 um | 1 uA | 20.14 | 4.43% | 4.63% | -4.4% |
-| 2 x 1 fingers of 2/1.5 um | 5 uA | 14.00 | 3.08% | 3.20% | -3.8% |
-| 2 x 1 fingers of 2/1.5 um | 10 uA | 10.73 | 2.36% | 2.45% | -3.7% |
+| 2 x 1 finger of 1/4 um | 1 uA | 13.50 | 2.86% | 3.05% | -6.1% |
+| 2 x 1 finger of 1/4 um | 5 uA | 6.30 | 1.33% | 1.44% | -7.3% |
+| 2 x 1 finger of 1/4 um | 10 uA | 4.28 | 0.91% | 1.00% | -8.8% |
+| 2 x 1 finger of 2/1.5 um | 1 uA | 20.14 | 4.43% | 4.63% | -4.4% |
+| 2 x 1 finger of 2/1.5 um | 5 uA | 14.00 | 3.08% | 3.20% | -3.8% |
+| 2 x 1 finger of 2/1.5 um | 10 uA | 10.73 | 2.36% | 2.45% | -3.7% |
+| 2 x 1 finger of 2/1 um | 1 uA | 20.76 | 5.71% | 5.65% | +1.0% |
+| 2 x 1 finger of 2/1 um | 5 uA | 15.58 | 4.28% | 4.23% | +1.3% |
+| 2 x 1 finger of 2/1 um | 10 uA | 12.53 | 3.44% | 3.40% | +1.3% |
 
 The direct runs come from `signoff sim signoff/rectifier.toml mirror_ratio --corner tt --samples 300` with each core drawn.
 
 ## Current level
 
-At each signal level the engine sizes the resistors, the output mirror, the core and its trim and works the three budgets, each at its worst corner (`breve-sizer size spec/rectifier.yaml (run by make)`). The charge loss is the share of a half's mean that BP or BN loses at 10 MHz, the worst of the three 125 C corners, found by integrating the node from the catch level over two periods with the tables' diode current and node capacitance, every trim segment's gate on the node. The swing bound beside it charges the node's capacitance at the peak all the way from the catch level to the peak's gate voltage. It overstates the loss, because the charge above the node's level at the end of the half comes back through the diode as the current falls. The window margin is 1 minus the least room below the nominal code over the room under which the mis-sized mirror fault still fails the gain row, and a level meets it only while the trim also covers 3 sigma on both sides.
+At each signal level the engine sizes the resistors, the output mirror, the core and its trim and works the three budgets, each at its worst corner (`breve-sizer size spec/rectifier.yaml (run by make)`). The charge loss is the share of a half's mean that BP or BN loses at 10 MHz, the worst of the three 125 C corners, found by integrating the node from the catch level over two periods with the tables' diode current and node capacitance, every trim segment's gate on the node. The swing bound beside it charges the node's capacitance at the peak all the way from the catch level to the peak's gate voltage. It overstates the loss, because the charge above the node's level at the end of the half comes back through the diode as the current falls. The trim margin is the lesser of two: the least room on either side of the nominal code over that corner's 3 sigma, less 1, and 1 minus the largest step over half the asymmetry row. The window margin is 1 minus the least room below the nominal code over the room under which the mis-sized mirror fault still fails the gain row. The charge, trim and supply budgets guard rows of the specification, and the window only the fault. Only the level taken has its trim worked on simulated segment weights, and the other rows take a stack of n units as 1/n of one, which flatters their trim.
 
-| RA at tt | core finger W/L, fingers | charge loss | swing bound | half sigma | least room below | supply (worst corner) | margins: charge, window, supply |
+| RA at tt | core finger W/L, fingers | charge loss | swing bound | half sigma | least room below | supply (worst corner) | margins: charge, trim, window, supply |
 |---|---|---|---|---|---|---|---|
-| 5 kOhm | 1/2 um, 6 | 0.143 | 0.303 | 1.76% | 5.37% | 237.3 uA (ff_cold) | +5%, -11%, -19% |
-| 7.5 kOhm (chosen) | 2/1.5 um, 2 | 0.148 | 0.305 | 2.44% | 7.43% | 165.2 uA (ff_cold) | +1%, -53%, +17% |
-| 10 kOhm | 2/1 um, 2 | 0.130 | 0.271 | 3.74% | 11.38% | 129.4 uA (ff_cold) | +13%, -134%, +35% |
-| 14 kOhm | 2/0.75 um, 2 | 0.086 | 0.173 | 5.21% | 15.68% | 98.6 uA (ff_cold) | +43%, -223%, +51% |
-| 20 kOhm | 1/1 um, 4 | 0.138 | 0.277 | 5.09% | 15.27% | 75.1 uA (ff_cold) | +8%, -215%, +62% |
+| 5 kOhm (chosen) | 2/1 um, 2 | 0.114 | 0.252 | 2.84% | 7.72% | 134.5 uA (ff_cold) | +24%, -28%, -28%, +33% |
+| 7.5 kOhm | 2/1.5 um, 2 | 0.236 | 0.468 | 2.48% | 7.27% | 97.0 uA (ff_cold) | -57%, -7%, -7%, +51% |
+| 10 kOhm | 2/1.5 um, 2 | 0.259 | 0.503 | 2.81% | 8.59% | 78.4 uA (ff_cold) | -73%, +1%, -77%, +61% |
+| 14 kOhm | 1.5/1.5 um, 2 | 0.305 | 0.584 | 3.38% | 9.65% | 62.3 uA (ff_cold) | -103%, -9%, -99%, +69% |
+| 20 kOhm | 0.75/1 um, 6 | 0.203 | 0.394 | 5.36% | 14.86% | 50.6 uA (ff_cold) | -36%, -75%, -206%, +75% |
 
-No level meets all three budgets. RA = 7.5 kOhm meets the charge and supply budgets with the best window margin (-53%), so the mis-sized mirror fault can't be caught by the gain row and stays on signoff/pending as a miss.
+No level meets the charge, trim and supply budgets together. RA = 5 kOhm comes nearest and is sized, and it fails trim by 28.2%, window by 28.2%. Its misses stand on signoff/pending.
 
 ### Core and charge loss
 
-The core is 2 units of 1 fingers of 2/1.5 um a device (nfet_01v8), chosen from 139 candidates that fit the headroom at every corner. At ss_hot the node holds 206 fF at the peak, the catch sits at 0.258 V, the swing to the peak's gate voltage is 472 mV and the node ends the half 349 mV above the catch. The loss is 0.148 and the swing bound 0.305.
+The core is 2 units of 1 finger of 2/1 um a device (nfet_01v8), chosen from 122 candidates that fit the headroom at every corner. At ss_hot the node holds 244 fF at the peak, the catch sits at 0.256 V, the swing to the peak's gate voltage is 490 mV and the node ends the half 357 mV above the catch. The loss is 0.114 and the swing bound 0.252.
 
 | corner | charge loss | swing bound |
 |---|---|---|
-| ff_hot | 0.133 | 0.280 |
-| ss_hot | 0.148 | 0.305 |
-| tt_hot | 0.140 | 0.293 |
+| ff_hot | 0.102 | 0.231 |
+| ss_hot | 0.114 | 0.252 |
+| tt_hot | 0.108 | 0.241 |
 
-| corner | peak input current (uA) | IQ (uA) | core gate at the peak (V) | catch level (V) | untrimmed gain |
+| corner | peak input current (uA) | core gate at the peak (V) | catch level (V) | untrimmed gain | half sigma |
 |---|---|---|---|---|---|
-| tt | 13.34 | 17.34 | 0.773 | 0.339 | 1.0000 |
-| tt_cold | 16.87 | 21.93 | 0.819 | 0.408 | 0.9857 |
-| tt_hot | 10.39 | 13.51 | 0.714 | 0.240 | 1.0175 |
-| ss_cold | 15.90 | 20.67 | 0.834 | 0.426 | 0.9839 |
-| ss_hot | 10.00 | 12.99 | 0.730 | 0.258 | 1.0158 |
-| ff_cold | 17.86 | 23.22 | 0.805 | 0.390 | 0.9875 |
-| ff_hot | 10.79 | 14.02 | 0.698 | 0.222 | 1.0192 |
+| tt | 19.99 | 0.785 | 0.332 | 1.0000 | 2.84% |
+| tt_cold | 25.26 | 0.827 | 0.398 | 0.9824 | 3.02% |
+| tt_hot | 15.57 | 0.730 | 0.237 | 1.0219 | 2.67% |
+| ss_cold | 23.72 | 0.842 | 0.416 | 0.9803 | 3.06% |
+| ss_hot | 14.94 | 0.746 | 0.256 | 1.0197 | 2.67% |
+| ff_cold | 26.84 | 0.813 | 0.380 | 0.9845 | 2.99% |
+| ff_hot | 16.22 | 0.714 | 0.218 | 1.0241 | 2.66% |
 
 The output mirror M23/M24 is 16 fingers of 6/4 um a device (pfet_01v8). The untrimmed gain is each corner's, relative to tt, from the drain voltages of M20 and M24 against their diodes.
 
 ### Gain sigma of each half
 
-Signed sigmas at tt from the fitted coefficients. The resistor nulls enter at the 100 mV trim point. The feed terms come from the planning devices of spec/rectifier.yaml, which the input path replaces.
+Signed sigmas at tt from the fitted coefficients. The resistor nulls enter at the 100 mV trim point. The feed terms come from the planning devices of spec/rectifier.yaml, which the input path replaces. The mirror terms at the other corners scale with their gm/ID, and each corner's half sigma is in the table above.
 
 | term | positive half | negative half |
 |---|---|---|
-| core mirror | 2.07% | 2.07% |
-| output mirror | 0.54% | 0.54% |
-| RA against RB | 0.12% | 0.12% |
-| feed copies | 0.57% | 0.84% |
-| resistor nulls | 0.46% | 0.83% |
-| total | 2.26% | 2.44% |
+| core mirror | 2.59% | 2.59% |
+| output mirror | 0.48% | 0.48% |
+| RA against RB | 0.10% | 0.10% |
+| feed copies | 0.53% | 0.78% |
+| resistor nulls | 0.38% | 0.69% |
+| total | 2.72% | 2.84% |
 
 ### Trim
 
-The unit device is 0.54/1.5 um, and a segment lighter than it is a series stack, so the LSB weighs 0.0338 um of M20's width. The segments, LSB first, are 16 in series, 8 in series, 4 in series, 2 in series, 1 in parallel (31 unit devices a half). The nominal code is 14 and one nominal step moves the gain by 0.75%. The segment weights are simulated at each corner (one operating point of every segment), and on them the trim covers 3 sigma (7.33%) on both sides at every corner. Long stacks carry less than their share, so the step where the MSB turns on is the largest one. The mis-sized mirror fault fails the gain row where the room below is under 4.85%.
+The unit device is 0.71/1 um, and a segment lighter than it is a series stack, so the LSB weighs 0.0444 um of M20's width. The segments, LSB first, are 16 in series, 8 in series, 4 in series, 4 in series, 4 in series (52 unit devices a half). The nominal code is 12 and one nominal step moves the gain by 0.98%. The segment weights are simulated at each corner (one operating point of every segment), and on them the trim does not cover each corner's 3 sigma (at tt 8.51%) on both sides. Stacks carry less than their share, and the deepest the least, so the largest step is where a cell segment turns on. The mis-sized mirror fault fails the gain row where the room below is under 4.85%.
 
 | corner | room below the nominal code | room above | largest step |
 |---|---|---|---|
-| tt | 9.49% | 10.72% | 2.20% |
-| tt_cold | 11.07% | 9.55% | 1.87% |
-| tt_hot | 7.61% | 12.14% | 2.47% |
-| ss_cold | 11.27% | 7.63% | 1.74% |
-| ss_hot | 7.78% | 10.50% | 2.29% |
-| ff_cold | 10.87% | 11.46% | 1.95% |
-| ff_hot | 7.43% | 13.71% | 2.59% |
+| tt | 10.31% | 12.84% | 0.85% |
+| tt_cold | 12.29% | 10.58% | 0.81% |
+| tt_hot | 7.95% | 15.29% | 0.89% |
+| ss_cold | 12.53% | 8.96% | 0.75% |
+| ss_hot | 8.18% | 13.56% | 0.82% |
+| ff_cold | 12.05% | 12.19% | 0.87% |
+| ff_hot | 7.72% | 16.97% | 0.96% |
 
 ### Supply
 
-At ff_cold, the worst corner. The pair currents come from the tables at the null; the feeds, the bias branches and the signal are counted from their currents, with the bias currents from the planning values of spec/rectifier.yaml.
+At ff_cold, the worst corner. The pair currents come from the tables at the null. The feeds, the bias branches and the signal are counted from their currents, with the bias currents from the planning values of spec/rectifier.yaml.
 
 | branch | current (uA) |
 |---|---|
 | IBIAS and its PMOS reference | 4.0 |
 | OTA (twice its tail) | 8.0 |
-| RA pair | 15.2 |
-| RB pair | 16.4 |
-| VREF replica | 3.6 |
+| RA pair | 22.7 |
+| RB pair | 24.6 |
+| VREF replica | 5.4 |
 | catch (two a half) | 8.0 |
-| feeds (4 IQ) | 92.9 |
-| signal | 17.1 |
-| total | 165.2 |
+| feeds, each half's current twice | 34.2 |
+| feeds, quiescent | 2.0 |
+| signal | 25.6 |
+| total | 134.5 |
 
 ### Resistors and output offset
 
-- RA: 1 finger of 6.39/8 um a device.
-- RB: 1 finger of 6.89/8 um a device.
-- VREF replica: 1 finger of 3.19/16 um a device.
+- RA: 2 fingers of 4.86/8 um a device.
+- RB: 2 fingers of 5.25/8 um a device.
+- VREF replica: 2 fingers of 2.43/16 um a device.
 
-RB's null against the replica's gives an output offset of 0.46 mV signed sigma (RB 0.31 mV, replica 0.34 mV), which is 7% of the 6.37 mV mean at the small peak. The trim can't remove it.
+RB's null against the replica's gives an output offset of 0.39 mV signed sigma (RB 0.26 mV, replica 0.29 mV), which is 6% of the 6.37 mV mean at the small peak. The trim can't remove it.
 
 ## Input resistor
 
-Equation (1) with K = gm / VDT and VDT = VDD/2 - VT from the table at VGS = VDS = VDD/2 gives the unit W/L 6.39/8 um for RA = 7.5 kOhm at tt (`breve-sizer size spec/rectifier.yaml (run by make)`). The simulated secants at +/-100 mV come from `signoff run signoff/rectifier.toml, prediction bench on the extracted mos_resistor`, and the error is the worse side's |R / R_predicted - 1|.
+Equation (1) with K = gm / VDT and VDT = VDD/2 - VT from the table at VGS = VDS = VDD/2 gives the unit W/L 4.86/8 um for RA = 5 kOhm at tt (`breve-sizer size spec/rectifier.yaml (run by make)`). The simulated secants at +/-100 mV come from `signoff run signoff/rectifier.toml, prediction bench on the extracted mos_resistor`, and the error is the worse side's |R / R_predicted - 1|.
 
 | corner | VT (V) | VDT (V) | pair current at the null (uA) | predicted RA (kOhm) | simulated r_pos / r_neg (kOhm) | error |
 |---|---|---|---|---|---|---|
-| tt | 0.527 | 0.373 | 13.03 | 7.50 | 7.44 / 7.44 | 0.8% |
-| tt_cold | 0.597 | 0.303 | 13.68 | 5.93 | 5.88 / 5.88 | 0.8% |
-| tt_hot | 0.425 | 0.475 | 12.38 | 9.63 | 9.56 / 9.56 | 0.7% |
-| ss_cold | 0.612 | 0.288 | 12.28 | 6.29 | 6.24 / 6.24 | 0.8% |
-| ss_hot | 0.440 | 0.460 | 11.48 | 10.00 | 9.94 / 9.94 | 0.7% |
-| ff_cold | 0.581 | 0.319 | 15.17 | 5.60 | 5.56 / 5.56 | 0.8% |
-| ff_hot | 0.410 | 0.490 | 13.33 | 9.27 | 9.20 / 9.20 | 0.7% |
+| tt | 0.527 | 0.373 | 19.44 | 5.00 | 4.98 / 4.98 | 0.4% |
+| tt_cold | 0.598 | 0.302 | 20.36 | 3.96 | 3.93 / 3.93 | 0.7% |
+| tt_hot | 0.424 | 0.476 | 18.53 | 6.42 | 6.41 / 6.41 | 0.1% |
+| ss_cold | 0.613 | 0.287 | 18.19 | 4.22 | 4.19 / 4.19 | 0.7% |
+| ss_hot | 0.440 | 0.460 | 17.12 | 6.69 | 6.68 / 6.68 | 0.1% |
+| ff_cold | 0.583 | 0.317 | 22.68 | 3.73 | 3.70 / 3.70 | 0.7% |
+| ff_hot | 0.409 | 0.491 | 20.01 | 6.17 | 6.16 / 6.16 | 0.1% |
 
-The worst error is 0.8% against the specification's 15%.
+The worst error is 0.7% against the specification's 15%.
