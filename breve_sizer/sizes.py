@@ -56,14 +56,7 @@ def _on_grid(value, grid):
 
 
 def _device(name, entry):
-    if not isinstance(entry, dict):
-        raise SizesError(f"devices.{name}: expected a table of {', '.join(DEVICE_KEYS)}")
-    for key in DEVICE_KEYS:
-        if key not in entry:
-            raise SizesError(f"devices.{name}.{key}: missing")
-    for key in entry:
-        if key not in DEVICE_KEYS:
-            raise SizesError(f"devices.{name}.{key}: unknown key")
+    _table_of(entry, DEVICE_KEYS, f"devices.{name}")
 
     model = entry["model"]
     if model not in MODELS:

@@ -218,10 +218,30 @@ def _feed_sigma(found, devices, coefficients, current, corner=TYPICAL):
     return values["feed_source"], math.hypot(values["feed_source"], values["feed_sink"])
 
 
+def _segment_widths(entry, bits):
+    """Gate width of the trim's single devices and of its stacked ones, every segment counted."""
+    if entry is None:
+        return 0.0, 0.0
+    single = stacked = 0.0
+    for part in trim.segments(entry["series"], bits):
+        width = part["series"] * part["parallel"] * entry["unit_w"]
+        if part["series"] > 1:
+            stacked += width
+        else:
+            single += width
+    return single, stacked
+
+
 def _charge(found, model, w, l, fingers, segment_w, peaks, gates, catches, output, planning, vdd, frequency):
-    """Charge loss and swing bound of each candidate core at each low-current (hot) corner."""
+    """Charge loss and swing bound of each candidate core at each low-current (hot) corner.
+
+    segment_w holds each candidate's trim gate width as (single devices, stacked devices). A
+    stacked device sits at a small drain voltage, near triode, where its gate holds more than
+    in saturation, so it is counted at the table's lowest VDS.
+    """
     width = (fingers * w)[:, None]
-    segment_w = np.asarray(segment_w, dtype=float)[:, None]
+    single = np.array([pair[0] for pair in segment_w], dtype=float)[:, None]
+    stacked = np.array([pair[1] for pair in segment_w], dtype=float)[:, None]
     span = np.linspace(0.0, 1.0, charge.POINTS)
     rows = np.arange(len(w))
     works = {}
@@ -232,7 +252,8 @@ def _charge(found, model, w, l, fingers, segment_w, peaks, gates, catches, outpu
         drain = vdd - output["vsg"][corner]
         capacitance = (width * (table.lookup_array("cdiode_w", l[:, None], w[:, None], voltages, voltages)
                                 + table.lookup_array("cgg_w", l[:, None], w[:, None], voltages, drain))
-                       + segment_w * table.lookup_array("cgg_w", l[:, None], w[:, None], voltages, drain)
+                       + single * table.lookup_array("cgg_w", l[:, None], w[:, None], voltages, drain)
+                       + stacked * table.lookup_array("cgg_w", l[:, None], w[:, None], voltages, 0.1)
                        + _extra_capacitance(found, planning, corner, voltages, vdd))
         currents = width * table.lookup_array("id_w", l[:, None], w[:, None], voltages, voltages)
         losses, ends = charge.loss(currents, charge.node_charge(voltages, capacitance), peaks[corner], frequency,
@@ -357,7 +378,7 @@ def level(spec, found, coefficients, target, simulate=False):
     # Any segment can be on at one corner or another once mismatch is counted, so every segment's
     # gate loads the node
     frequency = targets["bandwidth"]
-    segment_w = np.array([entry["drawn_w"] if entry else 0.0 for entry in trims])
+    segment_w = [_segment_widths(entry, bits) for entry in trims]
     works = _charge(found, model, w, l, fingers, segment_w, peaks, gates, catches, output, planning, vdd, frequency)
     losses = np.max([works[corner]["loss"] for corner in CHARGE_CORNERS], axis=0)
 
@@ -397,7 +418,7 @@ def level(spec, found, coefficients, target, simulate=False):
     # A widened unit adds gate to the node, so the chosen core's charge is worked again
     pick_one = np.array([best])
     works_best = _charge(found, model, w[pick_one], l[pick_one], fingers[pick_one],
-                         [trim.devices(chosen["series"], bits) * chosen["unit_w"]], peaks,
+                         [_segment_widths(chosen, bits)], peaks,
                          {corner: values[pick_one] for corner, values in gates.items()},
                          {corner: values[pick_one] for corner, values in catches.items()}, output, planning, vdd,
                          frequency)

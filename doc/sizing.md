@@ -86,23 +86,23 @@ At each signal level the engine sizes the resistors, the output mirror, the core
 
 | RA at tt | core finger W/L, fingers | charge loss | swing bound | half sigma | least room below | supply (worst corner) | margins: charge, trim, window, supply |
 |---|---|---|---|---|---|---|---|
-| 5 kOhm (chosen) | 2/1 um, 2 | 0.114 | 0.252 | 2.84% | 7.72% | 134.5 uA (ff_cold) | +24%, -28%, -28%, +33% |
-| 7.5 kOhm | 2/1.5 um, 2 | 0.236 | 0.468 | 2.48% | 7.27% | 97.0 uA (ff_cold) | -57%, -7%, -7%, +51% |
-| 10 kOhm | 2/1.5 um, 2 | 0.259 | 0.503 | 2.81% | 8.59% | 78.4 uA (ff_cold) | -73%, +1%, -77%, +61% |
-| 14 kOhm | 1.5/1.5 um, 2 | 0.305 | 0.584 | 3.38% | 9.65% | 62.3 uA (ff_cold) | -103%, -9%, -99%, +69% |
-| 20 kOhm | 0.75/1 um, 6 | 0.203 | 0.394 | 5.36% | 14.86% | 50.6 uA (ff_cold) | -36%, -75%, -206%, +75% |
+| 5 kOhm (chosen) | 2/1 um, 2 | 0.122 | 0.298 | 2.84% | 7.72% | 134.5 uA (ff_cold) | +19%, -28%, -28%, +33% |
+| 7.5 kOhm | 2/1.5 um, 2 | 0.197 | 0.431 | 2.48% | 7.35% | 97.0 uA (ff_cold) | -31%, +1%, -51%, +51% |
+| 10 kOhm | 2/1.5 um, 2 | 0.279 | 0.583 | 2.81% | 8.59% | 78.4 uA (ff_cold) | -86%, +1%, -77%, +61% |
+| 14 kOhm | 1.5/1.5 um, 2 | 0.330 | 0.683 | 3.38% | 9.65% | 62.3 uA (ff_cold) | -120%, -9%, -99%, +69% |
+| 20 kOhm | 0.75/1 um, 6 | 0.211 | 0.433 | 5.36% | 14.86% | 50.6 uA (ff_cold) | -40%, -75%, -206%, +75% |
 
 No level meets the charge, trim and supply budgets together. RA = 5 kOhm comes nearest and is sized, and it fails trim by 28.2%, window by 28.2%. Its misses stand on signoff/pending.
 
 ### Core and charge loss
 
-The core is 2 units of 1 finger of 2/1 um a device (nfet_01v8), chosen from 122 candidates that fit the headroom at every corner. At ss_hot the node holds 244 fF at the peak, the catch sits at 0.256 V, the swing to the peak's gate voltage is 490 mV and the node ends the half 357 mV above the catch. The loss is 0.114 and the swing bound 0.252.
+The core is 2 units of 1 finger of 2/1 um a device (nfet_01v8), chosen from 122 candidates that fit the headroom at every corner. At ss_hot the node holds 289 fF at the peak, the catch sits at 0.256 V, the swing to the peak's gate voltage is 490 mV and the node ends the half 363 mV above the catch. The loss is 0.122 and the swing bound 0.298.
 
 | corner | charge loss | swing bound |
 |---|---|---|
-| ff_hot | 0.102 | 0.231 |
-| ss_hot | 0.114 | 0.252 |
-| tt_hot | 0.108 | 0.241 |
+| ff_hot | 0.109 | 0.273 |
+| ss_hot | 0.122 | 0.298 |
+| tt_hot | 0.116 | 0.285 |
 
 | corner | peak input current (uA) | core gate at the peak (V) | catch level (V) | untrimmed gain | half sigma |
 |---|---|---|---|---|---|
