@@ -188,14 +188,7 @@ def check(data):
             raise SizesError(f"{key}: unknown key")
 
     targets = data["targets"]
-    if not isinstance(targets, dict):
-        raise SizesError("targets: expected a table")
-    for key in TARGETS:
-        if key not in targets:
-            raise SizesError(f"targets.{key}: missing")
-    for key in targets:
-        if key not in TARGETS:
-            raise SizesError(f"targets.{key}: unknown key")
+    _table_of(targets, TARGETS, "targets")
     clean_targets = {}
     for key in TARGETS:
         value = _number(targets[key], f"targets.{key}")
