@@ -11,7 +11,8 @@ TABLES ?= $(BUILD)/tables
 TABLES_DONE = $(TABLES)/done
 MISMATCH ?= $(TABLES)/mismatch.json
 SIZES = $(BUILD)/sizing/sizes.json
-NETLISTS = $(CELLS:%=$(BUILD)/netlists/%.spice)
+# input_path has a schematic only; its layout comes with the whole rectifier
+NETLISTS = $(CELLS:%=$(BUILD)/netlists/%.spice) $(BUILD)/netlists/input_path.spice
 LAYOUTS = $(CELLS:%=$(BUILD)/gds/%.gds)
 PACKAGE = $(wildcard breve_sizer/*.py)
 

@@ -65,9 +65,31 @@ def _size(arguments):
     print(f"size: {arguments.spec}: RA = {level['ra_ohm'] / 1e3:g} kOhm {outcome}; RA unit W/L"
           f" {resistor['w']:g}/{resistor['l']:g} um x{resistor['nf']}, {typical / 1e3:.2f} kOhm at tt; core"
           f" {core['w']:g}/{core['l']:g} um x{core['nf'] * core['units']} ({time.monotonic() - start:.1f} s)")
+    _print_input_path(predictions["input_path"])
     print(f"size: {'wrote' if written else 'unchanged'} {output}, {'wrote' if predicted else 'unchanged'} {predictions_path}")
     if arguments.stamp and key:
         files.write_text(f"{key} {files.source_key(output)} {files.source_key(predictions_path)}\n", arguments.stamp)
+
+
+def _print_input_path(path):
+    for name, candidate in path["candidates"].items():
+        worst, headroom = candidate["worst"], candidate["headroom"]
+        print(f"size: feed {name}: worst DC error {worst['error'] * 1e9:+.1f} nA ({worst['feed']} {worst['side']},"
+              f" {worst['corner']}), headroom {headroom['margin'] * 1e3:+.0f} mV ({headroom['device']},"
+              f" {headroom['corner']}), {'closes' if candidate['closes'] else 'does not close'}")
+    how = "it closes" if path["status"] == "closes" else "the nearest, no feed closes"
+    ota = path["ota"]
+    corner, margin = min(((name, min(entry["phase_margin"])) for name, entry in path["corners"].items()),
+                         key=lambda item: item[1])
+    offset = max(path["corners"].items(), key=lambda item: abs(item[1]["offset"]))
+    print(f"size: feed {path['feed']} drawn, {how}; OTA pair {ota['pair'][0]:g}/{ota['pair'][1]:g} um"
+          f" x{ota['pair'][2]}, worst offset {offset[1]['offset'] * 1e3:+.2f} mV ({offset[0]}), least phase"
+          f" margin estimate {margin:.0f} deg ({corner}); catch move {path['catch']['move'] * 1e3:.1f} mV")
+    budget = path["budget"]
+    print(f"size: 10 mV budget at {budget['corner']}: feeds {budget['feeds'] * 100:+.1f}%, OTA"
+          f" {budget['ota'] * 100:+.1f}%, catch {budget['catch'] * 100:+.2f}%, output sigma"
+          f" {budget['output_sigma'] * 100:.1f}%; {budget['systematic'] * 100:.1f}% without and"
+          f" {budget['with_sigma'] * 100:.1f}% with sigma against {budget['limit'] * 100:g}%")
 
 
 PACKAGE = Path(__file__).resolve().parent

@@ -1,6 +1,8 @@
 """The sizing engine: specification in, sizes.json and the per-corner predictions out."""
 
-from breve_sizer import equations, mismatch, sizes, spec as spec_module, study, tables
+import numpy as np
+
+from breve_sizer import equations, follower, input_path, mismatch, sizes, spec as spec_module, study, tables
 
 MIRROR_CURRENTS = (1e-6, 5e-6, 10e-6)
 
@@ -60,7 +62,7 @@ def _device(entry, nf=None, units=1):
             "units": units}
 
 
-def _sizes(specification, chosen):
+def _sizes(specification, chosen, path):
     core = chosen["core"]
     output = chosen["output"]
     mirror = {"model": output["model"], "w": output["w"], "l": output["l"], "nf": output["fingers"] // 2, "units": 2}
@@ -73,9 +75,12 @@ def _sizes(specification, chosen):
         devices[name] = dict(core)
     for name in ("M23", "M24"):
         devices[name] = dict(mirror)
+    for name, entry in path["devices"].items():
+        devices[name] = dict(entry)
     segments = chosen["trim"]
     return {
         "targets": {"ra_kohm": chosen["ra_ohm"] / 1e3, "vdd": specification["targets"]["vdd"]},
+        "feed": path["feed"],
         "devices": devices,
         "trim": {
             "bits": specification["trim_bits"],
@@ -101,6 +106,17 @@ def _summary(result):
     }
 
 
+def plain(value):
+    """The same data with NumPy numbers and tuples turned into what JSON writes."""
+    if isinstance(value, dict):
+        return {str(key): plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [plain(item) for item in value]
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
+
+
 def size(spec_path, tables_folder, mismatch_path):
     """Return (sizes table, predictions) for one specification file."""
     specification = spec_module.load(spec_path)
@@ -115,7 +131,8 @@ def size(spec_path, tables_folder, mismatch_path):
     unknown = sorted(model for model in models if model not in tables.DEVICES)
     if unknown:
         raise EngineError(f"design: no gm/ID table for {', '.join(unknown)} (known: {', '.join(tables.DEVICES)})")
-    found = tables.load_tables(tables_folder, devices=sorted(models))
+    # The input path draws from every tabled device, low-VT ones included
+    found = tables.load_tables(tables_folder, devices=sorted(set(tables.DEVICES) | models))
     coefficients = mismatch.read(mismatch_path)
 
     # Equation (2) and the input pair's own current come first, at every level
@@ -134,7 +151,12 @@ def size(spec_path, tables_folder, mismatch_path):
         raise EngineError(str(error)) from None
 
     try:
-        checked = sizes.check(_sizes(specification, chosen))
+        path = input_path.size(specification, found, chosen)
+    except (input_path.InputPathError, follower.FollowerError) as error:
+        raise EngineError(f"input path: {error}") from None
+
+    try:
+        checked = sizes.check(_sizes(specification, chosen, path))
     except sizes.SizesError as error:
         raise EngineError(f"the engine's sizes fail the sizes check: {error}") from None
 
@@ -148,5 +170,6 @@ def size(spec_path, tables_folder, mismatch_path):
         "study": {"levels": [_summary(result) for result in results], "chosen_ohm": chosen["ra_ohm"],
                   "status": status, "failing": study.failing(chosen, study.BUDGETS)},
         "level": chosen,
+        "input_path": plain(path),
     }
     return checked, predictions

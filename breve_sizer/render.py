@@ -10,7 +10,7 @@ from breve_sizer import sizes as sizes_module
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
-CELLS = ("mos_resistor", "core_mirror")
+CELLS = ("mos_resistor", "core_mirror", "input_path")
 
 # Kit subcircuit name of each model
 KIT_NAMES = {model: f"sky130_fd_pr__{model}" for model in sizes_module.MODELS}

@@ -4,11 +4,11 @@ import math
 
 from breve_sizer import files
 
-MODELS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt")
+MODELS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 
 # Smallest drawn width and length per model, in um
-MINIMUM_W = {"nfet_01v8": 0.42, "pfet_01v8": 0.42, "nfet_01v8_lvt": 0.42}
-MINIMUM_L = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15}
+MINIMUM_W = {"nfet_01v8": 0.42, "pfet_01v8": 0.42, "nfet_01v8_lvt": 0.42, "pfet_01v8_lvt": 0.42}
+MINIMUM_L = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35}
 
 # Magic's kit generator centres each finger on the 5 nm grid, so a finger width must be a
 # whole number of 10 nm or the drawn device comes out wider than the schematic's
@@ -19,7 +19,23 @@ LENGTH_GRID = 0.005
 # also over 28 um, and then loops without end, so such a device is refused before Magic runs
 KIT_LIMIT = 28.0
 
-DEVICES = ("MA1", "MA2", "MB1", "MB2", "MR1", "MR2", "M19", "M20", "M21", "M22", "M23", "M24")
+CORE_DEVICES = ("MA1", "MA2", "MB1", "MB2", "MR1", "MR2", "M19", "M20", "M21", "M22", "M23", "M24")
+
+# The input path of the class-AB feed: bias, OTA, drive and its control, feeds, catches, clip control
+FEEDS = ("class_ab",)
+INPUT_NMOS = ("MBI1", "MBI2", "MBI5", "MBI6", "MO1", "MO2", "MO3", "MO8", "MO9", "M2", "M7", "MC1", "MC3", "MC4",
+              "MK1", "MK2", "MKA1", "MKA2", "MCL1", "MCL2", "MCL3", "MCL4")
+INPUT_PMOS = ("MBI3", "MBI4", "MO4", "MO5", "MO6", "MO7", "MO4C", "MO5C", "MO6C", "MO7C", "MO10", "M3", "M6", "M8",
+              "M9", "MC2", "MC5", "MC6", "MKL1", "MKL2")
+INPUT_DEVICES = INPUT_NMOS + INPUT_PMOS
+DEVICES = CORE_DEVICES + INPUT_DEVICES
+
+# Devices drawn as one another: the OTA's pair and mirrors, the feed copies, the two catches and
+# the clip control of both halves
+INPUT_TWINS = (("MO2", "MO1"), ("MO5", "MO4"), ("MO6", "MO4"), ("MO7", "MO4"), ("MO5C", "MO4C"), ("MO6C", "MO4C"),
+               ("MO7C", "MO4C"), ("MO9", "MO8"), ("M7", "M2"), ("M6", "M3"), ("M9", "M8"), ("MK2", "MK1"),
+               ("MKA2", "MKA1"), ("MKL2", "MKL1"), ("MCL2", "MCL1"), ("MCL3", "MCL1"), ("MCL4", "MCL1"))
+TOP_KEYS = ("targets", "feed", "devices", "trim")
 TARGETS = ("ra_kohm", "vdd")
 DEVICE_KEYS = ("model", "w", "l", "nf", "units")
 TRIM_KEYS = ("bits", "nominal_code", "unit", "segments")
@@ -122,6 +138,14 @@ def _cell_rules(devices):
                          f" not {devices['M23']['model']}")
     _must_match(devices, "M24", "M23", "the output mirror is 1:1, so M24 must match M23")
 
+    for names, kind in ((INPUT_NMOS, "nfet"), (INPUT_PMOS, "pfet")):
+        for name in names:
+            if not devices[name]["model"].startswith(kind):
+                raise SizesError(f"devices.{name}.model: the input path draws {name} as an {kind},"
+                                 f" not {devices[name]['model']}")
+    for name, twin in INPUT_TWINS:
+        _must_match(devices, name, twin, f"the input path draws {name} as {twin}")
+
 
 def _table_of(entry, keys, where):
     if not isinstance(entry, dict):
@@ -179,13 +203,16 @@ def _trim(entry, devices):
 def check(data):
     """Return a clean copy of a sizes table, or raise SizesError."""
     if not isinstance(data, dict):
-        raise SizesError("top level: expected a table with targets, devices and trim")
-    for key in ("targets", "devices", "trim"):
+        raise SizesError(f"top level: expected a table with {', '.join(TOP_KEYS)}")
+    for key in TOP_KEYS:
         if key not in data:
             raise SizesError(f"{key}: missing")
     for key in data:
-        if key not in ("targets", "devices", "trim"):
+        if key not in TOP_KEYS:
             raise SizesError(f"{key}: unknown key")
+    feed = data["feed"]
+    if feed not in FEEDS:
+        raise SizesError(f"feed: {feed!r} has no netlist template (drawn: {', '.join(FEEDS)})")
 
     targets = data["targets"]
     _table_of(targets, TARGETS, "targets")
@@ -208,7 +235,8 @@ def check(data):
 
     clean_devices = {name: _device(name, devices[name]) for name in DEVICES}
     _cell_rules(clean_devices)
-    return {"targets": clean_targets, "devices": clean_devices, "trim": _trim(data["trim"], clean_devices)}
+    return {"targets": clean_targets, "feed": feed, "devices": clean_devices,
+            "trim": _trim(data["trim"], clean_devices)}
 
 
 def load(path):

@@ -17,7 +17,7 @@ TARGETS = {
     "bandwidth": "Hz",
     "supply_max": "A",
 }
-TOP_KEYS = ("kit", "targets", "trim_bits", "budgets", "design")
+TOP_KEYS = ("kit", "targets", "trim_bits", "budgets", "design", "input")
 DESIGN_KEYS = ("levels", "resistor", "core", "output", "planning")
 RESISTOR_KEYS = ("model", "l", "nf")
 MODEL_KEYS = ("model",)
@@ -31,6 +31,13 @@ BUDGET_FRACTIONS = ("charge_loss", "mirror_fault", "gain_error", "largest_step")
 PLANNING_DEVICES = ("feed_source", "feed_sink", "clip_copy", "catch")
 PLANNING_CURRENTS = ("ibias", "ota_tail", "catch_bias", "feed_quiescent")
 PLANNING_KEYS = PLANNING_DEVICES + PLANNING_CURRENTS
+
+
+# The input path's limits and choices
+INPUT_QUANTITIES = {"feed_error": "A", "ota_offset": "V", "catch_move": "V", "range_below": "V"}
+INPUT_NUMBERS = ("mean_error", "clip_overdrive", "phase_margin")
+INPUT_KEYS = ("feeds",) + tuple(INPUT_QUANTITIES) + INPUT_NUMBERS
+FEEDS = ("class_ab", "class_a")
 
 
 class SpecError(Exception):
@@ -101,6 +108,17 @@ def _planning_device(entry, key):
             "l": _length_um(entry["l"], f"{key}.l"), "nf": _count(entry["nf"], f"{key}.nf")}
 
 
+def _feeds(values, key):
+    if not isinstance(values, list) or not values:
+        raise SpecError(f"{key}: expected a list of feeds to compare ({', '.join(FEEDS)})")
+    for index, value in enumerate(values):
+        if value not in FEEDS:
+            raise SpecError(f"{key}[{index}]: unknown feed {value!r} (known: {', '.join(FEEDS)})")
+    if len(set(values)) != len(values):
+        raise SpecError(f"{key}: a feed is listed twice")
+    return list(values)
+
+
 def check(data):
     """Return the specification in base units (lengths in um), or raise SpecError."""
     if not isinstance(data, dict):
@@ -130,6 +148,8 @@ def check(data):
         _keys(design[name], MODEL_KEYS, f"design.{name}")
     planning = design["planning"]
     _keys(planning, PLANNING_KEYS, "design.planning")
+    inputs = data["input"]
+    _keys(inputs, INPUT_KEYS, "input")
 
     return {
         "kit": kit,
@@ -149,6 +169,11 @@ def check(data):
                 **{name: _planning_device(planning[name], f"design.planning.{name}") for name in PLANNING_DEVICES},
                 **{name: quantity(planning[name], "A", f"design.planning.{name}") for name in PLANNING_CURRENTS},
             },
+        },
+        "input": {
+            "feeds": _feeds(inputs["feeds"], "input.feeds"),
+            **{key: quantity(inputs[key], unit, f"input.{key}") for key, unit in INPUT_QUANTITIES.items()},
+            **{key: _fraction(inputs[key], f"input.{key}") for key in INPUT_NUMBERS},
         },
     }
 

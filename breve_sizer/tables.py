@@ -17,7 +17,10 @@ MODELS_PATH = "libs.tech/combined/sky130.lib.spice"
 PDK = "sky130A"
 
 # Device type of each kit device that gets a table
-DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p", "nfet_01v8_lvt": "n"}
+DEVICES = {"nfet_01v8": "n", "pfet_01v8": "p", "nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
+
+# The kit bins pfet_01v8_lvt from L = 0.35 um only, so its grid starts there
+SHORTEST = {"pfet_01v8_lvt": 0.35}
 
 # The seven locked corners: process section and temperature
 CORNERS = {
@@ -84,6 +87,15 @@ FIXTURE_GRID = Grid(
 )
 
 
+def device_grid(device, grid):
+    """The grid with every length below the device's shortest raised to it."""
+    shortest = SHORTEST.get(device)
+    if shortest is None:
+        return grid
+    lengths = tuple(sorted({max(length, shortest) for length in grid.lengths}))
+    return Grid(lengths, grid.widths, grid.vsb, grid.vds, grid.vgs)
+
+
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -120,6 +132,7 @@ def deck(device, corner, grid, models):
     if corner not in CORNERS:
         raise TableError(f"unknown corner {corner!r} (known: {', '.join(CORNERS)})")
     process, temperature = CORNERS[corner]
+    grid = device_grid(device, grid)
 
     # PMOS is swept with its source at 0, so gate and drain go negative and the body positive
     sign = -1 if DEVICES[device] == "p" else 1
@@ -198,6 +211,7 @@ def _quantities(raw, width):
 def extract(device, corner, grid=GRID, kit=PDK):
     """Run the sweep of one device at one corner and return the table as a Table."""
     models = models_file(kit)
+    grid = device_grid(device, grid)
     outputs = [f"vsb{number}.txt" for number in range(len(grid.vsb))]
     texts = ngspice.run(deck(device, corner, grid, models), f"table_{device}_{corner}", outputs, TableError)
     sweeps = [_read_sweep(texts[name], f"{device} at {corner}, {name}", device, grid) for name in outputs]

@@ -49,3 +49,19 @@ design:
     ota_tail: 4 uA
     catch_bias: 2 uA
     feed_quiescent: 0.5 uA
+
+# The input path. The feeds are worked in the order listed and the one that meets feed_error
+# (each feed's DC error at VREF +/- peak_small, either sign) with its headroom at ss -40 C is
+# drawn. The OTA's systematic offset stays under ota_offset, its input reaches range_below
+# under VREF at ss -40 C, and the follower keeps phase_margin degrees. The catch level moves at
+# most catch_move up to clip_overdrive times the full-clip current at ff 125 C. mean_error is
+# the small-input row, against which the 10 mV budget is printed.
+input:
+  feeds: [class_ab, class_a]
+  feed_error: 25 nA
+  ota_offset: 0.5 mV
+  catch_move: 30 mV
+  range_below: 150 mV
+  mean_error: 0.10
+  clip_overdrive: 1.5
+  phase_margin: 60

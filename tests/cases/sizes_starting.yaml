@@ -4,8 +4,263 @@ targets:
   ra_kohm: 20.0
   vdd: 1.8
 
+feed: class_ab
+
 # Widths and lengths in um; w is the width of one finger.
 devices:
+  # Input path of the class-AB feed, as the engine sized it for spec/rectifier.yaml
+  MBI1:
+    model: nfet_01v8
+    w: 2.0
+    l: 4.0
+    nf: 8
+    units: 1
+  MBI2:
+    model: nfet_01v8
+    w: 2.0
+    l: 4.0
+    nf: 4
+    units: 1
+  MBI5:
+    model: nfet_01v8
+    w: 2.0
+    l: 4.0
+    nf: 1
+    units: 1
+  MBI6:
+    model: nfet_01v8
+    w: 2.0
+    l: 4.0
+    nf: 1
+    units: 1
+  MO1:
+    model: nfet_01v8_lvt
+    w: 8.0
+    l: 2.0
+    nf: 4
+    units: 1
+  MO2:
+    model: nfet_01v8_lvt
+    w: 8.0
+    l: 2.0
+    nf: 4
+    units: 1
+  MO3:
+    model: nfet_01v8
+    w: 2.0
+    l: 4.0
+    nf: 16
+    units: 1
+  MO8:
+    model: nfet_01v8
+    w: 4.0
+    l: 4.0
+    nf: 4
+    units: 1
+  MO9:
+    model: nfet_01v8
+    w: 4.0
+    l: 4.0
+    nf: 4
+    units: 1
+  M2:
+    model: nfet_01v8
+    w: 4.0
+    l: 2.0
+    nf: 6
+    units: 1
+  M7:
+    model: nfet_01v8
+    w: 4.0
+    l: 2.0
+    nf: 6
+    units: 1
+  MC1:
+    model: nfet_01v8
+    w: 1.0
+    l: 1.0
+    nf: 2
+    units: 1
+  MC3:
+    model: nfet_01v8
+    w: 4.0
+    l: 2.0
+    nf: 30
+    units: 1
+  MC4:
+    model: nfet_01v8
+    w: 1.0
+    l: 1.0
+    nf: 1
+    units: 1
+  MK1:
+    model: nfet_01v8
+    w: 4.0
+    l: 0.5
+    nf: 1
+    units: 1
+  MK2:
+    model: nfet_01v8
+    w: 4.0
+    l: 0.5
+    nf: 1
+    units: 1
+  MKA1:
+    model: nfet_01v8_lvt
+    w: 5.43
+    l: 0.5
+    nf: 2
+    units: 1
+  MKA2:
+    model: nfet_01v8_lvt
+    w: 5.43
+    l: 0.5
+    nf: 2
+    units: 1
+  MCL1:
+    model: nfet_01v8
+    w: 4.0
+    l: 1.0
+    nf: 4
+    units: 1
+  MCL2:
+    model: nfet_01v8
+    w: 4.0
+    l: 1.0
+    nf: 4
+    units: 1
+  MCL3:
+    model: nfet_01v8
+    w: 4.0
+    l: 1.0
+    nf: 4
+    units: 1
+  MCL4:
+    model: nfet_01v8
+    w: 4.0
+    l: 1.0
+    nf: 4
+    units: 1
+  MBI3:
+    model: pfet_01v8
+    w: 2.0
+    l: 4.0
+    nf: 4
+    units: 1
+  MBI4:
+    model: pfet_01v8
+    w: 2.0
+    l: 4.0
+    nf: 1
+    units: 1
+  MO4:
+    model: pfet_01v8_lvt
+    w: 4.0
+    l: 2.0
+    nf: 2
+    units: 1
+  MO5:
+    model: pfet_01v8_lvt
+    w: 4.0
+    l: 2.0
+    nf: 2
+    units: 1
+  MO6:
+    model: pfet_01v8_lvt
+    w: 4.0
+    l: 2.0
+    nf: 2
+    units: 1
+  MO7:
+    model: pfet_01v8_lvt
+    w: 4.0
+    l: 2.0
+    nf: 2
+    units: 1
+  MO4C:
+    model: pfet_01v8_lvt
+    w: 4.0
+    l: 1.0
+    nf: 2
+    units: 1
+  MO5C:
+    model: pfet_01v8_lvt
+    w: 4.0
+    l: 1.0
+    nf: 2
+    units: 1
+  MO6C:
+    model: pfet_01v8_lvt
+    w: 4.0
+    l: 1.0
+    nf: 2
+    units: 1
+  MO7C:
+    model: pfet_01v8_lvt
+    w: 4.0
+    l: 1.0
+    nf: 2
+    units: 1
+  MO10:
+    model: pfet_01v8_lvt
+    w: 0.5
+    l: 6.0
+    nf: 1
+    units: 1
+  M3:
+    model: pfet_01v8
+    w: 4.0
+    l: 2.0
+    nf: 12
+    units: 1
+  M6:
+    model: pfet_01v8
+    w: 4.0
+    l: 2.0
+    nf: 12
+    units: 1
+  M8:
+    model: pfet_01v8
+    w: 4.0
+    l: 2.0
+    nf: 12
+    units: 1
+  M9:
+    model: pfet_01v8
+    w: 4.0
+    l: 2.0
+    nf: 12
+    units: 1
+  MC2:
+    model: pfet_01v8_lvt
+    w: 1.0
+    l: 1.0
+    nf: 2
+    units: 1
+  MC5:
+    model: pfet_01v8
+    w: 4.0
+    l: 2.0
+    nf: 60
+    units: 1
+  MC6:
+    model: pfet_01v8_lvt
+    w: 1.0
+    l: 1.0
+    nf: 1
+    units: 1
+  MKL1:
+    model: pfet_01v8
+    w: 0.5
+    l: 8.0
+    nf: 1
+    units: 1
+  MKL2:
+    model: pfet_01v8
+    w: 0.5
+    l: 8.0
+    nf: 1
+    units: 1
   MA1:
     model: nfet_01v8
     w: 1.36

@@ -49,3 +49,13 @@ design:
     ota_tail: 4 uA
     catch_bias: 2 uA
     feed_quiescent: 0.5 uA
+
+input:
+  feeds: [class_ab, class_a]
+  feed_error: 25 nA
+  ota_offset: 0.5 mV
+  catch_move: 30 mV
+  range_below: 150 mV
+  mean_error: 0.10
+  clip_overdrive: 1.5
+  phase_margin: 60
