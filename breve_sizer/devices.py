@@ -104,7 +104,11 @@ def bisect(function, low, high, iterations=40):
 
 
 def gate_for(found, device, corner, target, vds=None, vsb=0.0):
-    """Gate voltage at which the device carries target; the drain at vds, or tied to the gate when None."""
+    """Gate voltage at which the device carries target; the drain at vds, or tied to the gate when None.
+
+    A current beyond the table's gate range gives the range's end (a current too large gives the
+    top gate voltage), so a caller that sizes compares the result with its own limit.
+    """
     table = found[device["model"], corner]
     low, high = float(table.axes["vgs"][0]), float(table.axes["vgs"][-1])
     target = np.asarray(target, dtype=float)

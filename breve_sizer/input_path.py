@@ -357,8 +357,8 @@ PUBLISHED = {"w": 5.0, "l": 1.0, "current": 10e-6}
 def published_range(found, vdd, vref):
     """Equation (7) of the reference paper for the published follower, per corner, a = 1.
 
-    M1 to M4 and MI1 to MI5 at W/L 5/1 um and 10 uA: the input must leave one NMOS and one PMOS
-    gate voltage plus the overdrives of two current sources to each rail.
+    M1 to M4 and MI1 to MI5 at W/L 5/1 um and 10 uA: the input must leave an NMOS and a PMOS
+    threshold and two overdrives (one NMOS and one PMOS gate voltage) to each rail.
     """
     nmos = _device("nfet_01v8", PUBLISHED["w"], PUBLISHED["l"], 1)
     pmos = _device("pfet_01v8", PUBLISHED["w"], PUBLISHED["l"], 1)

@@ -200,6 +200,204 @@ def _study(predictions):
     return lines
 
 
+def _mv(value):
+    return f"{value * 1e3:.0f}"
+
+
+def _input_path(predictions):
+    """Sections of the input path, all from the engine's predictions."""
+    path = predictions["input_path"]
+    corners, budget, catch, ota = path["corners"], path["budget"], path["catch"], path["ota"]
+    chosen = path["feed"]
+    names = {"class_ab": "class AB", "class_a": "class A"}
+    lines = [
+        "",
+        "## Input path",
+        "",
+        f"Every figure of this section is from `{SIZE_COMMAND}`, worked from the gm/ID tables at the level taken"
+        " above. doc/input_path.md describes the circuit.",
+        "",
+        "### Feed comparison",
+        "",
+        "Each feed's DC error is what its copy drives into its core at VREF +/- 10 mV beyond what RA's own current"
+        " asks, once the gain that the feed shows at VREF +/- 100 mV is taken out. The idle half's feed counts what"
+        " it drives forward. The table gives the worst of the four errors at each corner (in nA, with the feed and"
+        " side) against 25 nA.",
+        "",
+        "| corner | " + " | ".join(names.get(name, name) for name in path["candidates"]) + " |",
+        "|---|" + "---|" * len(path["candidates"]),
+    ]
+    for corner in tables.CORNERS:
+        cells = []
+        for name, candidate in path["candidates"].items():
+            errors = candidate["errors"][corner]
+            side = max(((feed, which) for feed in ("positive", "negative") for which in ("on", "off")),
+                       key=lambda item: abs(errors[item[0]][item[1]]))
+            cells.append(f"{errors[side[0]][side[1]] * 1e9:+.1f} ({side[0]} {side[1]})")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    lines += ["", "| feed | worst error | headroom at ss_cold | closes |", "|---|---|---|---|"]
+    for name, candidate in path["candidates"].items():
+        worst, headroom = candidate["worst"], candidate["headroom"]
+        lines.append(f"| {names.get(name, name)} | {worst['error'] * 1e9:+.1f} nA ({worst['corner']}) |"
+                     f" {headroom['margin'] * 1e3:+.1f} mV ({headroom['device']}) | {'yes' if candidate['closes'] else 'no'} |")
+    if path["status"] == "closes":
+        why = (f"The engine draws {names.get(chosen, chosen)}, the feed that closes the error and headroom budgets"
+               " with the most margin.")
+    else:
+        why = (f"No feed closes both the 25 nA error and the headroom at ss -40 C. The engine draws"
+               f" {names.get(chosen, chosen)}, the nearest by the lesser of its error margin and its headroom in"
+               " units of 100 mV. The class-A feed subtracts IQ (1.3 times the largest half current) from copies"
+               " whose drains sit at node A and at BP and BN, and the drain-voltage error on that large current"
+               " is far over 25 nA. The class-AB copies carry only their half, so what is left is the idle"
+               " device's current and the drain-voltage difference of each copy over a half.")
+    lines += ["", why, ""]
+    if path["class_ab_options"]:
+        lines += ["Class-AB options, each worked at every corner:", "",
+                  "| drive length (um) | quiescent (nA) | worst error | headroom | M2 and M3 area (um2) |",
+                  "|---|---|---|---|---|"]
+        for option in path["class_ab_options"]:
+            mark = " (drawn)" if option["length"] == path["length"] and option["quiescent"] == path["quiescent"] else ""
+            lines.append(f"| {option['length']:g}{mark} | {option['quiescent'] * 1e9:.0f} |"
+                         f" {option['worst']['error'] * 1e9:+.1f} nA ({option['worst']['corner']}) |"
+                         f" {option['headroom']['margin'] * 1e3:+.1f} mV ({option['headroom']['device']}) |"
+                         f" {option['area']:.0f} |")
+        lines.append("")
+
+    # OTA
+    lines += [
+        "### OTA",
+        "",
+        "Each candidate is worked with the first class-AB option. The offset is VIN - VA at VREF, the phase margin"
+        " the least over the corners at VREF and VREF +/- 100 mV, and the tracking share what the follower's VA"
+        " against VIN adds to the 10 mV mean at ss_hot with each half's gain taken out. The engine keeps the"
+        " candidate that fails the fewest limits, then the one that tracks best.",
+        "",
+        "| pair finger W/L (um), fingers | NMOS mirror finger W/L (um), fingers | worst offset | low range margin"
+        " at ss_cold | phase margin | tracking share | fails |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for entry in ota["tried"]:
+        mark = " (drawn)" if entry["pair"] == ota["pair"] and entry["sink_mirror"] == ota["sink_mirror"] else ""
+        pair, mirror = entry["pair"], entry["sink_mirror"]
+        lines.append(f"| {pair[0]:g}/{pair[1]:g}, {pair[2]}{mark} | {mirror[0]:g}/{mirror[1]:g}, {mirror[2]} |"
+                     f" {entry['offsets'][entry['worst']] * 1e3:+.2f} mV ({entry['worst']}) |"
+                     f" {entry['low_margin'] * 1e3:+.0f} mV | {entry['phase_margin']:.0f} deg |"
+                     f" {_percent(entry['tracking'])} | {', '.join(entry['failing']) or 'none'} |")
+
+    # Catch
+    lines += [
+        "",
+        "### Catch",
+        "",
+        f"The catch's level is aimed at {catch['target']:.3f} V at tt and moves by {catch['move'] * 1e3:.1f} mV at"
+        f" ff_hot from 1 nA to the largest reverse current, {catch['reverse'] * 1e6:.1f} uA, against 30 mV. Its"
+        f" load draws {catch['load_current'] * 1e9:.0f} nA at that corner.",
+        "",
+        "| corner | " + " | ".join(tables.CORNERS) + " |",
+        "|---|" + "---|" * len(tables.CORNERS),
+        "| catch level (V) | " + " | ".join(f"{catch['levels'][corner]:.3f}" for corner in tables.CORNERS) + " |",
+        "",
+        "### Input range, equations (7) and (8)",
+        "",
+        "The regulated follower's range is how far VIN goes from VREF before a device of the path leaves"
+        " saturation or the drive falls short of IR (span searched: 450 mV). Equation (7) of the reference paper"
+        " for the published follower (5/1 um devices at 10 uA, a = 1) is given beside it, a negative figure"
+        " meaning no range at all. The requirement is VREF - 150 mV at ss -40 C.",
+        "",
+        "| corner | regulated below VREF (mV) | regulated above VREF (mV) | published below (mV) | published above (mV) |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in tables.CORNERS:
+        entry, published = corners[corner]["range"], path["published"][corner]
+        lines.append(f"| {corner} | {_mv(entry['below'])} ({entry['below_device']}) |"
+                     f" {_mv(entry['above'])} ({entry['above_device']}) | {_mv(published['below'])} |"
+                     f" {_mv(published['above'])} |")
+    lines += [
+        "",
+        "Equation (8) in this circuit: each node's span over VIN = VREF +/- 100 mV and its margin to what bounds it"
+        " (the clip copy below BP and BN at the full control current, M6 and M9 above them, M20 below S, M24 above"
+        " OUT). The figure is the least margin in mV.",
+        "",
+        "| corner | BP | BN | S | OUT |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in tables.CORNERS:
+        nodes = corners[corner]["nodes"]
+        lines.append(f"| {corner} | " + " | ".join(f"{nodes[name]['low']:.3f} to {nodes[name]['high']:.3f} V,"
+                                                   f" {_mv(nodes[name]['margin'])}" for name in ("BP", "BN", "S", "OUT"))
+                     + " |")
+
+    # Predictions
+    lines += [
+        "",
+        "### Predictions",
+        "",
+        "RA, the input range and the control current at which each half clips fully, at every corner.",
+        "",
+        "| corner | RA (kOhm) | range below / above VREF (mV) | full-clip control current, positive / negative (uA) |",
+        "|---|---|---|---|",
+    ]
+    for corner in tables.CORNERS:
+        entry = corners[corner]
+        lines.append(f"| {corner} | {entry['ra_ohm'] / 1e3:.2f} | {_mv(entry['range']['below'])} /"
+                     f" {_mv(entry['range']['above'])} | {entry['clip_current']['positive'] * 1e6:.2f} /"
+                     f" {entry['clip_current']['negative'] * 1e6:.2f} |")
+
+    # Loop
+    lines += [
+        "",
+        "### Loop estimate",
+        "",
+        "Phase margin of the follower's loop from its three poles (X and Y, node A, the OTA's slower mirror), with"
+        " node A loaded by RA, the p-well junction (11 fF) and wiring (5 fF). It is an estimate for sizing. The"
+        " stability bench is the figure that counts, and the loop needs its own compensation, which is not drawn.",
+        "",
+        "| corner | at VREF | VREF + 100 mV | VREF - 100 mV | crossing at VREF + 100 mV (MHz) |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in tables.CORNERS:
+        entry = corners[corner]
+        margins = entry["phase_margin"]
+        lines.append(f"| {corner} | {margins[0]:.0f} deg | {margins[1]:.0f} deg | {margins[2]:.0f} deg |"
+                     f" {entry['crossing_hz'][1] / 1e6:.1f} |")
+
+    # Budget
+    mean_limit = budget["limit"]
+    lines += [
+        "",
+        f"### 10 mV budget at {budget['corner']}",
+        "",
+        "Each term's share of the half-wave mean at 10 mV peak, signed where it has a sign. The budget counts the"
+        " magnitudes of the systematic terms. The OTA's term is its tracking over the sine, which holds its"
+        f" systematic offset ({budget['ota_offset'] * 1e3:+.2f} mV at VREF, {_percent(budget['offset_alone'], 2)}"
+        " alone by (Vos / 10 mV)^2 / 2) and the part of its split that the trim can't remove.",
+        "",
+        "| term | share of the mean |",
+        "|---|---|",
+        f"| feed errors | {_percent(budget['feeds'], 2)} |",
+        f"| OTA tracking | {_percent(budget['ota'], 2)} |",
+        f"| catch leakage ({budget['catch_leak'] * 1e12:.0f} pA) | {_percent(budget['catch'], 3)} |",
+        f"| systematic, magnitudes added | {_percent(budget['systematic'], 2)} |",
+        f"| output offset, signed sigma | {_percent(budget['output_sigma'], 2)} |",
+        f"| systematic plus one sigma | {_percent(budget['with_sigma'], 2)} |",
+        "",
+        f"The limit is {_percent(mean_limit, 0)}. The systematic terms alone "
+        + ("stay within it." if budget["systematic"] <= mean_limit else "exceed it, so the budget does not close.")
+        + f" Signed, they add to {_percent(budget['signed'], 2)}, but the engine does not count on that.",
+        "",
+        "### Supply of the input path",
+        "",
+        "Static current from VDD with VIN at VREF, IBIAS included, at the corner where it is largest.",
+        "",
+    ]
+    corner = max(tables.CORNERS, key=lambda name: sum(corners[name]["supply"].values()))
+    lines += ["| branch | current (uA) |", "|---|---|"]
+    for name, value in corners[corner]["supply"].items():
+        lines.append(f"| {name} | {value * 1e6:.2f} |")
+    lines.append(f"| total at {corner} | {sum(corners[corner]['supply'].values()) * 1e6:.2f} |")
+    return lines
+
+
 def render(predictions, table_folder, coefficients, direct_paths, signoff_folder):
     lines = [
         f"<!-- generated by {GENERATOR}; edit the generator, not this file -->",
@@ -296,6 +494,11 @@ def render(predictions, table_folder, coefficients, direct_paths, signoff_folder
     lines += ["", f"The direct runs come from `{'`, `'.join(sorted(set(commands)))}` with each core drawn."]
 
     lines += _study(predictions)
+    try:
+        lines += _input_path(predictions)
+    except (KeyError, TypeError, IndexError) as error:
+        raise ReportError(f"the predictions have no complete input path ({error!r} is missing or garbled);"
+                          " run breve-sizer size again") from None
 
     # Resistance
     resistor = predictions["resistor"]

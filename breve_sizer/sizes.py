@@ -36,6 +36,7 @@ INPUT_TWINS = (("MO2", "MO1"), ("MO5", "MO4"), ("MO6", "MO4"), ("MO7", "MO4"), (
                ("MO7C", "MO4C"), ("MO9", "MO8"), ("M7", "M2"), ("M6", "M3"), ("M9", "M8"), ("MK2", "MK1"),
                ("MKA2", "MKA1"), ("MKL2", "MKL1"), ("MCL2", "MCL1"), ("MCL3", "MCL1"), ("MCL4", "MCL1"))
 TOP_KEYS = ("targets", "feed", "devices", "trim")
+ARTICLES = {"nfet": "an", "pfet": "a"}
 TARGETS = ("ra_kohm", "vdd")
 DEVICE_KEYS = ("model", "w", "l", "nf", "units")
 TRIM_KEYS = ("bits", "nominal_code", "unit", "segments")
@@ -141,7 +142,7 @@ def _cell_rules(devices):
     for names, kind in ((INPUT_NMOS, "nfet"), (INPUT_PMOS, "pfet")):
         for name in names:
             if not devices[name]["model"].startswith(kind):
-                raise SizesError(f"devices.{name}.model: the input path draws {name} as an {kind},"
+                raise SizesError(f"devices.{name}.model: the input path draws {name} as {ARTICLES[kind]} {kind},"
                                  f" not {devices[name]['model']}")
     for name, twin in INPUT_TWINS:
         _must_match(devices, name, twin, f"the input path draws {name} as {twin}")

@@ -122,7 +122,7 @@ def _feeds(values, key):
 def check(data):
     """Return the specification in base units (lengths in um), or raise SpecError."""
     if not isinstance(data, dict):
-        raise SpecError("top level: expected a table with kit, targets, trim_bits, budgets and design")
+        raise SpecError("top level: expected a table with kit, targets, trim_bits, budgets, design and input")
     _keys(data, TOP_KEYS, "")
     kit = data["kit"]
     if not isinstance(kit, str) or not kit:

@@ -50,9 +50,9 @@ design:
     catch_bias: 2 uA
     feed_quiescent: 0.5 uA
 
-# The input path. The feeds are worked in the order listed and the one that meets feed_error
-# (each feed's DC error at VREF +/- peak_small, either sign) with its headroom at ss -40 C is
-# drawn. The OTA's systematic offset stays under ota_offset, its input reaches range_below
+# The input path. Every feed listed is worked, and the one that meets feed_error (each feed's
+# DC error at VREF +/- peak_small, either sign) with its headroom at ss -40 C is drawn, whatever
+# the order. The OTA's systematic offset stays under ota_offset, its input reaches range_below
 # under VREF at ss -40 C, and the follower keeps phase_margin degrees. The catch level moves at
 # most catch_move up to clip_overdrive times the full-clip current at ff 125 C. mean_error is
 # the small-input row, against which the 10 mV budget is printed.

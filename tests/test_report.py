@@ -74,3 +74,25 @@ def test_coefficients_round_trip(tmp_path):
     path = tmp_path / "mismatch.json"
     mismatch.write(COEFFICIENTS, path)
     assert json.loads(path.read_text()) == COEFFICIENTS
+
+
+def test_report_without_input_path(tmp_path, predictions):
+    del predictions["input_path"]
+    with pytest.raises(report.ReportError, match="no complete input path"):
+        report.render(predictions, FIXTURE_TABLES, COEFFICIENTS, [DIRECT], signoff_run(tmp_path))
+
+
+def test_report_with_garbled_input_path(tmp_path, predictions):
+    predictions["input_path"] = dict(predictions["input_path"], budget={"corner": "ss_hot"})
+    with pytest.raises(report.ReportError, match="no complete input path"):
+        report.render(predictions, FIXTURE_TABLES, COEFFICIENTS, [DIRECT], signoff_run(tmp_path))
+
+
+def test_report_budget_names_its_terms(tmp_path, predictions):
+    text = report.render(predictions, FIXTURE_TABLES, COEFFICIENTS, [DIRECT], signoff_run(tmp_path))
+    budget = predictions["input_path"]["budget"]
+    assert f"| feed errors | {budget['feeds'] * 100:.2f}% |" in text
+    assert f"| OTA tracking | {budget['ota'] * 100:.2f}% |" in text
+    assert f"| output offset, signed sigma | {budget['output_sigma'] * 100:.2f}% |" in text
+    closes = budget["systematic"] <= budget["limit"]
+    assert ("stay within it." in text) == closes and ("exceed it" in text) == (not closes)

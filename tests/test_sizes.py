@@ -315,3 +315,42 @@ def test_trim_segment_count(table):
 def test_trim_unit_below_minimum(table):
     table["trim"]["unit"]["w"] = 0.41
     assert error_of(table).startswith("trim.unit.w: 0.41 um is below the nfet_01v8 minimum")
+
+
+# The input path
+
+def test_feed_is_required(table):
+    del table["feed"]
+    assert error_of(table) == "feed: missing"
+
+
+def test_class_a_feed_has_no_template(table):
+    table["feed"] = "class_a"
+    assert error_of(table) == "feed: 'class_a' has no netlist template (drawn: class_ab)"
+
+
+@pytest.mark.parametrize("name, model", [("M3", "nfet_01v8"), ("MKL1", "nfet_01v8_lvt"), ("M2", "pfet_01v8"),
+                                         ("MO1", "pfet_01v8_lvt")])
+def test_input_device_polarity(table, name, model):
+    table["devices"][name]["model"] = model
+    message = error_of(table)
+    assert message.startswith(f"devices.{name}.model: the input path draws {name} as ")
+    assert message.endswith(f", not {model}")
+
+
+def test_input_nmos_polarity_message(table):
+    table["devices"]["M2"]["model"] = "pfet_01v8"
+    assert error_of(table) == "devices.M2.model: the input path draws M2 as an nfet, not pfet_01v8"
+
+
+def test_input_pmos_polarity_message(table):
+    table["devices"]["M3"]["model"] = "nfet_01v8"
+    assert error_of(table) == "devices.M3.model: the input path draws M3 as a pfet, not nfet_01v8"
+
+
+@pytest.mark.parametrize("name, twin, key, value", [("MK2", "MK1", "w", 4.5), ("M7", "M2", "l", 2.5)])
+def test_input_twins_must_match(table, name, twin, key, value):
+    drawn = table["devices"][twin][key]
+    table["devices"][name][key] = value
+    assert error_of(table) == (f"devices.{name}.{key}: the input path draws {name} as {twin}"
+                               f" ({value!r} against {drawn!r})")

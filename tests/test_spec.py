@@ -114,6 +114,31 @@ def test_bad_files(case, message):
         spec.load(CASES / case)
 
 
+@pytest.mark.parametrize("case, message", [
+    ("spec_missing_input.yaml", "input: missing"),
+    ("spec_phase_margin_text.yaml", "input.phase_margin: expected a plain number above zero, got 'sixty'"),
+    ("spec_feed_class_z.yaml", "input.feeds[1]: unknown feed 'class_z' (known: class_ab, class_a)"),
+    ("spec_no_feeds.yaml", "input.feeds: expected a list of feeds to compare (class_ab, class_a)"),
+])
+def test_bad_input_section(case, message):
+    with pytest.raises(spec.SpecError) as caught:
+        spec.load(CASES / case)
+    assert str(caught.value) == message
+
+
+def test_input_section(data):
+    checked = spec.check(data)["input"]
+    assert checked["feeds"] == ["class_ab", "class_a"]
+    assert checked["feed_error"] == pytest.approx(25e-9)
+    assert checked["range_below"] == pytest.approx(0.15)
+    assert checked["phase_margin"] == 60
+
+
+def test_feed_listed_twice(data):
+    data["input"]["feeds"] = ["class_a", "class_a"]
+    assert error_of(data) == "input.feeds: a feed is listed twice"
+
+
 def test_not_utf8(tmp_path):
     path = tmp_path / "spec.yaml"
     path.write_bytes(SPEC.read_bytes().replace(b"read by", b"read \xb5y"))

@@ -2,14 +2,15 @@
 
 breve-sizer sizes, draws and checks a current-mode full-wave rectifier with current-controlled clipping on the SKY130 PDK at 1.8 V. It follows the all-MOS rectifier of the reference paper on the current-controlled-power technique. A saturated MOS pair turns the input voltage into a current, mirror chains copy that current into one core per half-wave, and an output MOS pair turns the rectified current back into a voltage.
 
-The project is built up one block at a time. This release has two parts of the sizing engine and the two central cells. The engine extracts gm/ID tables of nfet_01v8, pfet_01v8 and nfet_01v8_lvt from ngspice sweeps at the seven locked corners and fits mismatch coefficients to the kit's own Monte Carlo. It then studies the signal current levels that spec/rectifier.yaml lists. At each level it sizes the MOS resistors from equation (1) of the reference paper, the cores, the output mirror and the 5-bit trim, and works the charge lost at the cores' diode nodes at 10 MHz, the trim's cover of each half's gain sigma and its largest step, the trim window that the mis-sized mirror fault needs, and the supply current. It picks the level with the most margin, or, when no level meets the charge, trim and supply budgets, sizes the nearest and names what it fails. For the default specification no level meets them (doc/sizing.md). The input path (feeds, catch, OTA, input range) is not sized yet, so the study uses planning values from the specification for it, with the class-AB feed. The cells' schematics are rendered by Jinja2 from the engine's sizes.json and their layouts drawn by Magic Tcl generators that read the same file.
+The project is built up one block at a time. This release has the whole sizing engine, the two central cells and the input path's schematic. The engine extracts gm/ID tables of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt from ngspice sweeps at the seven locked corners and fits mismatch coefficients to the kit's own Monte Carlo. It then studies the signal current levels that spec/rectifier.yaml lists. At each level it sizes the MOS resistors from equation (1) of the reference paper, the cores, the output mirror and the 5-bit trim, and works the charge lost at the cores' diode nodes at 10 MHz, the trim's cover of each half's gain sigma and its largest step, the trim window that the mis-sized mirror fault needs, and the supply current. It picks the level with the most margin, or, when no level meets the charge, trim and supply budgets, sizes the nearest and names what it fails. For the default specification no level meets them (doc/sizing.md). At the level taken it sizes the input path: the bias, the symmetrical OTA, the feed (it compares a class-A feed with a class-AB split of node A and draws the one that closes, or the nearest), the catch amplifiers and the clip control. It predicts the input range at every corner in both forms of equation (7), the node ranges of equation (8), the full-clip control current and the 10 mV budget. For the default specification neither feed closes its 25 nA error, and the class-AB split is drawn as the nearest (doc/input_path.md). The study itself still counts the input path's supply from the planning values in the specification. The cells' schematics are rendered by Jinja2 from the engine's sizes.json and their layouts drawn by Magic Tcl generators that read the same file.
 
 | cell | devices | ports |
 |---|---|---|
 | mos_resistor | MA1 in an isolated p-well over deep n-well (body on X), MA2 from X to VSS | VDD, VSS, X |
 | core_mirror | M19 (diode) and M20 (output), common centroid with dummies in a p+ guard ring | IN, OUT, VSS |
+| input_path (schematic only) | bias, OTA, class-AB drive and control, feeds, catches, clip control | VDD, VSS, VIN, A, BP, BN, IBIAS, ICLP, ICLN |
 
-doc/cells.md describes the cells and their benches, and doc/sizing.md the engine's tables, mismatch fit, current-level study and resistance prediction.
+doc/cells.md describes the cells and their benches, doc/input_path.md the input path and what was tried for it, and doc/sizing.md the engine's tables, mismatch fit, current-level study, input-path figures and resistance prediction.
 
 ## Commands
 
@@ -18,7 +19,7 @@ doc/cells.md describes the cells and their benches, and doc/sizing.md the engine
 
 The tables and mismatch coefficients are cached in build/tables and rebuilt by `make tables` when their generators change. `make SPEC=path/to/spec.yaml` sizes another specification, and `make SIZES_SRC=path/to/sizes.yaml` skips the engine and builds from a sizes file. The engine or the sizes check runs on every `make`, and the netlists and layouts are redrawn whenever the checked sizes differ from the last build, whatever the file's date. A specification or sizes file that is refused stops `make` with one line naming the key, and removes the sizes, netlists and layouts of the earlier build, so nothing in build/ is left from other sizes. `make` also stops at once, writing nothing, when `$PDK_ROOT` holds no sky130A.
 
-The engine's own command line is `python3 -m breve_sizer` (its help calls it breve-sizer), with the subcommands size, tables, mismatch, sizes, netlists, prediction and report. `python3 -m breve_sizer size spec/rectifier.yaml` sizes a specification from the cached tables in one to two minutes, most of it the charge-loss integration at each level and the ngspice runs of the trim segments. make skips it while nothing that it reads has changed.
+The engine's own command line is `python3 -m breve_sizer` (its help calls it breve-sizer), with the subcommands size, tables, mismatch, sizes, netlists, prediction and report. `python3 -m breve_sizer size spec/rectifier.yaml` sizes a specification from the cached tables in about two minutes, half of it the current-level study (charge-loss integration and the ngspice runs of the trim segments) and half the input path, whose OTA candidates and feed options are each worked at every corner. make skips it while nothing that it reads has changed.
 
 `make check-layout` runs the layout rule script (common centroid, dummies and guard rings) on the drawn cells. `make report` rewrites doc/sizing.md after a sign-off run. `make clean` removes build/.
 
