@@ -77,8 +77,10 @@ def _ota_operating_point(found, path, corner):
     out_p = float(dev.conductance(found, parts["MO6"], corner, load, room)) / half / cascode_p
     pair = float(dev.gate_for(found, parts["MO1"], corner, half, vds=0.5))
     gm_id = float(dev.lookup(found, parts["MO1"], corner, "gm_id", pair, 0.5))
+    across = max(load - room, dev.FLOOR)
+    diode_cascode = float(dev.gate_for(found, parts["MO4C"], corner, half, vds=across, vsb=room))
     return {"room_p": room, "load": load, "sink": sink, "out_p": out_p, "gm_id": gm_id, "pair_gate": pair,
-            "cascode_p": gate_p}
+            "cascode_p": gate_p, "diode_cascode": diode_cascode, "diode_across": across}
 
 
 def ota_split(found, path, corner, x, y):
@@ -123,6 +125,8 @@ def ota_margins(found, path, corner, vin, va, x, y):
         "MO2": dev.margin(found, parts["MO2"], corner, va - tail, drain - tail, tail),
         "MO3": dev.margin(found, parts["MO3"], corner, path["bias_gate"][corner], tail),
         "MO6": dev.margin(found, parts["MO6"], corner, point["load"], np.full_like(vin, room_p)),
+        "MO4C": dev.margin(found, parts["MO4C"], corner, point["diode_cascode"],
+                           np.full_like(vin, point["diode_across"]), room_p),
         "MO6C": dev.margin(found, parts["MO6C"], corner, point["cascode_p"], vdd - room_p - y, room_p),
         "MO9": dev.margin(found, parts["MO9"], corner, point["sink"], x),
     }
@@ -209,7 +213,10 @@ def class_ab(found, path, corner, vin, ra, vref, core, catch, passes=3):
         bn = _node(found, core, corner, into_bn, catch)
 
     margins = ota_margins(found, path, corner, vin, va, x, y)
+    lines = np.ones_like(vin)
     margins.update({
+        "MBI4": dev.margin(found, parts["MBI4"], corner, path["bias_gate_p"][corner], (vdd - out["vbn"]) * lines),
+        "MBI5": dev.margin(found, parts["MBI5"], corner, path["bias_gate"][corner], out["vbp"] * lines),
         "MC1": dev.margin(found, parts["MC1"], corner, out["vbn"] - x, y - x, x),
         "MC2": dev.margin(found, parts["MC2"], corner, y - out["vbp"], y - x, vdd - y),
         "M2": dev.margin(found, parts["M2"], corner, x, va),

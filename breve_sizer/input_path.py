@@ -25,6 +25,10 @@ X_CEILING = 0.75
 Y_FLOOR = 0.5
 SOURCE_CEILING = 1.3
 DRIVE_WIDTH = 4.0
+
+# The control pair's PMOS is wide and short, so that its gate line VBP (Y at rest less its
+# source-gate voltage) stays above VSS at ss -40 C, where M3 idles with Y only 0.84 V
+CONTROL_P = (2.0, 0.5, 2)
 DRIVE_LENGTHS = (1.0, 2.0)
 FINGER_COUNTS = (1, 2, 4, 6, 8, 12, 16, 24, 32)
 
@@ -208,21 +212,22 @@ def class_ab_devices(found, base, peaks, vdd, vref, large, quiescent, stack, len
     control = base["currents"]["control"]
     # The control pair is not split evenly at the quiescent point: a pair that carries half its
     # current in each device holds the idle drive device nearer its quiescent current, and that
-    # current reaches the other half's core (tried: class-AB worst feed error 49.5 nA against 35 nA)
+    # current reaches the other half's core (tried with MC2 of 1/1 um: worst feed error 49.5 nA against 35 nA)
     control_n = _device("nfet_01v8", 1.0, 1.0, 2)
-    control_p = _device("pfet_01v8_lvt", 1.0, 1.0, 2)
-    per_control = control / 2 / control_n["nf"]
+    control_p = _device("pfet_01v8_lvt", *CONTROL_P)
 
     # Each replica finger carries the stack current at the density of its device's finger at
     # the quiescent point, so the quiescent current sets how many fingers the M2 and M3 replicas have
     replica_n = max(1, round(stack * sink["nf"] / quiescent))
     replica_p = max(1, round(stack * source["nf"] / quiescent))
+    stack_n = max(1, round(stack / (control / 2 / control_n["nf"])))
+    stack_p = max(1, round(stack / (control / 2 / control_p["nf"])))
     parts = dict(base["devices"])
     parts.update({
         "M2": sink, "M7": dict(sink), "M3": source, "M6": dict(source), "M8": dict(source), "M9": dict(source),
         "MC1": control_n, "MC2": control_p,
-        "MC3": _scaled(sink, replica_n), "MC4": _scaled(control_n, max(1, round(stack / per_control))),
-        "MC5": _scaled(source, replica_p), "MC6": _scaled(control_p, max(1, round(stack / per_control))),
+        "MC3": _scaled(sink, replica_n), "MC4": _scaled(control_n, stack_n),
+        "MC5": _scaled(source, replica_p), "MC6": _scaled(control_p, stack_p),
     })
     return dict(base, feed=follower.CLASS_AB, devices=parts, cache={}, quiescent_design=quiescent,
                 length=length)
@@ -265,6 +270,7 @@ def base_path(found, bias_network, vdd, pair, load, sink_mirror, tail):
         "devices": parts,
         "currents": {"tail": tail_fingers * unit, "control": tail_fingers * unit / 2, "stack": unit},
         "bias_gate": bias_network["gates"]["n"],
+        "bias_gate_p": bias_network["gates"]["p"],
         "pair": pair,
         "load": load,
         "sink_mirror": sink_mirror,
@@ -275,22 +281,32 @@ def base_path(found, bias_network, vdd, pair, load, sink_mirror, tail):
 ROOM_CHOICES = (0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0)
 
 
+def _room_margin(found, parts, path, corner, half):
+    """Least saturation margin of a mirror device (MO6) under its cascode and of the diode side's cascode (MO4C)."""
+    room = follower.cascode_level(found, path, corner)
+    drain = max(room, dev.FLOOR)
+    gate = float(dev.gate_for(found, parts["MO6"], corner, half, vds=drain))
+    below = room - float(dev.lookup(found, parts["MO6"], corner, "vdsat", gate, drain))
+
+    # MO4's gate is on MO4C's drain, so MO4C has MO4's source-gate voltage less the room
+    across = max(gate - room, dev.FLOOR)
+    cascode = float(dev.gate_for(found, parts["MO4C"], corner, half, vds=across, vsb=room))
+    above = across - float(dev.lookup(found, parts["MO4C"], corner, "vdsat", cascode, across, room))
+    return min(below, above)
+
+
 def _room_length(found, pair, load, sink_mirror, tail_fingers, unit, vdd):
+    """MO10's length: the shortest that keeps every corner's room margin over half of KEEP, else the best one."""
+    best = None
     for length in ROOM_CHOICES:
         parts = _ota(pair, load, sink_mirror, tail_fingers, length)
         path = {"devices": parts, "currents": {"tail": tail_fingers * unit, "stack": unit}, "vdd": vdd}
-        half = tail_fingers * unit / 2
-        fits = True
-        for corner in tables.CORNERS:
-            room = follower.cascode_level(found, path, corner)
-            drain = max(room, dev.FLOOR)
-            gate = float(dev.gate_for(found, parts["MO6"], corner, half, vds=drain))
-            if room - float(dev.lookup(found, parts["MO6"], corner, "vdsat", gate, drain)) < KEEP / 2:
-                fits = False
-                break
-        if fits:
+        least = min(_room_margin(found, parts, path, corner, tail_fingers * unit / 2) for corner in tables.CORNERS)
+        if least >= KEEP / 2:
             return length
-    return ROOM_CHOICES[-1]
+        if best is None or least > best[0]:
+            best = (least, length)
+    return best[1]
 
 
 # Feed figures at every corner

@@ -16,13 +16,15 @@ def _device(name, entry, drain, gate, source, body):
             f" W={entry['w'] * entry['nf']:.6g} L={entry['l']:.6g} nf={entry['nf']}")
 
 
-def catch_deck(devices, corner, reverse, ibias):
+def _deck(title, corner, body, control):
     process, temperature = tables.CORNERS[corner]
-    lines = [
-        "* catch: one half's MK1, MKA1 and MKL1 from the bias line, BP drawn down by a reverse current",
-        f".lib {spice.pdk_root() / spice.MODELS} {process}",
-        f".temp {temperature}",
-        f"Vdd vdd 0 {VDD}",
+    lines = [f"* {title}", f".lib {spice.pdk_root() / spice.MODELS} {process}", f".temp {temperature}",
+             f"Vdd vdd 0 {VDD}", *body, ".control", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def catch_deck(devices, corner, reverse, ibias):
+    body = [
         f"Ibias vdd ibias {ibias}",
         _device("MBI1", devices["MBI1"], "ibias", "ibias", "0", "0"),
         _device("MBI2", devices["MBI2"], "pb", "ibias", "0", "0"),
@@ -31,16 +33,16 @@ def catch_deck(devices, corner, reverse, ibias):
         _device("MKA1", devices["MKA1"], "g1", "bp", "0", "0"),
         _device("MKL1", devices["MKL1"], "g1", "pb", "vdd", "vdd"),
         "Irev bp 0 1e-9",
-        ".control",
+    ]
+    control = [
         f"dc irev 1e-9 {reverse:.6g} {(reverse - 1e-9) * 0.999999:.6g}",
         "let level_v = v(bp)[0]",
         "let loaded_v = v(bp)[1]",
         "let move_mv = (level_v - loaded_v) * 1000",
         "print level_v loaded_v move_mv",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return _deck("catch: one half's MK1, MKA1 and MKL1 from the bias line, BP drawn down by a reverse current",
+                 corner, body, control)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ff_hot"])
@@ -58,24 +60,14 @@ def test_catch_against_simulation(sized, corner):
 
 
 def published_deck(corner, current):
-    process, temperature = tables.CORNERS[corner]
-    lines = [
-        "* published follower: one 5/1 um NMOS and one PMOS diode at the bias current",
-        f".lib {spice.pdk_root() / spice.MODELS} {process}",
-        f".temp {temperature}",
-        f"Vdd vdd 0 {VDD}",
+    body = [
         f"In vdd dn {current}",
         "Xn dn dn 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 nf=1",
         f"Ip dp 0 {current}",
         "Xp dp dp vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=1 nf=1",
-        ".control",
-        "op",
-        "let stack_v = v(dn) + (v(vdd) - v(dp))",
-        "print stack_v",
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    control = ["op", "let stack_v = v(dn) + (v(vdd) - v(dp))", "print stack_v"]
+    return _deck("published follower: one 5/1 um NMOS and one PMOS diode at the bias current", corner, body, control)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_cold"])

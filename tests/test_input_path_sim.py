@@ -1,0 +1,106 @@
+"""Second simulations of the engine's input path: the feed error at ss 125 C and the input range at ss -40 C."""
+
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+import spice
+from breve_sizer import render, spec as spec_module, tables
+
+ROOT = spice.ROOT
+BENCH = ROOT / "benches" / "input_path_dc.sp"
+SPEC = ROOT / "spec" / "rectifier.yaml"
+
+FEED_CORNER = "ss_hot"
+RANGE_CORNER = "ss_cold"
+
+# The sweep of follower.input_range: 0.45 V each way in 2.5 mV steps
+SPAN = 0.45
+STEP = 2.5e-3
+
+# The cores' outputs sit where the output mirror holds them, near 1.2 V
+OUT_LEVEL = 1.2
+
+# The devices whose saturation the engine checks in a class-AB path, in its own order
+CHECKED = ("MO1", "MO2", "MO3", "MO6", "MO6C", "MO9", "MC1", "MC2", "M2", "M3", "M6", "M7", "M9", "MBI4", "MBI5")
+
+POINTS = ("up_small", "down_small", "up_large", "down_large")
+FIGURES = (*(f"{kind}_{point}" for point in POINTS for kind in ("ir", "into_bp", "into_bn")),
+           *(f"{side}_{name.lower()}" for side in ("below", "above") for name in CHECKED))
+
+
+@pytest.fixture(scope="module")
+def runs(sized, tmp_path_factory):
+    """The bench at both corners, started at once, as futures."""
+    checked, _ = sized
+    folder = tmp_path_factory.mktemp("input_path_sim")
+    texts = render.render_cells(checked)
+    render.write_all(texts, folder)
+    cells = [folder / f"{cell}.spice" for cell in texts]
+
+    specification = spec_module.load(SPEC)
+    targets = specification["targets"]
+    params = {"ibias": specification["design"]["planning"]["ibias"], "small": targets["peak_small"],
+              "large": targets["peak_large"], "span": SPAN, "step": STEP, "out_level": OUT_LEVEL}
+
+    def options(corner):
+        process, temperature = tables.CORNERS[corner]
+        return {"corner": process, "temp": temperature, "vdd": targets["vdd"], "params": params, "expect": FIGURES}
+
+    # Two workers keep to the machine's limit of two heavy processes
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        yield {corner: pool.submit(spice.run_bench, BENCH, cells, **options(corner))
+               for corner in (FEED_CORNER, RANGE_CORNER)}
+
+
+def feed_errors(figures):
+    """follower.feed_errors on the bench's currents, with RA's own current as the reference."""
+    gain_positive = figures["into_bp_up_large"] / figures["ir_up_large"]
+    gain_negative = figures["into_bn_down_large"] / -figures["ir_down_large"]
+    return {
+        "positive": {"on": figures["into_bp_up_small"] - gain_positive * figures["ir_up_small"],
+                     "off": max(figures["into_bp_down_small"], 0.0)},
+        "negative": {"on": figures["into_bn_down_small"] + gain_negative * figures["ir_down_small"],
+                     "off": max(figures["into_bn_up_small"], 0.0)},
+    }
+
+
+def input_range(figures, side):
+    """(offset, device) at which the first checked device leaves saturation on one side of VREF."""
+    offset, name = min((figures[f"{side}_{name.lower()}"], name) for name in CHECKED)
+    return (SPAN, "none within the span") if offset >= SPAN else (offset, name)
+
+
+# Feed error at VREF + small
+
+
+@pytest.mark.parametrize("feed, side", [("positive", "on"), ("negative", "off")])
+def test_feed_error_matches_simulation(runs, sized, feed, side):
+    predictions = sized[1]["input_path"]
+    chosen = predictions["feed"]
+    predicted = predictions["candidates"][chosen]["errors"][FEED_CORNER][feed][side]
+    simulated = feed_errors(runs[FEED_CORNER].result())[feed][side]
+    print(f"{chosen} {feed} {side} error at {FEED_CORNER}: predicted {predicted * 1e9:.2f} nA,"
+          f" simulated {simulated * 1e9:.2f} nA")
+    assert abs(predicted - simulated) <= abs(simulated) / 3, (
+        f"{feed} {side} error at {FEED_CORNER}: predicted {predicted * 1e9:.2f} nA,"
+        f" simulated {simulated * 1e9:.2f} nA")
+
+
+# Input range about VREF
+
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_input_range_matches_simulation(runs, sized, side):
+    predicted = sized[1]["input_path"]["corners"][RANGE_CORNER]["range"][side]
+    simulated, device = input_range(runs[RANGE_CORNER].result(), side)
+    print(f"range {side} VREF at {RANGE_CORNER}: predicted {predicted:.4f} V, simulated {simulated:.4f} V ({device})")
+    assert abs(predicted - simulated) <= 0.15 * simulated, (
+        f"range {side} VREF at {RANGE_CORNER}: predicted {predicted:.4f} V, simulated {simulated:.4f} V")
+
+
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_input_range_device_matches_simulation(runs, sized, side):
+    predicted = sized[1]["input_path"]["corners"][RANGE_CORNER]["range"][f"{side}_device"]
+    simulated, device = input_range(runs[RANGE_CORNER].result(), side)
+    assert device == predicted, (
+        f"range {side} VREF at {RANGE_CORNER}: predicted {predicted}, simulated {device} at {simulated:.4f} V")
