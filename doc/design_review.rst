@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was worked through by reading and hand calculation, from the requirements alone, before any design work (rows 1 to 9). A second round after the first cells added rows 10 to 18, from reading, hand calculation and short ngspice decks against the kit. A third round, on the current-level study of the sizing engine, added rows 19 to 21 from the requirements, the plan, the study's changes to it and the engine's result for the default specification, with short ngspice decks. A fourth round on the study after those fixes added rows 22 to 25 the same way. Each row is a fault shown with its failing case, and the plan was changed as the fix says. No limit was eased. A row whose cover is marked pending names the sign-off item or project row on the pending list that will cover it.
+The plan was worked through by reading and hand calculation, from the requirements alone, before any design work (rows 1 to 9). A second round after the first cells added rows 10 to 18, from reading, hand calculation and short ngspice decks against the kit. A third round, on the current-level study of the sizing engine, added rows 19 to 21 from the requirements, the plan, the study's changes to it and the engine's result for the default specification, with short ngspice decks. A fourth round on the study after those fixes added rows 22 to 25 the same way. A fifth round, on the input path as the engine sized it (doc/input_path.md), added rows 26 to 34 from the requirements, the plan and that page, with ngspice DC, AC and transient runs of the rendered input path, its RA cell and two cores (no layout, no Monte Carlo). Row 26 came from the second simulation of the input range before that round. Each row is a fault shown with its failing case, and the plan was changed as the fix says. No limit was eased. A row whose cover is marked pending names the sign-off item or project row on the pending list that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +138,48 @@ The plan was worked through by reading and hand calculation, from the requiremen
      - With the class-AB split no reverse current flows in the off half. The class-A terms come back with the feed comparison of the input path.
      - plan:engine:sizing (pending)
 
+   * - 26
+     - The VBP replica stack (MC5 and MC6) needs 1.83 V at ss -40 C. A DC run of the path put VBP at 0.028 V with MBI5 in triode (0.12 uA of 0.25 uA), and the engine, which took VBP at -0.032 V, predicted the range below VREF at 0.225 V (MC2) against 0.351 V (MO3) simulated.
+     - medium
+     - MC2 is a 2/0.5 um low-VT device (two fingers), so VBP clears VSS, and the engine checks MBI4 and MBI5 with the other devices. The prediction is now 0.339 V at MO3.
+     - test_input_range_matches_simulation and test_input_range_device_matches_simulation (below)
+   * - 27
+     - The follower's loop is unstable on the sink side. Broken at MO2's gate with node A's real load, the phase margin at VREF - 100 mV is -16 to -20 degrees (crossing 9.6 to 14.8 MHz), and a 1 mV step there at tt starts a 9.4 MHz oscillation of 210 mV peak to peak on A. The engine's pole estimate gives 29 to 37 degrees.
+     - high
+     - None in this release. The X path crosses two mirror poles, and the loop needs compensation (a shorter MO8/MO9, Miller capacitors from A, or a dominant pole at X and Y), which works against row 28. The engine's estimate is labelled as one.
+     - plan:bench:stability and plan:engine:sizing (pending)
+   * - 28
+     - X and Y are slew-limited. At 100 mV and 10 MHz (tt) the positive core's mean is 0.014 of its 100 kHz value (0.84 at 1 MHz). Y carries M3's and M6's gates (471 fF each at +100 mV) and must move about 0.45 V on the OTA's 4 uA, which takes at least 106 ns.
+     - high
+     - None at this bias. The OTA's output current or the drive devices' gate area must change by about ten times, and the supply budget has to be opened again.
+     - spec:bandwidth (pending)
+   * - 29
+     - The 10 mV mean error is -5.3% (tt) to -9.1% (ff 125 C) in a transient with each half's gain taken out, the sum of A lagging VIN by up to 6 mV at each crossing and the feeds' idle currents adding 11% back. With the 6% output sigma it passes 10%.
+     - high
+     - None yet. The engine's budget adds the terms' magnitudes (13.7% at ss 125 C) and does not count on their cancelling.
+     - spec:small_input_error (pending)
+   * - 30
+     - The negative feed's DC error at VREF - 10 mV is 28.1 to 31.4 nA at 125 C, and the idle feed carries 20.5 to 20.7 nA.
+     - medium
+     - None found. Six attempts are listed in the input path's page (What was tried), and the row stays a miss with the engine's 44.2 nA.
+     - test_feed_error_matches_simulation; plan:engine:sizing (pending)
+   * - 31
+     - The class-AB idle currents are not 50 nA. At VREF M3 idles at 2.7 to 7.4 nA, and MC1 and MC2 split the OTA's 2 uA about 0.5 and 1.5 uA, at 1.6 to 3.5 times their replicas' density.
+     - medium
+     - The replicas are scaled for 50 nA, and the engine works the real operating point from the tables, which is what its feed errors use. A pair split evenly at rest raised the feed error (row 30), so it was not taken. The page now names 50 nA as the replicas' design value.
+     - test_feed_error_matches_simulation
+   * - 32
+     - MC1 leaves saturation at VREF + 81 mV at ss -40 C with the cores' outputs held at 1.0 V, short of the 100 mV peak, against the engine's 101 mV.
+     - medium
+     - None. The positive range at ss -40 C is only about the peak. With the outputs at 1.2 V, as the output mirror holds them, the DC run gives 104 mV against 101 mV.
+     - test_input_range_matches_simulation (above); spec:range_prediction (pending)
+   * - 33
+     - MO4C and MO5C are 18 to 23 mV out of saturation at ff 125 C, and the OTA's offset is -0.57 to -0.59 mV at 125 C against 0.5 mV.
+     - low
+     - The engine now checks MO4C beside MO6 when it picks MO10's length, and its offset for the drawn OTA is 0.38 mV at worst (ss 125 C). No length holds both devices at ff 125 C (the best leaves MO4C 3 mV short), so the engine predicts no input range at that corner.
+     - plan:engine:sizing (pending)
+   * - 34
+     - A 26 uA clip-control step in 5 ns at ff 125 C pulls BP to 0 V and holds it more than 30 mV low for about 148 ns, because G1 slews on MKL1's 90 nA. The static move is 2 to 4.3 mV from the catch's own level.
+     - low
+     - None yet. It matters only when clipping at speed. The catch's DC level and move are checked against a DC run.
+     - test_catch_against_simulation; spec:clip_monotonic (pending)
