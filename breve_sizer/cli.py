@@ -84,7 +84,8 @@ def _print_input_path(path):
     offset = max(path["corners"].items(), key=lambda item: abs(item[1]["offset"]))
     print(f"size: feed {path['feed']} drawn, {how}; OTA pair {ota['pair'][0]:g}/{ota['pair'][1]:g} um"
           f" x{ota['pair'][2]}, worst offset {offset[1]['offset'] * 1e3:+.2f} mV ({offset[0]}), least phase"
-          f" margin estimate {margin:.0f} deg ({corner}); catch move {path['catch']['move'] * 1e3:.1f} mV")
+          f" margin estimate {margin:.0f} deg ({corner}) with {path['miller'] * 1e12:g} pF from A to X and to Y;"
+          f" catch move {path['catch']['move'] * 1e3:.1f} mV")
     budget = path["budget"]
     print(f"size: 10 mV budget at {budget['corner']}: feeds {budget['feeds'] * 100:+.1f}%, OTA"
           f" {budget['ota'] * 100:+.1f}%, catch {budget['catch'] * 100:+.2f}%, output sigma"

@@ -82,6 +82,7 @@ def _sizes(specification, chosen, path):
         "targets": {"ra_kohm": chosen["ra_ohm"] / 1e3, "vdd": specification["targets"]["vdd"]},
         "feed": path["feed"],
         "devices": devices,
+        "capacitors": {name: dict(entry) for name, entry in path["capacitors"].items()},
         "trim": {
             "bits": specification["trim_bits"],
             "nominal_code": segments["nominal_code"],

@@ -425,65 +425,97 @@ def headroom(found, path, corner, ra, vref, core, catch, large):
 
 # Loop stability of the follower
 
-def _phase_margin(gain, poles):
-    """Phase margin in degrees of gain / product(1 + j f / p); 180 when the gain never reaches 1."""
-    poles = np.asarray(poles, dtype=float)
+FREQUENCIES = np.logspace(2, 10, 3201)
 
-    def magnitude(frequency):
-        return gain / np.prod(np.sqrt(1 + (frequency / poles) ** 2))
 
-    if gain <= 1:
+def _crossing(gain):
+    """(phase margin in degrees, crossing in Hz) of a loop gain sampled on FREQUENCIES."""
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
         return 180.0, 0.0
-    low, high = 1.0, 1e12
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if magnitude(middle) > 1:
-            low = middle
-        else:
-            high = middle
-    crossing = math.sqrt(low * high)
-    return 180.0 - math.degrees(float(np.sum(np.arctan(crossing / poles)))), crossing
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    below = np.nonzero(magnitude <= 1)[0]
+    if not len(below):
+        raise FollowerError("the loop gain stays over 1 up to 10 GHz")
+    index = int(below[0])
+    fraction = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+    crossing = FREQUENCIES[index - 1] * (FREQUENCIES[index] / FREQUENCIES[index - 1]) ** fraction
+    return 180.0 + float(phase[index - 1] + fraction * (phase[index] - phase[index - 1])), float(crossing)
 
 
-def phase_margin(found, path, corner, vin, ra, vref, core, catch, node_a):
+def _mirror_pole(found, parts, corner, diode, copy, gate, drain, extra=0.0):
+    """A mirror node's pole in rad/s: its diode's gm over both gates and what else hangs on the node."""
+    gm = float(dev.transconductance(found, parts[diode], corner, gate, drain))
+    load = (float(dev.gate_capacitance(found, parts[diode], corner, gate, drain))
+            + float(dev.gate_capacitance(found, parts[copy], corner, gate, drain)) + extra)
+    return gm / load
+
+
+def phase_margin(found, path, corner, vin, ra, vref, core, catch, node_a, miller=0.0):
     """The input loop's phase margin at each VIN, with node A's own load node_a (F) besides the drive devices.
 
-    The loop runs from the OTA's input through the combined X and Y node (the control pair ties
-    them together) to M2 and M3, and from node A back to MO2. Poles: X/Y, node A, and the slower
-    of the OTA's mirror nodes.
+    The loop is broken at MO2's gate. Half the OTA's current reaches Y through MO5/MO6, the other
+    half X through the tail, MO4/MO7 and MO8/MO9. The control pair couples X and Y as two common-
+    gate devices, X and Y drive node A through M2 and M3, and a capacitor of miller (F) from A to
+    X and another from A to Y compensate the loop. The three nodes are solved at each frequency.
     """
+    if path["feed"] != CLASS_AB:
+        raise FollowerError("the loop model covers the class-AB drive only")
     parts, vdd = path["devices"], path["vdd"]
     worked = state(found, path, corner, vin, ra, vref, core, catch)
     point = ota_operating_point(found, path, corner)
     half = path["currents"]["tail"] / 2
+    gm_ota = point["gm_id"] * half
+    room, load, sink = point["room_p"], point["load"], point["sink"]
+    vbn, vbp = control_biases(found, path, corner)
+
+    # The OTA's two paths; the slow one also crosses the tail node
+    s = 2j * math.pi * FREQUENCIES
+    fast = _mirror_pole(found, parts, corner, "MO5", "MO6", load, room)
+    tail = 2 * gm_ota / (2 * float(dev.drain_capacitance(found, parts["MO1"], corner, 0.5))
+                         + float(dev.drain_capacitance(found, parts["MO3"], corner, 0.3)))
+    slow = (tail, _mirror_pole(found, parts, corner, "MO4", "MO7", load, room),
+            _mirror_pole(found, parts, corner, "MO8", "MO9", sink, sink))
+    into_y = 0.5 * gm_ota / (1 + s / fast)
+    into_x = 0.5 * gm_ota / ((1 + s / slow[0]) * (1 + s / slow[1]) * (1 + s / slow[2]))
+
     margins, crossings = [], []
     for index in range(len(worked["vin"])):
-        va, x, y = worked["va"][index], worked["x"][index], worked["y"][index]
+        va, x, y = (float(worked[key][index]) for key in ("va", "x", "y"))
         gate_p = vdd - y
-        gm_out = (dev.transconductance(found, parts["M2"], corner, x, va)
-                  + dev.transconductance(found, parts["M3"], corner, gate_p, vdd - va))
-        node_g = (1 / ra + dev.conductance(found, parts["M2"], corner, x, va)
-                  + dev.conductance(found, parts["M3"], corner, gate_p, vdd - va))
-        node_c = (node_a + dev.drain_capacitance(found, parts["M2"], corner, va)
-                  + dev.drain_capacitance(found, parts["M3"], corner, vdd - va)
-                  + dev.gate_capacitance(found, parts["MO2"], corner, point["pair_gate"], 0.5))
-        copies = (("M2", x, va), ("M7", x, 0.8), ("M3", gate_p, vdd - va), ("M6", gate_p, 0.8)) \
-            if path["feed"] == CLASS_AB else (("M2", x, catch), ("M6", x, catch), ("M7", x, 0.8))
-        control_c = sum(float(dev.gate_capacitance(found, parts[name], corner, gate, drain))
-                        for name, gate, drain in copies)
-        control_g = (point["out_p"] * half
-                     + float(dev.conductance(found, parts["MO9"], corner, point["sink"], x)))
-        gm_ota = point["gm_id"] * half
-        mirror = min(
-            float(dev.transconductance(found, parts["MO4"], corner, point["load"], point["room_p"])
-                  / (dev.gate_capacitance(found, parts["MO4"], corner, point["load"], point["room_p"])
-                     + dev.gate_capacitance(found, parts["MO7"], corner, point["load"], point["room_p"]))),
-            float(dev.transconductance(found, parts["MO8"], corner, point["sink"], point["sink"])
-                  / (dev.gate_capacitance(found, parts["MO8"], corner, point["sink"], point["sink"])
-                     + dev.gate_capacitance(found, parts["MO9"], corner, point["sink"], point["sink"]))))
-        gain = gm_ota / control_g * float(gm_out) / float(node_g)
-        poles = [control_g / (2 * math.pi * control_c), float(node_g / (2 * math.pi * node_c)), mirror / (2 * math.pi)]
-        margin, crossing = _phase_margin(gain, poles)
+        gm_sink = float(dev.transconductance(found, parts["M2"], corner, x, va))
+        gm_source = float(dev.transconductance(found, parts["M3"], corner, gate_p, vdd - va))
+        node_g = float(1 / ra + dev.conductance(found, parts["M2"], corner, x, va)
+                       + dev.conductance(found, parts["M3"], corner, gate_p, vdd - va))
+        node_c = float(node_a + dev.drain_capacitance(found, parts["M2"], corner, va)
+                       + dev.drain_capacitance(found, parts["M3"], corner, vdd - va)
+                       + dev.gate_capacitance(found, parts["MO2"], corner, point["pair_gate"], 0.5))
+        x_c = float(dev.gate_capacitance(found, parts["M2"], corner, x, va)
+                    + dev.gate_capacitance(found, parts["M7"], corner, x, 0.8)
+                    + dev.drain_capacitance(found, parts["MO9"], corner, x))
+        y_c = float(dev.gate_capacitance(found, parts["M3"], corner, gate_p, vdd - va)
+                    + dev.gate_capacitance(found, parts["M6"], corner, gate_p, 0.8))
+        x_g = float(dev.conductance(found, parts["MO9"], corner, sink, x))
+        y_g = point["out_p"] * half
+        across = max(y - x, dev.FLOOR)
+        gm_n = float(dev.transconductance(found, parts["MC1"], corner, vbn - x, across, x))
+        gm_p = float(dev.transconductance(found, parts["MC2"], corner, y - vbp, across, vdd - y))
+
+        # Nodal matrix of X, Y and A; the pair carries gm_p Y - gm_n X from Y to X
+        matrix = np.zeros((len(s), 3, 3), dtype=complex)
+        matrix[:, 0, 0] = x_g + s * (x_c + miller) + gm_n
+        matrix[:, 0, 1] = -gm_p
+        matrix[:, 0, 2] = -s * miller
+        matrix[:, 1, 0] = -gm_n
+        matrix[:, 1, 1] = y_g + s * (y_c + miller) + gm_p
+        matrix[:, 1, 2] = -s * miller
+        matrix[:, 2, 0] = gm_sink - s * miller
+        matrix[:, 2, 1] = gm_source - s * miller
+        matrix[:, 2, 2] = node_g + s * (node_c + 2 * miller)
+        sources = np.zeros((len(s), 3), dtype=complex)
+        sources[:, 0], sources[:, 1] = into_x, into_y
+        nodes = np.linalg.solve(matrix, sources[:, :, None])[:, :, 0]
+        margin, crossing = _crossing(-nodes[:, 2])
         margins.append(margin)
         crossings.append(crossing)
     return {"margin": margins, "crossing": crossings}

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from breve_sizer import devices as dev, follower, tables
+from breve_sizer import devices as dev, follower, sizes as sizes_module, tables
 
 TYPICAL = "tt"
 HEADROOM_CORNER = "ss_cold"
@@ -53,6 +53,13 @@ CATCH_FOLLOWER = {"model": "nfet_01v8", "w": 4.0, "l": 0.5}
 CATCH_SENSE_LENGTHS = (0.5, 1.0, 2.0)
 CATCH_LOAD = {"model": "pfet_01v8", "w": 0.5, "l": 8.0, "nf": 1}
 CATCH_FOLLOWER_FINGERS = (1, 2, 4, 8)
+
+# The loop's compensation: a MIM capacitor from A to X and another from A to Y, the least of these
+# that holds the phase margin. The kit's MIM density is 2 fF/um2 (cap_mim_m3_1).
+MILLER_CHOICES = (0.25e-12, 0.5e-12, 1e-12, 2e-12, 4e-12)
+MIM_MODEL = "cap_mim_m3_1"
+MIM_DENSITY = 2e-15
+MIM_SMALLEST = sizes_module.MIM_MINIMUM
 
 # Node A's own load besides its devices: the isolated p-well's junction to deep n-well as the
 # kit's diode model gives it at 0.9 V, and wiring
@@ -416,19 +423,18 @@ def _ota_low_margin(found, path, context, below):
     return min(float(worked["margins"][name][0]) for name in worked["margins"] if name.startswith("MO"))
 
 
-OTA_KEYS = ("pair", "sink_mirror", "offsets", "worst", "low_margin", "phase_margin", "tracking", "failing", "area")
+OTA_KEYS = ("pair", "sink_mirror", "offsets", "worst", "low_margin", "tracking", "failing", "area")
 
 
 def size_ota(found, network, level, context, limits, vdd):
     """The OTA (pair and NMOS mirror) that fails the fewest of its limits, then tracks best.
 
-    Its limits: the systematic offset at every corner, the low input common-mode range at the
-    headroom corner, and the loop's phase margin at VREF and VREF +/- the large peak at every
-    corner. The tracking share of the 10 mV mean at the small-input corner breaks ties. Each
-    candidate is worked with the first class-AB option.
+    Its limits: the systematic offset at every corner and the low input common-mode range at the
+    headroom corner. The tracking share of the 10 mV mean at the small-input corner breaks ties.
+    The loop's phase is left to the compensation. Each candidate is worked with the first
+    class-AB option.
     """
     tail = limits["tail"]
-    points = np.array([context["vref"], context["vref"] + context["large"], context["vref"] - context["large"]])
     tried = []
     for pair in PAIR_FINGERS:
         for mirror in NMOS_MIRRORS:
@@ -438,21 +444,45 @@ def size_ota(found, network, level, context, limits, vdd):
             offsets = _ota_offsets(found, path, context)
             worst = max(offsets, key=lambda corner: abs(offsets[corner]))
             low = _ota_low_margin(found, path, context, limits["range_below"])
-            margin = min(min(follower.phase_margin(found, path, corner, points, context["ra"][corner],
-                                                   context["vref"], context["core"], context["catch"][corner],
-                                                   node_a(found, level, corner))["margin"])
-                         for corner in tables.CORNERS)
             corner = SMALL_CORNER
             tracking = follower.tracking_share(found, path, corner, context["ra"][corner], context["vref"],
                                                context["core"], context["catch"][corner], context["small"],
                                                context["large"])
             failing = [name for name, fails in (("offset", abs(offsets[worst]) > limits["ota_offset"]),
-                                                ("low input range", low < 0),
-                                                ("phase margin", margin < limits["phase_margin"])) if fails]
+                                                ("low input range", low < 0)) if fails]
             tried.append({"pair": pair, "sink_mirror": mirror, "offsets": offsets, "worst": worst, "low_margin": low,
-                          "phase_margin": margin, "tracking": tracking, "failing": failing,
+                          "tracking": tracking, "failing": failing,
                           "area": pair[0] * pair[1] * pair[2], "base": base})
     return min(tried, key=lambda entry: (len(entry["failing"]), abs(entry["tracking"]), entry["area"])), tried
+
+
+def _phase(found, path, level, context, miller):
+    """Each corner's phase margins at VREF and VREF +/- the large peak, and the loop's crossings."""
+    points = np.array([context["vref"], context["vref"] + context["large"], context["vref"] - context["large"]])
+    return {corner: follower.phase_margin(found, path, corner, points, context["ra"][corner], context["vref"],
+                                          context["core"], context["catch"][corner], node_a(found, level, corner),
+                                          miller)
+            for corner in tables.CORNERS}
+
+
+def size_compensation(found, path, level, context, limit):
+    """The least Miller capacitor (A to X and A to Y) whose loop keeps limit degrees at every corner and point.
+
+    Returns (capacitance, each corner's loop figures); the largest choice when none holds.
+    """
+    for miller in MILLER_CHOICES:
+        loops = _phase(found, path, level, context, miller)
+        if min(min(entry["margin"]) for entry in loops.values()) >= limit:
+            return miller, loops
+    return MILLER_CHOICES[-1], loops
+
+
+def compensation_devices(miller):
+    """Two square MIM capacitors of the kit's density, one from A to X and one from A to Y."""
+    side = round(math.sqrt(miller / MIM_DENSITY) / sizes_module.WIDTH_GRID) * sizes_module.WIDTH_GRID
+    side = max(side, MIM_SMALLEST)
+    entry = {"model": MIM_MODEL, "w": round(side, 2), "l": round(side, 2)}
+    return {"CM1": dict(entry), "CM2": dict(entry)}
 
 
 def _drive_area(path):
@@ -595,6 +625,7 @@ def size(spec, found, level):
         paths[name], candidates[name] = path, figures
     chosen, status = choose_feed(candidates, inputs["feed_error"])
     path = paths[chosen]
+    miller, loops = size_compensation(found, path, level, context, inputs["phase_margin"])
 
     # Predictions and ranges per corner
     points = np.array([context["vref"], context["vref"] + large, context["vref"] - large])
@@ -611,8 +642,7 @@ def size(spec, found, level):
         ranges = follower.input_range(found, path, corner, ra, context["vref"], core, level_catch)
         clip_positive = _clip_current(found, clip, corner, float(worked["positive"][1]), level_catch)
         clip_negative = _clip_current(found, clip, corner, float(worked["negative"][2]), level_catch)
-        stability = follower.phase_margin(found, path, corner, points, ra, context["vref"], core, level_catch,
-                                          node_a(found, level, corner))
+        stability = loops[corner]
         corners[corner] = {
             "ra_ohm": ra,
             "range": ranges,
@@ -668,6 +698,11 @@ def size(spec, found, level):
         "corners": corners,
         "budget": budget,
         "devices": drawn_devices(path, catch["devices"], clip),
+        "capacitors": compensation_devices(miller),
+        "miller": miller,
+        "miller_choices": list(MILLER_CHOICES),
+        "phase_limit": inputs["phase_margin"],
+        "phase_met": min(min(entry["margin"]) for entry in loops.values()) >= inputs["phase_margin"],
         "clip": clip,
     }
 

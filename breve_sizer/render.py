@@ -13,7 +13,7 @@ TEMPLATES = ROOT / "templates"
 CELLS = ("mos_resistor", "core_mirror", "input_path")
 
 # Kit subcircuit name of each model
-KIT_NAMES = {model: f"sky130_fd_pr__{model}" for model in sizes_module.MODELS}
+KIT_NAMES = {model: f"sky130_fd_pr__{model}" for model in sizes_module.MODELS + sizes_module.CAPACITOR_MODELS}
 
 
 def _environment():
@@ -39,7 +39,8 @@ def render_cells(sizes, cells=CELLS):
     texts = {}
     for cell in cells:
         template = environment.get_template(f"cells/{cell}.spice.j2")
-        texts[cell] = template.render(cell=cell, devices=sizes["devices"], targets=sizes["targets"])
+        texts[cell] = template.render(cell=cell, devices=sizes["devices"], capacitors=sizes["capacitors"],
+                                      targets=sizes["targets"])
     return texts
 
 

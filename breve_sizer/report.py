@@ -267,21 +267,21 @@ def _input_path(predictions):
     lines += [
         "### OTA",
         "",
-        "Each candidate is worked with the first class-AB option. The offset is VIN - VA at VREF, the phase margin"
-        " the least over the corners at VREF and VREF +/- 100 mV, and the tracking share what the follower's VA"
-        " against VIN adds to the 10 mV mean at ss_hot with each half's gain taken out. The engine keeps the"
-        " candidate that fails the fewest limits, then the one that tracks best.",
+        "Each candidate is worked with the first class-AB option. The offset is VIN - VA at VREF, and the tracking"
+        " share what the follower's VA against VIN adds to the 10 mV mean at ss_hot with each half's gain taken"
+        " out. The engine keeps the candidate that fails the fewest limits, then the one that tracks best. The"
+        " loop's phase is set afterwards by its compensation.",
         "",
         "| pair finger W/L (um), fingers | NMOS mirror finger W/L (um), fingers | worst offset | low range margin"
-        " at ss_cold | phase margin | tracking share | fails |",
-        "|---|---|---|---|---|---|---|",
+        " at ss_cold | tracking share | fails |",
+        "|---|---|---|---|---|---|",
     ]
     for entry in ota["tried"]:
         mark = " (drawn)" if entry["pair"] == ota["pair"] and entry["sink_mirror"] == ota["sink_mirror"] else ""
         pair, mirror = entry["pair"], entry["sink_mirror"]
         lines.append(f"| {pair[0]:g}/{pair[1]:g}, {pair[2]}{mark} | {mirror[0]:g}/{mirror[1]:g}, {mirror[2]} |"
                      f" {entry['offsets'][entry['worst']] * 1e3:+.2f} mV ({entry['worst']}) |"
-                     f" {entry['low_margin'] * 1e3:+.0f} mV | {entry['phase_margin']:.0f} deg |"
+                     f" {entry['low_margin'] * 1e3:+.0f} mV |"
                      f" {_percent(entry['tracking'])} | {', '.join(entry['failing']) or 'none'} |")
 
     # Catch
@@ -348,9 +348,14 @@ def _input_path(predictions):
         "",
         "### Loop estimate",
         "",
-        "Phase margin of the follower's loop from its three poles (X and Y, node A, the OTA's slower mirror), with"
-        " node A loaded by RA, the p-well junction (11 fF) and wiring (5 fF). It is an estimate for sizing. The"
-        " stability bench is the figure that counts, and the loop needs its own compensation, which is not drawn.",
+        "Phase margin of the follower's loop broken at MO2's gate, from a small-signal model of X, Y and node A"
+        " with the OTA's two paths (one mirror pole to Y, the tail and two mirror poles to X), the control pair"
+        " between X and Y, and node A loaded by RA, the p-well junction (11 fF) and wiring (5 fF). A MIM capacitor"
+        f" of {path['miller'] * 1e12:g} pF from A to X and another from A to Y compensate the loop, the least of"
+        f" {', '.join(f'{value * 1e12:g}' for value in path['miller_choices'])} pF that keeps"
+        f" {path['phase_limit']:g} degrees at every corner and point"
+        + ("" if path["phase_met"] else " (none does, so the largest is drawn)") + ". The stability bench is the"
+        " figure that counts.",
         "",
         "| corner | at VREF | VREF + 100 mV | VREF - 100 mV | crossing at VREF + 100 mV (MHz) |",
         "|---|---|---|---|---|",

@@ -35,7 +35,13 @@ DEVICES = CORE_DEVICES + INPUT_DEVICES
 INPUT_TWINS = (("MO2", "MO1"), ("MO5", "MO4"), ("MO6", "MO4"), ("MO7", "MO4"), ("MO5C", "MO4C"), ("MO6C", "MO4C"),
                ("MO7C", "MO4C"), ("MO9", "MO8"), ("M7", "M2"), ("M6", "M3"), ("M9", "M8"), ("MK2", "MK1"),
                ("MKA2", "MKA1"), ("MKL2", "MKL1"), ("MCL2", "MCL1"), ("MCL3", "MCL1"), ("MCL4", "MCL1"))
-TOP_KEYS = ("targets", "feed", "devices", "trim")
+TOP_KEYS = ("targets", "feed", "devices", "capacitors", "trim")
+
+# The loop's compensation: a MIM capacitor from A to X (CM1) and its twin from A to Y (CM2)
+CAPACITORS = ("CM1", "CM2")
+CAPACITOR_MODELS = ("cap_mim_m3_1",)
+CAPACITOR_KEYS = ("model", "w", "l")
+MIM_MINIMUM = 2.0
 ARTICLES = {"nfet": "an", "pfet": "a"}
 TARGETS = ("ra_kohm", "vdd")
 DEVICE_KEYS = ("model", "w", "l", "nf", "units")
@@ -148,6 +154,37 @@ def _cell_rules(devices):
         _must_match(devices, name, twin, f"the input path draws {name} as {twin}")
 
 
+def _capacitors(entry):
+    if not isinstance(entry, dict):
+        raise SizesError("capacitors: expected a table")
+    for name in entry:
+        if name not in CAPACITORS:
+            raise SizesError(f"capacitors.{name}: unknown capacitor name (known: {', '.join(CAPACITORS)})")
+    clean = {}
+    for name in CAPACITORS:
+        if name not in entry:
+            raise SizesError(f"capacitors.{name}: missing")
+        part = entry[name]
+        _table_of(part, CAPACITOR_KEYS, f"capacitors.{name}")
+        if part["model"] not in CAPACITOR_MODELS:
+            raise SizesError(f"capacitors.{name}.model: unknown capacitor {part['model']!r}"
+                             f" (known: {', '.join(CAPACITOR_MODELS)})")
+        sides = {}
+        for key in ("w", "l"):
+            value = _number(part[key], f"capacitors.{name}.{key}")
+            if value < MIM_MINIMUM:
+                raise SizesError(f"capacitors.{name}.{key}: {value:g} um is below the {MIM_MINIMUM:g} um we draw")
+            if not _on_grid(value, WIDTH_GRID):
+                raise SizesError(f"capacitors.{name}.{key}: {value:g} um is off the {WIDTH_GRID:g} um grid")
+            sides[key] = value
+        clean[name] = {"model": part["model"], **sides}
+    for key in CAPACITOR_KEYS:
+        if clean["CM2"][key] != clean["CM1"][key]:
+            raise SizesError(f"capacitors.CM2.{key}: the input path draws CM2 as CM1"
+                             f" ({clean['CM2'][key]!r} against {clean['CM1'][key]!r})")
+    return clean
+
+
 def _table_of(entry, keys, where):
     if not isinstance(entry, dict):
         raise SizesError(f"{where}: expected a table of {', '.join(keys)}")
@@ -237,7 +274,7 @@ def check(data):
     clean_devices = {name: _device(name, devices[name]) for name in DEVICES}
     _cell_rules(clean_devices)
     return {"targets": clean_targets, "feed": feed, "devices": clean_devices,
-            "trim": _trim(data["trim"], clean_devices)}
+            "capacitors": _capacitors(data["capacitors"]), "trim": _trim(data["trim"], clean_devices)}
 
 
 def load(path):

@@ -146,8 +146,8 @@ The plan was worked through by reading and hand calculation, from the requiremen
    * - 27
      - The follower's loop is unstable on the sink side. Broken at MO2's gate with node A's real load, the phase margin at VREF - 100 mV is -16 to -20 degrees (crossing 9.6 to 14.8 MHz), and a 1 mV step there at tt starts a 9.4 MHz oscillation of 210 mV peak to peak on A. The engine's pole estimate gives 29 to 37 degrees.
      - high
-     - None in this release. The X path crosses two mirror poles, and the loop needs compensation (a shorter MO8/MO9, Miller capacitors from A, or a dominant pole at X and Y), which works against row 28. The engine's estimate is labelled as one.
-     - plan:bench:stability and plan:engine:sizing (pending)
+     - A MIM capacitor from A to X and another from A to Y (1 pF each for the default specification), sized by the engine from a three-node loop model (X, Y and A) that replaces the pole estimate. The AC run now gives 64 to 70 degrees at tt, ss -40 C, ss 125 C and ff 125 C, and a shorter MO8/MO9 alone reached only 6 degrees. The capacitors work against row 28.
+     - test_phase_margin_matches_simulation; plan:bench:stability (pending)
    * - 28
      - X and Y are slew-limited. At 100 mV and 10 MHz (tt) the positive core's mean is 0.014 of its 100 kHz value (0.84 at 1 MHz). Y carries M3's and M6's gates (471 fF each at +100 mV) and must move about 0.45 V on the OTA's 4 uA, which takes at least 106 ns.
      - high

@@ -1,5 +1,6 @@
 """Second simulations of the engine's input path: the feed error at ss 125 C and the input range at ss -40 C."""
 
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -9,6 +10,7 @@ from breve_sizer import render, spec as spec_module, tables
 
 ROOT = spice.ROOT
 BENCH = ROOT / "benches" / "input_path_dc.sp"
+LOOP_BENCH = ROOT / "benches" / "input_loop_ac.sp"
 SPEC = ROOT / "spec" / "rectifier.yaml"
 
 FEED_CORNER = "ss_hot"
@@ -104,3 +106,38 @@ def test_input_range_device_matches_simulation(runs, sized, side):
     simulated, device = input_range(runs[RANGE_CORNER].result(), side)
     assert device == predicted, (
         f"range {side} VREF at {RANGE_CORNER}: predicted {predicted}, simulated {device} at {simulated:.4f} V")
+
+
+# Loop phase margin at VREF - 100 mV, the engine's worst point
+
+
+def loop_netlist(text):
+    """The input path with MO2's gate on a pin of its own, FB, so a bench can break the loop there."""
+    header = ".subckt input_path VDD VSS VIN A BP BN IBIAS ICLP ICLN"
+    opened, count = re.subn(r"^(XMO2(?:_\d+)? D2) A ", r"\1 FB ", text, flags=re.M)
+    if header not in text or count == 0:
+        raise AssertionError("can't find input_path's header or MO2's gate on A")
+    return (opened.replace(header, header.replace("input_path", "input_path_loop") + " FB")
+            .replace(".ends input_path", ".ends input_path_loop"))
+
+
+@pytest.mark.parametrize("corner", [RANGE_CORNER])
+def test_phase_margin_matches_simulation(sized, tmp_path, corner):
+    checked, predictions = sized
+    texts = render.render_cells(checked)
+    texts["input_path_loop"] = loop_netlist(texts.pop("input_path"))
+    render.write_all(texts, tmp_path)
+    specification = spec_module.load(SPEC)
+    targets = specification["targets"]
+    process, temperature = tables.CORNERS[corner]
+    params = {"ibias": specification["design"]["planning"]["ibias"], "out_level": OUT_LEVEL,
+              "vin": targets["vdd"] / 2 - targets["peak_large"]}
+    figures = spice.run_bench(LOOP_BENCH, [tmp_path / f"{cell}.spice" for cell in texts], corner=process,
+                              temp=temperature, vdd=targets["vdd"], params=params,
+                              expect=("crossing_hz", "phase_margin_deg"))
+    entry = predictions["input_path"]["corners"][corner]
+    margin, crossing = entry["phase_margin"][2], entry["crossing_hz"][2]
+    print(f"loop at VREF - large, {corner}: predicted {margin:.1f} deg at {crossing / 1e6:.2f} MHz,"
+          f" simulated {figures['phase_margin_deg']:.1f} deg at {figures['crossing_hz'] / 1e6:.2f} MHz")
+    assert abs(margin - figures["phase_margin_deg"]) <= 10
+    assert abs(crossing / figures["crossing_hz"] - 1) <= 0.3

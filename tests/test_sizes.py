@@ -354,3 +354,35 @@ def test_input_twins_must_match(table, name, twin, key, value):
     table["devices"][name][key] = value
     assert error_of(table) == (f"devices.{name}.{key}: the input path draws {name} as {twin}"
                                f" ({value!r} against {drawn!r})")
+
+
+# The loop's compensation
+
+def test_capacitors_missing(table):
+    del table["capacitors"]
+    assert error_of(table) == "capacitors: missing"
+
+
+def test_capacitor_twin_must_match(table):
+    table["capacitors"]["CM2"]["w"] = table["capacitors"]["CM1"]["w"] + 1
+    assert error_of(table).startswith("capacitors.CM2.w: the input path draws CM2 as CM1")
+
+
+@pytest.mark.parametrize("side, passed", [(1.99, False), (2.0, True)])
+def test_capacitor_smallest_side(table, side, passed):
+    for name in ("CM1", "CM2"):
+        table["capacitors"][name]["w"] = side
+    if passed:
+        sizes.check(table)
+    else:
+        assert error_of(table) == "capacitors.CM1.w: 1.99 um is below the 2 um we draw"
+
+
+def test_capacitor_of_unknown_model(table):
+    table["capacitors"]["CM1"]["model"] = "cap_nokit"
+    assert error_of(table).startswith("capacitors.CM1.model: unknown capacitor 'cap_nokit'")
+
+
+def test_capacitor_side_as_text(table):
+    table["capacitors"]["CM1"]["l"] = "22 um"
+    assert error_of(table) == "capacitors.CM1.l: expected a number, got '22 um'"

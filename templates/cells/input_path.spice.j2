@@ -38,6 +38,9 @@ X{{ name }}{% if d.units > 1 %}_{{ unit }}{% endif %} {{ drain }} {{ gate }} {{ 
 {{ device("MC4", devices.MC4, "VBN", "VBN", "S3", "VSS") }}
 {{ device("MC5", devices.MC5, "S5", "S5", "VDD", "VDD") }}
 {{ device("MC6", devices.MC6, "VBP", "VBP", "S5", "VDD") }}
+* loop compensation from A to X and Y
+XCM1 A X {{ kit[capacitors.CM1.model] }} W={{ capacitors.CM1.w | um }} L={{ capacitors.CM1.l | um }}
+XCM2 A Y {{ kit[capacitors.CM2.model] }} W={{ capacitors.CM2.w | um }} L={{ capacitors.CM2.l | um }}
 * feeds
 {{ device("M6", devices.M6, "BP", "Y", "VDD", "VDD") }}
 {{ device("M7", devices.M7, "D7", "X", "VSS", "VSS") }}

@@ -201,7 +201,7 @@ devices:
   MO10:
     model: pfet_01v8_lvt
     w: 0.5
-    l: 6.0
+    l: 4.0
     nf: 1
     units: 1
   M3:
@@ -230,8 +230,8 @@ devices:
     units: 1
   MC2:
     model: pfet_01v8_lvt
-    w: 1.0
-    l: 1.0
+    w: 2.0
+    l: 0.5
     nf: 2
     units: 1
   MC5:
@@ -242,8 +242,8 @@ devices:
     units: 1
   MC6:
     model: pfet_01v8_lvt
-    w: 1.0
-    l: 1.0
+    w: 2.0
+    l: 0.5
     nf: 1
     units: 1
   MKL1:
@@ -330,6 +330,18 @@ devices:
     l: 1.0
     nf: 1
     units: 2
+
+
+# Loop compensation, as the engine sized it for spec/rectifier.yaml
+capacitors:
+  CM1:
+    model: cap_mim_m3_1
+    w: 22.36
+    l: 22.36
+  CM2:
+    model: cap_mim_m3_1
+    w: 22.36
+    l: 22.36
 
 # Five binary segments of M20 and M22, LSB first, from 0.42 um units at M20's length
 trim:

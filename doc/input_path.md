@@ -22,6 +22,7 @@ The input path turns VIN into the two half-wave currents that feed the cores. An
 | feeds | M6 (copy of M3 into BP), M7 (copy of M2) into the PMOS mirror M8/M9 (into BN) | the copies feed the cores directly; no IQ is subtracted |
 | catch | per half: MK1 (nfet follower from VDD into BP), MKA1 (nfet_01v8_lvt sense, gate on BP, drain on MK1's gate), MKL1 (PMOS load from PB) | a two-transistor amplifier holds the node 125 mV below the core's VGS at 50 nA (tt) while the core is off |
 | clip control | MCL1/MCL2 from ICLP, MCL3/MCL4 from ICLN | diode and copy; each copy sinks its control current from BP or BN |
+| compensation | CM1 (A to X) and CM2 (A to Y), MIM capacitors (cap_mim_m3_1) | Miller compensation of the follower's loop, 1 pF each (22.36 um square) |
 
 The OTA's input pair is low-VT because a standard-VT pair leaves its tail too low at ss -40 C with VIN 150 mV under VREF. Its PMOS loads are low-VT too, and wide-swing cascoded, so that the pair's drains stay high at the same corner. The NMOS mirror MO8/MO9 is not cascoded. X sits near 0.2 V at 125 C while M2 idles, and an NMOS cascode under X left MO9's cascode out of saturation there. M2 and M3 are sized so that each reaches 1.3 times the largest half current at every corner with X at most 0.75 V and Y at least 0.5 V. The control pair's replica stacks set its gate lines from one bias unit each, with the M2 and M3 replicas scaled to the quiescent current. M3 idles with Y only 0.84 V above VSS at ss -40 C, so MC2 is a wide, short low-VT device: VBP is Y less MC2's source-gate voltage, and it must leave MBI5 saturated. The engine checks MBI4 and MBI5 with the other devices.
 
@@ -36,7 +37,7 @@ Neither closes, so the engine draws the nearest, class AB. The numbers above are
 
 ## Loop and ranges
 
-The follower's loop runs from the OTA through X and Y (tied by the control pair) to M2 and M3 and back from node A to MO2. Node A is loaded by RA's two devices, the isolated p-well junction to deep n-well (11 fF, the kit's diode model at 0.9 V) and 5 fF of wiring. At VREF the drive devices idle, so the loop is slow (crossing near 100 kHz). At VREF +/- 100 mV the drive devices carry up to 20 uA and the loop crosses at 5 to 10 MHz, where the OTA's mirror poles cost the phase margin. The engine's pole estimate is 29 to 37 degrees there, against 60. An AC run of the broken loop in the design review gives -16 to -20 degrees at VREF - 100 mV, and the loop oscillates there, so the estimate is optimistic and the loop needs its own compensation, which is not drawn yet (design review, rows 27 and 28).
+The follower's loop runs from the OTA through X and Y (tied by the control pair) to M2 and M3 and back from node A to MO2. Node A is loaded by RA's two devices, the isolated p-well junction to deep n-well (11 fF, the kit's diode model at 0.9 V) and 5 fF of wiring. At VREF the drive devices idle, so the loop is slow (crossing near 100 kHz). At VREF +/- 100 mV the drive devices carry up to 20 uA. Without compensation the loop crossed at 10 to 15 MHz on the sink side, past the OTA's mirror poles (the path to X crosses the tail and two mirrors), and an AC run of the broken loop gave -16 to -20 degrees there: the loop oscillated (design review, row 27). A MIM capacitor from A to X and another from A to Y now split the poles. The engine works the loop as three nodes (X, Y and A, with the control pair between X and Y as two common-gate devices and the OTA's two paths into them) and draws the least capacitor of 0.25, 0.5, 1, 2 and 4 pF that keeps 60 degrees at every corner at VREF and VREF +/- 100 mV. For spec/rectifier.yaml that is 1 pF, with 63 to 68 degrees and a crossing of 1.5 to 2.9 MHz, and the AC run at ss -40 C and VREF - 100 mV gives 66 degrees at 2.7 MHz. The capacitors slow X and Y further in a large step, which the 10 MHz row already could not afford (design review, row 28).
 
 The input range is worked by stepping VIN away from VREF until a device of the path leaves saturation or the drive can no longer supply IR. Equation (7) of the reference paper for the published follower (M1 to M4 and MI1 to MI5 at 5/1 um and 10 uA) leaves no range at all on 1.8 V, because it leaves an NMOS and a PMOS threshold and two overdrives (1.93 V at tt) to each rail. Equation (8) is worked for BP, BN, S and OUT from the same operating points.
 
@@ -51,6 +52,7 @@ The figures below are from the engine's own model (gm/ID tables), run with `brev
 | MC2 of 1/1 um (two fingers), as first drawn | 35.0 nA, but VBP must sit 32 mV below VSS at ss -40 C, which leaves MBI5 93 mV out of saturation (a DC run of the path confirmed MBI5 in triode); 2/1 and 4/1 um fingers still leave MBI5 54 and 28 mV short, 4/0.5 um raises the error to 72 nA |
 | class-AB control pair split evenly at rest, with MC2 of 1/1 um | worst feed error 49.5 nA against 35.0 nA: the idle device carries more, and its copy reaches the other core |
 | NMOS cascode under X in the OTA | MO9's cascode leaves saturation at 125 C, where X idles near 0.2 V |
+| the loop without compensation, NMOS mirror shortened to 1 um | AC run: 6 degrees at VREF - 100 mV at ss -40 C, against -17 degrees at 4 um; only a compensation capacitor brings it over 60 |
 | plain NMOS mirror of 8, 4 or 2 um length | offset 0.57 to 1.03 mV and tracking share -7.7 to -13% at ss 125 C, with MC2 of 1/1 um; the longer mirror tracks better and costs phase. With MC2 of 2/0.5 um and MO10 chosen for MO4C as well, the drawn OTA (4 um mirror) has 0.38 mV and -9.3% |
 
 The OTA's gain at X is what limits the 10 mV budget. X swings from about 0.2 V (M2 idle) to 0.45 V over VREF +/- 10 mV at 125 C, because M2 runs in weak inversion from 50 nA up, and a plain NMOS at X changes its current by 1 to 3% over that swing. That shifts VA by about 1 mV in the positive half only, which the trim can't remove. A higher X (a drive device with a higher threshold) or a loop with more gain ahead of X would be needed, and both change the plan.
