@@ -2,13 +2,13 @@
 
 breve-sizer sizes, draws and checks a current-mode full-wave rectifier with current-controlled clipping on the SKY130 PDK at 1.8 V. It follows the all-MOS rectifier of the reference paper on the current-controlled-power technique. A saturated MOS pair turns the input voltage into a current, mirror chains copy that current into one core per half-wave, and an output MOS pair turns the rectified current back into a voltage.
 
-The project is built up one block at a time. This release has the whole sizing engine, the two central cells and the input path's schematic. The engine extracts gm/ID tables of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt from ngspice sweeps at the seven locked corners and fits mismatch coefficients to the kit's own Monte Carlo. It then studies the signal current levels that spec/rectifier.yaml lists. At each level it sizes the MOS resistors from equation (1) of the reference paper, the cores, the output mirror and the 5-bit trim, and works the charge lost at the cores' diode nodes at 10 MHz, the trim's cover of each half's gain sigma and its largest step, the trim window that the mis-sized mirror fault needs, and the supply current. It picks the level with the most margin, or, when no level meets the charge, trim and supply budgets, sizes the nearest and names what it fails. For the default specification no level meets them (doc/sizing.md). At the level taken it sizes the input path: the bias, the symmetrical OTA, the feed (it compares a class-A feed with a class-AB split of node A and draws the one that closes, or the nearest), the catch amplifiers and the clip control. It predicts the input range at every corner in both forms of equation (7), the node ranges of equation (8), the full-clip control current and the 10 mV budget. For the default specification neither feed closes its 25 nA error, and the class-AB split is drawn as the nearest (doc/input_path.md). The study itself still counts the input path's supply from the planning values in the specification. The cells' schematics are rendered by Jinja2 from the engine's sizes.json and their layouts drawn by Magic Tcl generators that read the same file.
+The project is built up one block at a time. This release has the whole sizing engine, the two central cells and the input path's schematic. The engine extracts gm/ID tables of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt from ngspice sweeps at the seven locked corners and fits mismatch coefficients to the kit's own Monte Carlo. It then studies the signal current levels that spec/rectifier.yaml lists. At each level it sizes the MOS resistors from equation (1) of the reference paper, the cores, the output mirror and the 5-bit trim, and works the charge lost at the cores' diode nodes at 10 MHz, the trim's cover of each half's gain sigma and its largest step, the trim window that the mis-sized mirror fault needs, and the supply current. It picks the level with the most margin, or, when no level meets the charge, trim and supply budgets, sizes the nearest and names what it fails. For the default specification no level meets them (doc/sizing.md). At the level taken it sizes the input path: the bias, the symmetrical OTA, the feed (it compares a class-A feed with a class-AB split of node A and draws the one that closes, or the nearest), the catch amplifiers, the clip control and the capacitors that compensate the follower's loop. It predicts the input range at every corner in both forms of equation (7), the node ranges of equation (8), the full-clip control current and the 10 mV budget. For the default specification neither feed closes its 25 nA error, and the class-AB split is drawn as the nearest (doc/input_path.md). The study itself still counts the input path's supply from the planning values in the specification. The cells' schematics are rendered by Jinja2 from the engine's sizes.json and their layouts drawn by Magic Tcl generators that read the same file.
 
 | cell | devices | ports |
 |---|---|---|
 | mos_resistor | MA1 in an isolated p-well over deep n-well (body on X), MA2 from X to VSS | VDD, VSS, X |
 | core_mirror | M19 (diode) and M20 (output), common centroid with dummies in a p+ guard ring | IN, OUT, VSS |
-| input_path (schematic only) | bias, OTA, class-AB drive and control, feeds, catches, clip control | VDD, VSS, VIN, A, BP, BN, IBIAS, ICLP, ICLN |
+| input_path (schematic only) | bias, OTA, class-AB drive and control, feeds, catches, clip control, MIM compensation capacitors | VDD, VSS, VIN, A, BP, BN, IBIAS, ICLP, ICLN |
 
 doc/cells.md describes the cells and their benches, doc/input_path.md the input path and what was tried for it, and doc/sizing.md the engine's tables, mismatch fit, current-level study, input-path figures and resistance prediction.
 
