@@ -1,5 +1,6 @@
 """The input path at the chosen level: bias, OTA, feeds, catch, clip control and their budgets."""
 
+import itertools
 import math
 
 import numpy as np
@@ -36,13 +37,14 @@ FINGER_COUNTS = (1, 2, 4, 6, 8, 12, 16, 24, 32)
 QUIESCENT = (50e-9, 100e-9)
 
 # OTA candidates: lvt pair finger and count, and the length of its mirrors
-PAIR_FINGERS = ((2.0, 1.0, 2), (4.0, 1.0, 2), (4.0, 1.0, 4), (4.0, 2.0, 4), (8.0, 2.0, 4))
-MIRROR_LENGTHS = (1.0, 2.0, 4.0, 8.0)
-MIRROR_WIDTH = 4.0
+PAIR_FINGERS = ((4.0, 1.0, 2), (4.0, 2.0, 4), (8.0, 2.0, 4))
+
+# The PMOS loads' finger W/L (two fingers): a longer load leaves its cascodes more room at 125 C
+LOADS = ((4.0, 2.0), (4.0, 4.0))
 
 # The NMOS mirror under X is plain (X falls to about 0.2 V at 125 C in the off half, too low for
 # a cascode): a long one holds the OTA's gain, a short one its phase. Finger W, L, count.
-NMOS_MIRRORS = ((4.0, 8.0, 2), (4.0, 4.0, 4), (4.0, 2.0, 4))
+NMOS_MIRRORS = ((4.0, 8.0, 2), (4.0, 4.0, 4), (8.0, 4.0, 8), (4.0, 2.0, 4))
 
 # The OTA's PMOS loads are low-VT so that the pair's drains stay high at ss -40 C
 LOAD_MODEL = "pfet_01v8_lvt"
@@ -267,7 +269,7 @@ def base_path(found, bias_network, vdd, pair, load, sink_mirror, tail):
     """
     unit = bias_network["unit"]
     tail_fingers = max(1, round(tail / unit))
-    room_length = _room_length(found, pair, load, sink_mirror, tail_fingers, unit, vdd)
+    room_length, room = _room_length(found, pair, load, sink_mirror, tail_fingers, unit, vdd)
     parts = dict(bias_network["devices"])
     parts.update(_ota(pair, load, sink_mirror, tail_fingers, room_length))
     for name, model in (("MBI4", "pfet_01v8"), ("MBI5", "nfet_01v8"), ("MBI6", "nfet_01v8")):
@@ -281,11 +283,12 @@ def base_path(found, bias_network, vdd, pair, load, sink_mirror, tail):
         "pair": pair,
         "load": load,
         "sink_mirror": sink_mirror,
+        "room_margin": room,
         "ota_cache": {},
     }
 
 
-ROOM_CHOICES = (0.5, 1.0, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0)
+ROOM_CHOICES = (0.5, 1.0, 2.0, 3.0, 3.5, 4.0, 4.5, 5.0, 6.0, 8.0, 12.0, 16.0)
 
 
 def _room_margin(found, parts, path, corner, half):
@@ -303,17 +306,17 @@ def _room_margin(found, parts, path, corner, half):
 
 
 def _room_length(found, pair, load, sink_mirror, tail_fingers, unit, vdd):
-    """MO10's length: the shortest that keeps every corner's room margin over half of KEEP, else the best one."""
+    """(MO10's length, least room margin): the shortest that keeps every corner's margin over half of KEEP, else the best."""
     best = None
     for length in ROOM_CHOICES:
         parts = _ota(pair, load, sink_mirror, tail_fingers, length)
         path = {"devices": parts, "currents": {"tail": tail_fingers * unit, "stack": unit}, "vdd": vdd}
         least = min(_room_margin(found, parts, path, corner, tail_fingers * unit / 2) for corner in tables.CORNERS)
         if least >= KEEP / 2:
-            return length
-        if best is None or least > best[0]:
-            best = (least, length)
-    return best[1]
+            return length, least
+        if best is None or least > best[1]:
+            best = (length, least)
+    return best
 
 
 # Feed figures at every corner
@@ -423,37 +426,49 @@ def _ota_low_margin(found, path, context, below):
     return min(float(worked["margins"][name][0]) for name in worked["margins"] if name.startswith("MO"))
 
 
-OTA_KEYS = ("pair", "sink_mirror", "offsets", "worst", "low_margin", "tracking", "failing", "area")
+OTA_KEYS = ("pair", "load", "sink_mirror", "offsets", "worst", "low_margin", "room_margin", "tracking", "failing",
+            "area", "miller")
+
+# OTA candidates whose tracking share is this close to the best are weighed by their compensation
+TRACKING_SLACK = 0.01
 
 
 def size_ota(found, network, level, context, limits, vdd):
-    """The OTA (pair and NMOS mirror) that fails the fewest of its limits, then tracks best.
+    """The OTA (pair, PMOS loads and NMOS mirror) that fails the fewest of its limits and needs the least compensation.
 
-    Its limits: the systematic offset at every corner and the low input common-mode range at the
-    headroom corner. The tracking share of the 10 mV mean at the small-input corner breaks ties.
-    The loop's phase is left to the compensation. Each candidate is worked with the first
-    class-AB option.
+    Its limits: the systematic offset at every corner, the low input common-mode range at the
+    headroom corner, and the room of the PMOS cascodes at every corner. Of the candidates that
+    fail the fewest, those whose tracking share of the 10 mV mean (at the small-input corner) is
+    within TRACKING_SLACK of the best are compensated, and the one with the least capacitor is
+    taken, then the best tracking. Each candidate is worked with the longest drive and the least
+    quiescent current, the class-AB option with the least feed error.
     """
-    tail = limits["tail"]
     tried = []
-    for pair in PAIR_FINGERS:
-        for mirror in NMOS_MIRRORS:
-            base = base_path(found, network, vdd, pair, (MIRROR_WIDTH, 2.0), mirror, tail)
-            path = class_ab_devices(found, base, level["peaks"], vdd, context["vref"], context["large"], QUIESCENT[0],
-                                    base["currents"]["stack"], DRIVE_LENGTHS[0])
-            offsets = _ota_offsets(found, path, context)
-            worst = max(offsets, key=lambda corner: abs(offsets[corner]))
-            low = _ota_low_margin(found, path, context, limits["range_below"])
-            corner = SMALL_CORNER
-            tracking = follower.tracking_share(found, path, corner, context["ra"][corner], context["vref"],
-                                               context["core"], context["catch"][corner], context["small"],
-                                               context["large"])
-            failing = [name for name, fails in (("offset", abs(offsets[worst]) > limits["ota_offset"]),
-                                                ("low input range", low < 0)) if fails]
-            tried.append({"pair": pair, "sink_mirror": mirror, "offsets": offsets, "worst": worst, "low_margin": low,
-                          "tracking": tracking, "failing": failing,
-                          "area": pair[0] * pair[1] * pair[2], "base": base})
-    return min(tried, key=lambda entry: (len(entry["failing"]), abs(entry["tracking"]), entry["area"])), tried
+    for pair, load, mirror in itertools.product(PAIR_FINGERS, LOADS, NMOS_MIRRORS):
+        base = base_path(found, network, vdd, pair, load, mirror, limits["tail"])
+        path = class_ab_devices(found, base, level["peaks"], vdd, context["vref"], context["large"], QUIESCENT[0],
+                                base["currents"]["stack"], DRIVE_LENGTHS[-1])
+        offsets = _ota_offsets(found, path, context)
+        worst = max(offsets, key=lambda corner: abs(offsets[corner]))
+        low = _ota_low_margin(found, path, context, limits["range_below"])
+        corner = SMALL_CORNER
+        tracking = follower.tracking_share(found, path, corner, context["ra"][corner], context["vref"],
+                                           context["core"], context["catch"][corner], context["small"],
+                                           context["large"])
+        failing = [name for name, fails in (("offset", abs(offsets[worst]) > limits["ota_offset"]),
+                                            ("low input range", low < 0),
+                                            ("cascode room", base["room_margin"] < 0)) if fails]
+        tried.append({"pair": pair, "load": load, "sink_mirror": mirror, "offsets": offsets, "worst": worst,
+                      "low_margin": low, "room_margin": base["room_margin"], "tracking": tracking,
+                      "failing": failing, "area": pair[0] * pair[1] * pair[2], "base": base, "path": path,
+                      "miller": None})
+    fewest = min(len(entry["failing"]) for entry in tried)
+    pool = [entry for entry in tried if len(entry["failing"]) == fewest]
+    best = min(abs(entry["tracking"]) for entry in pool)
+    near = [entry for entry in pool if abs(entry["tracking"]) <= best + TRACKING_SLACK]
+    for entry in near:
+        entry["miller"], _ = size_compensation(found, entry["path"], level, context, limits["phase_margin"])
+    return min(near, key=lambda entry: (entry["miller"], abs(entry["tracking"]), entry["area"])), tried
 
 
 def _phase(found, path, level, context, miller):

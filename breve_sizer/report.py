@@ -267,22 +267,24 @@ def _input_path(predictions):
     lines += [
         "### OTA",
         "",
-        "Each candidate is worked with the first class-AB option. The offset is VIN - VA at VREF, and the tracking"
+        "Each candidate is worked with the longest drive and the least quiescent current. The offset is VIN - VA at VREF, and the tracking"
         " share what the follower's VA against VIN adds to the 10 mV mean at ss_hot with each half's gain taken"
-        " out. The engine keeps the candidate that fails the fewest limits, then the one that tracks best. The"
-        " loop's phase is set afterwards by its compensation.",
+        " out. Of the candidates that fail the fewest limits, those within 1% of the best tracking are compensated"
+        " (last column), and the engine keeps the one with the least capacitor, then the best tracking.",
         "",
-        "| pair finger W/L (um), fingers | NMOS mirror finger W/L (um), fingers | worst offset | low range margin"
-        " at ss_cold | tracking share | fails |",
-        "|---|---|---|---|---|---|",
+        "| pair finger W/L (um), fingers | PMOS load finger W/L (um) | NMOS mirror finger W/L (um), fingers |"
+        " worst offset | low range margin at ss_cold | least cascode room | tracking share | fails | compensation |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for entry in ota["tried"]:
-        mark = " (drawn)" if entry["pair"] == ota["pair"] and entry["sink_mirror"] == ota["sink_mirror"] else ""
-        pair, mirror = entry["pair"], entry["sink_mirror"]
-        lines.append(f"| {pair[0]:g}/{pair[1]:g}, {pair[2]}{mark} | {mirror[0]:g}/{mirror[1]:g}, {mirror[2]} |"
+        drawn = all(entry[key] == ota[key] for key in ("pair", "load", "sink_mirror"))
+        pair, load, mirror = entry["pair"], entry["load"], entry["sink_mirror"]
+        lines.append(f"| {pair[0]:g}/{pair[1]:g}, {pair[2]}{' (drawn)' if drawn else ''} | {load[0]:g}/{load[1]:g} |"
+                     f" {mirror[0]:g}/{mirror[1]:g}, {mirror[2]} |"
                      f" {entry['offsets'][entry['worst']] * 1e3:+.2f} mV ({entry['worst']}) |"
-                     f" {entry['low_margin'] * 1e3:+.0f} mV |"
-                     f" {_percent(entry['tracking'])} | {', '.join(entry['failing']) or 'none'} |")
+                     f" {entry['low_margin'] * 1e3:+.0f} mV | {entry['room_margin'] * 1e3:+.0f} mV |"
+                     f" {_percent(entry['tracking'])} | {', '.join(entry['failing']) or 'none'} |"
+                     f" {'-' if entry['miller'] is None else format(entry['miller'] * 1e12, 'g') + ' pF'} |")
 
     # Catch
     lines += [

@@ -146,7 +146,7 @@ The plan was worked through by reading and hand calculation, from the requiremen
    * - 27
      - The follower's loop is unstable on the sink side. Broken at MO2's gate with node A's real load, the phase margin at VREF - 100 mV is -16 to -20 degrees (crossing 9.6 to 14.8 MHz), and a 1 mV step there at tt starts a 9.4 MHz oscillation of 210 mV peak to peak on A. The engine's pole estimate gives 29 to 37 degrees.
      - high
-     - A MIM capacitor from A to X and another from A to Y (1 pF each for the default specification), sized by the engine from a three-node loop model (X, Y and A) that replaces the pole estimate. The AC run now gives 64 to 70 degrees at tt, ss -40 C, ss 125 C and ff 125 C, and a shorter MO8/MO9 alone reached only 6 degrees. The capacitors work against row 28.
+     - A MIM capacitor from A to X and another from A to Y (2 pF each for the default specification), sized by the engine from a three-node loop model (X, Y and A) that replaces the pole estimate. The AC run now gives 61 to 69 degrees at tt, ss -40 C, ss 125 C and ff 125 C, with the loop crossing near 1 MHz, and a shorter MO8/MO9 alone reached only 6 degrees. The capacitors work against row 28.
      - test_phase_margin_matches_simulation; plan:bench:stability (pending)
    * - 28
      - X and Y are slew-limited. At 100 mV and 10 MHz (tt) the positive core's mean is 0.014 of its 100 kHz value (0.84 at 1 MHz). Y carries M3's and M6's gates (471 fF each at +100 mV) and must move about 0.45 V on the OTA's 4 uA, which takes at least 106 ns.
@@ -156,12 +156,12 @@ The plan was worked through by reading and hand calculation, from the requiremen
    * - 29
      - The 10 mV mean error is -5.3% (tt) to -9.1% (ff 125 C) in a transient with each half's gain taken out, the sum of A lagging VIN by up to 6 mV at each crossing and the feeds' idle currents adding 11% back. With the 6% output sigma it passes 10%.
      - high
-     - None yet. The engine's budget adds the terms' magnitudes (13.7% at ss 125 C) and does not count on their cancelling.
+     - None yet. The engine's budget adds the terms' magnitudes (13.8% at ss 125 C) and does not count on their cancelling.
      - spec:small_input_error (pending)
    * - 30
      - The negative feed's DC error at VREF - 10 mV is 28.1 to 31.4 nA at 125 C, and the idle feed carries 20.5 to 20.7 nA.
      - medium
-     - None found. Six attempts are listed in the input path's page (What was tried), and the row stays a miss with the engine's 44.2 nA.
+     - None found. Six attempts are listed in the input path's page (What was tried), and the row stays a miss with the engine's 44.3 nA.
      - test_feed_error_matches_simulation; plan:engine:sizing (pending)
    * - 31
      - The class-AB idle currents are not 50 nA. At VREF M3 idles at 2.7 to 7.4 nA, and MC1 and MC2 split the OTA's 2 uA about 0.5 and 1.5 uA, at 1.6 to 3.5 times their replicas' density.
@@ -176,7 +176,7 @@ The plan was worked through by reading and hand calculation, from the requiremen
    * - 33
      - MO4C and MO5C are 18 to 23 mV out of saturation at ff 125 C, and the OTA's offset is -0.57 to -0.59 mV at 125 C against 0.5 mV.
      - low
-     - The engine now checks MO4C beside MO6 when it picks MO10's length, and its offset for the drawn OTA is 0.38 mV at worst (ss 125 C). No length holds both devices at ff 125 C (the best leaves MO4C 3 mV short), so the engine predicts no input range at that corner.
+     - The engine now checks MO4C beside MO6 when it picks MO10's length. With 4/2 um loads no length holds both at ff 125 C (MO4C stays 3 mV short), so the loads are 4/4 um, with 22 mV of room at worst, and an 8/4 um NMOS mirror brings the offset back to 0.50 mV at ss 125 C, at its limit.
      - plan:engine:sizing (pending)
    * - 34
      - A 26 uA clip-control step in 5 ns at ff 125 C pulls BP to 0 V and holds it more than 30 mV low for about 148 ns, because G1 slews on MKL1's 90 nA. The static move is 2 to 4.3 mV from the catch's own level.

@@ -1,8 +1,9 @@
-"""Second simulations of the engine's input path: the feed error at ss 125 C and the input range at ss -40 C."""
+"""Second simulations of the engine's input-path figures, each at the corner where it binds."""
 
 import re
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
 import pytest
 
 import spice
@@ -11,6 +12,7 @@ from breve_sizer import render, spec as spec_module, tables
 ROOT = spice.ROOT
 BENCH = ROOT / "benches" / "input_path_dc.sp"
 LOOP_BENCH = ROOT / "benches" / "input_loop_ac.sp"
+MEAN_BENCH = ROOT / "benches" / "input_path_mean.sp"
 SPEC = ROOT / "spec" / "rectifier.yaml"
 
 FEED_CORNER = "ss_hot"
@@ -141,3 +143,69 @@ def test_phase_margin_matches_simulation(sized, tmp_path, corner):
           f" simulated {figures['phase_margin_deg']:.1f} deg at {figures['crossing_hz'] / 1e6:.2f} MHz")
     assert abs(margin - figures["phase_margin_deg"]) <= 10
     assert abs(crossing / figures["crossing_hz"] - 1) <= 0.3
+
+
+# The 10 mV budget's terms, the path's supply and equation (8)'s highest BP and BN at ss 125 C
+
+MEAN_POINTS = 16
+
+
+@pytest.fixture(scope="module")
+def mean_run(sized, tmp_path_factory):
+    checked, _ = sized
+    folder = tmp_path_factory.mktemp("input_path_mean")
+    texts = render.render_cells(checked)
+    render.write_all(texts, folder)
+    specification = spec_module.load(SPEC)
+    targets = specification["targets"]
+    process, temperature = tables.CORNERS[FEED_CORNER]
+    params = {"ibias": specification["design"]["planning"]["ibias"], "small": targets["peak_small"],
+              "large": targets["peak_large"], "out_level": OUT_LEVEL}
+    expect = ("supply_at_vref", "ir_up_large", "into_bp_up_large", "bp_up_large", "ir_down_large",
+              "into_bn_down_large", "bn_down_large",
+              *(f"{kind}_{index}" for index in range(MEAN_POINTS) for kind in ("ir", "into_bp", "into_bn")))
+    figures = spice.run_bench(MEAN_BENCH, [folder / f"{cell}.spice" for cell in texts], corner=process,
+                              temp=temperature, vdd=targets["vdd"], params=params, expect=expect)
+    return figures, params
+
+
+def shares(figures, small, large):
+    """The tracking and feed shares of the mean, as follower.tracking_share and mean_share define them."""
+    phase = (np.arange(MEAN_POINTS) + 0.5) / MEAN_POINTS * 2 * np.pi
+    offsets = small * np.sin(phase)
+    ir, into_bp, into_bn = (np.array([figures[f"{kind}_{index}"] for index in range(MEAN_POINTS)])
+                            for kind in ("ir", "into_bp", "into_bn"))
+    gain_positive, gain_negative = figures["ir_up_large"] / large, -figures["ir_down_large"] / large
+    tracking = (np.mean(np.maximum(ir, 0) / gain_positive + np.maximum(-ir, 0) / gain_negative)
+                / np.mean(np.abs(offsets)) - 1)
+    feed_positive = figures["into_bp_up_large"] / figures["ir_up_large"]
+    feed_negative = figures["into_bn_down_large"] / -figures["ir_down_large"]
+    feeds = (np.mean(np.maximum(into_bp, 0) / feed_positive + np.maximum(into_bn, 0) / feed_negative)
+             / np.mean(np.abs(ir)) - 1)
+    return float(tracking), float(feeds)
+
+
+@pytest.mark.parametrize("term", ["ota", "feeds"])
+def test_budget_terms_match_simulation(mean_run, sized, term):
+    figures, params = mean_run
+    tracking, feeds = shares(figures, params["small"], params["large"])
+    simulated = {"ota": tracking, "feeds": feeds}[term]
+    budget = sized[1]["input_path"]["budget"]
+    assert budget["corner"] == FEED_CORNER
+    print(f"10 mV budget, {term}: predicted {budget[term] * 100:+.2f}%, simulated {simulated * 100:+.2f}%"
+          f" ({MEAN_POINTS} points against the engine's 64)")
+    assert abs(budget[term] - simulated) <= abs(simulated) / 3
+
+
+def test_supply_matches_simulation(mean_run, sized):
+    figures, params = mean_run
+    predicted = sum(sized[1]["input_path"]["corners"][FEED_CORNER]["supply"].values())
+    simulated = figures["supply_at_vref"] + params["ibias"]
+    assert predicted == pytest.approx(simulated, rel=0.05)
+
+
+@pytest.mark.parametrize("node, figure", [("BP", "bp_up_large"), ("BN", "bn_down_large")])
+def test_node_high_matches_simulation(mean_run, sized, node, figure):
+    figures, _ = mean_run
+    predicted = sized[1]["input_path"]["corners"][FEED_CORNER]["nodes"][node]["high"]
+    assert predicted == pytest.approx(figures[figure], abs=0.01)

@@ -34,13 +34,13 @@ devices:
     units: 1
   MO1:
     model: nfet_01v8_lvt
-    w: 8.0
+    w: 4.0
     l: 2.0
     nf: 4
     units: 1
   MO2:
     model: nfet_01v8_lvt
-    w: 8.0
+    w: 4.0
     l: 2.0
     nf: 4
     units: 1
@@ -52,15 +52,15 @@ devices:
     units: 1
   MO8:
     model: nfet_01v8
-    w: 4.0
+    w: 8.0
     l: 4.0
-    nf: 4
+    nf: 8
     units: 1
   MO9:
     model: nfet_01v8
-    w: 4.0
+    w: 8.0
     l: 4.0
-    nf: 4
+    nf: 8
     units: 1
   M2:
     model: nfet_01v8
@@ -155,25 +155,25 @@ devices:
   MO4:
     model: pfet_01v8_lvt
     w: 4.0
-    l: 2.0
+    l: 4.0
     nf: 2
     units: 1
   MO5:
     model: pfet_01v8_lvt
     w: 4.0
-    l: 2.0
+    l: 4.0
     nf: 2
     units: 1
   MO6:
     model: pfet_01v8_lvt
     w: 4.0
-    l: 2.0
+    l: 4.0
     nf: 2
     units: 1
   MO7:
     model: pfet_01v8_lvt
     w: 4.0
-    l: 2.0
+    l: 4.0
     nf: 2
     units: 1
   MO4C:
@@ -203,7 +203,7 @@ devices:
   MO10:
     model: pfet_01v8_lvt
     w: 0.5
-    l: 4.0
+    l: 6.0
     nf: 1
     units: 1
   M3:
@@ -338,12 +338,12 @@ devices:
 capacitors:
   CM1:
     model: cap_mim_m3_1
-    w: 22.36
-    l: 22.36
+    w: 31.62
+    l: 31.62
   CM2:
     model: cap_mim_m3_1
-    w: 22.36
-    l: 22.36
+    w: 31.62
+    l: 31.62
 
 # Five binary segments of M20 and M22, LSB first, from 0.42 um units at M20's length
 trim:

@@ -16,43 +16,44 @@ The input path turns VIN into the two half-wave currents that feed the cores. An
 | group | devices | job |
 |---|---|---|
 | bias | MBI1 (diode, 8 fingers of 2/4 um), MBI2, MBI3 (PMOS line PB), MBI4 to MBI6 | one unit is IBIAS / 8; MBI4 feeds the NMOS control stack (VBN), MBI5 sinks the PMOS stack (VBP), MBI6 biases the OTA cascodes (VCP) |
-| OTA | MO1, MO2 (nfet_01v8_lvt pair), MO3 (tail), MO4 to MO7 with cascodes MO4C to MO7C (pfet_01v8_lvt, cascode gate from the diode MO10), MO8/MO9 (plain NMOS mirror) | symmetrical OTA; MO6C sources the copy of MO2's current into Y, MO9 sinks the copy of MO1's from X |
+| OTA | MO1, MO2 (nfet_01v8_lvt pair, four fingers of 4/2 um), MO3 (tail), MO4 to MO7 (pfet_01v8_lvt, two fingers of 4/4 um) with cascodes MO4C to MO7C (cascode gate from the diode MO10), MO8/MO9 (plain NMOS mirror, eight fingers of 8/4 um) | symmetrical OTA; MO6C sources the copy of MO2's current into Y, MO9 sinks the copy of MO1's from X |
 | drive | M2 (nfet sink, gate X), M3 (pfet source, gate Y) | each carries one half of IR over a small idle current (the replicas are scaled for 50 nA; a DC run of the path gives 3 to 26 nA) |
 | class-AB control | MC1 (nfet, gate VBN) and MC2 (pfet_01v8_lvt, 2/0.5 um, gate VBP) from Y to X; replica stacks MC3/MC4 and MC5/MC6 | a Monticelli pair: it keeps the product of the two drive currents near the quiescent one, so the idle device never shuts off |
 | feeds | M6 (copy of M3 into BP), M7 (copy of M2) into the PMOS mirror M8/M9 (into BN) | the copies feed the cores directly; no IQ is subtracted |
 | catch | per half: MK1 (nfet follower from VDD into BP), MKA1 (nfet_01v8_lvt sense, gate on BP, drain on MK1's gate), MKL1 (PMOS load from PB) | a two-transistor amplifier holds the node 125 mV below the core's VGS at 50 nA (tt) while the core is off |
 | clip control | MCL1/MCL2 from ICLP, MCL3/MCL4 from ICLN | diode and copy; each copy sinks its control current from BP or BN |
-| compensation | CM1 (A to X) and CM2 (A to Y), MIM capacitors (cap_mim_m3_1) | Miller compensation of the follower's loop, 1 pF each (22.36 um square) |
+| compensation | CM1 (A to X) and CM2 (A to Y), MIM capacitors (cap_mim_m3_1) | Miller compensation of the follower's loop, 2 pF each (31.62 um square) |
 
-The OTA's input pair is low-VT because a standard-VT pair leaves its tail too low at ss -40 C with VIN 150 mV under VREF. Its PMOS loads are low-VT too, and wide-swing cascoded, so that the pair's drains stay high at the same corner. The NMOS mirror MO8/MO9 is not cascoded. X sits near 0.2 V at 125 C while M2 idles, and an NMOS cascode under X left MO9's cascode out of saturation there. M2 and M3 are sized so that each reaches 1.3 times the largest half current at every corner with X at most 0.75 V and Y at least 0.5 V. The control pair's replica stacks set its gate lines from one bias unit each, with the M2 and M3 replicas scaled to the quiescent current. M3 idles with Y only 0.84 V above VSS at ss -40 C, so MC2 is a wide, short low-VT device: VBP is Y less MC2's source-gate voltage, and it must leave MBI5 saturated. The engine checks MBI4 and MBI5 with the other devices.
+The OTA's input pair is low-VT because a standard-VT pair leaves its tail too low at ss -40 C with VIN 150 mV under VREF. Its PMOS loads are low-VT too, and wide-swing cascoded, so that the pair's drains stay high at the same corner. At ff 125 C a low-VT load at 4/2 um leaves its cascodes no room (MO4C 3 mV out of saturation for any length of MO10), so the loads are 4/4 um. The NMOS mirror MO8/MO9 is not cascoded. X sits near 0.2 V at 125 C while M2 idles, and an NMOS cascode under X left MO9's cascode out of saturation there. M2 and M3 are sized so that each reaches 1.3 times the largest half current at every corner with X at most 0.75 V and Y at least 0.5 V. The control pair's replica stacks set its gate lines from one bias unit each, with the M2 and M3 replicas scaled to the quiescent current. M3 idles with Y only 0.84 V above VSS at ss -40 C, so MC2 is a wide, short low-VT device: VBP is Y less MC2's source-gate voltage, and it must leave MBI5 saturated. The engine checks MBI4 and MBI5 with the other devices.
 
 ## Feed comparison
 
 A feed's DC error is what its copy puts into its core at VREF +/- 10 mV beyond what IR asks, once the gain that the same feed shows at VREF +/- 100 mV is taken out (the trim removes a gain error). The reference is RA's own current, so the OTA's offset is budgeted apart. The feed of the idle half counts what it drives forward into its core. Both feeds are worked at every corner from the gm/ID tables, with the limit of 25 nA and the headroom at ss -40 C.
 
 - Class A (IQ = 1.3 times the largest half current, M2 under a cascode held at the catch level) leaves an error of about 1.9 uA at ff 125 C. The IQ sources and the copies sit at different drain voltages (node A near 0.9 V, BP and BN 0.2 to 0.45 V), and 0.1% of 26 uA is already 26 nA.
-- Class AB (quiescent 50 nA, drive length 2 um) leaves 44.2 nA at ff 125 C on the negative feed, mostly the idle device's current and the drain-voltage difference of M9 against M8. Its headroom at ss -40 C is 1 mV on MC1.
+- Class AB (quiescent 50 nA, drive length 2 um) leaves 44.3 nA at ff 125 C on the negative feed, mostly the idle device's current and the drain-voltage difference of M9 against M8. Its headroom at ss -40 C is 1 mV on MC1.
 
 Neither closes, so the engine draws the nearest, class AB. The numbers above are from `breve-sizer size spec/rectifier.yaml` of this release; doc/sizing.md has the per-corner tables.
 
 ## Loop and ranges
 
-The follower's loop runs from the OTA through X and Y (tied by the control pair) to M2 and M3 and back from node A to MO2. Node A is loaded by RA's two devices, the isolated p-well junction to deep n-well (11 fF, the kit's diode model at 0.9 V) and 5 fF of wiring. At VREF the drive devices idle, so the loop is slow (crossing near 100 kHz). At VREF +/- 100 mV the drive devices carry up to 20 uA. Without compensation the loop crossed at 10 to 15 MHz on the sink side, past the OTA's mirror poles (the path to X crosses the tail and two mirrors), and an AC run of the broken loop gave -16 to -20 degrees there: the loop oscillated (design review, row 27). A MIM capacitor from A to X and another from A to Y now split the poles. The engine works the loop as three nodes (X, Y and A, with the control pair between X and Y as two common-gate devices and the OTA's two paths into them) and draws the least capacitor of 0.25, 0.5, 1, 2 and 4 pF that keeps 60 degrees at every corner at VREF and VREF +/- 100 mV. For spec/rectifier.yaml that is 1 pF, with 63 to 68 degrees and a crossing of 1.5 to 2.9 MHz, and the AC run at ss -40 C and VREF - 100 mV gives 66 degrees at 2.7 MHz. The capacitors slow X and Y further in a large step, which the 10 MHz row already could not afford (design review, row 28).
+The follower's loop runs from the OTA through X and Y (tied by the control pair) to M2 and M3 and back from node A to MO2. Node A is loaded by RA's two devices, the isolated p-well junction to deep n-well (11 fF, the kit's diode model at 0.9 V) and 5 fF of wiring. At VREF the drive devices idle, so the loop gain is only 3 to 5 dB and the loop crosses at 10 to 20 kHz (AC run of the compensated path at tt, ss -40 C, ss 125 C and ff 125 C). At VREF +/- 100 mV the drive devices carry up to 20 uA. Without compensation the loop crossed at 10 to 15 MHz on the sink side, past the OTA's mirror poles (the path to X crosses the tail and two mirrors), and an AC run of the broken loop gave -16 to -20 degrees there: the loop oscillated (design review, row 27). A MIM capacitor from A to X and another from A to Y now split the poles. The engine works the loop as three nodes (X, Y and A, with the control pair between X and Y as two common-gate devices and the OTA's two paths into them) and draws the least capacitor of 0.25, 0.5, 1, 2 and 4 pF that keeps 60 degrees at every corner at VREF and VREF +/- 100 mV. Among the OTAs that meet their own limits and track within 1% of the best, it takes the one that needs the least capacitor. For spec/rectifier.yaml that is 2 pF, with 61 to 67 degrees and a crossing of 0.8 to 1.4 MHz, and the AC run gives 61 to 69 degrees at tt, ss -40 C, ss 125 C and ff 125 C. A crossing near 1 MHz is far below the 10 MHz row, which the slewing of X and Y already could not meet (design review, row 28): a loop that is both stable and fast needs much more current in the OTA.
 
 The input range is worked by stepping VIN away from VREF until a device of the path leaves saturation or the drive can no longer supply IR. Equation (7) of the reference paper for the published follower (M1 to M4 and MI1 to MI5 at 5/1 um and 10 uA) leaves no range at all on 1.8 V, because it leaves an NMOS and a PMOS threshold and two overdrives (1.93 V at tt) to each rail. Equation (8) is worked for BP, BN, S and OUT from the same operating points.
 
 ## What was tried
 
-The figures below are from the engine's own model (gm/ID tables), run with `breve-sizer size spec/rectifier.yaml` on the sizes of each attempt. None of the attempts closes the budgets, and the engine's result is on signoff/pending with its best figures.
+The figures below are from the engine's own model (gm/ID tables), run with `breve-sizer size spec/rectifier.yaml` on the sizes of each attempt, unless a row names a DC or AC run (ngspice on the rendered path with RA and two cores). None of the attempts closes the budgets, and the engine's result is on signoff/pending with its best figures.
 
 | attempt | result |
 |---|---|
 | class-A feed, IQ = 1.3 times the largest half current, M2 under a cascode at the catch level | worst feed error 1.86 uA (ff 125 C), from the drain voltages of the IQ sources and copies |
-| class-AB feed, drive length 1 or 2 um, quiescent 50 or 100 nA | best 44.2 nA at 2 um and 50 nA; 100 nA costs the headroom of MC1 at ss -40 C |
+| class-AB feed, drive length 1 or 2 um, quiescent 50 or 100 nA | best 44.3 nA at 2 um and 50 nA; 100 nA costs the headroom of MC1 at ss -40 C |
 | MC2 of 1/1 um (two fingers), as first drawn | 35.0 nA, but VBP must sit 32 mV below VSS at ss -40 C, which leaves MBI5 93 mV out of saturation (a DC run of the path confirmed MBI5 in triode); 2/1 and 4/1 um fingers still leave MBI5 54 and 28 mV short, 4/0.5 um raises the error to 72 nA |
 | class-AB control pair split evenly at rest, with MC2 of 1/1 um | worst feed error 49.5 nA against 35.0 nA: the idle device carries more, and its copy reaches the other core |
 | NMOS cascode under X in the OTA | MO9's cascode leaves saturation at 125 C, where X idles near 0.2 V |
 | the loop without compensation, NMOS mirror shortened to 1 um | AC run: 6 degrees at VREF - 100 mV at ss -40 C, against -17 degrees at 4 um; only a compensation capacitor brings it over 60 |
-| plain NMOS mirror of 8, 4 or 2 um length | offset 0.57 to 1.03 mV and tracking share -7.7 to -13% at ss 125 C, with MC2 of 1/1 um; the longer mirror tracks better and costs phase. With MC2 of 2/0.5 um and MO10 chosen for MO4C as well, the drawn OTA (4 um mirror) has 0.38 mV and -9.3% |
+| plain NMOS mirror of 8, 4 or 2 um length | offset 0.57 to 1.03 mV and tracking share -7.7 to -13% at ss 125 C, with MC2 of 1/1 um; the longer mirror tracks better and costs phase. With MC2 of 2/0.5 um and MO10 chosen for MO4C as well, the drawn OTA has 0.50 mV and -9.4% with the 4/4 um loads and an 8/4 um mirror |
+| PMOS loads of 4/2 um with a 4/4 um NMOS mirror and 1 pF | offset 0.38 mV and a crossing near 2 MHz, but MO4C 3 mV out of saturation at ff 125 C, which leaves no input range there by the saturation rule |
 
 The OTA's gain at X is what limits the 10 mV budget. X swings from about 0.2 V (M2 idle) to 0.45 V over VREF +/- 10 mV at 125 C, because M2 runs in weak inversion from 50 nA up, and a plain NMOS at X changes its current by 1 to 3% over that swing. That shifts VA by about 1 mV in the positive half only, which the trim can't remove. A higher X (a drive device with a higher threshold) or a loop with more gain ahead of X would be needed, and both change the plan.
