@@ -33,19 +33,25 @@ FIGURES = (*(f"{kind}_{point}" for point in POINTS for kind in ("ir", "into_bp",
            *(f"{side}_{name.lower()}" for side in ("below", "above") for name in CHECKED))
 
 
+def write_cells(texts, folder):
+    render.write_all(texts, folder)
+    return [folder / f"{cell}.spice" for cell in texts]
+
+
+def bench_params():
+    """The specification's targets and the parameters that every bench here takes from it."""
+    specification = spec_module.load(SPEC)
+    targets = specification["targets"]
+    return targets, {"ibias": specification["design"]["planning"]["ibias"], "small": targets["peak_small"],
+                     "large": targets["peak_large"], "out_level": OUT_LEVEL}
+
+
 @pytest.fixture(scope="module")
 def runs(sized, tmp_path_factory):
     """The bench at both corners, started at once, as futures."""
-    checked, _ = sized
-    folder = tmp_path_factory.mktemp("input_path_sim")
-    texts = render.render_cells(checked)
-    render.write_all(texts, folder)
-    cells = [folder / f"{cell}.spice" for cell in texts]
-
-    specification = spec_module.load(SPEC)
-    targets = specification["targets"]
-    params = {"ibias": specification["design"]["planning"]["ibias"], "small": targets["peak_small"],
-              "large": targets["peak_large"], "span": SPAN, "step": STEP, "out_level": OUT_LEVEL}
+    cells = write_cells(render.render_cells(sized[0]), tmp_path_factory.mktemp("input_path_sim"))
+    targets, params = bench_params()
+    params.update(span=SPAN, step=STEP)
 
     def options(corner):
         process, temperature = tables.CORNERS[corner]
@@ -128,13 +134,11 @@ def test_phase_margin_matches_simulation(sized, tmp_path, corner):
     checked, predictions = sized
     texts = render.render_cells(checked)
     texts["input_path_loop"] = loop_netlist(texts.pop("input_path"))
-    render.write_all(texts, tmp_path)
-    specification = spec_module.load(SPEC)
-    targets = specification["targets"]
+    cells = write_cells(texts, tmp_path)
+    targets, params = bench_params()
+    params["vin"] = targets["vdd"] / 2 - targets["peak_large"]
     process, temperature = tables.CORNERS[corner]
-    params = {"ibias": specification["design"]["planning"]["ibias"], "out_level": OUT_LEVEL,
-              "vin": targets["vdd"] / 2 - targets["peak_large"]}
-    figures = spice.run_bench(LOOP_BENCH, [tmp_path / f"{cell}.spice" for cell in texts], corner=process,
+    figures = spice.run_bench(LOOP_BENCH, cells, corner=process,
                               temp=temperature, vdd=targets["vdd"], params=params,
                               expect=("crossing_hz", "phase_margin_deg"))
     entry = predictions["input_path"]["corners"][corner]
@@ -152,19 +156,13 @@ MEAN_POINTS = 16
 
 @pytest.fixture(scope="module")
 def mean_run(sized, tmp_path_factory):
-    checked, _ = sized
-    folder = tmp_path_factory.mktemp("input_path_mean")
-    texts = render.render_cells(checked)
-    render.write_all(texts, folder)
-    specification = spec_module.load(SPEC)
-    targets = specification["targets"]
+    cells = write_cells(render.render_cells(sized[0]), tmp_path_factory.mktemp("input_path_mean"))
+    targets, params = bench_params()
     process, temperature = tables.CORNERS[FEED_CORNER]
-    params = {"ibias": specification["design"]["planning"]["ibias"], "small": targets["peak_small"],
-              "large": targets["peak_large"], "out_level": OUT_LEVEL}
     expect = ("supply_at_vref", "ir_up_large", "into_bp_up_large", "bp_up_large", "ir_down_large",
               "into_bn_down_large", "bn_down_large",
               *(f"{kind}_{index}" for index in range(MEAN_POINTS) for kind in ("ir", "into_bp", "into_bn")))
-    figures = spice.run_bench(MEAN_BENCH, [folder / f"{cell}.spice" for cell in texts], corner=process,
+    figures = spice.run_bench(MEAN_BENCH, cells, corner=process,
                               temp=temperature, vdd=targets["vdd"], params=params, expect=expect)
     return figures, params
 
