@@ -127,7 +127,3 @@ def drain_capacitance(found, device, corner, vds):
 
 def gate_capacitance(found, device, corner, vgs, vds, vsb=0.0):
     return lookup(found, device, corner, "cgg_w", vgs, vds, vsb) * width(device)
-
-
-def known(device):
-    return device["model"] in tables.DEVICES

@@ -26,17 +26,17 @@ X_CEILING = 0.75
 Y_FLOOR = 0.5
 SOURCE_CEILING = 1.3
 DRIVE_WIDTH = 4.0
+DRIVE_LENGTHS = (1.0, 2.0)
+FINGER_COUNTS = (1, 2, 4, 6, 8, 12, 16, 24, 32)
+
+# Quiescent currents worked for the class-AB drive
+QUIESCENT = (50e-9, 100e-9)
 
 # The control pair's PMOS is wide and short, so that its gate line VBP (Y at rest less its
 # source-gate voltage) stays above VSS at ss -40 C, where M3 idles with Y only 0.84 V
 CONTROL_P = (2.0, 0.5, 2)
-DRIVE_LENGTHS = (1.0, 2.0)
-FINGER_COUNTS = (1, 2, 4, 6, 8, 12, 16, 24, 32)
 
-# The class-AB quiescent current is picked from these, the largest whose feed errors fit
-QUIESCENT = (50e-9, 100e-9)
-
-# OTA candidates: lvt pair finger and count, and the length of its mirrors
+# OTA candidates: the lvt pair's finger W, L and count
 PAIR_FINGERS = ((4.0, 1.0, 2), (4.0, 2.0, 4), (8.0, 2.0, 4))
 
 # The PMOS loads' finger W/L (two fingers): a longer load leaves its cascodes more room at 125 C
@@ -96,10 +96,6 @@ def bias(found, ibias):
         gates["n"][corner] = float(dev.gate_for(found, parts["MBI1"], corner, ibias))
         gates["p"][corner] = float(dev.gate_for(found, parts["MBI3"], corner, 4 * unit))
     return {"unit": unit, "devices": parts, "gates": gates}
-
-
-def copy_current(found, device, corner, gate, vds):
-    return float(dev.current(found, device, corner, gate, vds))
 
 
 # Catch
