@@ -15,7 +15,7 @@ Made by `breve-sizer tables (make tables)`: one ngspice sweep a device and corne
 | vds (V) | 0.1 | 1.8 | 18 |
 | vgs (V) | 0.1 | 1.8 | 69 |
 
-Devices: nfet_01v8, pfet_01v8, nfet_01v8_lvt. PMOS values are magnitudes.
+Devices: nfet_01v8, pfet_01v8, nfet_01v8_lvt, pfet_01v8_lvt. PMOS values are magnitudes.
 
 ## Mismatch
 
@@ -167,6 +167,161 @@ At ff_cold, the worst corner. The pair currents come from the tables at the null
 - VREF replica: 2 fingers of 2.43/16 um a device.
 
 RB's null against the replica's gives an output offset of 0.39 mV signed sigma (RB 0.26 mV, replica 0.29 mV), which is 6% of the 6.37 mV mean at the small peak. The trim can't remove it.
+
+## Input path
+
+Every figure of this section is from `breve-sizer size spec/rectifier.yaml (run by make)`, worked from the gm/ID tables at the level taken above. doc/input_path.md describes the circuit.
+
+### Feed comparison
+
+Each feed's DC error is what its copy drives into its core at VREF +/- 10 mV beyond what RA's own current asks, once the gain that the feed shows at VREF +/- 100 mV is taken out. The idle half's feed counts what it drives forward. The table gives the worst of the four errors at each corner (in nA, with the feed and side) against 25 nA.
+
+| corner | class A | class AB |
+|---|---|---|
+| tt | +1035.4 (negative on) | +20.6 (negative on) |
+| tt_cold | -958.0 (positive on) | +11.3 (positive on) |
+| tt_hot | +1640.1 (negative on) | +40.2 (negative on) |
+| ss_cold | -867.1 (positive on) | -12.5 (negative on) |
+| ss_hot | +1465.2 (negative on) | +37.0 (negative on) |
+| ff_cold | -1070.9 (positive on) | +11.8 (positive on) |
+| ff_hot | +1872.4 (negative on) | +44.3 (negative on) |
+
+| feed | worst error | headroom at ss_cold | closes |
+|---|---|---|---|
+| class A | +1872.4 nA (ff_hot) | +49.6 mV (MO6) | no |
+| class AB | +44.3 nA (ff_hot) | +1.1 mV (MC1) | no |
+
+No feed closes both the 25 nA error and the headroom at ss -40 C. The engine draws class AB, the nearest by the lesser of its error margin and its headroom in units of 100 mV. The class-A feed subtracts IQ (1.3 times the largest half current) from copies whose drains sit at node A and at BP and BN, and the drain-voltage error on that large current is far over 25 nA. The class-AB copies carry only their half, so what is left is the idle device's current and the drain-voltage difference of each copy over a half.
+
+Class-AB options, each worked at every corner:
+
+| drive length (um) | quiescent (nA) | worst error | headroom | M2 and M3 area (um2) |
+|---|---|---|---|---|
+| 1 | 50 | +53.8 nA (ff_hot) | +19.4 mV (MC1) | 40 |
+| 1 | 100 | +69.4 nA (ff_hot) | -1.6 mV (MC1) | 40 |
+| 2 (drawn) | 50 | +44.3 nA (ff_hot) | +1.1 mV (MC1) | 144 |
+| 2 | 100 | +59.9 nA (ff_hot) | -20.1 mV (MC1) | 144 |
+
+### OTA
+
+Each candidate is worked with the longest drive and the least quiescent current. The offset is VIN - VA at VREF, and the tracking share what the follower's VA against VIN adds to the 10 mV mean at ss_hot with each half's gain taken out. Of the candidates that fail the fewest limits, those within 1% of the best tracking are compensated (last column), and the engine keeps the one with the least capacitor, then the best tracking.
+
+| pair finger W/L (um), fingers | PMOS load finger W/L (um) | NMOS mirror finger W/L (um), fingers | worst offset | low range margin at ss_cold | least cascode room | tracking share | fails | compensation |
+|---|---|---|---|---|---|---|---|---|
+| 4/1, 2 | 4/2 | 4/8, 2 | +0.76 mV (tt_hot) | +32 mV | -3 mV | -11.1% | offset, cascode room | - |
+| 4/1, 2 | 4/2 | 4/4, 4 | +0.43 mV (ss_hot) | +32 mV | -3 mV | -10.0% | cascode room | - |
+| 4/1, 2 | 4/2 | 8/4, 8 | +0.25 mV (ss_hot) | +32 mV | -3 mV | -10.8% | cascode room | - |
+| 4/1, 2 | 4/2 | 4/2, 4 | +0.82 mV (ff_hot) | +32 mV | -3 mV | -13.8% | offset, cascode room | - |
+| 4/1, 2 | 4/4 | 4/8, 2 | +0.78 mV (ff_hot) | +50 mV | +22 mV | -10.0% | offset | - |
+| 4/1, 2 | 4/4 | 4/4, 4 | +0.61 mV (ss_hot) | +50 mV | +22 mV | -8.9% | offset | - |
+| 4/1, 2 | 4/4 | 8/4, 8 | +0.51 mV (ss_hot) | +50 mV | +22 mV | -9.6% | offset | - |
+| 4/1, 2 | 4/4 | 4/2, 4 | +0.98 mV (ss_hot) | +50 mV | +22 mV | -12.5% | offset | - |
+| 4/2, 4 | 4/2 | 4/8, 2 | +0.74 mV (tt_hot) | +32 mV | -3 mV | -10.9% | offset, cascode room | - |
+| 4/2, 4 | 4/2 | 4/4, 4 | +0.42 mV (ss_hot) | +32 mV | -3 mV | -9.8% | cascode room | - |
+| 4/2, 4 | 4/2 | 8/4, 8 | +0.24 mV (ss_hot) | +32 mV | -3 mV | -10.5% | cascode room | - |
+| 4/2, 4 | 4/2 | 4/2, 4 | +0.79 mV (ff_hot) | +32 mV | -3 mV | -13.6% | offset, cascode room | - |
+| 4/2, 4 | 4/4 | 4/8, 2 | +0.76 mV (ff_hot) | +50 mV | +22 mV | -9.8% | offset | - |
+| 4/2, 4 | 4/4 | 4/4, 4 | +0.60 mV (ss_hot) | +50 mV | +22 mV | -8.7% | offset | - |
+| 4/2, 4 (drawn) | 4/4 | 8/4, 8 | +0.50 mV (ss_hot) | +50 mV | +22 mV | -9.4% | none | 2 pF |
+| 4/2, 4 | 4/4 | 4/2, 4 | +0.96 mV (ss_hot) | +50 mV | +22 mV | -12.3% | offset | - |
+| 8/2, 4 | 4/2 | 4/8, 2 | +0.67 mV (tt_hot) | +32 mV | -3 mV | -10.2% | offset, cascode room | - |
+| 8/2, 4 | 4/2 | 4/4, 4 | +0.38 mV (ss_hot) | +32 mV | -3 mV | -9.3% | cascode room | - |
+| 8/2, 4 | 4/2 | 8/4, 8 | +0.21 mV (ss_hot) | +32 mV | -3 mV | -9.9% | cascode room | - |
+| 8/2, 4 | 4/2 | 4/2, 4 | +0.72 mV (tt_hot) | +32 mV | -3 mV | -12.8% | offset, cascode room | - |
+| 8/2, 4 | 4/4 | 4/8, 2 | +0.72 mV (ff_hot) | +50 mV | +22 mV | -9.2% | offset | - |
+| 8/2, 4 | 4/4 | 4/4, 4 | +0.56 mV (ss_hot) | +50 mV | +22 mV | -8.2% | offset | - |
+| 8/2, 4 | 4/4 | 8/4, 8 | +0.46 mV (ss_hot) | +50 mV | +22 mV | -8.8% | none | 4 pF |
+| 8/2, 4 | 4/4 | 4/2, 4 | +0.91 mV (ss_hot) | +50 mV | +22 mV | -11.6% | offset | - |
+
+### Catch
+
+The catch's level is aimed at 0.332 V at tt and moves by 9.3 mV at ff_hot from 1 nA to the largest reverse current, 31.6 uA, against 30 mV. Its load draws 74 nA at that corner.
+
+| corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| catch level (V) | 0.329 | 0.406 | 0.217 | 0.433 | 0.237 | 0.380 | 0.196 |
+
+### Input range, equations (7) and (8)
+
+The regulated follower's range is how far VIN goes from VREF before a device of the path leaves saturation or the drive falls short of IR (span searched: 450 mV). Equation (7) of the reference paper for the published follower (5/1 um devices at 10 uA, a = 1) is given beside it, a negative figure meaning no range at all. The requirement is VREF - 150 mV at ss -40 C.
+
+| corner | regulated below VREF (mV) | regulated above VREF (mV) | published below (mV) | published above (mV) |
+|---|---|---|---|---|
+| tt | 356 (MO3) | 450 (none within the span) | -1033 | -1033 |
+| tt_cold | 326 (MO3) | 133 (MC1) | -1146 | -1146 |
+| tt_hot | 393 (MO3) | 450 (none within the span) | -870 | -870 |
+| ss_cold | 305 (MO3) | 101 (MC1) | -1177 | -1177 |
+| ss_hot | 370 (MO3) | 450 (none within the span) | -903 | -903 |
+| ff_cold | 348 (MO3) | 169 (MC1) | -1115 | -1115 |
+| ff_hot | 415 (MO3) | 450 (none within the span) | -837 | -837 |
+
+Equation (8) in this circuit: each node's span over VIN = VREF +/- 100 mV and its margin to what bounds it (the clip copy below BP and BN at the full control current, M6 and M9 above them, M20 below S, M24 above OUT). The figure is the least margin in mV.
+
+| corner | BP | BN | S | OUT |
+|---|---|---|---|---|
+| tt | 0.392 to 0.784 V, 272 | 0.396 to 0.782 V, 277 | 0.627 to 1.160 V, 447 | 0.900 to 1.000 V, 654 |
+| tt_cold | 0.460 to 0.827 V, 355 | 0.461 to 0.824 V, 357 | 0.515 to 1.002 V, 356 | 0.900 to 1.000 V, 660 |
+| tt_hot | 0.293 to 0.729 V, 153 | 0.301 to 0.729 V, 161 | 0.794 to 1.382 V, 418 | 0.900 to 1.000 V, 646 |
+| ss_cold | 0.474 to 0.842 V, 371 | 0.477 to 0.839 V, 374 | 0.509 to 0.992 V, 351 | 0.900 to 1.000 V, 663 |
+| ss_hot | 0.306 to 0.746 V, 168 | 0.317 to 0.745 V, 179 | 0.786 to 1.371 V, 429 | 0.900 to 1.000 V, 648 |
+| ff_cold | 0.445 to 0.813 V, 339 | 0.444 to 0.809 V, 337 | 0.522 to 1.013 V, 361 | 0.900 to 1.000 V, 657 |
+| ff_hot | 0.282 to 0.713 V, 141 | 0.285 to 0.713 V, 144 | 0.801 to 1.393 V, 407 | 0.900 to 1.000 V, 645 |
+
+### Predictions
+
+RA, the input range and the control current at which each half clips fully, at every corner.
+
+| corner | RA (kOhm) | range below / above VREF (mV) | full-clip control current, positive / negative (uA) |
+|---|---|---|---|
+| tt | 5.00 | 356 / 450 | 20.80 / 20.39 |
+| tt_cold | 3.96 | 326 / 133 | 26.15 / 25.31 |
+| tt_hot | 6.42 | 393 / 450 | 16.47 / 16.44 |
+| ss_cold | 4.22 | 305 / 101 | 24.50 / 23.70 |
+| ss_hot | 6.69 | 370 / 450 | 15.75 / 15.71 |
+| ff_cold | 3.73 | 348 / 169 | 27.86 / 26.97 |
+| ff_hot | 6.17 | 415 / 450 | 17.26 / 17.26 |
+
+### Loop estimate
+
+Phase margin of the follower's loop broken at MO2's gate, from a small-signal model of X, Y and node A with the OTA's two paths (one mirror pole to Y, the tail and two mirror poles to X), the control pair between X and Y, and node A loaded by RA, the p-well junction (11 fF) and wiring (5 fF). A MIM capacitor of 2 pF from A to X and another from A to Y compensate the loop, the least of 0.25, 0.5, 1, 2, 4 pF that keeps 60 degrees at every corner and point. The stability bench is the figure that counts.
+
+| corner | at VREF | VREF + 100 mV | VREF - 100 mV | crossing at VREF + 100 mV (MHz) |
+|---|---|---|---|---|
+| tt | 111 deg | 66 deg | 61 deg | 1.0 |
+| tt_cold | 110 deg | 67 deg | 62 deg | 1.1 |
+| tt_hot | 109 deg | 66 deg | 61 deg | 0.8 |
+| ss_cold | 108 deg | 67 deg | 63 deg | 1.1 |
+| ss_hot | 107 deg | 66 deg | 62 deg | 0.8 |
+| ff_cold | 112 deg | 66 deg | 62 deg | 1.1 |
+| ff_hot | 113 deg | 66 deg | 61 deg | 0.8 |
+
+### 10 mV budget at ss_hot
+
+Each term's share of the half-wave mean at 10 mV peak, signed where it has a sign. The budget counts the magnitudes of the systematic terms. The OTA's term is its tracking over the sine, which holds its systematic offset (+0.50 mV at VREF, 0.12% alone by (Vos / 10 mV)^2 / 2) and the part of its split that the trim can't remove.
+
+| term | share of the mean |
+|---|---|
+| feed errors | 4.43% |
+| OTA tracking | -9.37% |
+| catch leakage (49 pA) | 0.010% |
+| systematic, magnitudes added | 13.82% |
+| output offset, signed sigma | 6.05% |
+| systematic plus one sigma | 19.86% |
+
+The limit is 10%. The systematic terms alone exceed it, so the budget does not close. Signed, they add to -4.93%, but the engine does not count on that.
+
+### Supply of the input path
+
+Static current from VDD with VIN at VREF, IBIAS included, at the corner where it is largest.
+
+| branch | current (uA) |
+|---|---|
+| IBIAS and MBI3 | 3.00 |
+| OTA tail and output branches | 8.00 |
+| bias units (MBI4 to MBI6) | 0.75 |
+| catch loads | 0.15 |
+| class AB at rest (M3, M6, M8, M9) | 0.24 |
+| total at ff_hot | 12.13 |
 
 ## Input resistor
 
