@@ -228,6 +228,13 @@ def extract(device, corner, grid=GRID, kit=PDK):
 
 # Storage
 
+def _position(axis, values):
+    """Cell index and fraction of each value on an increasing axis."""
+    index = np.clip(np.searchsorted(axis, values, side="right") - 1, 0, len(axis) - 2)
+    fraction = (values - axis[index]) / (axis[index + 1] - axis[index])
+    return index, fraction
+
+
 class Table:
     """One device at one corner: values of each quantity on the grid of l, w, vsb, vds, vgs."""
 
@@ -237,6 +244,7 @@ class Table:
         self.axes = {name: np.asarray(axes[name], dtype=float) for name in AXES}
         self.values = values
         self._interpolators = {}
+        self._slices = {}
 
     def save(self, path, generator):
         """Write the table as CSV (gzip when the name ends in .gz), generator named on the first line."""
@@ -343,6 +351,46 @@ class Table:
             values = np.clip(values, low, high)
             coordinates.append(np.log(values) if axis in ("l", "w") else values)
         result = self._interpolator(name)(np.stack(coordinates, axis=-1))
+        return np.exp(result) if name in LOGARITHMIC else result
+
+    def _slice(self, name, l, w):
+        """The quantity over (vsb, vds, vgs) at one finger size, interpolated on log L and log W as lookup does."""
+        key = (name, l, w)
+        if key not in self._slices:
+            for axis, value in (("l", l), ("w", w)):
+                low, high = self.axes[axis][0], self.axes[axis][-1]
+                if not low - 1e-9 <= value <= high + 1e-9:
+                    raise TableError(f"{self.device} at {self.corner}: {axis} = {value:g} is outside the table"
+                                     f" ({low:g} to {high:g} {UNITS[axis]})")
+            values = self.values[name]
+            if name in LOGARITHMIC:
+                values = np.log(values)
+            (li,), (lf,) = _position(np.log(self.axes["l"]), np.array([math.log(l)]))
+            (wi,), (wf,) = _position(np.log(self.axes["w"]), np.array([math.log(w)]))
+            self._slices[key] = ((1 - lf) * ((1 - wf) * values[li, wi] + wf * values[li, wi + 1])
+                                 + lf * ((1 - wf) * values[li + 1, wi] + wf * values[li + 1, wi + 1]))
+        return self._slices[key]
+
+    def lookup_size(self, name, l, w, vgs, vds, vsb=0.0):
+        """lookup_array at one finger size, with the voltages clipped into the grid rather than refused.
+
+        The same multilinear interpolation, done on the size's own slice, because the engine asks
+        for thousands of points of a few devices.
+        """
+        if name not in QUANTITIES:
+            raise TableError(f"no quantity {name!r} in the tables (known: {', '.join(QUANTITIES)})")
+        voltages = [np.clip(np.asarray(values, dtype=float), self.axes[axis][0], self.axes[axis][-1])
+                    for axis, values in (("vgs", vgs), ("vds", vds), ("vsb", vsb))]
+        vgs, vds, vsb = np.broadcast_arrays(*voltages)
+        cube = self._slice(name, l, w)
+        bi, bf = _position(self.axes["vsb"], vsb)
+        di, df = _position(self.axes["vds"], vds)
+        gi, gf = _position(self.axes["vgs"], vgs)
+        result = 0.0
+        for db, wb in ((0, 1 - bf), (1, bf)):
+            for dd, wd in ((0, 1 - df), (1, df)):
+                for dg, wg in ((0, 1 - gf), (1, gf)):
+                    result = result + wb * wd * wg * cube[bi + db, di + dd, gi + dg]
         return np.exp(result) if name in LOGARITHMIC else result
 
     def ranges(self):
