@@ -337,17 +337,22 @@ def within(error, limit):
     return abs(error) <= limit
 
 
+def _sine(found, path, corner, ra, vref, core, catch, peak, large, points):
+    """The path worked at points of one period of a sine of peak, as if it followed at DC, then at
+    VREF + large and VREF - large (the last two entries), where each half's gain is read."""
+    phase = (np.arange(points) + 0.5) / points * 2 * np.pi
+    inputs = vref + peak * np.sin(phase)
+    return inputs, state(found, path, corner, np.concatenate([inputs, [vref + large, vref - large]]), ra, vref,
+                         core, catch)
+
+
 def mean_share(found, path, corner, ra, vref, core, catch, peak, large, points=64):
     """Share of a half-wave mean at a sine of peak that the feeds add, from their DC transfer.
 
-    The path is worked at points of one period as if it followed at DC, each half's gain at the
-    large input is taken out as the trim would, and the reference is RA's own current, so the
-    OTA's offset is left to its own term.
+    Each half's gain at the large input is taken out as the trim would, and the reference is RA's
+    own current, so the OTA's offset is left to its own term.
     """
-    phase = (np.arange(points) + 0.5) / points * 2 * np.pi
-    inputs = vref + peak * np.sin(phase)
-    worked = state(found, path, corner, np.concatenate([inputs, [vref + large, vref - large]]), ra, vref, core,
-                   catch)
+    _, worked = _sine(found, path, corner, ra, vref, core, catch, peak, large, points)
     ir = worked["ir"]
     gain_positive = worked["positive"][-2] / ir[-2]
     gain_negative = worked["negative"][-1] / -ir[-1]
@@ -363,10 +368,7 @@ def tracking_share(found, path, corner, ra, vref, core, catch, peak, large, poin
     large input taken out as the trim would, so only the part of the OTA's split that does not
     scale with the signal is left.
     """
-    phase = (np.arange(points) + 0.5) / points * 2 * np.pi
-    inputs = vref + peak * np.sin(phase)
-    worked = state(found, path, corner, np.concatenate([inputs, [vref + large, vref - large]]), ra, vref, core,
-                   catch)
+    inputs, worked = _sine(found, path, corner, ra, vref, core, catch, peak, large, points)
     ir = worked["ir"]
     gain_positive = ir[-2] * ra / large
     gain_negative = -ir[-1] * ra / large
@@ -443,11 +445,11 @@ def _crossing(gain):
     return 180.0 + float(phase[index - 1] + fraction * (phase[index] - phase[index - 1])), float(crossing)
 
 
-def _mirror_pole(found, parts, corner, diode, copy, gate, drain, extra=0.0):
-    """A mirror node's pole in rad/s: its diode's gm over both gates and what else hangs on the node."""
+def _mirror_pole(found, parts, corner, diode, copy, gate, drain):
+    """A mirror node's pole in rad/s: its diode's gm over both gates."""
     gm = float(dev.transconductance(found, parts[diode], corner, gate, drain))
     load = (float(dev.gate_capacitance(found, parts[diode], corner, gate, drain))
-            + float(dev.gate_capacitance(found, parts[copy], corner, gate, drain)) + extra)
+            + float(dev.gate_capacitance(found, parts[copy], corner, gate, drain)))
     return gm / load
 
 
