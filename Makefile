@@ -1,5 +1,10 @@
 # breve-sizer build: tables, sizes, netlists and Magic layouts of the cells built so far
-PYTHON ?= python3
+# Python runs in a virtual environment of the project's own, because Debian's python3 refuses pip
+# installs outside one
+SYSTEM_PYTHON ?= python3
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
+VENV_READY = $(VENV)/requirements.txt
 BUILD ?= build
 SPEC ?= spec/rectifier.yaml
 PDK ?= sky130A
@@ -16,12 +21,22 @@ NETLISTS = $(CELLS:%=$(BUILD)/netlists/%.spice) $(BUILD)/netlists/input_path.spi
 LAYOUTS = $(CELLS:%=$(BUILD)/gds/%.gds)
 PACKAGE = $(wildcard breve_sizer/*.py)
 
-.PHONY: all tables sizes netlists layout check-layout test report clean FORCE
+.PHONY: all venv tables sizes netlists layout check-layout test report clean FORCE
 .DELETE_ON_ERROR:
+
+# The environment is made once and installed again only when requirements.txt changes. Its own
+# copy of the file is written last, so an install that stops half-way is tried again.
+venv: $(VENV_READY)
+$(VENV_READY): FORCE
+	@cmp -s requirements.txt $@ || { \
+	  echo "venv: installing requirements.txt into $(VENV)"; \
+	  { test -x $(PYTHON) || $(SYSTEM_PYTHON) -m venv $(VENV); } \
+	    || { echo "make: $(SYSTEM_PYTHON) -m venv failed; install python3-venv"; exit 1; }; \
+	  $(PYTHON) -m pip install --disable-pip-version-check -q -r requirements.txt && cp requirements.txt $@; }
 
 # Every goal but clean needs the kit, except sizes and netlists from a sizes file (SIZES_SRC).
 # They stop here, before anything is written, when the kit is not there.
-NO_KIT_GOALS = clean $(if $(SIZES_SRC),sizes netlists)
+NO_KIT_GOALS = clean venv $(if $(SIZES_SRC),sizes netlists)
 ifneq ($(filter-out $(NO_KIT_GOALS),$(or $(MAKECMDGOALS),all)),)
 ifneq ($(words $(wildcard $(MAGICRC) $(SPICE_MODELS))),2)
 $(error no $(PDK) under PDK_ROOT ($(or $(PDK_ROOT),not set)))
@@ -37,10 +52,10 @@ layout: $(LAYOUTS)
 
 # Rebuilt when the hash of their generators changes, not their dates, because a copy of the tree
 # (a fault run) does not keep the dates in order
-$(TABLES_DONE): FORCE
+$(TABLES_DONE): FORCE | $(VENV_READY)
 	$(PYTHON) -m breve_sizer tables -o $(TABLES) --stamp $@
 
-$(MISMATCH): FORCE
+$(MISMATCH): FORCE | $(VENV_READY)
 	$(PYTHON) -m breve_sizer mismatch -o $@ --stamp $@.key
 
 # The engine (or the check of a sizes file named by SIZES_SRC) is asked on every make and rewrites
@@ -49,15 +64,15 @@ $(MISMATCH): FORCE
 # specification or sizes file takes every earlier product with it.
 STALE = rm -rf $(BUILD)/sizing $(BUILD)/netlists $(BUILD)/gds $(BUILD)/magic
 ifdef SIZES_SRC
-$(SIZES): FORCE
+$(SIZES): FORCE | $(VENV_READY)
 	$(PYTHON) -m breve_sizer sizes $(SIZES_SRC) -o $@ || { $(STALE); exit 1; }
 else
-$(SIZES): FORCE $(TABLES_DONE) $(MISMATCH)
+$(SIZES): FORCE $(TABLES_DONE) $(MISMATCH) | $(VENV_READY)
 	$(PYTHON) -m breve_sizer size $(SPEC) --tables $(TABLES) --mismatch $(MISMATCH) -o $@ \
 	  --stamp $(BUILD)/sizing/sizes.key || { $(STALE); exit 1; }
 endif
 
-$(NETLISTS) &: $(SIZES) $(wildcard templates/cells/*.j2) $(PACKAGE)
+$(NETLISTS) &: $(SIZES) $(wildcard templates/cells/*.j2) $(PACKAGE) | $(VENV_READY)
 	$(PYTHON) -m breve_sizer netlists $(SIZES) -o $(BUILD)/netlists
 
 # Magic runs in a scratch folder of its own because it leaves files in the working directory.
@@ -70,7 +85,7 @@ $(BUILD)/gds/%.gds: layout/%.tcl $(wildcard layout/*.tcl) $(SIZES)
 	  || { tail -n 20 magic.out; exit 1; }
 	@test -s $@ || { echo "make: Magic wrote no $@"; tail -n 20 $(BUILD)/magic/$*/magic.out; exit 1; }
 
-check-layout: $(LAYOUTS)
+check-layout: $(LAYOUTS) | $(VENV_READY)
 	$(PYTHON) layout/check_rules.py --rules layout/rules.yaml $(LAYOUTS)
 
 # Every step runs even when an earlier one fails, so CI always prints the sign-off table and the pending list
@@ -83,7 +98,7 @@ test: all
 	exit $$status
 
 # Outside CI: doc/sizing.md from the engine's predictions and the last sign-off run
-report: $(SIZES)
+report: $(SIZES) | $(VENV_READY)
 	$(PYTHON) -m breve_sizer report --predictions $(BUILD)/sizing/predictions.json --tables $(TABLES) \
 	  --mismatch $(MISMATCH) --signoff $(BUILD)/signoff/rectifier -o doc/sizing.md
 

@@ -25,7 +25,7 @@ The engine's own command line is `python3 -m breve_sizer` (its help calls it bre
 
 ## Tools
 
-The project needs the sign-off command `signoff`, installed on the machine, together with Magic, netgen, ngspice and the sky130A PDK under `$PDK_ROOT`. Python 3.11 or newer needs the packages in requirements.txt (`python3 -m pip install -r requirements.txt`). CI runs .ci/run, which installs them and runs `make test`.
+The project needs the sign-off command `signoff`, installed on the machine, together with Magic, netgen, ngspice, GNU make, `patch` (the sign-off run applies the planted faults with it) and the sky130A PDK under `$PDK_ROOT`. Python 3.11 or newer runs the project in a virtual environment of its own, .venv, because Debian's python3 refuses `pip install` outside one. `make` creates it with `python3 -m venv` on its first run and installs requirements.txt into it, and installs again whenever requirements.txt changes. Every Python step of make, the tests and the sign-off post script run .venv/bin/python. On Debian the venv module is the package python3-venv, and make stops with one line naming it where it is missing (`make venv` does this step alone; `make SYSTEM_PYTHON=python3.12` picks another Python). CI runs .ci/run, which installs make, patch and python3-venv with apt where they are missing, then runs `make test` on a clean build.
 
 ## Sign-off
 
