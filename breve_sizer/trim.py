@@ -72,6 +72,9 @@ def settle(main, entry, gains, sigma, bits, weights, design="tt"):
     then the one that comes closest.
     """
     codes = (1 << bits) - 1
+    for corner in [design, *gains]:
+        if len(weights.get(corner, ())) != bits:
+            raise TrimError(f"trim weights at {corner}: expected {bits}, got {len(weights.get(corner, ()))}")
     need = needs(sigma, gains)
     best = None
     for code in range(codes + 1):

@@ -67,6 +67,21 @@ def test_worst_error_tie_goes_to_the_first_listed():
     assert follower.worst_error(errors(5e-9, -5e-9, 5e-9, 5e-9)) == ("positive", "on", 5e-9)
 
 
+# Worst error over the corners
+
+@pytest.mark.parametrize("order", [("ss_hot", "ff_cold"), ("ff_cold", "ss_hot")])
+def test_feed_figures_pick_a_negative_worst_either_order(monkeypatch, order):
+    by_corner = {"ss_hot": errors(3e-9, 0.0, -20e-9, 1e-9), "ff_cold": errors(12e-9, 2e-9, 4e-9, 0.0)}
+    monkeypatch.setattr(tables, "CORNERS", {corner: tables.CORNERS[corner] for corner in order})
+    monkeypatch.setattr(follower, "feed_errors", lambda found, path, corner, *rest: by_corner[corner])
+    monkeypatch.setattr(follower, "headroom", lambda *arguments: ("M2", 0.1))
+    context = {"ra": {"ss_hot": 1e5, "ff_cold": 1e5, input_path.HEADROOM_CORNER: 1e5}, "vref": VREF,
+               "core": {}, "catch": {"ss_hot": 0.3, "ff_cold": 0.3, input_path.HEADROOM_CORNER: 0.3},
+               "small": 0.01, "large": 0.2}
+    worst = input_path.feed_figures({}, {}, context)["worst"]
+    assert worst == {"corner": "ss_hot", "feed": "negative", "side": "on", "error": -20e-9}
+
+
 # Choice of feed
 
 @pytest.mark.parametrize("class_ab, class_a, expected", [
