@@ -13,9 +13,13 @@ PERIODS = 2
 # Node voltages tabulated from the catch level up
 POINTS = 400
 
+# The bandwidth bench reads the mean against its value at 100 kHz, so a loss is measured against
+# that frequency at every target
+REFERENCE = 100e3
+
 
 class ChargeError(Exception):
-    """A node that can't be solved on its tabulated range; the message is one line."""
+    """A node that can't be solved on its tabulated range. The message is one line."""
 
 
 def swing_bound(frequency, capacitance, swing, peak):

@@ -14,8 +14,23 @@ ERRORS = (sizes.SizesError, spec.SpecError, tables.TableError, equations.Equatio
           study.StudyError, charge.ChargeError, trim.TrimError)
 
 
+def _jobs(count):
+    return f"{count} job{'' if count == 1 else 's'}"
+
+
+def _remove(*paths):
+    """Remove a refusing command's own outputs, so that none is left from an earlier input."""
+    for path in paths:
+        if path:
+            Path(path).unlink(missing_ok=True)
+
+
 def _sizes(arguments):
-    table = sizes.load(arguments.source)
+    try:
+        table = sizes.load(arguments.source)
+    except sizes.SizesError:
+        _remove(arguments.output)
+        raise
     if sizes.write(table, arguments.output):
         print(f"sizes: {arguments.source} checked, wrote {arguments.output}")
     else:
@@ -45,13 +60,17 @@ def _size(arguments):
         if held and files.current(arguments.stamp, held, [output, predictions_path]):
             print(f"size: {output} is current")
             return
-    checked, predictions = engine.size(arguments.spec, arguments.tables, arguments.mismatch)
+    try:
+        checked, predictions = engine.size(arguments.spec, arguments.tables, arguments.mismatch)
+    except ERRORS:
+        _remove(output, predictions_path, arguments.stamp)
+        raise
     predicted = files.write_json(predictions, predictions_path)
     written = sizes.write(checked, output)
     for row in predictions["study"]["levels"]:
         margins = ", ".join(f"{name} {value * 100:+.0f}%" for name, value in row["margins"].items())
-        print(f"size: RA = {row['ra_ohm'] / 1e3:g} kOhm: charge loss {row['loss']:.3f}, half sigma"
-              f" {row['sigma_half'] * 100:.2f}%, supply {row['supply'] * 1e6:.1f} uA; margins {margins}")
+        print(f"size: RA = {row['ra_ohm'] / 1e3:g} kOhm has a charge loss of {row['loss']:.3f}, a half sigma of"
+              f" {row['sigma_half'] * 100:.2f}% and {row['supply'] * 1e6:.1f} uA of supply (margins {margins})")
     level = predictions["level"]
     resistor = predictions["resistor"]
     core = level["core"]
@@ -59,12 +78,12 @@ def _size(arguments):
     outcome = {
         "all": "chosen, every budget met",
         "binding": "chosen, trim window not met (mis-sized mirror fault uncaught)",
-        "nearest": f"taken as the nearest, no level meets the charge, trim and supply budgets; it fails"
+        "nearest": f"taken as the nearest, because no level meets the charge, trim and supply budgets. It fails"
                    f" {predictions['study']['failing']}",
     }[predictions["study"]["status"]]
-    print(f"size: {arguments.spec}: RA = {level['ra_ohm'] / 1e3:g} kOhm {outcome}; RA unit W/L"
-          f" {resistor['w']:g}/{resistor['l']:g} um x{resistor['nf']}, {typical / 1e3:.2f} kOhm at tt; core"
-          f" {core['w']:g}/{core['l']:g} um x{core['nf'] * core['units']} ({time.monotonic() - start:.1f} s)")
+    print(f"size: {arguments.spec} gives RA = {level['ra_ohm'] / 1e3:g} kOhm, {outcome}. The RA unit is W/L"
+          f" {resistor['w']:g}/{resistor['l']:g} um x{resistor['nf']} ({typical / 1e3:.2f} kOhm at tt) and the"
+          f" core {core['w']:g}/{core['l']:g} um x{core['nf'] * core['units']} ({time.monotonic() - start:.1f} s)")
     _print_input_path(predictions["input_path"])
     print(f"size: {'wrote' if written else 'unchanged'} {output}, {'wrote' if predicted else 'unchanged'} {predictions_path}")
     if arguments.stamp and key:
@@ -74,22 +93,22 @@ def _size(arguments):
 def _print_input_path(path):
     for name, candidate in path["candidates"].items():
         worst, headroom = candidate["worst"], candidate["headroom"]
-        print(f"size: feed {name}: worst DC error {worst['error'] * 1e9:+.1f} nA ({worst['feed']} {worst['side']},"
-              f" {worst['corner']}), headroom {headroom['margin'] * 1e3:+.0f} mV ({headroom['device']},"
+        print(f"size: feed {name} has a worst DC error of {worst['error'] * 1e9:+.1f} nA ({worst['feed']}"
+              f" {worst['side']}, {worst['corner']}), headroom {headroom['margin'] * 1e3:+.0f} mV ({headroom['device']},"
               f" {headroom['corner']}), {'closes' if candidate['closes'] else 'does not close'}")
     how = "it closes" if path["status"] == "closes" else "the nearest, no feed closes"
     ota = path["ota"]
     corner, margin = min(((name, min(entry["phase_margin"])) for name, entry in path["corners"].items()),
                          key=lambda item: item[1])
     offset = max(path["corners"].items(), key=lambda item: abs(item[1]["offset"]))
-    print(f"size: feed {path['feed']} drawn, {how}; OTA pair {ota['pair'][0]:g}/{ota['pair'][1]:g} um"
+    print(f"size: feed {path['feed']} drawn, {how}. OTA pair {ota['pair'][0]:g}/{ota['pair'][1]:g} um"
           f" x{ota['pair'][2]}, worst offset {offset[1]['offset'] * 1e3:+.2f} mV ({offset[0]}), least phase"
-          f" margin estimate {margin:.0f} deg ({corner}) with {path['miller'] * 1e12:g} pF from A to X and to Y;"
+          f" margin estimate {margin:.0f} deg ({corner}) with {path['miller'] * 1e12:g} pF from A to X and to Y,"
           f" catch move {path['catch']['move'] * 1e3:.1f} mV")
     budget = path["budget"]
-    print(f"size: 10 mV budget at {budget['corner']}: feeds {budget['feeds'] * 100:+.1f}%, OTA"
-          f" {budget['ota'] * 100:+.1f}%, catch {budget['catch'] * 100:+.2f}%, output sigma"
-          f" {budget['output_sigma'] * 100:.1f}%; {budget['systematic'] * 100:.1f}% without and"
+    print(f"size: 10 mV budget at {budget['corner']} has feeds {budget['feeds'] * 100:+.1f}%,"
+          f" OTA {budget['ota'] * 100:+.1f}%, catch {budget['catch'] * 100:+.2f}% and output sigma"
+          f" {budget['output_sigma'] * 100:.1f}%, so {budget['systematic'] * 100:.1f}% without and"
           f" {budget['with_sigma'] * 100:.1f}% with sigma against {budget['limit'] * 100:g}%")
 
 
@@ -114,7 +133,7 @@ def _tables(arguments):
     print(f"tables: {count} sweep{'' if count == 1 else 's'} of {grid.points()} points each, {jobs} at once")
     seconds = tables.build(arguments.output, devices, corners, grid, jobs, generator=arguments.command_line,
                            compressed=not arguments.fixture)
-    print(f"tables: done in {seconds:.1f} s on {jobs} jobs")
+    print(f"tables: done in {seconds:.1f} s on {_jobs(jobs)}")
     if arguments.stamp:
         files.write_text(key + "\n", arguments.stamp)
 
@@ -126,9 +145,11 @@ def _mismatch(arguments):
         print(f"mismatch: {arguments.output} is current")
         return
     start = time.monotonic()
+    runs = len(mismatch.DEVICES) * len(mismatch.AREAS)
+    print(f"mismatch: {runs} Monte Carlo runs of {mismatch.PAIRS} pairs each, {jobs} at once")
     data = mismatch.coefficients(jobs=jobs)
     mismatch.write(data, arguments.output)
-    print(f"mismatch: wrote {arguments.output} ({time.monotonic() - start:.1f} s on {jobs} jobs)")
+    print(f"mismatch: wrote {arguments.output} ({time.monotonic() - start:.1f} s on {_jobs(jobs)})")
     if arguments.stamp:
         files.write_text(key + "\n", arguments.stamp)
 
@@ -158,7 +179,11 @@ def _report(arguments):
 
 
 def _netlists(arguments):
-    table = sizes.load(arguments.sizes)
+    try:
+        table = sizes.load(arguments.sizes)
+    except sizes.SizesError:
+        _remove(*(Path(arguments.output) / f"{cell}.spice" for cell in render.CELLS))
+        raise
     texts = render.render_cells(table)
     render.write_all(texts, arguments.output)
     print(f"netlists: wrote {', '.join(texts)} to {arguments.output}")
@@ -218,6 +243,10 @@ def main(argv=None):
     command.set_defaults(run=_netlists)
 
     arguments = parser.parse_args(argv)
+
+    # Progress lines must reach a log file as they are printed, not when the buffer fills
+    if hasattr(sys.stdout, "reconfigure"):
+        sys.stdout.reconfigure(line_buffering=True)
     arguments.command_line = " ".join(["breve-sizer", *(sys.argv[1:] if argv is None else argv)])
     try:
         arguments.run(arguments)

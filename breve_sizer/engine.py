@@ -118,8 +118,8 @@ def plain(value):
     return value
 
 
-def size(spec_path, tables_folder, mismatch_path):
-    """Return (sizes table, predictions) for one specification file."""
+def size(spec_path, tables_folder, mismatch_path, log=print):
+    """Return (sizes table, predictions) for one specification file, with a line to log at every step."""
     specification = spec_module.load(spec_path)
     try:
         tables.models_file(specification["kit"])
@@ -133,11 +133,13 @@ def size(spec_path, tables_folder, mismatch_path):
     if unknown:
         raise EngineError(f"design: no gm/ID table for {', '.join(unknown)} (known: {', '.join(tables.DEVICES)})")
     # The input path draws from every tabled device, low-VT ones included
+    log(f"size: reading the gm/ID tables in {tables_folder}")
     found = tables.load_tables(tables_folder, devices=sorted(set(tables.DEVICES) | models))
     coefficients = mismatch.read(mismatch_path)
 
     # Equation (2) and the input pair's own current come first, at every level
     unit = design["resistor"]
+    log(f"size: equation (2) and the input pair's current at {len(design['levels'])} levels")
     for target in design["levels"]:
         try:
             resistor = study.resistor_pair(found, unit["model"], target, unit["l"], unit["nf"],
@@ -147,12 +149,12 @@ def size(spec_path, tables_folder, mismatch_path):
         _limits(specification, resistor)
 
     try:
-        results, chosen, status = study.run(specification, found, coefficients)
+        results, chosen, status = study.run(specification, found, coefficients, log=log)
     except (study.StudyError, equations.EquationError) as error:
         raise EngineError(str(error)) from None
 
     try:
-        path = input_path.size(specification, found, chosen)
+        path = input_path.size(specification, found, chosen, log=log)
     except (input_path.InputPathError, follower.FollowerError) as error:
         raise EngineError(f"input path: {error}") from None
 

@@ -2,6 +2,7 @@
 
 import itertools
 import math
+import time
 
 import numpy as np
 
@@ -429,7 +430,7 @@ OTA_KEYS = ("pair", "load", "sink_mirror", "offsets", "worst", "low_margin", "ro
 TRACKING_SLACK = 0.01
 
 
-def size_ota(found, network, level, context, limits, vdd):
+def size_ota(found, network, level, context, limits, vdd, log=print):
     """The OTA (pair, PMOS loads and NMOS mirror) that fails the fewest of its limits and needs the least compensation.
 
     Its limits: the systematic offset at every corner, the low input common-mode range at the
@@ -440,7 +441,8 @@ def size_ota(found, network, level, context, limits, vdd):
     quiescent current, the class-AB option with the least feed error.
     """
     tried = []
-    for pair, load, mirror in itertools.product(PAIR_FINGERS, LOADS, NMOS_MIRRORS):
+    options = list(itertools.product(PAIR_FINGERS, LOADS, NMOS_MIRRORS))
+    for number, (pair, load, mirror) in enumerate(options, 1):
         base = base_path(found, network, vdd, pair, load, mirror, limits["tail"])
         path = class_ab_devices(found, base, level["peaks"], vdd, context["vref"], context["large"], QUIESCENT[0],
                                 base["currents"]["stack"], DRIVE_LENGTHS[-1])
@@ -458,12 +460,18 @@ def size_ota(found, network, level, context, limits, vdd):
                       "low_margin": low, "room_margin": base["room_margin"], "tracking": tracking,
                       "failing": failing, "area": pair[0] * pair[1] * pair[2], "base": base, "path": path,
                       "miller": None})
+        log(f"size: OTA candidate {number}/{len(options)}, pair {pair[0]:g}/{pair[1]:g} um x{pair[2]}, loads"
+            f" {load[0]:g}/{load[1]:g} um, NMOS mirror {mirror[0]:g}/{mirror[1]:g} um x{mirror[2]},"
+            f" {'fails ' + ' and '.join(failing) if failing else 'meets its limits'}")
     fewest = min(len(entry["failing"]) for entry in tried)
     pool = [entry for entry in tried if len(entry["failing"]) == fewest]
     best = min(abs(entry["tracking"]) for entry in pool)
     near = [entry for entry in pool if abs(entry["tracking"]) <= best + TRACKING_SLACK]
     for entry in near:
-        entry["miller"], _ = size_compensation(found, entry["path"], level, context, limits["phase_margin"])
+        number = tried.index(entry) + 1
+        log(f"size: OTA candidate {number}/{len(options)} is within {TRACKING_SLACK * 100:g}% of the best tracking,"
+            f" compensating it")
+        entry["miller"], _ = size_compensation(found, entry["path"], level, context, limits["phase_margin"], log=log)
     return min(near, key=lambda entry: (entry["miller"], abs(entry["tracking"]), entry["area"])), tried
 
 
@@ -476,14 +484,16 @@ def _phase(found, path, level, context, miller):
             for corner in tables.CORNERS}
 
 
-def size_compensation(found, path, level, context, limit):
+def size_compensation(found, path, level, context, limit, log=print):
     """The least Miller capacitor (A to X and A to Y) whose loop keeps limit degrees at every corner and point.
 
     Returns (capacitance, each corner's loop figures); the largest choice when none holds.
     """
     for miller in MILLER_CHOICES:
         loops = _phase(found, path, level, context, miller)
-        if min(min(entry["margin"]) for entry in loops.values()) >= limit:
+        least = min(min(entry["margin"]) for entry in loops.values())
+        log(f"size: compensation {miller * 1e12:g} pF, least phase margin {least:.0f} deg against {limit:g}")
+        if least >= limit:
             return miller, loops
     return MILLER_CHOICES[-1], loops
 
@@ -500,7 +510,7 @@ def _drive_area(path):
     return sum(dev.width(path["devices"][name]) * path["devices"][name]["l"] for name in ("M2", "M3"))
 
 
-def size_class_ab(found, base, level, context, limit, vdd):
+def size_class_ab(found, base, level, context, limit, vdd, log=print):
     """Every drive length and quiescent current worked; the least drive area among those within 0.8 of the
     limit, else among those within it, else the least worst error."""
     options = []
@@ -509,6 +519,8 @@ def size_class_ab(found, base, level, context, limit, vdd):
             path = class_ab_devices(found, base, level["peaks"], vdd, context["vref"], context["large"], quiescent,
                                     base["currents"]["stack"], length)
             options.append((path, feed_figures(found, path, context)))
+            log(f"size: class-AB drive at L = {length:g} um and {quiescent * 1e9:g} nA quiescent, worst DC error"
+                f" {options[-1][1]['worst']['error'] * 1e9:+.1f} nA")
     for share in (0.8, 1.0):
         fitting = [(path, figures) for path, figures in options
                    if abs(figures["worst"]["error"]) <= share * limit and figures["headroom"]["margin"] >= 0]
@@ -602,31 +614,42 @@ def _static_supply(found, path, network, catch, corner, worked_zero, vdd):
     return branches
 
 
-def size(spec, found, level):
-    """The input path for the chosen level, its feed picked by the budgets, and every figure that it predicts."""
+def size(spec, found, level, log=print):
+    """The input path for the chosen level, its feed picked by the budgets, and every figure that it predicts.
+
+    A line goes to log at every step, with the time since the input path began.
+    """
+    start = time.monotonic()
+
+    def timed(line):
+        log(f"{line} ({time.monotonic() - start:.1f} s)")
+
     targets, budgets, design, inputs = spec["targets"], spec["budgets"], spec["design"], spec["input"]
     vdd = targets["vdd"]
     large, small = targets["peak_large"], targets["peak_small"]
     network = bias(found, design["planning"]["ibias"])
     core = dict(level["core"])
+    timed(f"size: input path bias lines at {len(tables.CORNERS)} corners, {network['unit'] * 1e9:g} nA a unit")
 
     # The catch holds against the largest reverse current: the clip control past full clip, plus a
     # class-A feed's own reverse current
     reverse = inputs["clip_overdrive"] * DRIVE * level["peaks"][CATCH_CORNER]
     catch = size_catch(found, core, budgets["turn_on"], budgets["catch_below"], vdd, network["gates"]["p"],
                        reverse, inputs["catch_move"])
+    timed(f"size: catch sized, its level moves {catch['move'] * 1e3:.1f} mV up to {reverse * 1e6:.1f} uA")
     context = _context(level, catch["levels"], targets)
 
     limits = {"tail": design["planning"]["ota_tail"], "range_below": inputs["range_below"],
               "ota_offset": inputs["ota_offset"], "phase_margin": inputs["phase_margin"]}
-    ota, ota_tried = size_ota(found, network, level, context, limits, vdd)
+    ota, ota_tried = size_ota(found, network, level, context, limits, vdd, log=timed)
     base = ota["base"]
 
     # Both feeds, in the specification's order
     candidates, paths, details = {}, {}, {}
     for name in inputs["feeds"]:
         if name == follower.CLASS_AB:
-            (path, figures), options = size_class_ab(found, base, level, context, inputs["feed_error"], vdd)
+            (path, figures), options = size_class_ab(found, base, level, context, inputs["feed_error"], vdd,
+                                                     log=timed)
             details[name] = [{"length": option["length"], "quiescent": option["quiescent_design"],
                               "worst": figures_["worst"], "headroom": figures_["headroom"],
                               "area": _drive_area(option)} for option, figures_ in options]
@@ -634,9 +657,11 @@ def size(spec, found, level):
             path = class_a_devices(found, base, level["peaks"], vdd, context["vref"], large, catch["levels"])
             figures = feed_figures(found, path, context)
         paths[name], candidates[name] = path, figures
+        timed(f"size: feed {name} worked, worst DC error {figures['worst']['error'] * 1e9:+.1f} nA at"
+              f" {figures['worst']['corner']}")
     chosen, status = choose_feed(candidates, inputs["feed_error"])
     path = paths[chosen]
-    miller, loops = size_compensation(found, path, level, context, inputs["phase_margin"])
+    miller, loops = size_compensation(found, path, level, context, inputs["phase_margin"], log=timed)
 
     # Predictions and ranges per corner
     points = np.array([context["vref"], context["vref"] + large, context["vref"] - large])
@@ -666,6 +691,8 @@ def size(spec, found, level):
             "supply": _static_supply(found, path, network, catch["devices"], corner,
                                      {key: values[:1] for key, values in worked.items() if key != "margins"}, vdd),
         }
+        timed(f"size: predictions at {corner}, input range {ranges['below'] * 1e3:.0f} mV below and"
+              f" {ranges['above'] * 1e3:.0f} mV above VREF")
 
     # The 10 mV budget at its corner
     corner = SMALL_CORNER
@@ -691,6 +718,8 @@ def size(spec, found, level):
               "offset_alone": offset_share, "catch": catch_share, "catch_leak": leak, "output_sigma": output_share,
               "signed": feeds_share + tracking_share + catch_share, "systematic": systematic,
               "with_sigma": systematic + output_share, "limit": inputs["mean_error"]}
+    timed(f"size: {small * 1e3:g} mV budget at {corner}, {systematic * 100:.1f}% without and"
+          f" {(systematic + output_share) * 100:.1f}% with sigma against {inputs['mean_error'] * 100:g}%")
 
     return {
         "feed": chosen,

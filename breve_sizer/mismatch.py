@@ -2,7 +2,8 @@
 
 import json
 import math
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 from typing import NamedTuple
 
@@ -44,7 +45,7 @@ TOP_KEYS = ("kit", "section", "temperature_c", "seed", "pairs", "drain_v", "over
 
 
 class MismatchError(Exception):
-    """A measurement, fit or coefficient file that can't be used; the message is one line."""
+    """A measurement, fit or coefficient file that can't be used. The message is one line."""
 
 
 class Coefficient(NamedTuple):
@@ -228,7 +229,7 @@ def fit_geometry(points):
     """A(W, L) = A_wide + a / W + b / L for sigma = A(W, L) / sqrt(W L), from (w, l, sigma) points.
 
     The three terms are fitted by least squares on the relative error, so each size weighs the
-    same; the residual is the largest |measured / fitted - 1|.
+    same. The residual is the largest |measured / fitted - 1|.
     """
     points = [(float(w), float(l), float(sigma)) for w, l, sigma in points]
     for w, l, sigma in points:
@@ -248,10 +249,11 @@ def fit_geometry(points):
             "short_mv_um2": float(terms[2]) * 1e3, "residual": float(np.max(np.abs(1 / fitted - 1)))}
 
 
-def coefficients(devices=tuple(DEVICES), areas=AREAS, pairs=PAIRS, seed=SEED, jobs=JOBS, kit=PDK):
-    """Measure and fit every device; one ngspice thread a run, jobs runs at once.
+def coefficients(devices=tuple(DEVICES), areas=AREAS, pairs=PAIRS, seed=SEED, jobs=JOBS, kit=PDK, log=print):
+    """Measure and fit every device, one ngspice thread a run and jobs runs at once.
 
     Device number d is measured from seed + d * len(areas), so every run has a seed of its own.
+    A line goes to log as each run ends.
     """
     areas = [(float(w), float(l)) for w, l in areas]
     runs = []
@@ -260,8 +262,15 @@ def coefficients(devices=tuple(DEVICES), areas=AREAS, pairs=PAIRS, seed=SEED, jo
         base = seed + number * len(areas)
         runs += [(device, w, l, pairs, base + index, kit) for index, (w, l) in enumerate(areas)]
 
+    start = time.monotonic()
+    points = [None] * len(runs)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        points = list(pool.map(lambda run: _point(*run), runs))
+        futures = {pool.submit(_point, *run): index for index, run in enumerate(runs)}
+        for done, future in enumerate(as_completed(futures), 1):
+            index = futures[future]
+            points[index] = future.result()
+            device, w, l = runs[index][:3]
+            log(f"mismatch: {done}/{len(runs)} {device} W/L {w:g}/{l:g} um ({time.monotonic() - start:.1f} s)")
 
     data = {
         "kit": kit,

@@ -3,7 +3,7 @@
 import math
 import re
 
-from breve_sizer import files
+from breve_sizer import charge, files
 
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
 QUANTITY = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumkMG]?)(V|A|F|Hz|Ohm|m)\s*$")
@@ -33,6 +33,17 @@ PLANNING_CURRENTS = ("ibias", "ota_tail", "catch_bias", "feed_quiescent")
 PLANNING_KEYS = PLANNING_DEVICES + PLANNING_CURRENTS
 
 
+# Accepted ranges of the targets, checked before any table is read. VDD is the only supply that
+# the tables and the input path's fixed voltages are built for, and the charge integration works
+# the diode nodes quasi-statically, which holds to about FASTEST.
+VDD = 1.8
+FASTEST = 50e6
+
+# RB and the load form a pole that the engine leaves out. It must stay at OUTPUT_POLE or above with
+# RB at RB_SPREAD times the largest level, its value at ss 125 C with some margin.
+OUTPUT_POLE = 2e6
+RB_SPREAD = 1.5
+
 # The input path's limits and choices
 INPUT_QUANTITIES = {"feed_error": "A", "ota_offset": "V", "catch_move": "V", "range_below": "V"}
 INPUT_NUMBERS = ("mean_error", "clip_overdrive", "phase_margin")
@@ -41,7 +52,15 @@ FEEDS = ("class_ab", "class_a")
 
 
 class SpecError(Exception):
-    """A specification that can't be used; the message is one line naming the key."""
+    """A specification that can't be used. The message is one line naming the key."""
+
+
+def shown(value, unit, prefix=None):
+    """A value with its unit, in the largest prefix that leaves it at 1 or more unless prefix is given."""
+    if prefix is None:
+        prefix = next((name for name, scale in sorted(PREFIXES.items(), key=lambda item: -item[1]) if value >= scale),
+                      "f")
+    return f"{value / PREFIXES[prefix]:.4g} {prefix}{unit}"
 
 
 def quantity(text, unit, key):
@@ -119,6 +138,45 @@ def _feeds(values, key):
     return list(values)
 
 
+def largest_load(levels):
+    """The largest load that keeps RB's pole at OUTPUT_POLE with RB at RB_SPREAD times the largest level."""
+    return 1 / (2 * math.pi * OUTPUT_POLE * RB_SPREAD * max(levels))
+
+
+def _outside(key, value, accepted, reason):
+    return SpecError(f"targets.{key}: {value} is outside the accepted range ({accepted}), because {reason}")
+
+
+def _ranges(targets, levels):
+    """Refuse a target that the engine does not model, with one line naming it and its accepted range."""
+    vdd = targets["vdd"]
+    if not math.isclose(vdd, VDD, rel_tol=1e-9):
+        raise _outside("vdd", shown(vdd, "V"), f"{VDD:g} V only",
+                       f"the tables and the input path are built for the kit's {VDD:g} V devices")
+
+    # VDT = VDD/2 - VT is under VDD/2 for every device, so this peak is past equation (2) at every corner
+    peak, half = targets["peak_large"], vdd / 2
+    if peak >= half:
+        raise SpecError(f"targets.peak_large: {shown(peak, 'V', 'm')} is past equation (2) at every corner, because"
+                        f" VDT = VDD/2 - VT is under {shown(half, 'V', 'm')} (accepted range: above"
+                        f" targets.peak_small and under {shown(half, 'V', 'm')})")
+
+    load, limit = targets["load"], largest_load(levels)
+    if load > limit:
+        raise _outside("load", shown(load, "F"), f"up to {shown(limit, 'F')} with levels up to"
+                       f" {shown(max(levels), 'Ohm')}", f"the pole of RB and the load, which the engine leaves out,"
+                       f" must stay at {shown(OUTPUT_POLE, 'Hz')} or above")
+
+    bandwidth = targets["bandwidth"]
+    accepted = f"above {shown(charge.REFERENCE, 'Hz')}, up to {shown(FASTEST, 'Hz')}"
+    if bandwidth <= charge.REFERENCE:
+        raise _outside("bandwidth", shown(bandwidth, "Hz"), accepted,
+                       f"the charge loss is measured against the mean at the bench's {shown(charge.REFERENCE, 'Hz')}")
+    if bandwidth > FASTEST:
+        raise _outside("bandwidth", shown(bandwidth, "Hz"), accepted,
+                       "the charge integration treats the diode nodes as quasi-static")
+
+
 def check(data):
     """Return the specification in base units (lengths in um), or raise SpecError."""
     if not isinstance(data, dict):
@@ -150,6 +208,8 @@ def check(data):
     _keys(planning, PLANNING_KEYS, "design.planning")
     inputs = data["input"]
     _keys(inputs, INPUT_KEYS, "input")
+    levels = _levels(design["levels"], "design.levels")
+    _ranges(targets, levels)
 
     return {
         "kit": kit,
@@ -157,7 +217,7 @@ def check(data):
         "trim_bits": _count(data["trim_bits"], "trim_bits"),
         "budgets": checked_budgets,
         "design": {
-            "levels": _levels(design["levels"], "design.levels"),
+            "levels": levels,
             "resistor": {
                 "model": _model(resistor["model"], "design.resistor.model"),
                 "l": _length_um(resistor["l"], "design.resistor.l"),

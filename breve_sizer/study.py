@@ -1,6 +1,7 @@
 """The current-level study: resistors, cores, output mirror, trim and supply at each signal level."""
 
 import math
+import time
 
 import numpy as np
 
@@ -42,20 +43,20 @@ FEED_BRANCHES = 4
 
 
 class StudyError(Exception):
-    """A level or specification that the study can't size; the message is one line."""
+    """A level or specification that the study can't size. The message is one line."""
 
 
 # Picks and margins
 
 def worst(values):
-    """Key of the largest value; a tie goes to the first key."""
+    """Key of the largest value. A tie goes to the first key."""
     if not values:
         raise StudyError("no values to pick the worst of")
     return max(values, key=lambda name: values[name])
 
 
 def pick(*keys):
-    """Index of the smallest entry, comparing keys[0] first; a full tie goes to the lowest index."""
+    """Index of the smallest entry, comparing keys[0] first. A full tie goes to the lowest index."""
     if not keys or len(keys[0]) == 0:
         raise StudyError("no candidates to pick from")
     return int(np.lexsort(tuple(np.asarray(key, dtype=float) for key in reversed(keys)))[0])
@@ -257,7 +258,7 @@ def _charge(found, model, w, l, fingers, segment_w, peaks, gates, catches, outpu
                        + _extra_capacitance(found, planning, corner, voltages, vdd))
         currents = width * table.lookup_array("id_w", l[:, None], w[:, None], voltages, voltages)
         losses, ends = charge.loss(currents, charge.node_charge(voltages, capacitance), peaks[corner], frequency,
-                                   frequency / 100)
+                                   charge.REFERENCE)
         swing = gates[corner] - catches[corner]
         peak_index = np.clip(np.searchsorted(span, swing / (top - catches[corner])), 0, charge.POINTS - 1)
         peak_capacitance = capacitance[rows, peak_index]
@@ -270,18 +271,22 @@ def _charge(found, model, w, l, fingers, segment_w, peaks, gates, catches, outpu
     return works
 
 
-def _simulated_trim(core, main, entry, conditions, gains, sigma, bits, kit, attempts=4):
+def _simulated_trim(core, main, entry, conditions, gains, sigma, bits, kit, attempts=4, log=print):
     """The trim on simulated segment weights, its unit widened until it covers 3 sigma again.
 
     Each attempt widens the unit by the share of the trim's span that the worst corner falls short.
     """
     codes = (1 << bits) - 1
-    for _ in range(attempts):
+    for attempt in range(1, attempts + 1):
+        log(f"size: simulating the trim segments of a {entry['unit_w']:g} um unit at {len(conditions)} corners"
+            f" (attempt {attempt} of {attempts})")
         try:
-            weights = trim.simulated_weights(core, entry["unit_w"], entry["segments"], conditions, kit)
+            weights = trim.simulated_weights(core, entry["unit_w"], entry["segments"], conditions, kit, log=log)
         except tables.TableError as error:
             raise StudyError(f"trim weights: {error}") from None
         settled = trim.settle(main, entry, gains, sigma, bits, weights)
+        log(f"size: trim of a {entry['unit_w']:g} um unit on simulated weights"
+            f" {'covers' if settled['covers'] else 'falls short of'} 3 sigma")
         if settled["covers"]:
             return settled
         need = trim.needs(sigma, gains)
@@ -296,10 +301,10 @@ def _simulated_trim(core, main, entry, conditions, gains, sigma, bits, kit, atte
 
 # One level
 
-def level(spec, found, coefficients, target, simulate=False):
+def level(spec, found, coefficients, target, simulate=False, log=print):
     """Every budget at one signal level, with the core chosen for it.
 
-    With simulate, the chosen trim's segment weights come from ngspice; without, from 1/n.
+    With simulate, the chosen trim's segment weights come from ngspice, and without it from 1/n.
     """
     targets, budgets, design = spec["targets"], spec["budgets"], spec["design"]
     vdd, peak_voltage, bits = targets["vdd"], targets["peak_large"], spec["trim_bits"]
@@ -409,7 +414,7 @@ def level(spec, found, coefficients, target, simulate=False):
     sigmas_best = {corner: float(values[best]) for corner, values in sigmas.items()}
     if simulate:
         conditions = {corner: (float(gates[corner][best]), vdd - output["vsg"][corner]) for corner in peaks}
-        chosen = _simulated_trim(core, main, chosen, conditions, gains_best, sigmas_best, bits, spec["kit"])
+        chosen = _simulated_trim(core, main, chosen, conditions, gains_best, sigmas_best, bits, spec["kit"], log=log)
     else:
         weights = {corner: [chosen["unit"] * (1 << bit) for bit in range(bits)] for corner in peaks}
         chosen = trim.settle(main, chosen, gains_best, sigmas_best, bits, weights)
@@ -443,7 +448,7 @@ def level(spec, found, coefficients, target, simulate=False):
                                                             vdd, resistor["nf"])
                           for corner in tables.CORNERS}
 
-    # Supply at every corner; the budget's corner is the worst
+    # Supply at every corner, the worst one for the budget
     planning_currents = design["planning"]
     supplies = {}
     for corner, peak in peaks.items():
@@ -526,7 +531,7 @@ def failing(result, names=BINDING):
 
 
 def choose(results):
-    """The level that meets every budget with the most margin; ties go to the lower RA.
+    """The level that meets every budget with the most margin. A tie goes to the lower RA.
 
     Returns (result, status). The status is "all" when every budget holds, "binding" when only
     the charge, trim and supply budgets hold, so the trim window fails and the mis-sized mirror
@@ -548,13 +553,29 @@ def choose(results):
     return max(results, key=lambda result: rank(result, BINDING)), "nearest"
 
 
-def run(spec, found, coefficients):
-    """Every level on ideal segment weights, then the choice again until the chosen level's are simulated."""
-    results = [level(spec, found, coefficients, target) for target in spec["design"]["levels"]]
+def run(spec, found, coefficients, log=print):
+    """Every level on ideal segment weights, then the choice again until the chosen level's are simulated.
+
+    A line goes to log at every step, with the time since the study began.
+    """
+    start = time.monotonic()
+
+    def timed(line):
+        log(f"{line} ({time.monotonic() - start:.1f} s)")
+
+    levels = spec["design"]["levels"]
+    results = []
+    for number, target in enumerate(levels, 1):
+        results.append(level(spec, found, coefficients, target, log=timed))
+        timed(f"size: level {number}/{len(levels)}, RA = {target / 1e3:g} kOhm on ideal trim weights, charge loss"
+              f" {results[-1]['charge']['loss']:.3f}")
     for _ in range(len(results)):
         chosen, status = choose(results)
         if chosen["trim"]["simulated"]:
             return results, chosen, status
         index = results.index(chosen)
-        results[index] = level(spec, found, coefficients, chosen["ra_ohm"], simulate=True)
+        timed(f"size: RA = {chosen['ra_ohm'] / 1e3:g} kOhm leads, sized again on simulated trim weights")
+        results[index] = level(spec, found, coefficients, chosen["ra_ohm"], simulate=True, log=timed)
+        timed(f"size: RA = {chosen['ra_ohm'] / 1e3:g} kOhm on simulated trim weights, charge loss"
+              f" {results[index]['charge']['loss']:.3f}")
     raise StudyError("the choice did not settle on a level with simulated trim weights")

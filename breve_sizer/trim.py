@@ -142,10 +142,11 @@ def weights_deck(core, unit_w, parts, corner, gate, drain, models):
     return "\n".join(lines)
 
 
-def simulated_weights(core, unit_w, parts, conditions, kit=tables.PDK):
+def simulated_weights(core, unit_w, parts, conditions, kit=tables.PDK, log=None):
     """Each corner's segment weights in M20 widths, LSB first, from one operating point a corner.
 
-    conditions holds each corner's (gate voltage, drain voltage) of M20 at the trim point.
+    conditions holds each corner's (gate voltage, drain voltage) of M20 at the trim point. When
+    log is given, a line goes to it as each corner's run ends.
     """
     models = tables.models_file(kit)
     main = core["w"] * core["nf"] * core["units"]
@@ -158,6 +159,8 @@ def simulated_weights(core, unit_w, parts, conditions, kit=tables.PDK):
         currents = np.abs(data[0, 1:])
         if len(currents) != len(parts) + 1 or not np.all(currents > 0):
             raise TrimError(f"trim weights at {corner}: expected {len(parts) + 1} currents above zero")
+        if log:
+            log(f"size: trim segment weights at {corner}")
         return corner, [float(current / currents[0] * main) for current in currents[1:]]
 
     # One ngspice thread a run, as many runs at once as this process may use cores

@@ -1,7 +1,24 @@
 # Rectifier specification read by the sizing engine (breve-sizer size)
 kit: sky130A
 
-# The specification's targets
+# The specification's targets. The engine refuses a target outside its accepted range before
+# it reads any table. The ranges and their reasons:
+#   vdd         1.8 V only. The tables stop at 1.8 V, and the input path's fixed voltages are
+#               set for it.
+#   peak_large  above peak_small and under VDD/2. Equation (2) holds only under VDT = VDD/2 - VT,
+#               which the engine checks at every corner once the tables are read (287 mV at
+#               ss -40 C for the default RA).
+#   peak_small  above zero and under peak_large. Nothing in the engine limits it further.
+#   load        up to 1 / (2 pi x 2 MHz x 1.5 x the largest level), so 2.65 pF with 20 kOhm. The
+#               engine leaves out the pole of RB and the load, and at 2 MHz that pole moves each
+#               half's peak in the 100 kHz trim sine by 0.13%. RB reaches about 1.35 times its
+#               tt value at ss 125 C.
+#   bandwidth   above 100 kHz and up to 50 MHz. The charge loss is measured against the mean at
+#               the bench's 100 kHz, and the charge is integrated quasi-statically, which holds to
+#               about a tenth of the transit frequency of the shortest core that the study draws
+#               (590 MHz for L = 0.5 um at 0.5 uA/um and ss 125 C).
+#   supply_max  any value above zero, because the study only compares its own sum with it. A
+#               limit under the input pair's own current is refused once the tables are read.
 targets:
   vdd: 1.8 V
   peak_large: 100 mV
