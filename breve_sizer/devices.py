@@ -25,7 +25,7 @@ def current(found, device, corner, vgs, vds, vsb=0.0):
 
 
 def margin(found, device, corner, vgs, vds, vsb=0.0):
-    """VDS over VDSAT, in V; below zero the device has left saturation."""
+    """VDS over VDSAT, in V. Below zero the device has left saturation."""
     return np.asarray(vds, dtype=float) - lookup(found, device, corner, "vdsat", vgs, vds, vsb)
 
 
@@ -51,7 +51,7 @@ def bisect(function, low, high, iterations=40):
 
 
 def gate_for(found, device, corner, target, vds=None, vsb=0.0):
-    """Gate voltage at which the device carries target; the drain at vds, or tied to the gate when None.
+    """Gate voltage at which the device carries target. The drain at vds, or tied to the gate when None.
 
     A current beyond the table's gate range gives the range's end (a current too large gives the
     top gate voltage), so a caller that sizes compares the result with its own limit.

@@ -8,11 +8,11 @@ MIRROR_CURRENTS = (1e-6, 5e-6, 10e-6)
 
 
 class EngineError(Exception):
-    """A specification that the engine can't size; the message is one line."""
+    """A specification that the engine can't size. The message is one line."""
 
 
 def worst(values):
-    """(key, value) of the largest value; ties go to the first key."""
+    """(key, value) of the largest value. Ties go to the first key."""
     if not values:
         raise EngineError("no values to pick the worst of")
     key = max(values, key=lambda name: values[name])
@@ -20,7 +20,7 @@ def worst(values):
 
 
 def least(values):
-    """(key, value) of the smallest value; ties go to the first key."""
+    """(key, value) of the smallest value. Ties go to the first key."""
     if not values:
         raise EngineError("no values to pick the least of")
     key = min(values, key=lambda name: values[name])

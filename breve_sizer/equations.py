@@ -6,7 +6,7 @@ import numpy as np
 
 
 class EquationError(Exception):
-    """An operating point outside the equations' validity; the message is one line."""
+    """An operating point outside the equations' validity. The message is one line."""
 
 
 def resistance(k, vdt):

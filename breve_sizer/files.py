@@ -10,7 +10,7 @@ import yaml
 
 
 def write_text(text, path):
-    """Write text to path whole or not at all; return False when the file already holds it.
+    """Write text to path whole or not at all. Return False when the file already holds it.
 
     Keeping an unchanged file's date is what lets make follow content and not dates.
     """
@@ -38,7 +38,7 @@ def write_json(data, path):
 
 
 def read_yaml(path, error, what="YAML or JSON"):
-    """Data of a UTF-8 YAML file; every failure raises error with one line naming the file."""
+    """Data of a UTF-8 YAML file. Every failure raises error with one line naming the file."""
     path = Path(path)
     try:
         text = path.read_text(encoding="utf-8")

@@ -4,10 +4,10 @@ import math
 
 import numpy as np
 
-from breve_sizer import devices as dev
+from breve_sizer import devices
 
 # Saturation margin kept by the sizing, in V
-KEEP = 0.05
+SATURATION_MARGIN = 0.05
 
 # Feed kinds, as the specification names them
 CLASS_AB = "class_ab"
@@ -16,19 +16,19 @@ FEEDS = (CLASS_AB, CLASS_A)
 
 
 class FollowerError(Exception):
-    """An input path that can't be worked; the message is one line."""
+    """An input path that can't be worked. The message is one line."""
 
 
 def _ratio(found, device, corner, vgs, vds, reference, vsb=0.0):
     """Current at vds over the current at the reference drain voltage, same gate."""
-    return (dev.current(found, device, corner, vgs, vds, vsb)
-            / dev.current(found, device, corner, vgs, reference, vsb))
+    return (devices.current(found, device, corner, vgs, vds, vsb)
+            / devices.current(found, device, corner, vgs, reference, vsb))
 
 
 def _node(found, core, corner, current, catch):
     """Voltage of a core's diode node fed current: the diode's gate voltage, or the catch below it."""
     forward = np.maximum(current, 1e-12)
-    return np.maximum(catch, dev.gate_for(found, core, corner, forward))
+    return np.maximum(catch, devices.gate_for(found, core, corner, forward))
 
 
 # The OTA: a symmetrical OTA whose four mirrors are wide-swing cascodes
@@ -36,18 +36,18 @@ def _node(found, core, corner, current, catch):
 def cascode_level(found, path, corner, points=401):
     """Drain level of the PMOS mirror devices below VDD, in V.
 
-    MO10 is a diode on a bias unit that sets the cascodes' gate; each mirror device's drain then
+    MO10 is a diode on a bias unit that sets the cascodes' gate. Each mirror device's drain then
     sits a cascode's gate voltage away from that line.
     """
     parts, half = path["devices"], path["currents"]["tail"] / 2
-    gate = float(dev.gate_for(found, parts["MO10"], corner, path["currents"]["stack"]))
+    gate = float(devices.gate_for(found, parts["MO10"], corner, path["currents"]["stack"]))
     room = np.linspace(0.0, gate, points)
-    total = room + dev.gate_for(found, parts["MO6C"], corner, np.full(points, half), vds=0.6, vsb=room)
+    total = room + devices.gate_for(found, parts["MO6C"], corner, np.full(points, half), vds=0.6, vsb=room)
     return float(np.interp(gate, total, room))
 
 
 def _cached(path, key, compute):
-    """A per-corner figure of the path, worked once; a path's devices are not changed after it is built."""
+    """A per-corner figure of the path, worked once. A path's devices are not changed after it is built."""
     store = path.setdefault("cache", {})
     if key not in store:
         store[key] = compute()
@@ -68,17 +68,17 @@ def ota_operating_point(found, path, corner):
 def _ota_operating_point(found, path, corner):
     parts, half = path["devices"], path["currents"]["tail"] / 2
     room = cascode_level(found, path, corner)
-    load = float(dev.gate_for(found, parts["MO4"], corner, half, vds=room))
-    sink = float(dev.gate_for(found, parts["MO8"], corner, half))
+    load = float(devices.gate_for(found, parts["MO4"], corner, half, vds=room))
+    sink = float(devices.gate_for(found, parts["MO8"], corner, half))
 
     # The cascoded PMOS output's conductance is its device's divided by the cascode's intrinsic gain
-    gate_p = float(dev.gate_for(found, parts["MO6C"], corner, half, vds=0.5, vsb=room))
-    cascode_p = float(dev.lookup(found, parts["MO6C"], corner, "gm_gds", gate_p, 0.5, room))
-    out_p = float(dev.conductance(found, parts["MO6"], corner, load, room)) / half / cascode_p
-    pair = float(dev.gate_for(found, parts["MO1"], corner, half, vds=0.5))
-    gm_id = float(dev.lookup(found, parts["MO1"], corner, "gm_id", pair, 0.5))
-    across = max(load - room, dev.FLOOR)
-    diode_cascode = float(dev.gate_for(found, parts["MO4C"], corner, half, vds=across, vsb=room))
+    gate_p = float(devices.gate_for(found, parts["MO6C"], corner, half, vds=0.5, vsb=room))
+    cascode_p = float(devices.lookup(found, parts["MO6C"], corner, "gm_gds", gate_p, 0.5, room))
+    out_p = float(devices.conductance(found, parts["MO6"], corner, load, room)) / half / cascode_p
+    pair = float(devices.gate_for(found, parts["MO1"], corner, half, vds=0.5))
+    gm_id = float(devices.lookup(found, parts["MO1"], corner, "gm_id", pair, 0.5))
+    across = max(load - room, devices.FLOOR)
+    diode_cascode = float(devices.gate_for(found, parts["MO4C"], corner, half, vds=across, vsb=room))
     return {"room_p": room, "load": load, "sink": sink, "out_p": out_p, "gm_id": gm_id, "pair_gate": pair,
             "cascode_p": gate_p, "diode_cascode": diode_cascode, "diode_across": across}
 
@@ -86,7 +86,7 @@ def _ota_operating_point(found, path, corner):
 def ota_split(found, path, corner, x, y):
     """Input difference (VIN - VA) that balances the OTA's two output currents with X and Y where they are.
 
-    The current into Y is MO6's copy of MO5 (I2); the current out of X is MO9's copy of MO8, which
+    The current into Y is MO6's copy of MO5 (I2). The current out of X is MO9's copy of MO8, which
     MO7 feeds with a copy of MO4 (I1). A cascoded PMOS copy carries its diode's current exactly
     when its output sits where the diode side's cascode drain does, and changes by its output
     conductance away from there; MO9 is a plain copy, read from the tables at X. The pair must
@@ -98,8 +98,8 @@ def ota_split(found, path, corner, x, y):
     into_y = 1 + (diode_p - np.asarray(y, dtype=float)) * point["out_p"]
     feed7 = 1 + (diode_p - point["sink"]) * point["out_p"]
     sink = point["sink"]
-    out_x = feed7 * (dev.current(found, parts["MO9"], corner, sink, np.asarray(x, dtype=float))
-                     / dev.current(found, parts["MO8"], corner, sink, sink))
+    out_x = feed7 * (devices.current(found, parts["MO9"], corner, sink, np.asarray(x, dtype=float))
+                     / devices.current(found, parts["MO8"], corner, sink, sink))
     difference = tail * (into_y - out_x) / (into_y + out_x)
     return difference / (point["gm_id"] * tail / 2)
 
@@ -109,7 +109,7 @@ def ota_tail_node(found, path, corner, vin):
     pair = path["devices"]["MO1"]
     half = path["currents"]["tail"] / 2
     vin = np.asarray(vin, dtype=float)
-    return dev.bisect(lambda source: half - dev.current(found, pair, corner, vin - source, 0.5, source),
+    return devices.bisect(lambda source: half - devices.current(found, pair, corner, vin - source, 0.5, source),
                       np.zeros_like(vin), vin)
 
 
@@ -121,14 +121,14 @@ def ota_margins(found, path, corner, vin, va, x, y):
     drain = vdd - point["load"]
     room_p = point["room_p"]
     return {
-        "MO1": dev.margin(found, parts["MO1"], corner, vin - tail, drain - tail, tail),
-        "MO2": dev.margin(found, parts["MO2"], corner, va - tail, drain - tail, tail),
-        "MO3": dev.margin(found, parts["MO3"], corner, path["bias_gate"][corner], tail),
-        "MO6": dev.margin(found, parts["MO6"], corner, point["load"], np.full_like(vin, room_p)),
-        "MO4C": dev.margin(found, parts["MO4C"], corner, point["diode_cascode"],
+        "MO1": devices.margin(found, parts["MO1"], corner, vin - tail, drain - tail, tail),
+        "MO2": devices.margin(found, parts["MO2"], corner, va - tail, drain - tail, tail),
+        "MO3": devices.margin(found, parts["MO3"], corner, path["bias_gate"][corner], tail),
+        "MO6": devices.margin(found, parts["MO6"], corner, point["load"], np.full_like(vin, room_p)),
+        "MO4C": devices.margin(found, parts["MO4C"], corner, point["diode_cascode"],
                            np.full_like(vin, point["diode_across"]), room_p),
-        "MO6C": dev.margin(found, parts["MO6C"], corner, point["cascode_p"], vdd - room_p - y, room_p),
-        "MO9": dev.margin(found, parts["MO9"], corner, point["sink"], x),
+        "MO6C": devices.margin(found, parts["MO6C"], corner, point["cascode_p"], vdd - room_p - y, room_p),
+        "MO9": devices.margin(found, parts["MO9"], corner, point["sink"], x),
     }
 
 
@@ -137,10 +137,10 @@ def ota_margins(found, path, corner, vin, va, x, y):
 def control_biases(found, path, corner):
     """VBN and VBP of the class-AB control from its two replica stacks."""
     parts, stack, vdd = path["devices"], path["currents"]["stack"], path["vdd"]
-    lower = dev.gate_for(found, parts["MC3"], corner, stack)
-    upper = dev.gate_for(found, parts["MC4"], corner, stack, vsb=lower)
-    source = dev.gate_for(found, parts["MC5"], corner, stack)
-    drop = dev.gate_for(found, parts["MC6"], corner, stack, vsb=source)
+    lower = devices.gate_for(found, parts["MC3"], corner, stack)
+    upper = devices.gate_for(found, parts["MC4"], corner, stack, vsb=lower)
+    source = devices.gate_for(found, parts["MC5"], corner, stack)
+    drop = devices.gate_for(found, parts["MC6"], corner, stack, vsb=source)
     return float(lower + upper), float(vdd - source - drop)
 
 
@@ -152,14 +152,14 @@ def control_curve(found, path, corner, points=241):
 def _control_curve(found, path, corner, points):
     parts, control, vdd = path["devices"], path["currents"]["control"], path["vdd"]
     vbn, vbp = control_biases(found, path, corner)
-    x = np.linspace(dev.FLOOR, vdd - dev.FLOOR, points)
+    x = np.linspace(devices.FLOOR, vdd - devices.FLOOR, points)
 
     def excess(y):
         across = np.maximum(y - x, 0.0)
-        return (dev.current(found, parts["MC1"], corner, vbn - x, across, x)
-                + dev.current(found, parts["MC2"], corner, y - vbp, across, vdd - y) - control)
+        return (devices.current(found, parts["MC1"], corner, vbn - x, across, x)
+                + devices.current(found, parts["MC2"], corner, y - vbp, across, vdd - y) - control)
 
-    return x, dev.bisect(excess, x, np.full_like(x, vdd), iterations=40), vbn, vbp
+    return x, devices.bisect(excess, x, np.full_like(x, vdd), iterations=40), vbn, vbp
 
 
 def class_ab_output(found, path, corner, va, ir):
@@ -170,13 +170,13 @@ def class_ab_output(found, path, corner, va, ir):
 
     def shortfall(x):
         y = np.interp(x, grid_x, grid_y)
-        return (dev.current(found, parts["M2"], corner, x, va, 0.0)
-                - dev.current(found, parts["M3"], corner, vdd - y, vdd - va) + ir)
+        return (devices.current(found, parts["M2"], corner, x, va, 0.0)
+                - devices.current(found, parts["M3"], corner, vdd - y, vdd - va) + ir)
 
-    x = dev.bisect(shortfall, np.full(va.shape, dev.FLOOR), np.full(va.shape, vdd - dev.FLOOR), iterations=40)
+    x = devices.bisect(shortfall, np.full(va.shape, devices.FLOOR), np.full(va.shape, vdd - devices.FLOOR), iterations=40)
     y = np.interp(x, grid_x, grid_y)
-    sink = dev.current(found, parts["M2"], corner, x, va)
-    source = dev.current(found, parts["M3"], corner, vdd - y, vdd - va)
+    sink = devices.current(found, parts["M2"], corner, x, va)
+    source = devices.current(found, parts["M3"], corner, vdd - y, vdd - va)
     return {"x": x, "y": y, "sink": sink, "source": source, "vbn": vbn, "vbp": vbp,
             "residual": source - sink - ir}
 
@@ -203,10 +203,10 @@ def class_ab(found, path, corner, vin, ra, vref, core, catch, passes=3):
         bp = _node(found, core, corner, into_bp, catch)
 
     # Negative feed: M7 copies M2, and the PMOS mirror M8/M9 turns it into BN
-    mirror = dev.gate_for(found, parts["M8"], corner, np.maximum(out["sink"], 1e-12))
+    mirror = devices.gate_for(found, parts["M8"], corner, np.maximum(out["sink"], 1e-12))
     for _ in range(passes):
         copy = out["sink"] * _ratio(found, parts["M7"], corner, x, vdd - mirror, va)
-        mirror = dev.gate_for(found, parts["M8"], corner, np.maximum(copy, 1e-12))
+        mirror = devices.gate_for(found, parts["M8"], corner, np.maximum(copy, 1e-12))
     bn = _node(found, core, corner, copy, catch)
     for _ in range(passes):
         into_bn = copy * _ratio(found, parts["M9"], corner, mirror, vdd - bn, mirror)
@@ -215,15 +215,15 @@ def class_ab(found, path, corner, vin, ra, vref, core, catch, passes=3):
     margins = ota_margins(found, path, corner, vin, va, x, y)
     lines = np.ones_like(vin)
     margins.update({
-        "MBI4": dev.margin(found, parts["MBI4"], corner, path["bias_gate_p"][corner], (vdd - out["vbn"]) * lines),
-        "MBI5": dev.margin(found, parts["MBI5"], corner, path["bias_gate"][corner], out["vbp"] * lines),
-        "MC1": dev.margin(found, parts["MC1"], corner, out["vbn"] - x, y - x, x),
-        "MC2": dev.margin(found, parts["MC2"], corner, y - out["vbp"], y - x, vdd - y),
-        "M2": dev.margin(found, parts["M2"], corner, x, va),
-        "M3": dev.margin(found, parts["M3"], corner, gate_p, vdd - va),
-        "M6": dev.margin(found, parts["M6"], corner, gate_p, vdd - bp),
-        "M7": dev.margin(found, parts["M7"], corner, x, vdd - mirror),
-        "M9": dev.margin(found, parts["M9"], corner, mirror, vdd - bn),
+        "MBI4": devices.margin(found, parts["MBI4"], corner, path["bias_gate_p"][corner], (vdd - out["vbn"]) * lines),
+        "MBI5": devices.margin(found, parts["MBI5"], corner, path["bias_gate"][corner], out["vbp"] * lines),
+        "MC1": devices.margin(found, parts["MC1"], corner, out["vbn"] - x, y - x, x),
+        "MC2": devices.margin(found, parts["MC2"], corner, y - out["vbp"], y - x, vdd - y),
+        "M2": devices.margin(found, parts["M2"], corner, x, va),
+        "M3": devices.margin(found, parts["M3"], corner, gate_p, vdd - va),
+        "M6": devices.margin(found, parts["M6"], corner, gate_p, vdd - bp),
+        "M7": devices.margin(found, parts["M7"], corner, x, vdd - mirror),
+        "M9": devices.margin(found, parts["M9"], corner, mirror, vdd - bn),
     })
     return {"vin": vin, "va": va, "ir": ir, "x": x, "y": y, "bp": bp, "bn": bn, "positive": into_bp,
             "negative": into_bn, "sink": out["sink"], "source": out["source"], "residual": out["residual"],
@@ -237,21 +237,21 @@ def class_a(found, path, corner, vin, ra, vref, core, catch, passes=3):
     parts, vdd = path["devices"], path["vdd"]
     quiescent = path["quiescent"][corner]
     vin = np.atleast_1d(np.asarray(vin, dtype=float))
-    reference_p = dev.gate_for(found, parts["MQR"], corner, quiescent)
-    reference_n = dev.gate_for(found, parts["MQS"], corner, quiescent)
+    reference_p = devices.gate_for(found, parts["MQR"], corner, quiescent)
+    reference_n = devices.gate_for(found, parts["MQS"], corner, quiescent)
     hold = catch
     va = vin.copy()
     for _ in range(passes):
         ir = (va - vref) / ra
         supplied = quiescent * _ratio(found, parts["MQ0"], corner, reference_p, vdd - va, reference_p)
         sunk = supplied - ir
-        x = dev.gate_for(found, parts["M2"], corner, np.maximum(sunk, 1e-12), vds=hold)
+        x = devices.gate_for(found, parts["M2"], corner, np.maximum(sunk, 1e-12), vds=hold)
         split = ota_split(found, path, corner, x, x)
         va = vin - split
     ir = (va - vref) / ra
     supplied = quiescent * _ratio(found, parts["MQ0"], corner, reference_p, vdd - va, reference_p)
     sunk = supplied - ir
-    x = dev.gate_for(found, parts["M2"], corner, np.maximum(sunk, 1e-12), vds=hold)
+    x = devices.gate_for(found, parts["M2"], corner, np.maximum(sunk, 1e-12), vds=hold)
 
     # Positive feed: MQ1 sources IQ into BP and M6 sinks its copy of M2
     bp = np.full_like(vin, catch)
@@ -262,27 +262,27 @@ def class_a(found, path, corner, vin, ra, vref, core, catch, passes=3):
 
     # Negative feed: M7's copy through M8/M9 into BN, and MQ2 sinks IQ from it
     copy = sunk * _ratio(found, parts["M7"], corner, x, vdd - 0.9, hold)
-    mirror = dev.gate_for(found, parts["M8"], corner, np.maximum(copy, 1e-12))
+    mirror = devices.gate_for(found, parts["M8"], corner, np.maximum(copy, 1e-12))
     for _ in range(passes):
         copy = sunk * _ratio(found, parts["M7"], corner, x, vdd - mirror, hold)
-        mirror = dev.gate_for(found, parts["M8"], corner, np.maximum(copy, 1e-12))
+        mirror = devices.gate_for(found, parts["M8"], corner, np.maximum(copy, 1e-12))
     bn = np.full_like(vin, catch)
     for _ in range(passes):
         into_bn = (copy * _ratio(found, parts["M9"], corner, mirror, vdd - bn, mirror)
                    - quiescent * _ratio(found, parts["MQ2"], corner, reference_n, bn, reference_n))
         bn = _node(found, core, corner, into_bn, catch)
 
-    cascode = dev.gate_for(found, parts["MQC"], corner, np.maximum(sunk, 1e-12), vds=va - hold, vsb=hold)
+    cascode = devices.gate_for(found, parts["MQC"], corner, np.maximum(sunk, 1e-12), vds=va - hold, vsb=hold)
     margins = ota_margins(found, path, corner, vin, va, x, x)
     margins.update({
-        "MQ0": dev.margin(found, parts["MQ0"], corner, reference_p, vdd - va),
-        "MQC": dev.margin(found, parts["MQC"], corner, cascode, va - hold, hold),
-        "M2": dev.margin(found, parts["M2"], corner, x, np.full_like(vin, hold)),
-        "MQ1": dev.margin(found, parts["MQ1"], corner, reference_p, vdd - bp),
-        "M6": dev.margin(found, parts["M6"], corner, x, bp),
-        "M7": dev.margin(found, parts["M7"], corner, x, vdd - mirror),
-        "M9": dev.margin(found, parts["M9"], corner, mirror, vdd - bn),
-        "MQ2": dev.margin(found, parts["MQ2"], corner, reference_n, bn),
+        "MQ0": devices.margin(found, parts["MQ0"], corner, reference_p, vdd - va),
+        "MQC": devices.margin(found, parts["MQC"], corner, cascode, va - hold, hold),
+        "M2": devices.margin(found, parts["M2"], corner, x, np.full_like(vin, hold)),
+        "MQ1": devices.margin(found, parts["MQ1"], corner, reference_p, vdd - bp),
+        "M6": devices.margin(found, parts["M6"], corner, x, bp),
+        "M7": devices.margin(found, parts["M7"], corner, x, vdd - mirror),
+        "M9": devices.margin(found, parts["M9"], corner, mirror, vdd - bn),
+        "MQ2": devices.margin(found, parts["MQ2"], corner, reference_n, bn),
     })
     return {"vin": vin, "va": va, "ir": ir, "x": x, "y": x, "bp": bp, "bn": bn, "positive": into_bp,
             "negative": into_bn, "sink": sunk, "source": supplied, "residual": np.zeros_like(vin),
@@ -302,10 +302,10 @@ def feed_errors(found, path, corner, ra, vref, core, catch, small, large):
     """Each feed's DC error at VREF +/- small, in A, against its own gain at VREF +/- large.
 
     The reference is the current that RA carries, so the OTA's offset and RA's own curvature
-    (which RB undoes) are left out; the OTA's offset is budgeted on its own. The trim removes an
+    (which RB undoes) are left out. The OTA's offset is budgeted on its own. The trim removes an
     error that scales with the signal, so a feed's error is what is left at the small input once
     the gain that the feed shows at the large input is taken out. The feed of the other half
-    counts what it drives forward into its core; a reverse current goes to the catch and costs
+    counts what it drives forward into its core. A reverse current goes to the catch and costs
     nothing.
     """
     points = np.array([vref + small, vref - small, vref + large, vref - large])
@@ -322,7 +322,7 @@ def feed_errors(found, path, corner, ra, vref, core, catch, small, large):
 
 
 def worst_error(errors):
-    """(feed, side, error) of the largest error magnitude; ties go to the first listed."""
+    """(feed, side, error) of the largest error magnitude. Ties go to the first listed."""
     picked = None
     for feed in ("positive", "negative"):
         for side in ("on", "off"):
@@ -447,9 +447,9 @@ def _crossing(gain):
 
 def _mirror_pole(found, parts, corner, diode, copy, gate, drain):
     """A mirror node's pole in rad/s: its diode's gm over both gates."""
-    gm = float(dev.transconductance(found, parts[diode], corner, gate, drain))
-    load = (float(dev.gate_capacitance(found, parts[diode], corner, gate, drain))
-            + float(dev.gate_capacitance(found, parts[copy], corner, gate, drain)))
+    gm = float(devices.transconductance(found, parts[diode], corner, gate, drain))
+    load = (float(devices.gate_capacitance(found, parts[diode], corner, gate, drain))
+            + float(devices.gate_capacitance(found, parts[copy], corner, gate, drain)))
     return gm / load
 
 
@@ -474,8 +474,8 @@ def phase_margin(found, path, corner, vin, ra, vref, core, catch, node_a, miller
     # The OTA's two paths; the slow one also crosses the tail node
     s = 2j * math.pi * FREQUENCIES
     fast = _mirror_pole(found, parts, corner, "MO5", "MO6", load, room)
-    tail = 2 * gm_ota / (2 * float(dev.drain_capacitance(found, parts["MO1"], corner, 0.5))
-                         + float(dev.drain_capacitance(found, parts["MO3"], corner, 0.3)))
+    tail = 2 * gm_ota / (2 * float(devices.drain_capacitance(found, parts["MO1"], corner, 0.5))
+                         + float(devices.drain_capacitance(found, parts["MO3"], corner, 0.3)))
     slow = (tail, _mirror_pole(found, parts, corner, "MO4", "MO7", load, room),
             _mirror_pole(found, parts, corner, "MO8", "MO9", sink, sink))
     into_y = 0.5 * gm_ota / (1 + s / fast)
@@ -485,23 +485,23 @@ def phase_margin(found, path, corner, vin, ra, vref, core, catch, node_a, miller
     for index in range(len(worked["vin"])):
         va, x, y = (float(worked[key][index]) for key in ("va", "x", "y"))
         gate_p = vdd - y
-        gm_sink = float(dev.transconductance(found, parts["M2"], corner, x, va))
-        gm_source = float(dev.transconductance(found, parts["M3"], corner, gate_p, vdd - va))
-        node_g = float(1 / ra + dev.conductance(found, parts["M2"], corner, x, va)
-                       + dev.conductance(found, parts["M3"], corner, gate_p, vdd - va))
-        node_c = float(node_a + dev.drain_capacitance(found, parts["M2"], corner, va)
-                       + dev.drain_capacitance(found, parts["M3"], corner, vdd - va)
-                       + dev.gate_capacitance(found, parts["MO2"], corner, point["pair_gate"], 0.5))
-        x_c = float(dev.gate_capacitance(found, parts["M2"], corner, x, va)
-                    + dev.gate_capacitance(found, parts["M7"], corner, x, 0.8)
-                    + dev.drain_capacitance(found, parts["MO9"], corner, x))
-        y_c = float(dev.gate_capacitance(found, parts["M3"], corner, gate_p, vdd - va)
-                    + dev.gate_capacitance(found, parts["M6"], corner, gate_p, 0.8))
-        x_g = float(dev.conductance(found, parts["MO9"], corner, sink, x))
+        gm_sink = float(devices.transconductance(found, parts["M2"], corner, x, va))
+        gm_source = float(devices.transconductance(found, parts["M3"], corner, gate_p, vdd - va))
+        node_g = float(1 / ra + devices.conductance(found, parts["M2"], corner, x, va)
+                       + devices.conductance(found, parts["M3"], corner, gate_p, vdd - va))
+        node_c = float(node_a + devices.drain_capacitance(found, parts["M2"], corner, va)
+                       + devices.drain_capacitance(found, parts["M3"], corner, vdd - va)
+                       + devices.gate_capacitance(found, parts["MO2"], corner, point["pair_gate"], 0.5))
+        x_c = float(devices.gate_capacitance(found, parts["M2"], corner, x, va)
+                    + devices.gate_capacitance(found, parts["M7"], corner, x, 0.8)
+                    + devices.drain_capacitance(found, parts["MO9"], corner, x))
+        y_c = float(devices.gate_capacitance(found, parts["M3"], corner, gate_p, vdd - va)
+                    + devices.gate_capacitance(found, parts["M6"], corner, gate_p, 0.8))
+        x_g = float(devices.conductance(found, parts["MO9"], corner, sink, x))
         y_g = point["out_p"] * half
-        across = max(y - x, dev.FLOOR)
-        gm_n = float(dev.transconductance(found, parts["MC1"], corner, vbn - x, across, x))
-        gm_p = float(dev.transconductance(found, parts["MC2"], corner, y - vbp, across, vdd - y))
+        across = max(y - x, devices.FLOOR)
+        gm_n = float(devices.transconductance(found, parts["MC1"], corner, vbn - x, across, x))
+        gm_p = float(devices.transconductance(found, parts["MC2"], corner, y - vbp, across, vdd - y))
 
         # Nodal matrix of X, Y and A; the pair carries gm_p Y - gm_n X from Y to X
         matrix = np.zeros((len(s), 3, 3), dtype=complex)

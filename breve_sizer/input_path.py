@@ -6,7 +6,7 @@ import time
 
 import numpy as np
 
-from breve_sizer import devices as dev, follower, sizes as sizes_module, tables
+from breve_sizer import devices, follower, sizes as sizes_module, tables
 
 TYPICAL = "tt"
 HEADROOM_CORNER = "ss_cold"
@@ -14,7 +14,7 @@ SMALL_CORNER = "ss_hot"
 CATCH_CORNER = "ff_hot"
 
 # Saturation margin kept by the sizing, in V
-KEEP = follower.KEEP
+SATURATION_MARGIN = follower.SATURATION_MARGIN
 
 # Bias: IBIAS into MBI1's fingers sets the unit current of every copy
 BIAS_UNIT = {"w": 2.0, "l": 4.0}
@@ -35,7 +35,7 @@ QUIESCENT = (50e-9, 100e-9)
 
 # The control pair's PMOS is wide and short, so that its gate line VBP (Y at rest less its
 # source-gate voltage) stays above VSS at ss -40 C, where M3 idles with Y only 0.84 V
-CONTROL_P = (2.0, 0.5, 2)
+CONTROL_PMOS = (2.0, 0.5, 2)
 
 # OTA candidates: the lvt pair's finger W, L and count
 PAIR_FINGERS = ((4.0, 1.0, 2), (4.0, 2.0, 4), (8.0, 2.0, 4))
@@ -71,7 +71,7 @@ WIRING_A = 5e-15
 
 
 class InputPathError(Exception):
-    """An input path that can't be sized; the message is one line."""
+    """An input path that can't be sized. The message is one line."""
 
 
 def _device(model, w, l, nf, units=1):
@@ -85,7 +85,7 @@ def _scaled(device, nf):
 # Bias
 
 def bias(found, ibias):
-    """Bias devices and each corner's NMOS and PMOS line voltages; the unit current is ibias / MBI1's fingers."""
+    """Bias devices and each corner's NMOS and PMOS line voltages. The unit current is ibias / MBI1's fingers."""
     unit = ibias / BIAS_FINGERS
     parts = {
         "MBI1": _device("nfet_01v8", BIAS_UNIT["w"], BIAS_UNIT["l"], BIAS_FINGERS),
@@ -94,8 +94,8 @@ def bias(found, ibias):
     }
     gates = {"n": {}, "p": {}}
     for corner in tables.CORNERS:
-        gates["n"][corner] = float(dev.gate_for(found, parts["MBI1"], corner, ibias))
-        gates["p"][corner] = float(dev.gate_for(found, parts["MBI3"], corner, 4 * unit))
+        gates["n"][corner] = float(devices.gate_for(found, parts["MBI1"], corner, ibias))
+        gates["p"][corner] = float(devices.gate_for(found, parts["MBI3"], corner, 4 * unit))
     return {"unit": unit, "devices": parts, "gates": gates}
 
 
@@ -109,7 +109,7 @@ def _follower_gate(found, follower_device, corner, reverse, vdd, nodes=NODES):
     reverse = np.atleast_1d(np.asarray(reverse, dtype=float))[:, None]
     node = nodes[None, :]
     shape = np.broadcast(reverse, node).shape
-    step = dev.bisect(lambda vgs: dev.current(found, follower_device, corner, vgs, vdd - node, node) - reverse,
+    step = devices.bisect(lambda vgs: devices.current(found, follower_device, corner, vgs, vdd - node, node) - reverse,
                       np.zeros(shape), np.full(shape, vdd), iterations=40)
     return node + step
 
@@ -117,8 +117,8 @@ def _follower_gate(found, follower_device, corner, reverse, vdd, nodes=NODES):
 def catch_state(found, catch, corner, reverse, vdd, pgate):
     """Node voltage and MK1's gate while the catch sources each reverse current into the node."""
     gate = _follower_gate(found, catch["MK1"], corner, reverse, vdd)
-    excess = (dev.current(found, catch["MKA"], corner, NODES[None, :], gate)
-              - dev.current(found, catch["MKL"], corner, pgate, vdd - gate))
+    excess = (devices.current(found, catch["MKA"], corner, NODES[None, :], gate)
+              - devices.current(found, catch["MKL"], corner, pgate, vdd - gate))
     nodes, gates = [], []
     for row, gate_row in zip(excess, gate):
         index = int(np.argmax(row > 0))
@@ -141,7 +141,7 @@ def size_catch(found, core, turn_on, below, vdd, pgates, reverse, limit):
     Returns the devices, the level per corner, and the move from 1 nA to the largest reverse
     current at the catch corner.
     """
-    target = float(dev.gate_for(found, core, TYPICAL, turn_on)) - below
+    target = float(devices.gate_for(found, core, TYPICAL, turn_on)) - below
     load = dict(CATCH_LOAD, units=1)
     best = None
     for length in CATCH_SENSE_LENGTHS:
@@ -150,8 +150,8 @@ def size_catch(found, core, turn_on, below, vdd, pgates, reverse, limit):
 
             # The sense width that balances the load with the node at the target, MK1 nearly off
             gate = float(_follower_gate(found, follower_device, TYPICAL, 1e-9, vdd, np.array([target]))[0, 0])
-            needed = float(dev.current(found, load, TYPICAL, pgates[TYPICAL], vdd - gate)
-                           / dev.lookup(found, {"model": "nfet_01v8_lvt", "w": 4.0, "l": length}, TYPICAL, "id_w",
+            needed = float(devices.current(found, load, TYPICAL, pgates[TYPICAL], vdd - gate)
+                           / devices.lookup(found, {"model": "nfet_01v8_lvt", "w": 4.0, "l": length}, TYPICAL, "id_w",
                                         target, gate))
             fingers = max(1, math.ceil(needed / 8.0))
             finger = round(needed / fingers, 2)
@@ -170,7 +170,7 @@ def size_catch(found, core, turn_on, below, vdd, pgates, reverse, limit):
     _, _, move, catch = best
     levels = {corner: catch_level(found, catch, corner, vdd, pgates[corner]) for corner in tables.CORNERS}
     return {"devices": catch, "levels": levels, "move": move, "target": target, "reverse": reverse,
-            "load_current": float(dev.current(found, load, CATCH_CORNER, pgates[CATCH_CORNER], 1.0))}
+            "load_current": float(devices.current(found, load, CATCH_CORNER, pgates[CATCH_CORNER], 1.0))}
 
 
 # OTA and drive devices
@@ -202,7 +202,7 @@ def _fingers_for(found, finger, model, currents, limit, vds, pmos):
     """Least finger count whose gate voltage at each corner's current stays within limit."""
     for count in FINGER_COUNTS:
         device = _device(model, finger["w"], finger["l"], count)
-        if all(float(dev.gate_for(found, device, corner, current, vds=vds)) <= limit
+        if all(float(devices.gate_for(found, device, corner, current, vds=vds)) <= limit
                for corner, current in currents.items()):
             return device
     raise InputPathError(f"{model}: no finger count up to {FINGER_COUNTS[-1]} carries"
@@ -220,7 +220,7 @@ def class_ab_devices(found, base, peaks, vdd, vref, large, quiescent, stack, len
     # current in each device holds the idle drive device nearer its quiescent current, and that
     # current reaches the other half's core (tried with MC2 of 1/1 um: worst feed error 49.5 nA against 35 nA)
     control_n = _device("nfet_01v8", 1.0, 1.0, 2)
-    control_p = _device("pfet_01v8_lvt", *CONTROL_P)
+    control_p = _device("pfet_01v8_lvt", *CONTROL_PMOS)
 
     # Each replica finger carries the stack current at the density of its device's finger at
     # the quiescent point, so the quiescent current sets how many fingers the M2 and M3 replicas have
@@ -291,25 +291,26 @@ ROOM_CHOICES = (0.5, 1.0, 2.0, 3.0, 3.5, 4.0, 4.5, 5.0, 6.0, 8.0, 12.0, 16.0)
 def _room_margin(found, parts, path, corner, half):
     """Least saturation margin of a mirror device (MO6) under its cascode and of the diode side's cascode (MO4C)."""
     room = follower.cascode_level(found, path, corner)
-    drain = max(room, dev.FLOOR)
-    gate = float(dev.gate_for(found, parts["MO6"], corner, half, vds=drain))
-    below = room - float(dev.lookup(found, parts["MO6"], corner, "vdsat", gate, drain))
+    drain = max(room, devices.FLOOR)
+    gate = float(devices.gate_for(found, parts["MO6"], corner, half, vds=drain))
+    below = room - float(devices.lookup(found, parts["MO6"], corner, "vdsat", gate, drain))
 
     # MO4's gate is on MO4C's drain, so MO4C has MO4's source-gate voltage less the room
-    across = max(gate - room, dev.FLOOR)
-    cascode = float(dev.gate_for(found, parts["MO4C"], corner, half, vds=across, vsb=room))
-    above = across - float(dev.lookup(found, parts["MO4C"], corner, "vdsat", cascode, across, room))
+    across = max(gate - room, devices.FLOOR)
+    cascode = float(devices.gate_for(found, parts["MO4C"], corner, half, vds=across, vsb=room))
+    above = across - float(devices.lookup(found, parts["MO4C"], corner, "vdsat", cascode, across, room))
     return min(below, above)
 
 
 def _room_length(found, pair, load, sink_mirror, tail_fingers, unit, vdd):
-    """(MO10's length, least room margin): the shortest that keeps every corner's margin over half of KEEP, else the best."""
+    """(MO10's length, least room margin) of the shortest MO10 that keeps every corner's margin over half of
+    SATURATION_MARGIN, or of the best when none does."""
     best = None
     for length in ROOM_CHOICES:
         parts = _ota(pair, load, sink_mirror, tail_fingers, length)
         path = {"devices": parts, "currents": {"tail": tail_fingers * unit, "stack": unit}, "vdd": vdd}
         least = min(_room_margin(found, parts, path, corner, tail_fingers * unit / 2) for corner in tables.CORNERS)
-        if least >= KEEP / 2:
+        if least >= SATURATION_MARGIN / 2:
             return length, least
         if best is None or least > best[1]:
             best = (length, least)
@@ -348,7 +349,7 @@ def closes(figures, limit):
 def choose_feed(candidates, limit):
     """(name, status) of the feed to draw: one that closes with the most margin, else the nearest.
 
-    candidates maps each feed's name to its figures; a tie goes to the name first in follower.FEEDS,
+    candidates maps each feed's name to its figures. A tie goes to the name first in follower.FEEDS,
     so the order of the candidates does not matter.
     """
     if not candidates:
@@ -387,10 +388,10 @@ def published_range(found, vdd, vref):
     pmos = _device("pfet_01v8", PUBLISHED["w"], PUBLISHED["l"], 1)
     ranges = {}
     for corner in tables.CORNERS:
-        gate_n = float(dev.gate_for(found, nmos, corner, PUBLISHED["current"]))
-        gate_p = float(dev.gate_for(found, pmos, corner, PUBLISHED["current"]))
-        vt_n = float(dev.lookup(found, nmos, corner, "vt", gate_n, gate_n))
-        vt_p = float(dev.lookup(found, pmos, corner, "vt", gate_p, gate_p))
+        gate_n = float(devices.gate_for(found, nmos, corner, PUBLISHED["current"]))
+        gate_p = float(devices.gate_for(found, pmos, corner, PUBLISHED["current"]))
+        vt_n = float(devices.lookup(found, nmos, corner, "vt", gate_n, gate_n))
+        vt_p = float(devices.lookup(found, pmos, corner, "vt", gate_p, gate_p))
         stack = vt_n + (gate_n - vt_n) + vt_p + (gate_p - vt_p)
         lowest, highest = stack, vdd - stack
         ranges[corner] = {"lowest": lowest, "highest": highest, "below": vref - lowest, "above": highest - vref,
@@ -487,7 +488,7 @@ def _phase(found, path, level, context, miller):
 def size_compensation(found, path, level, context, limit, log=print):
     """The least Miller capacitor (A to X and A to Y) whose loop keeps limit degrees at every corner and point.
 
-    Returns (capacitance, each corner's loop figures); the largest choice when none holds.
+    Returns (capacitance, each corner's loop figures). The largest choice when none holds.
     """
     for miller in MILLER_CHOICES:
         loops = _phase(found, path, level, context, miller)
@@ -507,11 +508,11 @@ def compensation_devices(miller):
 
 
 def _drive_area(path):
-    return sum(dev.width(path["devices"][name]) * path["devices"][name]["l"] for name in ("M2", "M3"))
+    return sum(devices.width(path["devices"][name]) * path["devices"][name]["l"] for name in ("M2", "M3"))
 
 
 def size_class_ab(found, base, level, context, limit, vdd, log=print):
-    """Every drive length and quiescent current worked; the least drive area among those within 0.8 of the
+    """Every drive length and quiescent current worked. The least drive area among those within 0.8 of the
     limit, else among those within it, else the least worst error."""
     options = []
     for length in DRIVE_LENGTHS:
@@ -533,8 +534,8 @@ def size_class_ab(found, base, level, context, limit, vdd, log=print):
 
 def _clip_current(found, clip, corner, current, level):
     """Control current at which a half clips fully: the clip copy, its drain at the catch level, sinks current."""
-    gate = dev.gate_for(found, clip, corner, current)
-    ratio = dev.current(found, clip, corner, gate, level) / dev.current(found, clip, corner, gate, gate)
+    gate = devices.gate_for(found, clip, corner, current)
+    ratio = devices.current(found, clip, corner, gate, level) / devices.current(found, clip, corner, gate, gate)
     return float(current / ratio)
 
 
@@ -548,8 +549,8 @@ def size_clip(found, catch_levels, full_clip, overdrive):
         fits = True
         for corner, current in full_clip.items():
             level = catch_levels[corner]
-            gate = float(dev.gate_for(found, device, corner, overdrive * current, vds=level))
-            if level - float(dev.lookup(found, device, corner, "vdsat", gate, level)) < KEEP / 2:
+            gate = float(devices.gate_for(found, device, corner, overdrive * current, vds=level))
+            if level - float(devices.lookup(found, device, corner, "vdsat", gate, level)) < SATURATION_MARGIN / 2:
                 fits = False
                 break
         if fits:
@@ -559,9 +560,9 @@ def size_clip(found, catch_levels, full_clip, overdrive):
 
 def _catch_leak(found, catch, corner, node, vdd, pgate):
     """MK1's current into a node held above the catch level, where MKA pulls MK1's gate low."""
-    gate = dev.bisect(lambda gate: dev.current(found, catch["MKA"], corner, node, gate)
-                      - dev.current(found, catch["MKL"], corner, pgate, vdd - gate), np.array([0.0]), np.array([vdd]))
-    return float(dev.current(found, catch["MK1"], corner, float(gate[0]) - node, vdd - node, node)), float(gate[0])
+    gate = devices.bisect(lambda gate: devices.current(found, catch["MKA"], corner, node, gate)
+                      - devices.current(found, catch["MKL"], corner, pgate, vdd - gate), np.array([0.0]), np.array([vdd]))
+    return float(devices.current(found, catch["MK1"], corner, float(gate[0]) - node, vdd - node, node)), float(gate[0])
 
 
 def node_ranges(found, level, worked, corner, vdd, vref, large, clip, clip_current):
@@ -570,23 +571,23 @@ def node_ranges(found, level, worked, corner, vdd, vref, large, clip, clip_curre
     output = {"model": level["output"]["model"], "w": level["output"]["w"], "l": level["output"]["l"],
               "nf": level["output"]["fingers"] // 2, "units": 2}
     vsg = level["output"]["vsg"][corner]
-    clip_gate = float(dev.gate_for(found, clip, corner, clip_current))
+    clip_gate = float(devices.gate_for(found, clip, corner, clip_current))
     ranges = {}
     for name, values in (("BP", worked["bp"]), ("BN", worked["bn"])):
         low, high = float(np.min(values)), float(np.max(values))
-        floor = float(dev.lookup(found, clip, corner, "vdsat", clip_gate, low))
+        floor = float(devices.lookup(found, clip, corner, "vdsat", clip_gate, low))
         feed = "M6" if name == "BP" else "M9"
         ranges[name] = {"low": low, "high": high, "floor": floor,
                         "ceiling": high + float(np.min(worked["margins"][feed])), "limit_low": "clip copy",
                         "limit_high": feed}
     s_node = vdd - vsg
     gate = float(np.max(worked["bp"]))
-    ranges["S"] = {"low": s_node, "high": vdd - float(dev.gate_for(found, output, corner, 1e-9)),
-                   "floor": float(dev.lookup(found, core, corner, "vdsat", gate, s_node)),
+    ranges["S"] = {"low": s_node, "high": vdd - float(devices.gate_for(found, output, corner, 1e-9)),
+                   "floor": float(devices.lookup(found, core, corner, "vdsat", gate, s_node)),
                    "ceiling": vdd, "limit_low": "M20", "limit_high": "VDD"}
     out_high = vref + large
     ranges["OUT"] = {"low": vref, "high": out_high, "floor": 0.0,
-                     "ceiling": vdd - float(dev.lookup(found, output, corner, "vdsat", vsg, vdd - out_high)),
+                     "ceiling": vdd - float(devices.lookup(found, output, corner, "vdsat", vsg, vdd - out_high)),
                      "limit_low": "VSS", "limit_high": "M24"}
     for entry in ranges.values():
         entry["margin"] = min(entry["low"] - entry["floor"], entry["ceiling"] - entry["high"])
@@ -598,7 +599,7 @@ def _static_supply(found, path, network, catch, corner, worked_zero, vdd):
     unit = network["unit"]
     currents = path["currents"]
     pgate = network["gates"]["p"][corner]
-    load = float(dev.current(found, catch["MKL"], corner, pgate, 1.0))
+    load = float(devices.current(found, catch["MKL"], corner, pgate, 1.0))
     branches = {
         "IBIAS and MBI3": unit * BIAS_FINGERS + 4 * unit,
         "bias units (MBI4 to MBI6)": 3 * unit,
@@ -710,7 +711,7 @@ def size(spec, found, level, log=print):
     mean = 2 / np.pi * small / ra
     catch_share = 2 * leak / mean
     if chosen == follower.CLASS_A:
-        catch_share += float(dev.current(found, core, corner, catch["levels"][corner], catch["levels"][corner])) / mean
+        catch_share += float(devices.current(found, core, corner, catch["levels"][corner], catch["levels"][corner])) / mean
     output_share = level["offset"]["sigma"] / (2 / np.pi * small)
     # The signed shares can cancel; the budget counts their magnitudes
     systematic = abs(feeds_share) + abs(tracking_share) + abs(catch_share)
@@ -752,5 +753,5 @@ def node_a(found, level, corner):
     resistor = level["resistor"]
     unit = {"model": resistor["model"], "w": resistor["w"], "l": resistor["l"], "nf": resistor["nf"], "units": 1}
     half = 0.9
-    return float(dev.lookup(found, unit, corner, "cdiode_w", half, half) * dev.width(unit)
-                 + dev.gate_capacitance(found, unit, corner, half, half)) + JUNCTION_A + WIRING_A
+    return float(devices.lookup(found, unit, corner, "cdiode_w", half, half) * devices.width(unit)
+                 + devices.gate_capacitance(found, unit, corner, half, half)) + JUNCTION_A + WIRING_A

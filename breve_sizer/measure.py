@@ -9,11 +9,11 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class MeasureError(Exception):
-    """Bench output or predictions that can't give a figure; the message is one line."""
+    """Bench output or predictions that can't give a figure. The message is one line."""
 
 
 def read_figures(text, names):
-    """{name: value} of each wanted 'name = number' line; each must appear once, as a finite number."""
+    """{name: value} of each wanted 'name = number' line. Each must appear once, as a finite number."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)

@@ -15,7 +15,7 @@ SIGNOFF_COMMAND = "signoff run signoff/rectifier.toml, prediction bench on the e
 
 
 class ReportError(Exception):
-    """An input of the report that is missing or can't be read; the message is one line."""
+    """An input of the report that is missing or can't be read. The message is one line."""
 
 
 def _direct(path):

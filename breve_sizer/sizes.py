@@ -54,7 +54,7 @@ PAIRS = (("MA1", "MA2"), ("MB1", "MB2"), ("MR1", "MR2"))
 
 
 class SizesError(Exception):
-    """A sizes file that can't be used; the message is one line naming the key."""
+    """A sizes file that can't be used. The message is one line naming the key."""
 
 
 def _number(value, key):

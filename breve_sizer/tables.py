@@ -47,7 +47,7 @@ LOGARITHMIC = ("id_w", "cgg_w", "cdd_w", "cdiode_w", "gm_gds")
 
 
 class TableError(Exception):
-    """A table that can't be built, read or looked up; the message is one line."""
+    """A table that can't be built, read or looked up. The message is one line."""
 
 
 def _steps(start, stop, step):
@@ -321,7 +321,7 @@ class Table:
         return self._interpolators[name]
 
     def lookup(self, name, l, w, vgs, vds, vsb=0.0):
-        """One quantity at one point, interpolated; a point outside the grid is refused."""
+        """One quantity at one point, interpolated. A point outside the grid is refused."""
         if name not in QUANTITIES:
             raise TableError(f"no quantity {name!r} in the tables (known: {', '.join(QUANTITIES)})")
         point = {"l": l, "w": w, "vsb": vsb, "vds": vds, "vgs": vgs}
@@ -337,7 +337,7 @@ class Table:
         return math.exp(result) if name in LOGARITHMIC else result
 
     def lookup_array(self, name, l, w, vgs, vds, vsb=0.0):
-        """lookup over arrays that broadcast together; any point outside the grid is refused."""
+        """lookup over arrays that broadcast together. Any point outside the grid is refused."""
         if name not in QUANTITIES:
             raise TableError(f"no quantity {name!r} in the tables (known: {', '.join(QUANTITIES)})")
         arrays = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (l, w, vsb, vds, vgs)))
@@ -418,7 +418,7 @@ def load_tables(folder, devices=DEVICES, corners=CORNERS):
 
 def build(folder, devices=DEVICES, corners=CORNERS, grid=GRID, jobs=None, kit=PDK, log=print,
           generator="breve_sizer.tables.build", compressed=True):
-    """Extract every table, one ngspice thread a run and jobs runs at once; return the wall time."""
+    """Extract every table, one ngspice thread a run and jobs runs at once. Return the wall time."""
     jobs = jobs or len(os.sched_getaffinity(0))
     work = [(device, corner) for device in devices for corner in corners]
     start = time.monotonic()

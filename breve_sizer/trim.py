@@ -10,7 +10,7 @@ from breve_sizer import ngspice, sizes, tables
 
 
 class TrimError(Exception):
-    """A trim that can't be drawn or can't cover its range; the message is one line."""
+    """A trim that can't be drawn or can't cover its range. The message is one line."""
 
 
 def segments(series, bits):
@@ -40,7 +40,7 @@ def rooms(main, unit, code, gains, codes, weights=None, design="tt"):
 
     gains holds each corner's untrimmed gain relative to the design point, from everything but
     the segments. The room below is how far a half's gain may sit above the target and still be
-    trimmed down to it at code 0; the room above is the same for a low gain at the top code.
+    trimmed down to it at code 0. The room above is the same for a low gain at the top code.
     weights, when given, holds each corner's segment weights in M20 widths, LSB first, in place
     of unit x 2^k, and the design point's code sets the target.
     """
@@ -61,14 +61,14 @@ def needs(sigma, gains):
 
 
 def shortfall(below, above, need):
-    """Least room on either side less the corner's 3 sigma; at or above zero, the trim covers."""
+    """Least room on either side less the corner's 3 sigma. At or above zero, the trim covers."""
     return min(min(below[corner], above[corner]) - need[corner] for corner in need)
 
 
 def settle(main, entry, gains, sigma, bits, weights, design="tt"):
     """The trim again with simulated segment weights: the lowest nominal code that leaves 3 sigma below.
 
-    covers is False when no code leaves 3 sigma on both sides at every corner; the code kept is
+    covers is False when no code leaves 3 sigma on both sides at every corner. The code kept is
     then the one that comes closest.
     """
     codes = (1 << bits) - 1
@@ -179,7 +179,7 @@ def design(main, gains, sigma, bits, minimum=sizes.MINIMUM_W["nfet_01v8"], grid=
 
     The unit is one device of width unit_w at M20's length, and a segment lighter than it is
     a series stack of them. Of the stack depths, the one that comes closest to the lightest
-    unit wins, so the step is as fine as the range allows; a tie goes to the least drawn width.
+    unit wins, so the step is as fine as the range allows. A tie goes to the least drawn width.
     """
     if not (main > 0 and gains):
         raise TrimError("the trim needs a main width above zero and corner gains")
