@@ -66,9 +66,14 @@ def mean_current(current, charge, peak, frequency, steps=STEPS, periods=PERIODS)
     """
     current = np.asarray(current, dtype=float)
     charge = np.asarray(charge, dtype=float)
-    peak = np.broadcast_to(np.asarray(peak, dtype=float), current.shape[:1])
     if current.ndim != 2 or charge.shape != current.shape or current.shape[1] < 2:
         raise ChargeError("current and charge must be tables of the same shape, two points a row at least")
+    peak = np.asarray(peak, dtype=float)
+    if peak.ndim > 1 or peak.size not in (1, current.shape[0]) or not np.all(np.isfinite(peak) & (peak > 0)):
+        raise ChargeError("the peak must be a number above zero, or one for each row")
+    peak = np.broadcast_to(peak, current.shape[:1])
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise ChargeError(f"the frequency must be a number above zero, got {frequency!r}")
     if not (np.all(np.diff(current, axis=1) > 0) and np.all(np.diff(charge, axis=1) > 0)):
         raise ChargeError("the diode current and the node charge must rise along every row")
 

@@ -85,3 +85,24 @@ def test_rows_that_do_not_rise_are_refused(current, charge_table):
     charge_table = np.stack([RESISTIVE_CHARGE, charge_table])
     with pytest.raises(charge.ChargeError, match="must rise"):
         charge.mean_current(current, charge_table, PEAK, FREQUENCY)
+
+
+@pytest.mark.parametrize("peak", [0.0, -PEAK, math.nan, [PEAK, PEAK, PEAK], [[PEAK]]])
+def test_garbled_peak_is_refused(peak):
+    current = np.stack([RESISTIVE_CURRENT, RESISTIVE_CURRENT])
+    charge_table = np.stack([RESISTIVE_CHARGE, RESISTIVE_CHARGE])
+    with pytest.raises(charge.ChargeError, match="peak"):
+        charge.mean_current(current, charge_table, peak, FREQUENCY)
+
+
+def test_one_peak_a_row_is_taken():
+    current = np.stack([RESISTIVE_CURRENT, RESISTIVE_CURRENT])
+    charge_table = np.stack([RESISTIVE_CHARGE, RESISTIVE_CHARGE])
+    mean, _ = charge.mean_current(current, charge_table, [PEAK, PEAK / 2], FREQUENCY)
+    assert mean == pytest.approx([PEAK / math.pi, PEAK / 2 / math.pi], rel=1e-5)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -FREQUENCY, math.inf, math.nan])
+def test_garbled_frequency_is_refused(frequency):
+    with pytest.raises(charge.ChargeError, match="frequency"):
+        charge.mean_current(RESISTIVE_CURRENT[None, :], RESISTIVE_CHARGE[None, :], PEAK, frequency)
