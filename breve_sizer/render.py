@@ -1,5 +1,6 @@
 """Jinja2 rendering of cell netlists from a checked sizes table."""
 
+import math
 import os
 import tempfile
 from pathlib import Path
@@ -14,6 +15,12 @@ CELLS = ("mos_resistor", "core_mirror", "input_path")
 
 # Kit subcircuit name of each model
 KIT_NAMES = {model: f"sky130_fd_pr__{model}" for model in sizes_module.MODELS + sizes_module.CAPACITOR_MODELS}
+
+# Finger geometry of the kit's Magic generator, which draws every device of the layouts, in um
+# and under the names of its rule set. min_effl is set by the draw procedure of each 1.8 V model.
+KIT_RULES = {"diff_extension": 0.29, "gate_to_diffcont": 0.145, "contact_size": 0.17, "diff_surround": 0.06}
+MIN_EFFL = 0.185
+GRID = 0.005
 
 
 def _environment():
@@ -31,10 +38,51 @@ def _number(value):
     return f"{value:.6g}"
 
 
+def _on_grid(value):
+    return math.floor(value / GRID + 0.5) * GRID
+
+
+def diffusion(w, l, nf, outer="drain"):
+    """Drain and source areas (um2) and perimeters (um) of one device of nf fingers, each w wide.
+
+    The values are for the whole instance, every shared strip counted once, and the perimeters
+    include the gate edges, as the kit's models (perimeter mode 1) and Magic's extraction take
+    them. outer names the terminal on the first strip, which holds both ends when nf is even.
+    """
+    if outer not in ("drain", "source"):
+        raise ValueError(f"outer must be drain or source, not {outer!r}")
+    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+        raise ValueError(f"nf must be a whole number of fingers, not {nf!r}")
+    contact = KIT_RULES["contact_size"] + 2 * KIT_RULES["diff_surround"]
+
+    # A finger narrower than its contact is drawn as a dogbone, which this geometry does not follow
+    if not w >= contact - 1e-9:
+        raise ValueError(f"finger width {w!r} um is under the {contact:g} um of a diffusion contact")
+
+    # Fingers shorter than min_effl are spread apart by the generator, on the 5 nm grid
+    spread = _on_grid(MIN_EFFL / 2) - l / 2 if nf > 1 and l < MIN_EFFL else 0.0
+    end = max(KIT_RULES["diff_extension"], spread + KIT_RULES["gate_to_diffcont"] + contact / 2)
+    inner = 2 * end - contact
+
+    # Strips from the left, outer terminal first
+    strips = [end] + [inner] * (nf - 1) + [end]
+    drain, source = strips[0::2], strips[1::2]
+    if outer == "source":
+        drain, source = source, drain
+    return {"ad": sum(drain) * w, "as": sum(source) * w,
+            "pd": sum(2 * (w + length) for length in drain), "ps": sum(2 * (w + length) for length in source)}
+
+
+def _junctions(device):
+    values = diffusion(device["w"], device["l"], device["nf"])
+    return " ".join(f"{key}={_number(value)}" for key, value in values.items())
+
+
 def render_cells(sizes, cells=CELLS):
-    """Return {cell: netlist text}; nothing is written."""
+    """Return {cell: netlist text}. Nothing is written."""
     environment = _environment()
     environment.filters["um"] = _number
+    environment.filters["junctions"] = _junctions
     environment.globals["kit"] = KIT_NAMES
     texts = {}
     for cell in cells:

@@ -1,6 +1,6 @@
 {% macro device(name, d, drain, gate, source, body) %}
 {% for unit in range(d.units) %}
-X{{ name }}{% if d.units > 1 %}_{{ unit }}{% endif %} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ kit[d.model] }} W={{ (d.w * d.nf) | um }} L={{ d.l | um }} nf={{ d.nf }}
+X{{ name }}{% if d.units > 1 %}_{{ unit }}{% endif %} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ kit[d.model] }} W={{ (d.w * d.nf) | um }} L={{ d.l | um }} nf={{ d.nf }} {{ d | junctions }}
 {% endfor %}
 {% endmacro %}
 * input_path: rendered by breve_sizer from templates/cells/input_path.spice.j2 and the sizes file
