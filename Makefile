@@ -5,6 +5,7 @@ SYSTEM_PYTHON ?= python3
 VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 VENV_READY = $(VENV)/requirements.txt
+.DEFAULT_GOAL := all
 BUILD ?= build
 SPEC ?= spec/rectifier.yaml
 PDK ?= sky130A

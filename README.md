@@ -17,9 +17,9 @@ doc/cells.md describes the cells and their benches, doc/input_path.md the input 
     make        # builds the tables, sizes spec/rectifier.yaml, renders the netlists and draws the layouts into build/
     make test   # builds, then runs pytest, the layout rule script and the sign-off run
 
-The tables and mismatch coefficients are cached in build/tables and rebuilt by `make tables` when their generators change. `make SPEC=path/to/spec.yaml` sizes another specification, and `make SIZES_SRC=path/to/sizes.yaml` skips the engine and builds from a sizes file. The engine or the sizes check runs on every `make`, and the netlists and layouts are redrawn whenever the checked sizes differ from the last build, whatever the file's date. A specification or sizes file that is refused stops `make` with one line naming the key, and removes the sizes, netlists and layouts of the earlier build, so nothing in build/ is left from other sizes. `make` also stops at once, writing nothing, when `$PDK_ROOT` holds no sky130A.
+The tables and mismatch coefficients are cached in build/tables and rebuilt by `make tables` when their generators change. `make SPEC=path/to/spec.yaml` sizes another specification, and `make SIZES_SRC=path/to/sizes.yaml` skips the engine and builds from a sizes file. The engine or the sizes check runs on every `make`, and the netlists and layouts are redrawn whenever the checked sizes differ from the last build, whatever the file's date. A specification or sizes file that is refused stops `make` with one line naming the key, followed by make's own error line, and make exits with status 2. It also removes the sizes, netlists and layouts of the earlier build, so nothing in build/ is left from other sizes. A target outside the range that the engine models (each range and its reason are in spec/rectifier.yaml's comments) is refused the same way, before any table is read, for example `targets.bandwidth: 10 GHz is outside the accepted range (above 100 kHz, up to 50 MHz)`. `make` also stops at once, writing nothing, when `$PDK_ROOT` holds no sky130A.
 
-The engine's own command line is `python3 -m breve_sizer` (its help calls it breve-sizer), with the subcommands size, tables, mismatch, sizes, netlists, prediction and report. `python3 -m breve_sizer size spec/rectifier.yaml` sizes a specification from the cached tables in two to four minutes (135 to 150 s in the make runs of this release, 208 s in a CI run on two cores), a little under half of it the current-level study (charge-loss integration and the ngspice runs of the trim segments) and the rest the input path, whose OTA candidates, feed options and compensation are each worked at every corner. make skips it while nothing that it reads has changed.
+The engine's own command line is `python3 -m breve_sizer` (its help calls it breve-sizer, and make runs it with .venv/bin/python), with the subcommands size, tables, mismatch, sizes, netlists, prediction and report. `size` writes build/sizing/sizes.json and predictions.json unless `-o` names another sizes.json. Each command writes its outputs whole, and when it refuses its input it removes its own outputs of an earlier run (size its sizes.json, predictions.json and stamp, sizes its sizes.json, netlists the three cell netlists), so nothing stale is left and nothing else in the folder is touched. tables, mismatch and size print a line for each step as it ends (a device and corner, a Monte Carlo run, a current level, a trim corner or an input-path stage). `python3 -m breve_sizer size spec/rectifier.yaml` sizes a specification from the cached tables in two to four minutes (135 to 150 s in the make runs of this release, 208 s in a CI run on two cores), a little under half of it the current-level study (charge-loss integration and the ngspice runs of the trim segments) and the rest the input path, whose OTA candidates, feed options and compensation are each worked at every corner. make skips it while nothing that it reads has changed.
 
 `make check-layout` runs the layout rule script (common centroid, dummies and guard rings) on the drawn cells. `make report` rewrites doc/sizing.md after a sign-off run. `make clean` removes build/.
 
