@@ -215,7 +215,7 @@ def _input_path(predictions):
         "## Input path",
         "",
         f"Every figure of this section is from `{SIZE_COMMAND}`, worked from the gm/ID tables at the level taken"
-        " above. doc/input_path.md describes the circuit.",
+        " above. The circuit is described in the Input path document.",
         "",
         "### Feed comparison",
         "",

@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was worked through by reading and hand calculation, from the requirements alone, before any design work (rows 1 to 9). A second round after the first cells added rows 10 to 18, from reading, hand calculation and short ngspice decks against the kit. A third round, on the current-level study of the sizing engine, added rows 19 to 21 from the requirements, the plan, the study's changes to it and the engine's result for the default specification, with short ngspice decks. A fourth round on the study after those fixes added rows 22 to 25 the same way. A fifth round, on the input path as the engine sized it (doc/input_path.md), added rows 26 to 34 from the requirements, the plan and that page, with ngspice DC, AC and transient runs of the rendered input path, its RA cell and two cores (no layout, no Monte Carlo). Row 26 came from the second simulation of the input range before that round. Each row is a fault shown with its failing case, and the plan was changed as the fix says. No limit was eased. A row whose cover is marked pending names the sign-off item or project row on the pending list that will cover it.
+The plan was worked through by reading and hand calculation, from the requirements alone, before any design work (rows 1 to 9). A second round after the first cells added rows 10 to 18, from reading, hand calculation and short ngspice decks against the kit. A third round, on the current-level study of the sizing engine, added rows 19 to 21 from the requirements, the plan, the study's changes to it and the engine's result for the default specification, with short ngspice decks. A fourth round on the study after those fixes added rows 22 to 25 the same way. A fifth round, on the input path as the engine sized it (Input path), added rows 26 to 34 from the requirements, the plan and that page, with ngspice DC, AC and transient runs of the rendered input path, its RA cell and two cores (no layout, no Monte Carlo). Row 26 came from the second simulation of the input range before that round. Each row is a fault shown with its failing case, and the plan was changed as the fix says. No limit was eased. A row whose cover is marked pending names the sign-off item or project row on the pending list that will cover it.
+
+The short decks of the second to fourth rounds ran on the cells, cores and trims of their round, which have since changed, and they are not kept, so the figures that rows 10 to 25 took from them describe the design of that round. Row 21's Monte Carlo is the exception, and a study repeats it. The fifth round's runs were made on the input path before its compensation and its later OTA changes, and they are not kept either. The same runs on the drawn path are kept as studies outside CI (studies/input_path.py and studies/mirror.py, commands in the Studies README), and the rows name the study that gives each present figure.
 
 .. list-table::
    :header-rows: 1
@@ -66,12 +68,12 @@ The plan was worked through by reading and hand calculation, from the requiremen
      - The first core's diode node carries 282 to 332 fF, so alone it keeps only 0.381 of its 100 kHz mean at 10 MHz (ss 125 C).
      - high
      - The engine works charge loss, signed mismatch and supply together over RA = 5 to 20 kOhm.
-     - the study table in doc/sizing.md; test_charge_loss_against_core_alone; spec:bandwidth (pending)
+     - the study table in Sizing (Current level); test_charge_loss_against_core_alone; spec:bandwidth (pending)
    * - 12
      - The cell document quoted the spread of the ratio error's magnitude, 1.7 times below the signed sigma.
      - medium
      - Mismatch is quoted as a signed sigma, and the mirror bench prints its signed error.
-     - signoff sim mirror_ratio --samples 300 (Measured figures in doc/cells.md) and test_mirror_leak_matches_hand_calculation
+     - signoff sim mirror_ratio --samples 300 (Central cells, Measured figures) and test_mirror_leak_matches_hand_calculation
    * - 13
      - Null mismatch of RB against the VREF replica gives an output offset sigma of about a quarter of the 10 mV-peak mean, which nominal devices can't show.
      - medium
@@ -91,7 +93,7 @@ The plan was worked through by reading and hand calculation, from the requiremen
      - With 3.5 sigma of trim room the 8% fault fails the gain row only below 1.43% sigma per half, while the core alone has 1.33%.
      - high
      - Node S leaves the charge budget, and the trim covers the corner spread and 3 sigma.
-     - the trim rooms in doc/sizing.md; plan:fault:mis_sized_mirror (pending)
+     - the trim rooms in Sizing (Trim); plan:fault:mis_sized_mirror (pending)
    * - 17
      - The plan took a MOS pair's standing current as VDT / (2R), twice the true VDT / (4R).
      - medium
@@ -111,12 +113,12 @@ The plan was worked through by reading and hand calculation, from the requiremen
      - The trim assumed a stack of n units weighs 1/n of one. At 4 um the 32-deep stack carries about 7% less, so the room below the nominal code at the hot corners fell under 3 sigma while the window was reported as met.
      - medium
      - The chosen trim's weights come from an operating point of every segment at each corner, the nominal code and rooms are worked again on them, and the unit is widened until 3 sigma is covered. The step at the MSB is still up to 2.6%, against 0.75% nominal.
-     - test_simulated_weight_of_one_finger and test_settle_takes_the_lowest_code_that_covers; the largest step per corner in doc/sizing.md; plan:cell:trim_logic (pending)
+     - test_simulated_weight_of_one_finger and test_settle_takes_the_lowest_code_that_covers; the largest step per corner in Sizing (Trim); plan:cell:trim_logic (pending)
    * - 21
-     - The core's ratio sigma was predicted at 0.65% for 0.5 um fingers, where the kit's Monte Carlo gives about 0.77% (the review's deck, nf = 2 instances) and the mirror bench 1.11% at 10 uA (single fingers, as Magic extracts them).
+     - The core's ratio sigma was predicted at 0.65% for 0.5 um fingers, where the kit's Monte Carlo gave about 0.77% at 13.34 uA (the review's deck, nf = 2 instances) and the mirror bench 1.11% at 10 uA (single fingers, as Magic extracts them).
      - medium
-     - The VT coefficient is fitted over size, A(W, L) = A_wide + a / W + b / L, with narrow and short devices added to the fit. It now predicts 1.10% at 10 uA for that core, and 0.94% at the review's 13.34 uA. The review's deck used nf = 2 instances and the bench single fingers; whether that explains the review's lower figure was not run.
-     - test_mirror_sigma_against_direct_monte_carlo (three cores)
+     - The VT coefficient is fitted over size, A(W, L) = A_wide + a / W + b / L, with narrow and short devices added to the fit. It now predicts 1.10% at 10 uA for that core, and 0.94% at 13.34 uA. The mirror sigma study runs that core both ways on 300 mirrors at tt_mm. Single fingers give 1.08% and 0.93% at 10 and 13.34 uA, and nf = 2 instances 0.84% and 0.73%, so the instance form explains the review's lower figure.
+     - test_mirror_sigma_against_direct_monte_carlo (the five cores that have a 300-sample sign-off run of the extracted cell, this one among them, each within a tenth at 1, 5 and 10 uA); mirror.py sigma (study)
    * - 22
      - Stacks carry 0.74 to 0.83 of their share and the one-unit MSB 0.93, so the step from code 15 to 16 is 2.2 to 2.6% of gain, over the 1.5% asymmetry row. A half 2.4% low trims to 0.9812 while a nominal half stays at 1.000 (1.90%).
      - high
@@ -141,45 +143,45 @@ The plan was worked through by reading and hand calculation, from the requiremen
    * - 26
      - The VBP replica stack (MC5 and MC6) needs 1.83 V at ss -40 C. A DC run of the path put VBP at 0.028 V with MBI5 in triode (0.12 uA of 0.25 uA), and the engine, which took VBP at -0.032 V, predicted the range below VREF at 0.225 V (MC2) against 0.351 V (MO3) simulated.
      - medium
-     - MC2 is a 2/0.5 um low-VT device (two fingers), so VBP clears VSS, and the engine checks MBI4 and MBI5 with the other devices. The prediction is now 0.339 V at MO3.
-     - test_input_range_matches_simulation and test_input_range_device_matches_simulation (below)
+     - MC2 is a 2/0.5 um low-VT device (two fingers), so VBP clears VSS, and the engine checks MBI4 and MBI5 with the other devices. The engine now predicts 0.305 V at MO3, and the DC study of the drawn path gives 0.317 V at MO3, with VBP at 0.105 V and MBI5 46 mV inside saturation at VREF.
+     - test_input_range_matches_simulation and test_input_range_device_matches_simulation (below); input_path.py dc (study)
    * - 27
-     - The follower's loop is unstable on the sink side. Broken at MO2's gate with node A's real load, the phase margin at VREF - 100 mV is -16 to -20 degrees (crossing 9.6 to 14.8 MHz), and a 1 mV step there at tt starts a 9.4 MHz oscillation of 210 mV peak to peak on A. The engine's pole estimate gives 29 to 37 degrees.
+     - The follower's loop is unstable on the sink side. Broken at MO2's gate with node A's real load, the phase margin at VREF - 100 mV is -16 to -20 degrees (crossing 9.6 to 14.8 MHz), and a 1 mV step there at tt starts a 9.4 MHz oscillation of 210 mV peak to peak on A (runs of the path before compensation). The engine's pole estimate gave 29 to 37 degrees.
      - high
-     - A MIM capacitor from A to X and another from A to Y (2 pF each for the default specification), sized by the engine from a three-node loop model (X, Y and A) that replaces the pole estimate. The AC run now gives 61 to 69 degrees at tt, ss -40 C, ss 125 C and ff 125 C, with the loop crossing near 1 MHz, and a shorter MO8/MO9 alone reached only 6 degrees. The capacitors work against row 28.
-     - test_phase_margin_matches_simulation; plan:bench:stability (pending)
+     - A MIM capacitor from A to X and another from A to Y (2 pF each for the default specification), sized by the engine from a three-node loop model (X, Y and A) that replaces the pole estimate. The loop study of the drawn path gives 61 to 68 degrees at VREF +/- 100 mV at every corner, crossing at 0.78 to 1.33 MHz. A shorter MO8/MO9 alone reached only 6 degrees in an AC run of the uncompensated path. The capacitors work against row 28.
+     - test_phase_margin_matches_simulation; input_path.py loop (study); plan:bench:stability (pending)
    * - 28
-     - X and Y are slew-limited. At 100 mV and 10 MHz (tt) the positive core's mean is 0.014 of its 100 kHz value (0.84 at 1 MHz). Y carries M3's and M6's gates (471 fF each at +100 mV) and must move about 0.45 V on the OTA's 4 uA, which takes at least 106 ns.
+     - X and Y are slew-limited. At 100 mV (tt) the positive core's mean is 0.035 of its 100 kHz value at 1 MHz and 0.0050 at 10 MHz on the drawn path (sine study), where the path before compensation gave 0.84 and 0.014. Y carries M3's and M6's gates (474 fF each at +100 mV, tt) and moves 0.42 V from VREF to VREF + 100 mV (DC study) on the OTA's 4 uA, which takes at least 100 ns.
      - high
      - None at this bias. The OTA's output current or the drive devices' gate area must change by about ten times, and the supply budget has to be opened again.
-     - spec:bandwidth (pending)
+     - spec:bandwidth (pending); input_path.py sine (study)
    * - 29
-     - The 10 mV mean error is -5.3% (tt) to -9.1% (ff 125 C) in a transient with each half's gain taken out, the sum of A lagging VIN by up to 6 mV at each crossing and the feeds' idle currents adding 11% back. With the 6% output sigma it passes 10%.
+     - At 10 mV and 100 kHz, with each half's gain taken out, the mean error of the drawn path is -42 to -55% over the corners (-47% at tt, sine study). VIN - A reaches 11.7 mV, so RA carries 36 to 50% less than its ideal mean, and the feeds lose another 7 to 11%. The path before compensation gave -5.3% (tt) to -9.1% (ff 125 C), with A lagging VIN by up to 6 mV at each crossing and the feeds' idle currents adding 11% back, which with the 6% output sigma already passed 10%.
      - high
-     - None yet. The engine's budget adds the terms' magnitudes (13.8% at ss 125 C) and does not count on their cancelling.
-     - spec:small_input_error (pending)
+     - None yet. The engine's budget adds the terms' magnitudes (13.8% at ss 125 C) and does not count on their cancelling. It works the terms at DC points of the sine, so it misses the loop's lag at 100 kHz.
+     - spec:small_input_error (pending); input_path.py sine (study)
    * - 30
-     - The negative feed's DC error at VREF - 10 mV is 28.1 to 31.4 nA at 125 C, and the idle feed carries 20.5 to 20.7 nA.
+     - The negative feed's DC error at VREF - 10 mV is 37.5 to 45.3 nA at 125 C on the drawn path, and the idle feed carries 12.6 to 16.8 nA (DC study). The path of the fifth round gave 28.1 to 31.4 nA and 20.5 to 20.7 nA.
      - medium
-     - None found. Six attempts are listed in the input path's page (What was tried), and the row stays a miss with the engine's 44.3 nA.
-     - test_feed_error_matches_simulation; plan:engine:sizing (pending)
+     - None found. The attempts are listed in Input path (What was tried), and the row stays a miss with the engine's 44.3 nA.
+     - test_feed_error_matches_simulation; input_path.py dc (study); plan:engine:sizing (pending)
    * - 31
-     - The class-AB idle currents are not 50 nA. At VREF M3 idles at 2.7 to 7.4 nA, and MC1 and MC2 split the OTA's 2 uA about 0.5 and 1.5 uA, at 1.6 to 3.5 times their replicas' density.
+     - The class-AB idle currents are not 50 nA. On the drawn path M3 idles at 9.5 to 24 nA at VREF, and MC1 and MC2 split the OTA's 2 uA about 0.33 and 1.6 uA, at 0.62 to 0.71 and 3.1 to 3.6 times their replicas' density (DC study). The path of the fifth round gave 2.7 to 7.4 nA in M3.
      - medium
      - The replicas are scaled for 50 nA, and the engine works the real operating point from the tables, which is what its feed errors use. A pair split evenly at rest raised the feed error (row 30), so it was not taken. The page now names 50 nA as the replicas' design value.
-     - test_feed_error_matches_simulation
+     - test_feed_error_matches_simulation; input_path.py dc (study)
    * - 32
-     - MC1 leaves saturation at VREF + 81 mV at ss -40 C with the cores' outputs held at 1.0 V, short of the 100 mV peak, against the engine's 101 mV.
+     - MC1 leaves saturation at VREF + 81 mV at ss -40 C with the cores' outputs held at 1.0 V, short of the 100 mV peak, against the engine's 101 mV (path of the fifth round).
      - medium
-     - None. The positive range at ss -40 C is only about the peak. With the outputs at 1.2 V, as the output mirror holds them, the DC run gives 104 mV against 101 mV.
-     - test_input_range_matches_simulation (above); spec:range_prediction (pending)
+     - None. The positive range at ss -40 C is only about the peak. On the drawn path the DC study gives 104 mV at MC1 with the outputs at 1.0 V and at 1.2 V (where the output mirror holds them), against the engine's 101 mV.
+     - test_input_range_matches_simulation (above); input_path.py dc (study); spec:range_prediction (pending)
    * - 33
-     - MO4C and MO5C are 18 to 23 mV out of saturation at ff 125 C, and the OTA's offset is -0.57 to -0.59 mV at 125 C against 0.5 mV.
+     - MO4C and MO5C are 18 to 23 mV out of saturation at ff 125 C, and the OTA's offset is -0.57 to -0.59 mV at 125 C against 0.5 mV (path of the fifth round).
      - low
-     - The engine now checks MO4C beside MO6 when it picks MO10's length. With 4/2 um loads no length holds both at ff 125 C (MO4C stays 3 mV short), so the loads are 4/4 um, with 22 mV of room at worst, and an 8/4 um NMOS mirror brings the offset back to 0.50 mV at ss 125 C, at its limit.
-     - plan:engine:sizing (pending)
+     - The engine now checks MO4C beside MO6 when it picks MO10's length. With 4/2 um loads no length holds both at ff 125 C (MO4C stays 3 mV short), so the loads are 4/4 um, with 22 mV of room at worst, and an 8/4 um NMOS mirror brings the offset back to 0.50 mV at ss 125 C, at its limit. At VREF the DC study of the drawn path gives MO4C and MO5C 26 and 25 mV inside saturation at ff 125 C, and an offset (VIN - A) of 0.26 to 0.45 mV, 0.45 mV at ss 125 C.
+     - input_path.py dc (study); plan:engine:sizing (pending)
    * - 34
-     - A 26 uA clip-control step in 5 ns at ff 125 C pulls BP to 0 V and holds it more than 30 mV low for about 148 ns, because G1 slews on MKL1's 90 nA. The static move is 2 to 4.3 mV from the catch's own level.
+     - A 25.9 uA clip-control step in 5 ns at ff 125 C, with VIN 100 mV below VREF, pulls BP to 0 V and holds it more than 30 mV below its clipped level for 168 ns (clip study), because G1 slews on MKL1's 90 nA. The static move is 2.2 to 4.2 mV from the catch's own level over the corners.
      - low
      - None yet. It matters only when clipping at speed. The catch's DC level and move are checked against a DC run.
-     - test_catch_against_simulation; spec:clip_monotonic (pending)
+     - test_catch_against_simulation; input_path.py clip (study); spec:clip_monotonic (pending)

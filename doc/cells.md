@@ -1,6 +1,8 @@
 # Central cells
 
-The rectifier is built from two cells that repeat through the whole design. The MOS resistor unit turns a voltage about its null into a current and back, and the core mirror copies a half-wave current from a diode into the summing node. Both are drawn from one sizes file, build/sizing/sizes.json, so the schematic netlist (templates/cells), the Magic generator (layout/) and the benches always agree. The sizing engine writes it from spec/rectifier.yaml (doc/sizing.md), and `make SIZES_SRC=...` builds from a sizes file of one's own instead.
+The rectifier is built from two cells that repeat through the whole design. The MOS resistor unit turns a voltage about its null into a current and back, and the core mirror copies a half-wave current from a diode into the summing node. Both are drawn from one sizes file, build/sizing/sizes.json, so the schematic netlist (templates/cells), the Magic generator (layout/) and the benches always agree. The sizing engine writes it from spec/rectifier.yaml (Sizing), and `make SIZES_SRC=...` builds from a sizes file of one's own instead.
+
+Every device line of the netlists carries its drain and source areas and perimeters (ad, as, pd, ps), worked from the finger geometry of the kit's Magic device generator that draws the layouts. A device of nf fingers has nf + 1 diffusion strips, 0.29 um long for any length of 0.185 um or more, with the drain on both ends when nf is even. The perimeters include the gate edges, as the kit's models (perimeter mode 1) and Magic's extraction count them. So a schematic run counts the same junction capacitance as the engine and the extracted netlist, and tests/test_diffusion.py compares the rendered values with Magic's extraction of both drawn cells.
 
 The sizes check holds every rule that the generators hold, so a size that can't be drawn stops `make` with one line before any netlist or layout is written. Besides the kit's minimum width and length and the 10 nm finger grid, it refuses these:
 
@@ -17,7 +19,7 @@ The generators keep the same refusals for callers that bypass the check, and ref
 
 The unit is a pair of saturated nfet_01v8 devices. MA1 runs from VDD to X with its gate and drain on VDD, and MA2 runs from X to VSS with its gate and drain on X. Forced from outside, X draws a current that is zero at the null (VDD/2) and grows on both sides, with the secant resistance R = 1/(2K VDT) of the paper's equation (1).
 
-MA1 sits in an isolated p-well over deep n-well with its body tied to X. With the body on ground instead, the null falls to about 0.82 V and the two sides no longer match, because MA1's threshold then rises with X while MA2's does not. With the body on its source the pair is symmetric, which is what lets the output resistor invert the input resistor exactly.
+MA1 sits in an isolated p-well over deep n-well with its body tied to X. With the body on ground instead, the null of a 1/4 um unit falls to about 0.82 V (the architecture's probe deck, second simulations below) and the two sides no longer match, because MA1's threshold then rises with X while MA2's does not. With the body on its source the pair is symmetric, which is what lets the output resistor invert the input resistor exactly.
 
 | port | use |
 |---|---|
@@ -25,22 +27,22 @@ MA1 sits in an isolated p-well over deep n-well with its body tied to X. With th
 | VSS | ground, source of MA2, substrate ring |
 | X | resistor node, and tap of MA1's isolated p-well |
 
-The current-level study sizes RA = 5 kOhm at tt 27 C for the default specification, the level nearest to its budgets, which gives two fingers of W/L = 4.86/8 um (doc/sizing.md). The first cells used 1.36/4 um for 20 kOhm, and tests/cases/sizes_starting.yaml keeps those sizes for the tests. RB and the VREF replica are sized too, and will be drawn by the same generator. Finger widths must be whole multiples of 10 nm, because the kit's generator centres each finger on the 5 nm grid and would otherwise draw a wider device than the schematic has.
+The current-level study sizes RA = 5 kOhm at tt 27 C for the default specification, the level nearest to its budgets, which gives two fingers of W/L = 4.86/8 um (Sizing, Current level). The first cells used 1.36/4 um for 20 kOhm, and tests/cases/sizes_starting.yaml keeps those sizes for the tests. RB and the VREF replica are sized too, and will be drawn by the same generator. Finger widths must be whole multiples of 10 nm, because the kit's generator centres each finger on the 5 nm grid and would otherwise draw a wider device than the schematic has.
 
 The layout places MA1 inside a p+ ring on X (the isolated p-well's tap), surrounded by the deep n-well and its n+ ring on VDD. MA2 sits beside it in the substrate inside a p+ ring on VSS, and only VSS taps the substrate. X runs on metal2 across the full cell height, east of MA1's ring.
 
 ### Placing copies together
 
-The rectifier needs several resistor units, so we checked how two copies can abut. Each pair of the first cells' 1.36/4 um unit was placed at the cell's bounding box with no gap and run through Magic's full DRC deck (`drc(full)`, Magic 8.3.629) in a scratch cell outside CI. The engine's larger unit keeps the same rings and wells, but it has not been run this way. The lone cell is clean. Only copies side by side in the same orientation are clean, and there the X strips don't meet, so X must be joined by the next level up.
+The rectifier needs several resistor units, so we checked how two copies can abut. The abutment study places two copies at Magic's bounding box of the cell with no gap, runs Magic's full DRC deck (`drc(full)`, Magic 8.3.629) on a flat copy of each arrangement and measures the gaps between the facing layers in the GDS. It runs outside CI (studies/abutment_drc.tcl and studies/abutment_gaps.py, commands in the Studies README). The lone cell is clean. Only copies side by side in the same orientation are clean, and there the X strips don't meet, so X must be joined by the next level up. The engine's 4.86/8 um unit and the first cells' 1.36/4 um unit behave alike. The DRC columns give the number of error areas that Magic reports, and a long violation counts as several areas.
 
-| arrangement | DRC | X joined |
-|---|---|---|
-| side by side, same orientation | clean | no |
-| stacked, same orientation or flipped top to bottom | dnwell.3, deep n-wells 0.80 um apart | yes |
-| mirrored, MA1 facing MA1 | dnwell.3, deep n-wells 0.80 um apart | no |
-| mirrored, MA2 facing MA2 | difftap.3, the two p+ rings 0.26 um apart | no |
+| arrangement | DRC, 4.86/8 um unit | DRC, 1.36/4 um unit | gap that fails | X joined |
+|---|---|---|---|---|
+| side by side, same orientation | clean | clean | none | no |
+| stacked, same orientation or flipped top to bottom | 1 dnwell.3 | 1 dnwell.3 | deep n-wells 0.80 um apart | yes |
+| mirrored, MA1 facing MA1 | 1 dnwell.3 | 1 dnwell.3 | deep n-wells 0.80 um apart | no |
+| mirrored, MA2 facing MA2 | 39 diff/tap.3 | 19 diff/tap.3 | p+ rings 0.26 um apart | no |
 
-These are known limits for the whole layout. Each deep n-well sits 0.4 um inside the cell edge, so any two copies whose deep n-wells face each other need 5.5 um more room or one merged deep n-well, and mirrored copies that face at MA2 need a gap of their own. Neither fix has been drawn or run yet. Magic's DRC keeps no psdm layer, so the psdm spacing in the MA2-facing case (0.01 um in the GDS) was not checked.
+These are known limits for the whole layout. Each deep n-well sits 0.4 um inside the cell edge, so any two copies whose deep n-wells face each other need 5.5 um more room or one merged deep n-well, and mirrored copies that face at MA2 need a gap of their own. Neither fix has been drawn or run yet. Magic's DRC keeps no psdm layer, so the psdm gap of the MA2-facing case (0.01 um in the GDS) is only measured by the gaps study and no deck has checked it. Note that Magic's bounding box is 5 nm wider than the GDS's on the MA2 side, because Magic derives a p-well there when it reads the GDS. Copies abutted at the GDS's own box have their p+ rings 0.25 um apart and their psdm shapes touching.
 
 ## Core mirror
 
@@ -82,7 +84,7 @@ Both benches run at every locked corner on the extracted cells, and on the schem
 
 signed_mismatch_pct is (r_pos - r_neg) / mean and each signed_error is I(OUT)/I(IN) - 1, both in percent. The project rows judge their magnitudes, resistance_mismatch_pct and ratio_error, each to at most 0.5%. A signed error under a lone maximum would pass however far it fell below zero, so every error figure that a row judges is a magnitude, the worst over both halves and both polarities where there are two. The signed figures are printed for the mismatch spread, which is always quoted as the signed sigma.
 
-The mirror bench holds OUT at V(IN) with a VCVS of the bench, so that M19 and M20 see the same drain voltage and only the mirror's own error is measured. With OUT at a fixed 0.9 V the drain-voltage difference alone gave 0.5 to 0.64% at 10 uA and 125 C, and a PMOS diode load gave -0.69 to -0.97%, which would have been the bench's error and not the mirror's. ratio_shift_300mv_pct is the signed ratio change with OUT 0.3 V above V(IN) at 10 uA. It has no row and shows the output conductance that the rectifier's own drain-voltage matching must deal with.
+The mirror bench holds OUT at V(IN) with a VCVS of the bench, so that M19 and M20 see the same drain voltage and only the mirror's own error is measured. With OUT at a fixed 0.9 V the drain-voltage difference alone gives +0.50 to +0.64% at 10 uA and 125 C on the first cells' 2/4 um core, and +1.67 to +2.11% on the drawn 2/1 um core (studies/mirror.py drain), which would be the bench's error and not the mirror's. A PMOS diode load gave -0.69 to -0.97% on the first core, in a short deck that is not kept. ratio_shift_300mv_pct is the signed ratio change with OUT 0.3 V above V(IN) at 10 uA. It has no row and shows the output conductance that the rectifier's own drain-voltage matching must deal with.
 
 The resistor row is also judged on 30 Monte Carlo samples, because each side is measured about the unit's own null and mismatch moves the null rather than the symmetry.
 
@@ -129,4 +131,4 @@ Mismatch at tt comes from `signoff sim signoff/rectifier.toml resistor_dc --corn
 
 Every one of the 300 resistor samples holds resistance_mismatch_pct under 0.5% (largest 0.010%), which the resistor_symmetry_mismatch row checks on 30 of them. The mirror's sigma is well over 0.5% at every current, so its rows are judged on nominal devices only and its mismatch is left to the gain trim and the rectifier's asymmetry rows with their 30 samples. The small core costs matching (the first cells' 2/4 um core gave 1.94, 1.27 and 0.94%), which the study trades against the charge at its diode node.
 
-The layouts measure 389.58 um2 (mos_resistor) and 116.03 um2 (core_mirror), with 69.5 fF and 9.4 fF of extracted wiring capacitance. The core's short length makes its output shift by about 2.7% for 300 mV of drain voltage. The same bench gave +0.65% at tt for a 1/4 um core, an earlier choice of the study, in a sign-off run of this session.
+The layouts measure 389.58 um2 (mos_resistor) and 116.03 um2 (core_mirror), with 69.5 fF and 9.4 fF of extracted wiring capacitance. The core's short length makes its output shift by about 2.7% for 300 mV of drain voltage. The same bench gives +0.65% at tt on a schematic 1/4 um core, an earlier choice of the study (studies/mirror.py shift).

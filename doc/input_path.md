@@ -1,6 +1,6 @@
 # Input path
 
-The input path turns VIN into the two half-wave currents that feed the cores. An OTA holds node A at VIN, node A drives the input resistor RA to VREF, and copies of the devices that drive node A carry RA's current IR into BP (positive half) or BN (negative half). The engine sizes every device of it at the current level that the study picked, compares the two feeds of the architecture and draws the one that comes nearest to the budgets. This page describes the class-AB feed that the engine draws for spec/rectifier.yaml and the figures it predicts. The netlist is templates/cells/input_path.spice.j2 (cell `input_path`, schematic only until the whole rectifier is laid out).
+The input path turns VIN into the two half-wave currents that feed the cores. An OTA holds node A at VIN, node A drives the input resistor RA to VREF, and copies of the devices that drive node A carry RA's current IR into BP (positive half) or BN (negative half). The engine sizes every device of it at the current level that the study picked, compares the two feeds of the architecture and draws the one that comes nearest to the budgets, which for spec/rectifier.yaml is the class-AB feed below. The netlist is templates/cells/input_path.spice.j2 (cell `input_path`, schematic only until the whole rectifier is laid out).
 
 | port | direction | use |
 |---|---|---|
@@ -17,7 +17,7 @@ The input path turns VIN into the two half-wave currents that feed the cores. An
 |---|---|---|
 | bias | MBI1 (diode, 8 fingers of 2/4 um), MBI2, MBI3 (PMOS line PB), MBI4 to MBI6 | one unit is IBIAS / 8; MBI4 feeds the NMOS control stack (VBN), MBI5 sinks the PMOS stack (VBP), MBI6 biases the OTA cascodes (VCP) |
 | OTA | MO1, MO2 (nfet_01v8_lvt pair, four fingers of 4/2 um), MO3 (tail), MO4 to MO7 (pfet_01v8_lvt, two fingers of 4/4 um) with cascodes MO4C to MO7C (cascode gate from the diode MO10), MO8/MO9 (plain NMOS mirror, eight fingers of 8/4 um) | symmetrical OTA; MO6C sources the copy of MO2's current into Y, MO9 sinks the copy of MO1's from X |
-| drive | M2 (nfet sink, gate X), M3 (pfet source, gate Y) | each carries one half of IR over a small idle current (the replicas are scaled for 50 nA; a DC run of the path gives 3 to 26 nA) |
+| drive | M2 (nfet sink, gate X), M3 (pfet source, gate Y) | each carries one half of IR over a small idle current (the replicas are scaled for 50 nA, and the idle currents of the drawn path are given under Runs of the drawn path) |
 | class-AB control | MC1 (nfet, gate VBN) and MC2 (pfet_01v8_lvt, 2/0.5 um, gate VBP) from Y to X; replica stacks MC3/MC4 and MC5/MC6 | a Monticelli pair: it keeps the product of the two drive currents near the quiescent one, so the idle device never shuts off |
 | feeds | M6 (copy of M3 into BP), M7 (copy of M2) into the PMOS mirror M8/M9 (into BN) | the copies feed the cores directly; no IQ is subtracted |
 | catch | per half: MK1 (nfet follower from VDD into BP), MKA1 (nfet_01v8_lvt sense, gate on BP, drain on MK1's gate), MKL1 (PMOS load from PB) | a two-transistor amplifier holds the node 125 mV below the core's VGS at 50 nA (tt) while the core is off |
@@ -33,17 +33,40 @@ A feed's DC error is what its copy puts into its core at VREF +/- 10 mV beyond w
 - Class A (IQ = 1.3 times the largest half current, M2 under a cascode held at the catch level) leaves an error of about 1.9 uA at ff 125 C. The IQ sources and the copies sit at different drain voltages (node A near 0.9 V, BP and BN 0.2 to 0.45 V), and 0.1% of 26 uA is already 26 nA.
 - Class AB (quiescent 50 nA, drive length 2 um) leaves 44.3 nA at ff 125 C on the negative feed, mostly the idle device's current and the drain-voltage difference of M9 against M8. Its headroom at ss -40 C is 1 mV on MC1.
 
-Neither closes, so the engine draws the nearest, class AB. The numbers above are from `breve-sizer size spec/rectifier.yaml` of this release; doc/sizing.md has the per-corner tables.
+Neither closes, so the engine draws the nearest, class AB. The numbers above are from `breve-sizer size spec/rectifier.yaml` of this release, and Sizing (Input path) has the per-corner tables.
 
 ## Loop and ranges
 
-The follower's loop runs from the OTA through X and Y (tied by the control pair) to M2 and M3 and back from node A to MO2. Node A is loaded by RA's two devices, the isolated p-well junction to deep n-well (11 fF, the kit's diode model at 0.9 V) and 5 fF of wiring. At VREF the drive devices idle, so the loop gain is only 3 to 5 dB and the loop crosses at 10 to 20 kHz (AC run of the compensated path at tt, ss -40 C, ss 125 C and ff 125 C). At VREF +/- 100 mV the drive devices carry up to 20 uA. Without compensation the loop crossed at 10 to 15 MHz on the sink side, past the OTA's mirror poles (the path to X crosses the tail and two mirrors), and an AC run of the broken loop gave -16 to -20 degrees there: the loop oscillated (design review, row 27). A MIM capacitor from A to X and another from A to Y now split the poles. The engine works the loop as three nodes (X, Y and A, with the control pair between X and Y as two common-gate devices and the OTA's two paths into them) and draws the least capacitor of 0.25, 0.5, 1, 2 and 4 pF that keeps 60 degrees at every corner at VREF and VREF +/- 100 mV. Among the OTAs that meet their own limits and track within 1% of the best, it takes the one that needs the least capacitor. For spec/rectifier.yaml that is 2 pF, with 61 to 67 degrees and a crossing of 0.8 to 1.4 MHz, and the AC run gives 61 to 69 degrees at tt, ss -40 C, ss 125 C and ff 125 C. A crossing near 1 MHz is far below the 10 MHz row, which the slewing of X and Y already could not meet (design review, row 28): a loop that is both stable and fast needs much more current in the OTA.
+The follower's loop runs from the OTA through X and Y (tied by the control pair) to M2 and M3 and back from node A to MO2. Node A is loaded by RA's two devices, the isolated p-well junction to deep n-well (11 fF, the kit's diode model at 0.9 V) and 5 fF of wiring. At VREF the drive devices idle, so the loop gain is only 4.5 to 6.4 dB at 1 kHz and the loop crosses at 16 to 21 kHz (loop study, every corner). At VREF +/- 100 mV the drive devices carry up to 20 uA. Before compensation, with the OTA as first sized, the loop crossed at 10 to 15 MHz on the sink side, past the OTA's mirror poles (the path to X crosses the tail and two mirrors), and an AC run of the broken loop gave -16 to -20 degrees there, so the loop oscillated (design review, row 27). That path and its runs are not kept. A MIM capacitor from A to X and another from A to Y now split the poles. The engine works the loop as three nodes (X, Y and A, with the control pair between X and Y as two common-gate devices and the OTA's two paths into them) and draws the least capacitor of 0.25, 0.5, 1, 2 and 4 pF that keeps 60 degrees at every corner at VREF and VREF +/- 100 mV. Among the OTAs that meet their own limits and track within 1% of the best, it takes the one that needs the least capacitor. For spec/rectifier.yaml that is 2 pF, with 61 to 67 degrees and a crossing of 0.8 to 1.4 MHz, and the loop study gives 61 to 68 degrees and 0.78 to 1.33 MHz at every corner. A crossing near 1 MHz is far below the 10 MHz row, which the slewing of X and Y already could not meet (design review, row 28): a loop that is both stable and fast needs much more current in the OTA.
 
 The input range is worked by stepping VIN away from VREF until a device of the path leaves saturation or the drive can no longer supply IR. Equation (7) of the reference paper for the published follower (M1 to M4 and MI1 to MI5 at 5/1 um and 10 uA) leaves no range at all on 1.8 V, because it leaves an NMOS and a PMOS threshold and two overdrives (1.93 V at tt) to each rail. Equation (8) is worked for BP, BN, S and OUT from the same operating points.
 
+## Runs of the drawn path
+
+The path that `make` renders (build/netlists/input_path.spice) was run in ngspice with RA on node A, a core on each of BP and BN and the cores' outputs at 1.2 V, at the seven corners. The runs are kept as studies outside CI (studies/input_path.py with the study named in the table, commands in the Studies README). In CI the second simulations check the engine's feed error, input range, phase margin and 10 mV budget terms at one corner each, against the same path.
+
+| figure | study | simulated | engine |
+|---|---|---|---|
+| worst feed DC error, negative feed at VREF - 10 mV, ff 125 C | dc | 45.3 nA | 44.3 nA |
+| idle feed into its core at 125 C | dc | 12.6 to 16.8 nA | 12.2 to 16.2 nA |
+| input range below VREF, ss -40 C | dc | 317 mV (MO3) | 305 mV (MO3) |
+| input range above VREF, ss -40 C, outputs at 1.0 or 1.2 V | dc | 104 mV (MC1) | 101 mV (MC1) |
+| OTA offset (VIN - A) at VREF | dc | 0.26 to 0.45 mV | 0.26 to 0.50 mV |
+| M3 and M2 at VREF | dc | 9.5 to 24 nA and 76 to 89 nA | |
+| MC1 and MC2 at VREF, over their replicas' density | dc | 0.32 to 0.35 uA (0.62 to 0.71) and 1.59 to 1.67 uA (3.1 to 3.6) | |
+| VBP and MBI5's saturation margin at VREF, ss -40 C | dc | 0.105 V and 46 mV | |
+| MO4C and MO5C saturation margin at VREF, ff 125 C | dc | 26 and 25 mV | 22 mV (least room) |
+| phase margin and crossing at VREF +/- 100 mV | loop | 61 to 68 degrees, 0.78 to 1.33 MHz | 61 to 67 degrees, 0.77 to 1.42 MHz |
+| mean error at 10 mV and 100 kHz, each half's gain at 100 mV taken out | sine | -42 to -55% | -9.4% (OTA) and +4.4% (feeds) at ss 125 C |
+| positive core's mean at 100 mV, 1 and 10 MHz over 100 kHz, tt | sine | 0.035 and 0.0050 | |
+| BP under a 25.9 uA clip step in 5 ns, VIN at VREF - 100 mV, ff 125 C | clip | 0 V, more than 30 mV below its clipped level for 168 ns | |
+| static move of BP from the catch level under that step | clip | 2.2 to 4.2 mV | |
+
+M2 carries more than M3 at VREF because it also sinks RA's current, which the OTA's offset sets. The DC and loop figures lie within 16% of the engine's, apart from the loop's crossing at VREF, which the engine puts up to 22% higher (19 to 25 kHz against 16 to 21 kHz). The 10 mV mean does not. The engine works it from DC points of the sine, while at 100 kHz VIN - A reaches 11.7 mV at a 10 mV peak, so RA carries 36 to 50% less than its ideal mean and the feeds lose another 7 to 11% of that. A loop that crosses near 20 kHz at VREF can't track a 100 kHz input, so the 10 mV row, like the 10 MHz row, is out of reach at this bias (design review, rows 28 and 29).
+
 ## What was tried
 
-The figures below are from the engine's own model (gm/ID tables), run with `breve-sizer size spec/rectifier.yaml` on the sizes of each attempt, unless a row names a DC or AC run (ngspice on the rendered path with RA and two cores). None of the attempts closes the budgets, and the engine's result is on signoff/pending with its best figures.
+The figures below are from the engine's own model (gm/ID tables), run with `breve-sizer size spec/rectifier.yaml` on the sizes of each attempt, unless a row names a DC or AC run (ngspice on the rendered path with RA and two cores). Those runs were made on the path of each attempt, which is no longer drawn, and they are not kept. None of the attempts closes the budgets, and the engine's result is on signoff/pending with its best figures.
 
 | attempt | result |
 |---|---|

@@ -170,7 +170,7 @@ RB's null against the replica's gives an output offset of 0.39 mV signed sigma (
 
 ## Input path
 
-Every figure of this section is from `breve-sizer size spec/rectifier.yaml (run by make)`, worked from the gm/ID tables at the level taken above. doc/input_path.md describes the circuit.
+Every figure of this section is from `breve-sizer size spec/rectifier.yaml (run by make)`, worked from the gm/ID tables at the level taken above. The circuit is described in the Input path document.
 
 ### Feed comparison
 

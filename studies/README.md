@@ -1,0 +1,37 @@
+# Studies
+
+These runs back figures in Central cells, Input path and Design review that no bench or test gives. They are not part of CI. Each reads the build in build/ (run `make` first), runs in temporary folders and writes nothing into the repository, so its results are only what it prints. Run them from the top of the repository, with `$PDK_ROOT` set as for `make`.
+
+| study | what it shows | command | time |
+|---|---|---|---|
+| abutment_drc.tcl | DRC error count of two mos_resistor copies abutted at Magic's bounding box, in five arrangements and alone, under Magic's full deck, and whether the two X strips meet | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc studies/abutment_drc.tcl </dev/null` | 4 s |
+| abutment_gaps.py | closest approach of each layer between the same two copies, read from the GDS, including psdm, which Magic does not keep | `.venv/bin/python studies/abutment_gaps.py --box X0 Y0 X1 Y1` | 1 s |
+| input_path.py dc | feed DC errors, input range and operating point at VREF of the rendered input path with RA and two cores, at the seven corners, against the engine | `.venv/bin/python studies/input_path.py dc` | 1 to 3 min |
+| input_path.py loop | phase margin and crossing of the follower's loop, broken at MO2's gate, at VREF and VREF +/- 100 mV, at the seven corners, against the engine | `.venv/bin/python studies/input_path.py loop` | 3 min |
+| input_path.py sine | 10 mV mean error at 100 kHz with each half's gain taken out, at the seven corners, and the positive core's mean at 100 mV and 1 and 10 MHz against 100 kHz (tt and ss 125 C) | `.venv/bin/python studies/input_path.py sine` | 1 to 4 min |
+| input_path.py clip | BP under a step of 1.5 times the full-clip control current in 5 ns, with VIN 100 mV below VREF, at the seven corners | `.venv/bin/python studies/input_path.py clip` | 15 to 40 s |
+| mirror.py sigma | signed ratio sigma of 300 core mirrors at tt_mm, with each unit as one nf-finger instance and with every finger an instance of its own (as Magic extracts it), against the engine | `.venv/bin/python studies/mirror.py sigma` | 3 min |
+| mirror.py drain | mirror error with OUT at a fixed 0.9 V and 10 uA at the 125 C corners, for the first cells' core and the drawn one | `.venv/bin/python studies/mirror.py drain` | 25 s |
+| mirror.py shift | ratio_shift_300mv_pct of the mirror bench at tt on a schematic 1/4 um core | `.venv/bin/python studies/mirror.py shift` | 5 s |
+
+The times are those of our runs on two cores, longer while other jobs shared the machine. The input path and mirror studies use at most two ngspice processes at once (`--jobs` changes that for the input path), each with one thread, and the Monte Carlo decks have fixed seeds.
+
+## Abutment
+
+abutment_drc.tcl reads build/gds/mos_resistor.gds, or the GDS named by `BREVE_GDS`. It prints the box it abuts at, and abutment_gaps.py must be given the same box with `--box`. Magic's box is 5 nm wider than the GDS's own on the MA2 side, because Magic derives a p-well there when it reads the GDS. At the GDS's own box (no `--box`) the gaps on that side are 5 nm smaller.
+
+The first cells' 1.36/4 um unit is drawn from its sizes file in a scratch folder, as the Makefile draws the engine's unit, and then checked the same way:
+
+    mkdir -p /tmp/starting
+    .venv/bin/python -m breve_sizer sizes tests/cases/sizes_starting.yaml -o /tmp/starting/sizes.json
+    top=$PWD; (cd /tmp/starting && BREVE_SIZES=sizes.json BREVE_GDS=mos_resistor.gds \
+      magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc $top/layout/mos_resistor.tcl </dev/null)
+    BREVE_GDS=/tmp/starting/mos_resistor.gds \
+      magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc studies/abutment_drc.tcl </dev/null
+    .venv/bin/python studies/abutment_gaps.py /tmp/starting/mos_resistor.gds --box 0 -3.135 15.3 3.135
+
+## Input path
+
+input_path.py renders nothing itself. It runs build/netlists/input_path.spice with build/netlists/mos_resistor.spice on node A and a build/netlists/core_mirror.spice on each of BP and BN, the cores' outputs held at 1.2 V, and compares with build/sizing/predictions.json. The dc and loop studies drive the benches in benches/ (input_path_dc.sp and input_loop_ac.sp), the others the decks here (input_path_op.sp, input_path_tran.sp and input_path_clip.sp).
+
+The sine runs last at least 40 us, because the loop at VREF crosses near 20 kHz and the slewed means at 1 and 10 MHz settle slowly. The 100 mV runs print how far the positive core's mean moved over the last period, which stayed under 0.15% at every frequency.
