@@ -6,8 +6,8 @@ import pytest
 import yaml
 
 import spice
-from breve_sizer import engine, measure, mismatch, render, study, tables
-from conftest import MISMATCH, TABLES, run_engine
+from breve_sizer import cli, engine, files, measure, mismatch, render, study, tables
+from conftest import MISMATCH, TABLES, background_engine, run_engine, size_from_build
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "rectifier.yaml"
@@ -75,6 +75,56 @@ def test_predicted_sigma_falls_with_current(sized):
     assert currents["1u"]["sigma_pct"] > currents["5u"]["sigma_pct"] > currents["10u"]["sigma_pct"]
 
 
+# The session's sizes from the build
+
+def test_session_takes_the_build_sizes(sized_run):
+    """make has just sized the default specification, so the session's run stops at the build's stamp."""
+    result, folder = sized_run
+    assert result.stdout.strip() == f"size: {folder / 'sizes.json'} is current", (
+        "build/sizing does not match this tree, so the suite sized the default specification again (run make)\n"
+        f"{result.stdout}")
+
+
+def stamped_build(folder, spec_path):
+    """A build folder of two placeholder products and a stamp that matches them, spec_path and the tables."""
+    folder.mkdir()
+    products = [folder / "sizes.json", folder / "predictions.json"]
+    for path in products:
+        path.write_text("{}\n")
+    key = cli.size_key(spec_path, TABLES, MISMATCH)
+    (folder / "sizes.key").write_text(" ".join([key, *map(files.source_key, products)]) + "\n")
+    return folder
+
+
+# A refused specification shows in a second or two whether the engine ran, because it stops
+# at the specification as soon as it does
+
+def test_matching_stamp_skips_the_engine(tmp_path):
+    case = SPECS / "spec_missing_load.yaml"
+    result = size_from_build(case, tmp_path / "copy", stamped_build(tmp_path / "build", case))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == f"size: {tmp_path / 'copy' / 'sizes.json'} is current"
+
+
+@pytest.mark.parametrize("change", ["digit changed", "cut short", "missing", "sizes changed"])
+def test_stale_stamp_runs_the_engine(tmp_path, change):
+    case = SPECS / "spec_missing_load.yaml"
+    built = stamped_build(tmp_path / "build", case)
+    stamp = built / "sizes.key"
+    text = stamp.read_text()
+    if change == "digit changed":
+        stamp.write_text(("1" if text[0] == "0" else "0") + text[1:])
+    elif change == "cut short":
+        stamp.write_bytes(text.encode()[:40] + b"\xff\xfe")
+    elif change == "missing":
+        stamp.unlink()
+    else:
+        (built / "sizes.json").write_text('{"devices": {}}\n')
+    result = size_from_build(case, tmp_path / "copy", built)
+    assert result.returncode == 1 and result.stdout == ""
+    assert result.stderr.splitlines() == ["breve-sizer: error: targets.load: missing"], result.stderr
+
+
 # Bad specifications stop the engine with one line and write nothing
 
 @pytest.mark.parametrize("case, message", [
@@ -96,9 +146,9 @@ def test_bad_specification(tmp_path, case, message):
 
 
 def test_unmeetable_specification_names_the_failing_budget(tmp_path):
-    """No level meets a 60 uA supply: the nearest level is sized and its failing budget named."""
-    output = tmp_path / "sizes.json"
-    result = run_engine(SPECS / "spec_supply_60ua.yaml", output)
+    """Neither level meets a 60 uA supply: the nearest level is sized and its failing budget named."""
+    result, folder = background_engine("test_unmeetable_specification_names_the_failing_budget", tmp_path)
+    output = folder / "sizes.json"
     assert result.returncode == 0, result.stderr
     lines = [line for line in result.stdout.splitlines() if "taken as the nearest" in line]
     assert len(lines) == 1 and "fails" in lines[0] and "supply by" in lines[0], result.stdout

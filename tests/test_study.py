@@ -8,7 +8,7 @@ import pytest
 
 import spice
 from breve_sizer import charge, cli, render, spec, study, tables, trim
-from conftest import run_engine
+from conftest import background_engine, run_engine
 
 ROOT = Path(__file__).resolve().parent.parent
 SPECS = ROOT / "tests" / "cases" / "specs"
@@ -201,17 +201,19 @@ def test_choice_of_nothing():
 
 
 def test_choice_with_levels_reversed(sized, tmp_path):
-    """The engine on the default specification with its levels listed in reverse order."""
-    stamp = tmp_path / "sizes.key"
-    result = run_engine(SPECS / "spec_levels_reversed.yaml", tmp_path / "sizes.json", "--stamp", str(stamp))
+    """The engine on the default's choice and its nearest rival, listed in reverse order."""
+    case = SPECS / "spec_two_levels_reversed.yaml"
+    chosen = sized[1]["study"]["chosen_ohm"]
+    assert chosen in spec.load(case)["design"]["levels"], f"the case misses the default's choice, {chosen:g} Ohm"
+    result, folder = background_engine("test_choice_with_levels_reversed", tmp_path)
     assert result.returncode == 0, result.stderr
-    reversed_predictions = json.loads((tmp_path / "predictions.json").read_text())
-    assert reversed_predictions["study"]["chosen_ohm"] == sized[1]["study"]["chosen_ohm"]
-    assert json.loads((tmp_path / "sizes.json").read_text())["devices"] == sized[0]["devices"]
+    reversed_predictions = json.loads((folder / "predictions.json").read_text())
+    assert reversed_predictions["study"]["chosen_ohm"] == chosen
+    assert json.loads((folder / "sizes.json").read_text())["devices"] == sized[0]["devices"]
 
     # Nothing that the engine reads has changed, so a second run stops at its stamp
-    again = run_engine(SPECS / "spec_levels_reversed.yaml", tmp_path / "sizes.json", "--stamp", str(stamp))
-    assert again.returncode == 0 and again.stdout.strip() == f"size: {tmp_path / 'sizes.json'} is current"
+    again = run_engine(case, folder / "sizes.json", "--stamp", str(folder / "sizes.key"))
+    assert again.returncode == 0 and again.stdout.strip() == f"size: {folder / 'sizes.json'} is current"
 
 
 def test_size_key_follows_every_input(tmp_path):

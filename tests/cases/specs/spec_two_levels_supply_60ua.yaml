@@ -1,4 +1,5 @@
-# The default specification with its current levels listed in reverse
+# A 60 uA supply limit on two levels, neither of which meets it. The nearest (7.5 kOhm) is
+# listed second.
 kit: sky130A
 
 # The specification's targets
@@ -8,7 +9,7 @@ targets:
   peak_small: 10 mV
   load: 0.5 pF
   bandwidth: 10 MHz
-  supply_max: 200 uA
+  supply_max: 60 uA
 trim_bits: 5
 
 # Budgets of the current-level study. The charge loss is the share of a half's mean lost at
@@ -28,7 +29,7 @@ budgets:
 # Design choices. Each level is a signal current level, given as RA at tt 27 C; the study
 # sizes the resistors, cores, output mirror and trim at each and picks one.
 design:
-  levels: [20 kOhm, 14 kOhm, 10 kOhm, 7.5 kOhm, 5 kOhm]
+  levels: [5 kOhm, 7.5 kOhm]
   resistor:
     model: nfet_01v8
     l: 8 um

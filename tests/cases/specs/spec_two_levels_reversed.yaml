@@ -1,4 +1,5 @@
-# Specification with a 60 uA supply limit, which no current level meets
+# The default specification on two of its levels, in reverse order. They must hold the
+# default's choice (5 kOhm) and its nearest rival (7.5 kOhm).
 kit: sky130A
 
 # The specification's targets
@@ -8,7 +9,7 @@ targets:
   peak_small: 10 mV
   load: 0.5 pF
   bandwidth: 10 MHz
-  supply_max: 60 uA
+  supply_max: 200 uA
 trim_bits: 5
 
 # Budgets of the current-level study. The charge loss is the share of a half's mean lost at
@@ -28,7 +29,7 @@ budgets:
 # Design choices. Each level is a signal current level, given as RA at tt 27 C; the study
 # sizes the resistors, cores, output mirror and trim at each and picks one.
 design:
-  levels: [5 kOhm, 7.5 kOhm, 10 kOhm, 14 kOhm, 20 kOhm]
+  levels: [7.5 kOhm, 5 kOhm]
   resistor:
     model: nfet_01v8
     l: 8 um
