@@ -17,8 +17,10 @@ TABLES ?= $(BUILD)/tables
 TABLES_DONE = $(TABLES)/done
 MISMATCH ?= $(TABLES)/mismatch.json
 SIZES = $(BUILD)/sizing/sizes.json
-# input_path has a schematic only; its layout comes with the whole rectifier
-NETLISTS = $(CELLS:%=$(BUILD)/netlists/%.spice) $(BUILD)/netlists/input_path.spice
+# input_path and the rectifier have schematics only so far, and rectifier_loop is the rectifier
+# with the follower's loop open for the stability bench
+SCHEMATICS = input_path rectifier rectifier_loop
+NETLISTS = $(CELLS:%=$(BUILD)/netlists/%.spice) $(SCHEMATICS:%=$(BUILD)/netlists/%.spice)
 LAYOUTS = $(CELLS:%=$(BUILD)/gds/%.gds)
 PACKAGE = $(wildcard breve_sizer/*.py)
 

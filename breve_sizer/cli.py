@@ -1,6 +1,7 @@
 """Command line of breve-sizer."""
 
 import argparse
+import importlib
 import os
 import sys
 import time
@@ -171,6 +172,29 @@ def _prediction(arguments):
     print(f"resistance_error_pct = {error:.6g}")
 
 
+# Post scripts of the whole-rectifier benches. Each reads what its deck wrote in the run folder
+# and returns its figures by name.
+MEASURES = {
+    "bandwidth": "transient:bandwidth",
+    "small_signal": "transient:small_signal",
+    "supply": "transient:supply",
+    "clip": "clip:clip",
+    "stability": "stability:stability",
+    "feed_error": "stability:feed_error",
+    "catch_move": "stability:catch_move",
+}
+
+
+def _measure(arguments):
+    folder = arguments.run_folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("needs the run folder (SIGNOFF_DIR, or --run-folder)")
+    module, function = MEASURES[arguments.bench].split(":")
+    figures = getattr(importlib.import_module(f"breve_sizer.{module}"), function)(Path(folder))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def _report(arguments):
     text = report.render(measure.read_predictions(arguments.predictions), arguments.tables,
                          mismatch.read(arguments.mismatch), arguments.direct or DIRECT_RECORDS, arguments.signoff)
@@ -221,6 +245,11 @@ def main(argv=None):
     command.add_argument("--run-folder", help="folder holding run.log (default $SIGNOFF_DIR)")
     command.add_argument("--corner", help="corner name (default $SIGNOFF_CORNER)")
     command.set_defaults(run=_prediction)
+
+    command = commands.add_parser("measure", help="figures of a whole-rectifier bench run (signoff post script)")
+    command.add_argument("bench", choices=sorted(MEASURES))
+    command.add_argument("--run-folder", help="folder of the bench's run (default $SIGNOFF_DIR)")
+    command.set_defaults(run=_measure)
 
     command = commands.add_parser("report", help="write doc/sizing.md after a sign-off run")
     command.add_argument("--predictions", default="build/sizing/predictions.json")

@@ -11,7 +11,13 @@ from breve_sizer import sizes as sizes_module
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
-CELLS = ("mos_resistor", "core_mirror", "input_path")
+# The rectifier's netlist holds the input path's subcircuit too, so a bench of one part alone
+# takes PARTS, not every cell, to keep one definition of each subcircuit
+PARTS = ("mos_resistor", "core_mirror", "input_path")
+CELLS = PARTS + ("rectifier", "rectifier_loop")
+
+# A variant is its template rendered with the follower's loop open at MO2's gate
+VARIANTS = {"rectifier_loop": ("rectifier", {"loop_break": True})}
 
 # Kit subcircuit name of each model
 KIT_NAMES = {model: f"sky130_fd_pr__{model}" for model in sizes_module.MODELS + sizes_module.CAPACITOR_MODELS}
@@ -86,9 +92,10 @@ def render_cells(sizes, cells=CELLS):
     environment.globals["kit"] = KIT_NAMES
     texts = {}
     for cell in cells:
-        template = environment.get_template(f"cells/{cell}.spice.j2")
+        source, options = VARIANTS.get(cell, (cell, {}))
+        template = environment.get_template(f"cells/{source}.spice.j2")
         texts[cell] = template.render(cell=cell, devices=sizes["devices"], capacitors=sizes["capacitors"],
-                                      targets=sizes["targets"])
+                                      targets=sizes["targets"], trim=sizes["trim"], **options)
     return texts
 
 

@@ -25,7 +25,7 @@ LEAK = 50e-9
 
 def _cells(table, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    texts = render.render_cells(table)
+    texts = render.render_cells(table, cells=render.PARTS)
     render.write_all(texts, folder)
     return {cell: folder / f"{cell}.spice" for cell in texts}
 

@@ -188,7 +188,14 @@ def test_every_device_carries_its_diffusion():
         assert lines, cell
         for line in lines:
             name = re.match(r"X(\w+?)(?:_\d+)? ", line).group(1)
-            device = table["devices"][name]
+            if name in table["devices"]:
+                device = table["devices"][name]
+            elif re.match(r"MT[PN]\d", name):
+                device = {**table["trim"]["unit"], "nf": 1}
+            else:
+                # Trim switches and inverters, drawn at fixed sizes
+                width, length = (float(value) for value in re.search(r" W=(\S+) L=(\S+) ", line).groups())
+                device = {"w": width, "l": length, "nf": 1}
             expected = render.diffusion(device["w"], device["l"], device["nf"])
             assert devices(line)[0][3] == pytest.approx(expected, rel=1e-5), line
 

@@ -49,7 +49,8 @@ def bench_params():
 @pytest.fixture(scope="module")
 def runs(sized, tmp_path_factory):
     """The bench at both corners, started at once, as futures."""
-    cells = write_cells(render.render_cells(sized[0]), tmp_path_factory.mktemp("input_path_sim"))
+    cells = write_cells(render.render_cells(sized[0], cells=render.PARTS),
+                        tmp_path_factory.mktemp("input_path_sim"))
     targets, params = bench_params()
     params.update(span=SPAN, step=STEP)
 
@@ -132,7 +133,7 @@ def loop_netlist(text):
 @pytest.mark.parametrize("corner", [RANGE_CORNER])
 def test_phase_margin_matches_simulation(sized, tmp_path, corner):
     checked, predictions = sized
-    texts = render.render_cells(checked)
+    texts = render.render_cells(checked, cells=render.PARTS)
     texts["input_path_loop"] = loop_netlist(texts.pop("input_path"))
     cells = write_cells(texts, tmp_path)
     targets, params = bench_params()
@@ -156,7 +157,8 @@ MEAN_POINTS = 16
 
 @pytest.fixture(scope="module")
 def mean_run(sized, tmp_path_factory):
-    cells = write_cells(render.render_cells(sized[0]), tmp_path_factory.mktemp("input_path_mean"))
+    cells = write_cells(render.render_cells(sized[0], cells=render.PARTS),
+                        tmp_path_factory.mktemp("input_path_mean"))
     targets, params = bench_params()
     process, temperature = tables.CORNERS[FEED_CORNER]
     expect = ("supply_at_vref", "ir_up_large", "into_bp_up_large", "bp_up_large", "ir_down_large",

@@ -417,4 +417,4 @@ def test_offset_share_of_the_small_mean(sized):
 
 def test_chosen_cells_render(sized, tmp_path):
     texts = render.render_cells(sized[0])
-    assert set(texts) == {"mos_resistor", "core_mirror", "input_path"}
+    assert set(texts) == {"mos_resistor", "core_mirror", "input_path", "rectifier", "rectifier_loop"}

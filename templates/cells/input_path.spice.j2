@@ -6,7 +6,12 @@ X{{ name }}{% if d.units > 1 %}_{{ unit }}{% endif %} {{ drain }} {{ gate }} {{ 
 * input_path: rendered by breve_sizer from templates/cells/input_path.spice.j2 and the sizes file
 * Class-AB input follower: the OTA holds A at VIN through M2 (sink) and M3 (source), whose
 * copies feed BP and BN; MK1 and MK2 catch BP and BN from below
-.subckt input_path VDD VSS VIN A BP BN IBIAS ICLP ICLN
+{% set name = "input_path_loop" if loop_break | default(false) else "input_path" %}
+{% if loop_break | default(false) %}
+* MO2's gate is on its own pin FB, so a bench can break the follower's loop there
+{% endif %}
+.subckt {{ name }} VDD VSS VIN A BP BN IBIAS ICLP ICLN{% if loop_break | default(false) %} FB{% endif %}
+
 * bias lines NB (IBIAS) and PB
 {{ device("MBI1", devices.MBI1, "IBIAS", "IBIAS", "VSS", "VSS") }}
 {{ device("MBI2", devices.MBI2, "PB", "IBIAS", "VSS", "VSS") }}
@@ -17,7 +22,7 @@ X{{ name }}{% if d.units > 1 %}_{{ unit }}{% endif %} {{ drain }} {{ gate }} {{ 
 * OTA: lvt pair, wide-swing cascoded PMOS mirrors, plain NMOS mirror
 {{ device("MO3", devices.MO3, "TAIL", "IBIAS", "VSS", "VSS") }}
 {{ device("MO1", devices.MO1, "D1", "VIN", "TAIL", "VSS") }}
-{{ device("MO2", devices.MO2, "D2", "A", "TAIL", "VSS") }}
+{{ device("MO2", devices.MO2, "D2", "FB" if loop_break | default(false) else "A", "TAIL", "VSS") }}
 {{ device("MO4", devices.MO4, "N4", "D1", "VDD", "VDD") }}
 {{ device("MO4C", devices.MO4C, "D1", "VCP", "N4", "VDD") }}
 {{ device("MO5", devices.MO5, "N5", "D2", "VDD", "VDD") }}
@@ -58,4 +63,4 @@ XCM2 A Y {{ kit[capacitors.CM2.model] }} W={{ capacitors.CM2.w | um }} L={{ capa
 {{ device("MCL2", devices.MCL2, "BP", "ICLP", "VSS", "VSS") }}
 {{ device("MCL3", devices.MCL3, "ICLN", "ICLN", "VSS", "VSS") }}
 {{ device("MCL4", devices.MCL4, "BN", "ICLN", "VSS", "VSS") }}
-.ends input_path
+.ends {{ name }}

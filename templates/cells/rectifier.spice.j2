@@ -1,0 +1,54 @@
+{% macro device(name, d, drain, gate, source, body) %}
+{% for unit in range(d.units) %}
+X{{ name }}{% if d.units > 1 %}_{{ unit }}{% endif %} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ kit[d.model] }} W={{ (d.w * d.nf) | um }} L={{ d.l | um }} nf={{ d.nf }} {{ d | junctions }}
+{% endfor %}
+{% endmacro %}
+{% macro segments(half, diode) %}
+{% for part in trim.segments %}
+{% set bit = loop.index0 %}
+* bit {{ bit }}: {{ part.parallel }} x {{ part.series }} units in series from {{ "S" }} to VSS, gate G{{ half }}{{ bit }}
+{% for copy in range(part.parallel) %}
+{% for step in range(part.series) %}
+{% set top = "S" if step == part.series - 1 else "T%s%d_%d_%d" % (half, bit, copy, step + 1) %}
+{% set bottom = "VSS" if step == 0 else "T%s%d_%d_%d" % (half, bit, copy, step) %}
+{{ device("MT%s%d_%d_%d" % (half, bit, copy, step), unit, top, "G%s%d" % (half, bit), bottom, "VSS") }}
+{% endfor %}
+{% endfor %}
+{{ device("MTS%s%d" % (half, bit), switch_n, "G%s%d" % (half, bit), "TRIM%s%d" % (half, bit), diode, "VSS") }}
+{{ device("MTD%s%d" % (half, bit), switch_n, "G%s%d" % (half, bit), "TRIM%sB%d" % (half, bit), "VSS", "VSS") }}
+{{ device("MTIP%s%d" % (half, bit), switch_p, "TRIM%sB%d" % (half, bit), "TRIM%s%d" % (half, bit), "VDD", "VDD") }}
+{{ device("MTIN%s%d" % (half, bit), switch_n, "TRIM%sB%d" % (half, bit), "TRIM%s%d" % (half, bit), "VSS", "VSS") }}
+{% endfor %}
+{% endmacro %}
+{% set suffix = "_loop" if loop_break | default(false) else "" %}
+{% set unit = {"model": trim.unit.model, "w": trim.unit.w, "l": trim.unit.l, "nf": 1, "units": 1} %}
+{% set switch_n = {"model": "nfet_01v8", "w": 0.42, "l": 0.15, "nf": 1, "units": 1} %}
+{% set switch_p = {"model": "pfet_01v8", "w": 0.84, "l": 0.15, "nf": 1, "units": 1} %}
+{% set bits = range(trim.bits) %}
+* {{ cell }}: rendered by breve_sizer from templates/cells/rectifier.spice.j2 and the sizes file
+{% include "cells/input_path.spice.j2" %}
+* Full-wave rectifier: the input path feeds IR into BP (positive half) or -IR into BN, each core
+* copies its half into the summing node S, and M23/M24 mirror the sum into RB at VOUT. VIN and
+* VOUT are read against VREF, the null of the replica pair MR1/MR2.
+{% if loop_break | default(false) %}
+* The follower's loop is open at FB (MO2's gate), and node A is a pin, for the stability bench
+{% endif %}
+.subckt rectifier{{ suffix }} VDD VSS VIN VREF VOUT IBIAS ICLP ICLN {% for bit in bits %}TRIMP{{ bit }} {% endfor %}{% for bit in bits %}TRIMN{{ bit }} {% endfor %}{% if loop_break | default(false) %}A FB{% endif %}
+
+Xinput VDD VSS VIN A BP BN IBIAS ICLP ICLN{% if loop_break | default(false) %} FB{% endif %} input_path{{ suffix }}
+* input resistor RA
+Xra VDD VSS A mos_resistor
+* cores, each with its trim segments on the diode node (codes on DC levels at the pins)
+Xcore_p BP S VSS core_mirror
+Xcore_n BN S VSS core_mirror
+{{ segments("P", "BP") }}
+{{ segments("N", "BN") }}
+* output mirror and the output resistor RB (MB1 in an isolated p-well, body on VOUT)
+{{ device("M23", devices.M23, "S", "S", "VDD", "VDD") }}
+{{ device("M24", devices.M24, "VOUT", "S", "VDD", "VDD") }}
+{{ device("MB1", devices.MB1, "VDD", "VDD", "VOUT", "VOUT") }}
+{{ device("MB2", devices.MB2, "VOUT", "VOUT", "VSS", "VSS") }}
+* VREF replica (MR1 in an isolated p-well, body on VREF)
+{{ device("MR1", devices.MR1, "VDD", "VDD", "VREF", "VREF") }}
+{{ device("MR2", devices.MR2, "VREF", "VREF", "VSS", "VSS") }}
+.ends rectifier{{ suffix }}
