@@ -20,7 +20,7 @@ SIZES = $(BUILD)/sizing/sizes.json
 # input_path and the rectifier have schematics only so far, and rectifier_loop is the rectifier
 # with the follower's loop open for the stability bench
 SCHEMATICS = input_path rectifier rectifier_loop
-NETLISTS = $(CELLS:%=$(BUILD)/netlists/%.spice) $(SCHEMATICS:%=$(BUILD)/netlists/%.spice)
+NETLISTS = $(CELLS:%=$(BUILD)/netlists/%.spice) $(SCHEMATICS:%=$(BUILD)/netlists/%.spice) $(BUILD)/netlists/trim_code.param
 LAYOUTS = $(CELLS:%=$(BUILD)/gds/%.gds)
 PACKAGE = $(wildcard breve_sizer/*.py)
 
@@ -75,7 +75,7 @@ $(SIZES): FORCE $(TABLES_DONE) $(MISMATCH) | $(VENV_READY)
 	  --stamp $(BUILD)/sizing/sizes.key || { $(STALE); exit 1; }
 endif
 
-$(NETLISTS) &: $(SIZES) $(wildcard templates/cells/*.j2) $(PACKAGE) | $(VENV_READY)
+$(NETLISTS) &: $(SIZES) $(wildcard templates/cells/*.j2 templates/benches/*.j2) $(PACKAGE) | $(VENV_READY)
 	$(PYTHON) -m breve_sizer netlists $(SIZES) -o $(BUILD)/netlists
 
 # Magic runs in a scratch folder of its own because it leaves files in the working directory.

@@ -206,11 +206,14 @@ def _netlists(arguments):
     try:
         table = sizes.load(arguments.sizes)
     except sizes.SizesError:
-        _remove(*(Path(arguments.output) / f"{cell}.spice" for cell in render.CELLS))
+        _remove(*(Path(arguments.output) / f"{cell}.spice" for cell in render.CELLS),
+                *(Path(arguments.output) / f"{name}.param" for name in render.BENCH_INPUTS))
         raise
     texts = render.render_cells(table)
+    inputs = render.render_bench_inputs(table)
     render.write_all(texts, arguments.output)
-    print(f"netlists: wrote {', '.join(texts)} to {arguments.output}")
+    render.write_all(inputs, arguments.output, suffix=".param")
+    print(f"netlists: wrote {', '.join(texts)} and the bench inputs {', '.join(inputs)} to {arguments.output}")
 
 
 def main(argv=None):

@@ -16,6 +16,9 @@ TEMPLATES = ROOT / "templates"
 PARTS = ("mos_resistor", "core_mirror", "input_path")
 CELLS = PARTS + ("rectifier", "rectifier_loop")
 
+# Bench inputs that follow the sizes, written beside the netlists
+BENCH_INPUTS = ("trim_code",)
+
 # A variant is its template rendered with the follower's loop open at MO2's gate
 VARIANTS = {"rectifier_loop": ("rectifier", {"loop_break": True})}
 
@@ -97,6 +100,14 @@ def render_cells(sizes, cells=CELLS):
         texts[cell] = template.render(cell=cell, devices=sizes["devices"], capacitors=sizes["capacitors"],
                                       targets=sizes["targets"], trim=sizes["trim"], **options)
     return texts
+
+
+def render_bench_inputs(sizes):
+    """{file name: text} of the bench inputs that follow the sizes (the nominal trim code)."""
+    template = _environment().get_template("benches/trim_code.param.j2")
+    trim = sizes["trim"]
+    levels = [trim["nominal_code"] >> bit & 1 for bit in range(trim["bits"])]
+    return {"trim_code": template.render(trim=trim, levels=levels)}
 
 
 def write_all(texts, folder, suffix=".spice"):
