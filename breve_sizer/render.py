@@ -19,8 +19,9 @@ CELLS = PARTS + ("rectifier", "rectifier_loop")
 # Bench inputs that follow the sizes, written beside the netlists
 BENCH_INPUTS = ("trim_code",)
 
-# A variant is its template rendered with the follower's loop open at MO2's gate
-VARIANTS = {"rectifier_loop": ("rectifier", {"loop_break": True})}
+# A variant is its template rendered with the follower's loop open at MO2's gate (pin FB)
+VARIANTS = {"rectifier_loop": ("rectifier", {"loop_break": True}),
+            "input_path_loop": ("input_path", {"loop_break": True})}
 
 # Kit subcircuit name of each model
 KIT_NAMES = {model: f"sky130_fd_pr__{model}" for model in sizes_module.MODELS + sizes_module.CAPACITOR_MODELS}

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tests"))
 
 import spice  # noqa: E402
-from breve_sizer import spec as spec_module, tables  # noqa: E402
+from breve_sizer import render, sizes, spec as spec_module, tables  # noqa: E402
 
 STUDIES = ROOT / "studies"
 BENCHES = ROOT / "benches"
@@ -178,22 +178,14 @@ def study_dc(arguments):
 
 # Loop: phase margin with the loop broken at MO2's gate
 
-def loop_netlist(text):
-    header = ".subckt input_path VDD VSS VIN A BP BN IBIAS ICLP ICLN"
-    opened, count = re.subn(r"^(XMO2(?:_\d+)? D2) A ", r"\1 FB ", text, flags=re.M)
-    if header not in text or count == 0:
-        raise StudyError("can't find input_path's header or MO2's gate on A")
-    return (opened.replace(header, header.replace("input_path", "input_path_loop") + " FB")
-            .replace(".ends input_path", ".ends input_path_loop"))
-
-
 def study_loop(arguments):
     specification, params, cells, predictions = setup(arguments)
     large = params["large"]
     points = {"VREF": 0.0, "VREF+large": large, "VREF-large": -large}
     with tempfile.TemporaryDirectory(prefix="input_loop_") as folder:
         opened = Path(folder) / "input_path_loop.spice"
-        opened.write_text(loop_netlist(cells[0].read_text()))
+        table = sizes.load(arguments.predictions.with_name("sizes.json"))
+        opened.write_text(render.render_cells(table, cells=("input_path_loop",))["input_path_loop"])
         loop_cells = [opened, *cells[1:]]
         jobs = {(corner, point): (run, (BENCHES / "input_loop_ac.sp", loop_cells, corner,
                                         {**params, "vin": params["vdd"] / 2 + offset},

@@ -1,6 +1,5 @@
 """Second simulations of the engine's input-path figures, each at the corner where it binds."""
 
-import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -120,21 +119,10 @@ def test_input_range_device_matches_simulation(runs, sized, side):
 # Loop phase margin at VREF - 100 mV, the engine's worst point
 
 
-def loop_netlist(text):
-    """The input path with MO2's gate on a pin of its own, FB, so a bench can break the loop there."""
-    header = ".subckt input_path VDD VSS VIN A BP BN IBIAS ICLP ICLN"
-    opened, count = re.subn(r"^(XMO2(?:_\d+)? D2) A ", r"\1 FB ", text, flags=re.M)
-    if header not in text or count == 0:
-        raise AssertionError("can't find input_path's header or MO2's gate on A")
-    return (opened.replace(header, header.replace("input_path", "input_path_loop") + " FB")
-            .replace(".ends input_path", ".ends input_path_loop"))
-
-
 @pytest.mark.parametrize("corner", [RANGE_CORNER])
 def test_phase_margin_matches_simulation(sized, tmp_path, corner):
     checked, predictions = sized
-    texts = render.render_cells(checked, cells=render.PARTS)
-    texts["input_path_loop"] = loop_netlist(texts.pop("input_path"))
+    texts = render.render_cells(checked, cells=("mos_resistor", "core_mirror", "input_path_loop"))
     cells = write_cells(texts, tmp_path)
     targets, params = bench_params()
     params["vin"] = targets["vdd"] / 2 - targets["peak_large"]
