@@ -1,6 +1,6 @@
 # Studies
 
-These runs back figures in Central cells, Input path and Design review that no bench or test gives. They are not part of CI. Each reads the build in build/ (run `make` first), runs in temporary folders and writes nothing into the repository, so its results are only what it prints. Run them from the top of the repository, with `$PDK_ROOT` set as for `make`.
+These runs back figures in Central cells, Input path, Characterisation and Design review that no bench or test gives. They are not part of CI. Each reads the build in build/ (run `make` first) and runs in temporary folders. Apart from the plots of characterise.py, which it writes into doc/figures, they write nothing into the repository, so their results are only what they print. Run them from the top of the repository, with `$PDK_ROOT` set as for `make`.
 
 | study | what it shows | command | time |
 |---|---|---|---|
@@ -13,8 +13,10 @@ These runs back figures in Central cells, Input path and Design review that no b
 | mirror.py sigma | signed ratio sigma of 300 core mirrors at tt_mm, with each unit as one nf-finger instance and with every finger an instance of its own (as Magic extracts it), against the engine | `.venv/bin/python studies/mirror.py sigma` | 3 min |
 | mirror.py drain | mirror error with OUT at a fixed 0.9 V and 10 uA at the 125 C corners, for the first cells' core and the drawn one | `.venv/bin/python studies/mirror.py drain` | 25 s |
 | mirror.py shift | ratio_shift_300mv_pct of the mirror bench at tt on a schematic 1/4 um core | `.venv/bin/python studies/mirror.py shift` | 5 s |
+| characterise.py transient | VIN, node A and VOUT of the whole rectifier at 100 mV peak and tt: 100 kHz and 1 MHz with the control currents at zero, 1 MHz with the reference paper's Figure 4 currents, and 100 kHz with those currents scaled to our RA; peaks, mean, ripple and supply of the last period, and three plots | `.venv/bin/python studies/characterise.py transient` | 1 min |
+| characterise.py clip | output against both control currents together at tt, ss 125 C and ff -40 C: DC at +/-100 mV swept to 1.25 times the engine's full clip, and each half's peak at 100 kHz at the points of the reference paper's Table 1; rising steps, full clip and residual, and one plot | `.venv/bin/python studies/characterise.py clip` | 6 to 8 min |
 
-The times are those of our runs on two cores, longer while other jobs shared the machine. The input path and mirror studies use at most two ngspice processes at once (`--jobs` changes that for the input path), each with one thread, and the Monte Carlo decks have fixed seeds.
+The times are those of our runs on two cores, longer while other jobs shared the machine. The input path, mirror and characterisation studies use at most two ngspice processes at once (`--jobs` changes that for the input path and characterisation), each with one thread, and the Monte Carlo decks have fixed seeds.
 
 ## Abutment
 
@@ -35,3 +37,9 @@ The first cells' 1.36/4 um unit is drawn from its sizes file in a scratch folder
 input_path.py renders nothing itself. It runs build/netlists/input_path.spice with build/netlists/mos_resistor.spice on node A and a build/netlists/core_mirror.spice on each of BP and BN, the cores' outputs held at 1.2 V, and compares with build/sizing/predictions.json. The dc and loop studies drive the benches in benches/ (input_path_dc.sp and input_loop_ac.sp), the others the decks here (input_path_op.sp, input_path_tran.sp and input_path_clip.sp).
 
 The sine runs last at least 40 us, because the loop at VREF crosses near 20 kHz and the slewed means at 1 and 10 MHz settle slowly. The 100 mV runs print how far the positive core's mean moved over the last period, which stayed under 0.15% at every frequency.
+
+## Characterisation
+
+characterise.py renders nothing itself. It runs build/netlists/rectifier.spice with mos_resistor.spice, core_mirror.spice and the nominal trim code in trim_code.param, with VIN referred to VREF through a unity VCVS, IBIAS at 2 uA and 0.5 pF on VOUT, and scales the reference paper's control currents by the engine's full-clip current in build/sizing/predictions.json. Its plots need matplotlib, which is installed into the project's environment with `.venv/bin/python -m pip install matplotlib`. It is not in requirements.txt because CI does not plot. `--figures` writes the plots to another folder, and `clip --no-transient` runs the DC sweeps alone (about 1 min).
+
+The sine runs keep the periods after at least 30 us (and at least three periods) and print how far the mean moved over the last period, which stayed at or under 0.01% wherever the output exceeds 1 mV.
