@@ -159,17 +159,13 @@ def _prediction(arguments):
     folder = arguments.run_folder or os.environ.get("SIGNOFF_DIR")
     corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
     if not folder or not corner:
-        raise measure.MeasureError("needs the run folder and corner (SIGNOFF_DIR and SIGNOFF_CORNER, or --run and --corner)")
-    log = Path(folder) / "run.log"
-    try:
-        text = log.read_text(encoding="utf-8", errors="replace")
-    except OSError as error:
-        raise measure.MeasureError(f"{log}: can't read ({error.strerror})") from None
-    figures = measure.read_figures(text, ("r_pos_kohm", "r_neg_kohm"))
-    predicted = measure.predicted_resistance(measure.read_predictions(arguments.predictions), corner)
-    error = measure.resistance_error(figures["r_pos_kohm"], figures["r_neg_kohm"], predicted)
-    print(f"r_predicted_kohm = {predicted / 1e3:.6g}")
-    print(f"resistance_error_pct = {error:.6g}")
+        raise measure.MeasureError("needs the run folder and corner (SIGNOFF_DIR and SIGNOFF_CORNER, or --run-folder"
+                                   " and --corner)")
+    figures, problems = measure.prediction(Path(folder), measure.read_predictions(arguments.predictions), corner)
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    if problems:
+        raise measure.MeasureError("; ".join(problems))
 
 
 # Post scripts of the whole-rectifier benches. Each reads what its deck wrote in the run folder
@@ -245,7 +241,7 @@ def main(argv=None):
 
     command = commands.add_parser("prediction", help="prediction figures from a bench run (signoff post script)")
     command.add_argument("--predictions", default="build/sizing/predictions.json")
-    command.add_argument("--run-folder", help="folder holding run.log (default $SIGNOFF_DIR)")
+    command.add_argument("--run-folder", help="folder holding run.log and the sweeps (default $SIGNOFF_DIR)")
     command.add_argument("--corner", help="corner name (default $SIGNOFF_CORNER)")
     command.set_defaults(run=_prediction)
 
