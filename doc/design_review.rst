@@ -18,32 +18,32 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - With 0.1 uA of bias in each core and one unscaled bias current taken off at OUT, the 10 mV-peak mean reads about 16% high.
      - high
      - No bias current in the cores and nothing subtracted at OUT.
-     - spec:small_input_error (pending)
+     - small_signal bench, spec:small_input_error/schematic (pending: -50.5% at ss_hot, from the input path's loop, not from a bias term); test_mean_error_of_an_ideal_source_with_offset (known offset against a hand calculation)
    * - 2
      - Past full clip the OUT sink pulls VOUT 2 to 3 mV below VREF.
      - high
      - The sink is removed and the residual is judged as a magnitude.
-     - spec:clip_to_zero (pending)
+     - clip bench, spec:clip_to_zero/schematic (met, residual magnitude 0.136% at ss_hot); test_residual_just_past_the_limit and test_output_below_vref_unclipped_fails
    * - 3
      - The off core's diode node falls near ground, so at ss 125 C the 10 MHz mean drops to 0.59 to 0.85 of its 100 kHz value.
      - high
      - Catch devices hold BP and BN below turn-on, and the engine budgets their charge.
-     - spec:bandwidth (pending)
+     - bandwidth bench, spec:bandwidth/schematic (pending: 0.274 MHz at ss_hot); catch_move bench (met, 8.4 mV at ff_hot); test_10mhz_mean_against_the_charge_loss (listed miss, the path slews)
    * - 4
      - A fixed IQ against an RA that spreads from 0.77 to 1.31 of its tt value costs about 6% at ss 125 C and nearly runs out at ff -40 C.
      - high
      - IQ covers the peak at the lowest-RA corner by 30%, and may track RA through a replica.
-     - spec:small_input_error at ss_hot (pending)
+     - small_signal bench at every corner, spec:small_input_error/schematic (pending, worst at ss_hot); stability bench at VREF and VREF +/- 100 mV (met, 61.1 deg at ff_hot)
    * - 5
      - A standard-VT OTA pair at ss -40 C leaves its tail in triode with VIN at 0.80 V.
      - high
      - An nfet_01v8_lvt pair, and the input range must reach VREF - 150 mV.
-     - spec:range_prediction (pending)
+     - prediction bench, spec:range_prediction/schematic (pending: the simulated range reaches 365 to 540 mV below VREF, past the 150 mV the row needs, but the prediction misses by up to 266%)
    * - 6
      - A five-transistor OTA has 5.6 mV of systematic offset at ss -40 C.
      - high
      - A symmetrical OTA whose output rests at an NMOS replica's VGS keeps it under 0.5 mV.
-     - spec:small_input_error (pending)
+     - small_signal bench, spec:small_input_error/schematic (pending); the OTA offset in the input path dc study (0.26 to 0.45 mV)
    * - 7
      - The trim range reaches far enough below the nominal code to trim away the planted 8% mirror fault.
      - high
@@ -53,7 +53,7 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - A fault entry on the bandwidth row misses MA at 0.8 W, which moves the bandwidth by only about 12%.
      - medium
      - One entry on spec:range_prediction with MA drawn at 0.7 W or less.
-     - plan:fault:shrunk_resistor (pending)
+     - [[fault]] shrunk_resistor on spec:range_prediction (pending: that row fails without the fault, so the fault can't be shown caught)
    * - 9
      - Priced from its own time caps, the CI table came to about 46 wall minutes on two cores, not its stated total.
      - medium
@@ -63,12 +63,12 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - Signed clip-effect, residual and prediction errors pass a lone maximum when they are negative.
      - high
      - Those figures are magnitudes over both halves and polarities, each tested just past its limit in both directions.
-     - plan:review:magnitude_figures (pending); test_resistor_mismatch_is_a_magnitude and test_mirror_one_percent_fails_the_row for the cell figures
+     - test_clip.py (test_clip_effect_just_past_the_limit, test_residual_just_past_the_limit, test_clip_effect_belongs_to_its_half) and test_measure.py (test_range_error_just_past_the_limit, test_clip_current_error_just_past_the_limit), each a magnitude tested in both directions; test_resistor_mismatch_is_a_magnitude and test_mirror_one_percent_fails_the_row for the cell figures
    * - 11
      - The first core's diode node carries 282 to 332 fF, so alone it keeps only 0.381 of its 100 kHz mean at 10 MHz (ss 125 C).
      - high
      - The engine works charge loss, signed mismatch and supply together over RA = 5 to 20 kOhm.
-     - the study table in Sizing (Current level); test_charge_loss_against_core_alone; spec:bandwidth (pending)
+     - the study table in Sizing (Current level); test_charge_loss_against_core_alone; bandwidth bench, spec:bandwidth/schematic (pending)
    * - 12
      - The cell document quoted the spread of the ratio error's magnitude, 1.7 times below the signed sigma.
      - medium
@@ -78,17 +78,17 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - Null mismatch of RB against the VREF replica gives an output offset sigma of about a quarter of the 10 mV-peak mean, which nominal devices can't show.
      - medium
      - The engine prints the offset sigma, and small_signal runs on 30 samples as a stretch row.
-     - test_resistor_sigmas_against_direct_monte_carlo (null sigma); small_input_error_mismatch stretch row (pending under plan:cell:rectifier)
+     - test_resistor_sigmas_against_direct_monte_carlo (null sigma); small_input_error_mismatch stretch row on 30 samples (mean -39.8%, signed sigma 7.8% of the ideal mean, 0.50 mV)
    * - 14
      - A follower catch lets BP fall to 0.05 to 0.08 V at the reverse peak (ss 125 C).
      - high
      - The catch level is held by feedback and may move at most 30 mV.
-     - catch-level DC row (pending under plan:cell:rectifier)
+     - catch_move bench, spec:catch_move/schematic (met, 8.4 mV at ff_hot); test_catch_move_just_past_the_limit
    * - 15
      - Feed copies at BP carry 2.1 to 3.4% less than M2, which is 38 to 61% of the mean error per half.
      - high
      - The engine compares a VDS-matched class-A feed with a class-AB split, and a row holds the feeds' DC error to 25 nA.
-     - feed-error DC row (pending under plan:cell:rectifier)
+     - feed_error bench, spec:feed_error/schematic (pending: 45.1 nA at ff_hot); test_feed_error_just_past_the_limit and test_feed_error_of_a_recorded_run
    * - 16
      - With 3.5 sigma of trim room the 8% fault fails the gain row only below 1.43% sigma per half, while the core alone has 1.33%.
      - high
@@ -98,12 +98,12 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - The plan took a MOS pair's standing current as VDT / (2R), twice the true VDT / (4R).
      - medium
      - The engine takes it from the tables and checks it against one operating point.
-     - test_pair_standing_current_against_operating_point and test_pairs_and_bias_branches_against_operating_point; spec:supply_current (pending)
+     - test_pair_standing_current_against_operating_point and test_pairs_and_bias_branches_against_operating_point; supply bench, spec:supply_current/schematic (met, 123.5 uA at ff_cold)
    * - 18
      - The CI table left out the 30-sample small_signal run and the second stability pass.
      - medium
      - Repriced at about 47 wall minutes, and the stretch samples are cut first.
-     - the "ci: wall time" line of the CI log
+     - the "ci: wall time" line of the CI log; the 30-sample small_signal run and the stability bench with and without the p-well diode are in the sign-off run
    * - 19
      - The charge budget counted only the trim segments on at one code, but the codes that the hot corners trim to switch on the long series stacks, whose gates hold the most area. At ss 125 C the core alone then keeps 0.721 (code 9) and 0.603 (code 7) of its 100 kHz mean, against 0.884 at code 8.
      - high

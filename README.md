@@ -2,15 +2,34 @@
 
 breve-sizer sizes, draws and checks a current-mode full-wave rectifier with current-controlled clipping on the SKY130 PDK at 1.8 V. It follows the all-MOS rectifier of the reference paper on the current-controlled-power technique. A saturated MOS pair turns the input voltage into a current, mirror chains copy that current into one core per half-wave, and an output MOS pair turns the rectified current back into a voltage.
 
-The project is built up one block at a time. This release has the whole sizing engine, the two central cells and the input path's schematic. The engine extracts gm/ID tables of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt from ngspice sweeps at the seven locked corners and fits mismatch coefficients to the kit's own Monte Carlo. It then studies the signal current levels that spec/rectifier.yaml lists. At each level it sizes the MOS resistors from equation (1) of the reference paper, the cores, the output mirror and the 5-bit trim, and works the charge lost at the cores' diode nodes at 10 MHz, the trim's cover of each half's gain sigma and its largest step, the trim window that the mis-sized mirror fault needs, and the supply current. It picks the level with the most margin, or, when no level meets the charge, trim and supply budgets, sizes the nearest and names what it fails. For the default specification no level meets them (doc/sizing.md). At the level taken it sizes the input path: the bias, the symmetrical OTA, the feed (it compares a class-A feed with a class-AB split of node A and draws the one that closes, or the nearest), the catch amplifiers, the clip control and the capacitors that compensate the follower's loop. It predicts the input range at every corner in both forms of equation (7), the node ranges of equation (8), the full-clip control current and the 10 mV budget. For the default specification neither feed closes its 25 nA error, and the class-AB split is drawn as the nearest (doc/input_path.md). The study itself still counts the input path's supply from the planning values in the specification. The cells' schematics are rendered by Jinja2 from the engine's sizes.json and their layouts drawn by Magic Tcl generators that read the same file.
+The project is built up one block at a time. This release has the whole sizing engine, the two central cells, and the whole rectifier's schematic with its benches. The engine extracts gm/ID tables of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt from ngspice sweeps at the seven locked corners and fits mismatch coefficients to the kit's own Monte Carlo. It then studies the signal current levels that spec/rectifier.yaml lists. At each level it sizes the MOS resistors from equation (1) of the reference paper, the cores, the output mirror and the 5-bit trim, and works the charge lost at the cores' diode nodes at 10 MHz, the trim's cover of each half's gain sigma and its largest step, the trim window that the mis-sized mirror fault needs, and the supply current. It picks the level with the most margin, or, when no level meets the charge, trim and supply budgets, sizes the nearest and names what it fails. For the default specification no level meets them (doc/sizing.md). At the level taken it sizes the input path: the bias, the symmetrical OTA, the feed (it compares a class-A feed with a class-AB split of node A and draws the one that closes, or the nearest), the catch amplifiers, the clip control and the capacitors that compensate the follower's loop. It predicts the input range at every corner in both forms of equation (7), the node ranges of equation (8), the full-clip control current and the 10 mV budget. For the default specification neither feed closes its 25 nA error, and the class-AB split is drawn as the nearest (doc/input_path.md). The study itself still counts the input path's supply from the planning values in the specification. The cells' schematics are rendered by Jinja2 from the engine's sizes.json and their layouts drawn by Magic Tcl generators that read the same file. The whole rectifier is rendered the same way from the cells and the input path, with each core's trim segments on DC code pins at the engine's nominal code, and is measured on the schematic at every corner until it is laid out.
 
 | cell | devices | ports |
 |---|---|---|
 | mos_resistor | MA1 in an isolated p-well over deep n-well (body on X), MA2 from X to VSS | VDD, VSS, X |
 | core_mirror | M19 (diode) and M20 (output), common centroid with dummies in a p+ guard ring | IN, OUT, VSS |
 | input_path (schematic only) | bias, OTA, class-AB drive and control, feeds, catches, clip control, MIM compensation capacitors | VDD, VSS, VIN, A, BP, BN, IBIAS, ICLP, ICLN |
+| rectifier (schematic only) | input_path, RA (mos_resistor), two cores (core_mirror) each with five gate-switched trim segments and their switches, output mirror M23/M24, RB (MB1/MB2), VREF replica (MR1/MR2) | VDD, VSS, VIN, VREF, VOUT, IBIAS, ICLP, ICLN, TRIMP0 to TRIMP4, TRIMN0 to TRIMN4 |
+| rectifier_loop (schematic, for the stability bench) | the rectifier with MO2's gate on its own pin FB and node A on a pin | the rectifier's, then A, FB |
 
-doc/cells.md describes the cells and their benches, doc/input_path.md the input path and what was tried for it, and doc/sizing.md the engine's tables, mismatch fit, current-level study, input-path figures and resistance prediction.
+doc/cells.md describes the cells and their benches, doc/input_path.md the input path and what was tried for it, doc/sizing.md the engine's tables, mismatch fit, current-level study, input-path figures and resistance prediction, and doc/characterisation.md the whole rectifier's transients and clip transfer (runs outside CI).
+
+## Benches of the whole rectifier
+
+Each bench is an ngspice deck in benches/ with its inputs in tests/cases/, and a post script (`.venv/bin/python -m breve_sizer measure BENCH`, or `prediction`) reads the waveforms that it writes and prints the figures. Every bench loads VOUT with 0.5 pF, feeds IBIAS 2 uA and drives VIN from VREF.
+
+| bench | stimulus | figures |
+|---|---|---|
+| bandwidth | 100 mV sine at 12 frequencies from 100 kHz to 20 MHz | f3db_mhz, where the mean falls through 0.707 of its 100 kHz value, and the ratio at each frequency |
+| small_signal | 10 mV, 100 kHz sine | mean_error_pct against (2/pi) x 10 mV, output offset included, signed |
+| supply | 100 mV, 100 kHz sine, control currents zero | idd_ua, the mean supply current with IBIAS |
+| clip | DC input at VREF +/- 100 mV, each half's control current swept, the other half at zero and at full clip | rising_steps, residual_pct, neg_clip_on_pos_pct, pos_clip_on_neg_pct (magnitudes) |
+| prediction | a lone mos_resistor's sweep, and the rectifier's input and clip sweeps | resistance_error_pct, range_error_pct, clip_current_error_pct against the engine's predictions (magnitudes) |
+| stability | AC injection between A and FB of rectifier_loop at VREF and VREF +/- 100 mV, with and without the kit's p-well to deep n-well diode on A and VOUT | phase_margin_min_deg (project row, at least 60) |
+| feed_error | DC sweep of VIN, copies of RA and the cores at their nodes | feed_error_na at VREF +/- 10 mV (project row, at most 25) |
+| catch_move | VIN at VREF, reverse current sunk from BP and BN up to the engine's largest | catch_move_mv (project row, at most 30) |
+
+The small_signal bench also runs on 30 fixed-seed Monte Carlo samples as a stretch row. The rows are judged on the schematic (items ROW/schematic) until the rectifier is laid out, and signoff/pending lists every miss with its worst figure.
 
 ## Commands
 
