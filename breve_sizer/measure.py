@@ -70,10 +70,10 @@ def resistance_error(r_pos_kohm, r_neg_kohm, predicted_ohm):
 
 # Swept DC output written by a deck with wrdata
 
-def read_sweep(path, column):
-    """(scale, values) of one vector of a DC sweep written with wr_singlescale and wr_vecnames.
+def read_columns(path, names, least_rows=1):
+    """(scale, {name: values}) of a file written by wrdata with wr_singlescale and wr_vecnames.
 
-    The scale must move the same way from row to row, and every number must be finite.
+    Each wanted name must head exactly one column after the scale, and every number must be finite.
     """
     path = Path(path)
     try:
@@ -83,22 +83,34 @@ def read_sweep(path, column):
     except UnicodeDecodeError:
         raise MeasureError(f"{path.name}: not text") from None
     header, _, body = text.partition("\n")
-    names = header.split()
-    if column not in names[1:]:
-        raise MeasureError(f"{path.name}: no column {column}")
+    heads = header.split()
+    missing = [name for name in names if name not in heads[1:]]
+    if missing:
+        raise MeasureError(f"{path.name}: no column {', '.join(missing)}")
+    twice = [name for name in names if heads[1:].count(name) > 1]
+    if twice:
+        raise MeasureError(f"{path.name}: more than one column {', '.join(twice)}")
+    if not body.strip():
+        raise MeasureError(f"{path.name}: no rows")
     try:
         data = np.loadtxt(io.StringIO(body), ndmin=2)
     except ValueError as problem:
         raise MeasureError(f"{path.name}: unparsed line ({' '.join(str(problem).split())})") from None
-    if data.shape[0] < 3 or data.shape[1] != len(names):
-        raise MeasureError(f"{path.name}: {data.shape[0]} rows of {data.shape[1]} numbers under {len(names)} names")
+    if data.shape[0] < least_rows or data.shape[1] != len(heads):
+        raise MeasureError(f"{path.name}: {data.shape[0]} rows of {data.shape[1]} numbers under {len(heads)} names"
+                           f" (at least {least_rows} rows needed)")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path.name}: holds nan or inf")
-    scale, values = data[:, 0], data[:, names.index(column)]
+    return data[:, 0], {name: data[:, heads.index(name)] for name in names}
+
+
+def read_sweep(path, column):
+    """(scale, values) of one vector of a DC sweep, whose scale must move the same way from row to row."""
+    scale, columns = read_columns(path, [column], least_rows=3)
     steps = np.diff(scale)
     if not (np.all(steps > 0) or np.all(steps < 0)):
-        raise MeasureError(f"{path.name}: the sweep does not move one way")
-    return scale, values
+        raise MeasureError(f"{Path(path).name}: the sweep does not move one way")
+    return scale, columns[column]
 
 
 # Input range: the transfer's incremental gain against the gain near VREF

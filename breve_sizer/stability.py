@@ -1,10 +1,9 @@
 """Figures of the stability, feed_error and catch_move benches, read from the files that their decks write."""
 
-import io
 
 import numpy as np
 
-from breve_sizer.measure import MeasureError
+from breve_sizer.measure import MeasureError, read_columns
 
 # Stability: three input points, each run on the cell as drawn and on a copy with the p-well diodes
 POINTS = ("vref", "above", "below")
@@ -21,34 +20,6 @@ SAME_POINT = 1e-4
 SMALL = 0.01
 LARGE = 0.1
 OFFSET_TOLERANCE = 1e-6
-
-
-def read_columns(path, names, least_rows=1):
-    """(scale, {name: values}) of a file written by wrdata with wr_singlescale and wr_vecnames.
-
-    Each wanted name must head exactly one column after the scale, and every number must be finite.
-    """
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise MeasureError(f"{path.name}: can't read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path.name}: not text") from None
-    header, _, body = text.partition("\n")
-    heads = header.split()
-    for name in names:
-        if heads[1:].count(name) != 1:
-            raise MeasureError(f"{path.name}: no single column {name}")
-    try:
-        data = np.loadtxt(io.StringIO(body), ndmin=2)
-    except ValueError as problem:
-        raise MeasureError(f"{path.name}: unparsed line ({' '.join(str(problem).split())})") from None
-    if data.shape[0] < least_rows or data.shape[1] != len(heads):
-        raise MeasureError(f"{path.name}: {data.shape[0]} rows of {data.shape[1]} numbers under {len(heads)} names"
-                           f" (at least {least_rows} rows needed)")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path.name}: holds nan or inf")
-    return data[:, 0], {name: data[:, heads.index(name)] for name in names}
 
 
 # Stability

@@ -1,12 +1,11 @@
 """Figures of the rectifier's sine benches, read from the waveforms that each deck writes with wrdata."""
 
-import io
 import math
 import re
 
 import numpy as np
 
-from breve_sizer.measure import MeasureError
+from breve_sizer.measure import MeasureError, read_columns
 
 # The bandwidth is read against the mean at this frequency, the first of the bench's list
 REFERENCE_HZ = 100e3
@@ -23,32 +22,11 @@ SWEEP_FILE = re.compile(r"^bandwidth_(\d+)\.txt$")
 
 
 def read_waveform(path, columns):
-    """{column: array} of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError as error:
-        raise MeasureError(f"{path.name}: can't read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path.name}: not text") from None
-    header, _, body = text.partition("\n")
-    names = header.split()
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise MeasureError(f"{path.name}: no column {', '.join(missing)}")
-    if not body.strip():
-        raise MeasureError(f"{path.name}: no rows")
-    try:
-        data = np.loadtxt(io.StringIO(body), ndmin=2)
-    except ValueError as problem:
-        raise MeasureError(f"{path.name}: unparsed line ({' '.join(str(problem).split())})") from None
-    if data.shape[1] != len(names):
-        raise MeasureError(f"{path.name}: rows of {data.shape[1]} numbers under {len(names)} names")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path.name}: holds nan or inf")
-    wave = {name: data[:, names.index(name)] for name in columns}
-    if np.any(np.diff(wave["time"]) <= 0):
+    """{column: array} of a wrdata file written with wr_singlescale and wr_vecnames, time its scale."""
+    time, wave = read_columns(path, [name for name in columns if name != "time"])
+    if np.any(np.diff(time) <= 0):
         raise MeasureError(f"{path.name}: time does not rise from row to row")
-    return wave
+    return {"time": time, **wave}
 
 
 # Input period and windows

@@ -164,7 +164,7 @@ def garble(path, kind):
 
 @pytest.mark.parametrize("kind, message", [
     ("missing", "can't read"), ("nan", "nan or inf"), ("text", "unparsed line"), ("short_row", "unparsed line"),
-    ("header", "no single column loop_well_im"), ("frequency", "do not rise"), ("one_row", "1 rows"),
+    ("header", "no column loop_well_im"), ("frequency", "do not rise"), ("one_row", "1 rows"),
 ])
 def test_garbled_loop_refused(tmp_path, kind, message):
     write_points(tmp_path, {"vref": (110, 109), "above": (65, 64.5), "below": (61.5, 61.2)})

@@ -175,7 +175,7 @@ def test_missing_waveform_fails(tmp_path, post, folder):
     (" time vin_rel vout_rel\n1e-6 0.1 abc\n", "unparsed line"),
     (" time vin_rel vout_rel\n1e-6 0.1 0.2\n2e-6 0.1\n", "unparsed line"),
     (" time vin_rel vout_rel\n", "no rows"),
-    ("", "no column time, vin_rel, vout_rel"),
+    ("", "no column vin_rel, vout_rel"),
     (" time vin_rel\n1e-6 0.1\n", "no column vout_rel"),
     (" time vin_rel vout_rel\n1e-6 0.1 nan\n2e-6 0.1 0.1\n", "nan or inf"),
     (" time vin_rel vout_rel\n2e-6 0.1 0.1\n1e-6 0.1 0.1\n", "time does not rise"),
