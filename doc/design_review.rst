@@ -38,7 +38,7 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - A standard-VT OTA pair at ss -40 C leaves its tail in triode with VIN at 0.80 V.
      - high
      - An nfet_01v8_lvt pair, and the input range must reach VREF - 150 mV.
-     - prediction bench, spec:range_prediction/schematic (pending: the simulated range reaches 365 to 540 mV below VREF, past the 150 mV the row needs, but the prediction misses by up to 266%)
+     - prediction bench, spec:range_prediction/schematic (pending: the simulated range reaches 365 to 540 mV below VREF, past the 150 mV the row needs, but the prediction misses by up to 267.5% at ss_cold)
    * - 6
      - A five-transistor OTA has 5.6 mV of systematic offset at ss -40 C.
      - high
