@@ -3,8 +3,12 @@
 .include $ROOT/build/netlists/trim_code.param
 .include $ROOT/tests/cases/stability.param
 .csparam offset_vref=0
-.csparam offset_above={large}
-.csparam offset_below={-large}
+.csparam offset_up10={small}
+.csparam offset_down10={-small}
+.csparam offset_up30={middle}
+.csparam offset_down30={-middle}
+.csparam offset_up100={large}
+.csparam offset_down100={-large}
 .csparam start_hz={start_hz}
 .csparam stop_hz={stop_hz}
 .csparam points_per_decade={points_per_decade}
@@ -66,7 +70,7 @@ Cload_closed vout_closed 0 0.5p
 .control
 set wr_singlescale
 set wr_vecnames
-foreach point vref above below
+foreach point vref up10 down10 up30 down30 up100 down100
   let offset = offset_$point
   alter vin dc = $&offset
   alter vin_well dc = $&offset

@@ -5,8 +5,9 @@ import numpy as np
 
 from breve_sizer.measure import MeasureError, read_columns
 
-# Stability: three input points, each run on the cell as drawn and on a copy with the p-well diodes
-POINTS = ("vref", "above", "below")
+# Stability: seven input points (VREF and VREF +/- 10, 30 and 100 mV), each run on the cell as
+# drawn and on a copy with the p-well diodes
+POINTS = ("vref", "up10", "down10", "up30", "down30", "up100", "down100")
 CASES = {"": ("loop_re", "loop_im"), "well_": ("loop_well_re", "loop_well_im")}
 DC_GROUPS = (("dc_a", "dc_a_well", "dc_a_closed"), ("dc_vout", "dc_vout_well", "dc_vout_closed"))
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was worked through by reading and hand calculation, from the requirements alone, before any design work (rows 1 to 9). A second round after the first cells added rows 10 to 18, from reading, hand calculation and short ngspice decks against the kit. A third round, on the current-level study of the sizing engine, added rows 19 to 21 from the requirements, the plan, the study's changes to it and the engine's result for the default specification, with short ngspice decks. A fourth round on the study after those fixes added rows 22 to 25 the same way. A fifth round, on the input path as the engine sized it (Input path), added rows 26 to 34 from the requirements, the plan and that page, with ngspice DC, AC and transient runs of the rendered input path, its RA cell and two cores (no layout, no Monte Carlo). Row 26 came from the second simulation of the input range before that round. Each row is a fault shown with its failing case, and the plan was changed as the fix says. No limit was eased. A row whose cover is marked pending names the sign-off item or project row on the pending list that will cover it.
+The plan was worked through by reading and hand calculation, from the requirements alone, before any design work (rows 1 to 9). A second round after the first cells added rows 10 to 18, from reading, hand calculation and short ngspice decks against the kit. A third round, on the current-level study of the sizing engine, added rows 19 to 21 from the requirements, the plan, the study's changes to it and the engine's result for the default specification, with short ngspice decks. A fourth round on the study after those fixes added rows 22 to 25 the same way. A fifth round, on the input path as the engine sized it (Input path), added rows 26 to 34 from the requirements, the plan and that page, with ngspice DC, AC and transient runs of the rendered input path, its RA cell and two cores (no layout, no Monte Carlo). Row 26 came from the second simulation of the input range before that round. Each row is a fault shown with its failing case, and the plan was changed as the fix says. No limit was eased. A row whose cover is marked pending names the sign-off item or project row on the pending list that will cover it. The Design review of the architecture (Third round: the conveyor input path and the current-steering trim) found five more faults, its rows 19 to 23, which are rows 35 to 39 here. The conveyor is not drawn yet, so their cover is the conveyor study (studies/conveyor.py, Input path, Conveyor study) and the pending rows until it is.
 
 The short decks of the second to fourth rounds ran on the cells, cores and trims of their round, which have since changed, and they are not kept, so the figures that rows 10 to 25 took from them describe the design of that round. Row 21's Monte Carlo is the exception, and a study repeats it. The fifth round's runs were made on the input path before its compensation and its later OTA changes, and they are not kept either. The same runs on the drawn path are kept as studies outside CI (studies/input_path.py and studies/mirror.py, commands in the Studies README), and the rows name the study that gives each present figure.
 
@@ -33,7 +33,7 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - A fixed IQ against an RA that spreads from 0.77 to 1.31 of its tt value costs about 6% at ss 125 C and nearly runs out at ff -40 C.
      - high
      - IQ covers the peak at the lowest-RA corner by 30%, and may track RA through a replica.
-     - small_signal bench at every corner, spec:small_input_error/schematic (pending, worst at ss_hot); stability bench at VREF and VREF +/- 100 mV (met, 61.1 deg at ff_hot)
+     - small_signal bench at every corner, spec:small_input_error/schematic (pending, worst at ss_hot); stability bench at VREF, VREF +/- 10, +/- 30 and +/- 100 mV (met, 61.1 deg at ff_hot, VREF - 100 mV with the p-well diode)
    * - 5
      - A standard-VT OTA pair at ss -40 C leaves its tail in triode with VIN at 0.80 V.
      - high
@@ -185,3 +185,28 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - low
      - None yet. It matters only when clipping at speed. The catch's DC level and move are checked against a DC run.
      - test_catch_against_simulation; input_path.py clip (study); spec:clip_monotonic (pending)
+   * - 35
+     - A sink copy pulls from BP, so its drain sits near 0.25 to 0.35 V while M2's is at 0.9 V. At 1 uA and 2/0.5 um the copy carries 76 to 124 nA less over the corners, which fails the 25 nA feed row everywhere (review of the architecture, row 19).
+     - high
+     - M2, M3 and every copy cascoded with one common gate per type. In the conveyor study (low-VT cascodes four times as wide as the drive on VCN and VCP) the positive feed's error is 0.6 to 29.8 nA and the negative feed's 17.6 to 20.3 nA at 125 C but 146 to 191 nA at -40 C, from the uncascoded M8 to M11. Not met yet.
+     - conveyor.py (study); spec:feed_error/schematic (pending, 45.1 nA on the drawn path); plan:cell:conveyor (pending)
+   * - 36
+     - A flipped-voltage-follower catch holding BP at 0.24 V (tt) sinks the whole forward current, so the core carries 0.33 nA of +2 to +26 uA fed in (review of the architecture, row 20).
+     - high
+     - The catch is a source-only NMOS follower (MK1, drain at VDD) with an amplifier on its gate (MKA, MKL). The drawn path and the conveyor study both use it.
+     - test_catch_leaves_the_forward_feed_to_the_core (the drawn catch with a drawn core on BP, 2 and 26 uA fed forward at tt, ff 125 C and ss -40 C: the core carries all but 0.001 nA, and a catch that sinks takes the whole feed); catch_move bench (met, 8.4 mV at ff_hot)
+   * - 37
+     - With signed feeds M8 carries I(M7N) - I(M7P), which is negative in the positive half, so M8/M9 cut off and their node swings 0.7 to 1.8 V every cycle. At 10 MHz and ss 125 C the negative mean falls to 0.902 of its 100 kHz value against 0.935 fed directly (review of the architecture, row 21).
+     - medium
+     - Each mirror carries one unsigned copy: M2's copy through M8/M9 sources into BN, M3's copy through M10/M11 sinks from it. The conveyor study draws it so. The drawn path feeds each core one unsigned copy (M6 into BP, M7 through M8/M9 into BN), so no signed current passes a diode there either.
+     - conveyor.py (study, 10 MHz mean with the mirror nodes included, 0.26 to 0.67); spec:bandwidth/schematic (pending)
+   * - 38
+     - With room r below the nominal code the faulted gain is 1.08 (1 - r), which fails the 3% row only for r under 4.63%. At r = 5% the mis-sized mirror fault is not caught (review of the architecture, row 22).
+     - medium
+     - The engine holds r at most 4.0% at the corner with the least room. At the sized level it keeps 7.72% or more at every corner, so the fault would not be caught, and it stays listed.
+     - the engine's trim-room report; plan:fault:mis_sized_mirror (pending)
+   * - 39
+     - signoff help spec says Monte Carlo samples run at the typical corner or its corners, and the lock holds tt, tt_cold and tt_hot, which would triple the sample runs (review of the architecture, row 23).
+     - rejected
+     - No change. The CI run of this release (1089 s) ran the 30-sample rows at tt only: its sign-off folders hold tt_sample_1 to tt_sample_30 beside the seven corners for resistor_dc and small_signal.
+     - the CI log's wall-time line

@@ -23,8 +23,9 @@ def _deck(title, corner, body, control):
     return "\n".join(lines) + "\n"
 
 
-def catch_deck(devices, corner, reverse, ibias):
-    body = [
+def _catch(devices, ibias):
+    """One half's catch on BP, its load from the bias line."""
+    return [
         f"Ibias vdd ibias {ibias}",
         _device("MBI1", devices["MBI1"], "ibias", "ibias", "0", "0"),
         _device("MBI2", devices["MBI2"], "pb", "ibias", "0", "0"),
@@ -32,6 +33,12 @@ def catch_deck(devices, corner, reverse, ibias):
         _device("MK1", devices["MK1"], "vdd", "g1", "bp", "0"),
         _device("MKA1", devices["MKA1"], "g1", "bp", "0", "0"),
         _device("MKL1", devices["MKL1"], "g1", "pb", "vdd", "vdd"),
+    ]
+
+
+def catch_deck(devices, corner, reverse, ibias):
+    body = [
+        *_catch(devices, ibias),
         "Irev bp 0 1e-9",
     ]
     control = [
@@ -88,3 +95,31 @@ def test_clip_current_by_hand(sized):
         by_hand = large / entry["ra_ohm"]
         for side in ("positive", "negative"):
             assert entry["clip_current"][side] == pytest.approx(by_hand, rel=0.1), (corner, side)
+
+
+def forward_deck(devices, corner, ibias, forward):
+    body = [
+        *_catch(devices, ibias),
+        "Vcore bp core 0",
+        *(_device(f"M19_{unit}", devices["M19"], "core", "core", "0", "0") for unit in range(devices["M19"]["units"])),
+        f"Ifeed vdd feed {forward[0]:.6g}",
+        "Vfeed feed bp 0",
+    ]
+    control = [
+        f"dc ifeed {forward[0]:.6g} {forward[1]:.6g} {forward[1] - forward[0]:.6g}",
+        "let lost_small_na = (i(vfeed)[0] - i(vcore)[0]) * 1e9",
+        "let lost_large_na = (i(vfeed)[1] - i(vcore)[1]) * 1e9",
+        "print lost_small_na lost_large_na",
+    ]
+    return _deck("forward feed: the catch in place on BP while a core carries the feed", corner, body, control)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot", "ss_cold"])
+def test_catch_leaves_the_forward_feed_to_the_core(sized, corner):
+    """The catch only sources: with 2 and 26 uA fed forward, the core carries all but a few nA."""
+    checked, _ = sized
+    ibias = spec.load(ROOT / "spec" / "rectifier.yaml")["design"]["planning"]["ibias"]
+    figures = spice.collect(spice.simulate(forward_deck(checked["devices"], corner, ibias, (2e-6, 26e-6)),
+                                           name=f"forward_{corner}"), expect=("lost_small_na", "lost_large_na"))
+    assert abs(figures["lost_small_na"]) <= 5
+    assert abs(figures["lost_large_na"]) <= 5

@@ -50,6 +50,16 @@ def write_points(folder, margins):
         write_point(folder, point, straight_loop(plain), straight_loop(well))
 
 
+# Margins of a passing run, least at VREF - 100 mV
+SPREAD = {"vref": (110, 109), "up10": (75, 74.5), "down10": (74, 73.8), "up30": (70, 69.6), "down30": (68, 67.7),
+          "up100": (65, 64.5), "down100": (61.5, 61.2)}
+
+
+def flat(**points):
+    """Every point at 80 degrees in both cases but those given."""
+    return {point: points.get(point, (80, 80)) for point in SPREAD}
+
+
 @pytest.mark.parametrize("margin", [59.9, 60.1])
 def test_margin_just_past_the_limit(margin):
     found, at = stability.crossing(FREQUENCY, straight_loop(margin))
@@ -90,34 +100,69 @@ def test_least_of_two_crossings():
     assert at > 1e5
 
 
+def test_points_follow_the_deck():
+    deck = (ROOT / "benches" / "stability.sp").read_text()
+    assert re.search(r"^foreach point (.+)$", deck, re.MULTILINE).group(1).split() == list(stability.POINTS)
+    offsets = dict(re.findall(r"^\.csparam offset_(\w+)=(\S+)$", deck, re.MULTILINE))
+    assert offsets == {"vref": "0", "up10": "{small}", "down10": "{-small}", "up30": "{middle}",
+                       "down30": "{-middle}", "up100": "{large}", "down100": "{-large}"}
+    inputs = (ROOT / "tests" / "cases" / "stability.param").read_text()
+    values = {name: float(value) for name, value in re.findall(r"\b(small|middle|large)=([\d.]+)\s", inputs)}
+    assert values == {"small": 0.01, "middle": 0.03, "large": 0.1}
+
+
 def test_figures_of_every_point(tmp_path):
-    write_points(tmp_path, {"vref": (110, 109), "above": (65, 64.5), "below": (61.5, 61.2)})
+    write_points(tmp_path, SPREAD)
     figures = stability.stability(tmp_path)
     assert figures["phase_margin_vref_deg"] == pytest.approx(110)
-    assert figures["phase_margin_well_below_deg"] == pytest.approx(61.2)
-    assert figures["crossing_above_khz"] == pytest.approx(100)
+    assert figures["phase_margin_well_up10_deg"] == pytest.approx(74.5)
+    assert figures["phase_margin_down30_deg"] == pytest.approx(68)
+    assert figures["phase_margin_well_down100_deg"] == pytest.approx(61.2)
+    assert figures["crossing_up100_khz"] == pytest.approx(100)
+    assert figures["crossing_well_down10_khz"] == pytest.approx(100)
     assert figures["phase_margin_min_deg"] == pytest.approx(61.2)
-    assert len(figures) == 13
+    points = ("vref", "up10", "down10", "up30", "down30", "up100", "down100")
+    names = {f"{figure}_{case}{point}_{unit}" for point in points for case in ("", "well_")
+             for figure, unit in (("phase_margin", "deg"), ("crossing", "khz"))}
+    assert set(figures) == names | {"phase_margin_min_deg"}
+
+
+@pytest.mark.parametrize("case", [0, 1], ids=["plain", "well"])
+@pytest.mark.parametrize("margin", [59.9, 60.1])
+def test_least_margin_just_past_the_limit(tmp_path, margin, case):
+    margins = dict(SPREAD)
+    margins["down30"] = (margin, 67.7) if case == 0 else (68, margin)
+    write_points(tmp_path, margins)
+    least = stability.stability(tmp_path)["phase_margin_min_deg"]
+    assert least == pytest.approx(margin, abs=1e-6)
+    assert (least >= 60) == (margin > 60)
 
 
 @pytest.mark.parametrize("margins, least", [
-    ({"vref": (70, 75), "above": (59.9, 80), "below": (80, 80)}, 59.9),
-    ({"vref": (70, 75), "above": (80, 80), "below": (80, 59.9)}, 59.9),
-    ({"vref": (60.1, 75), "above": (80, 80), "below": (80, 62)}, 60.1),
-    ({"vref": (75, 62), "above": (80, 80), "below": (60.1, 80)}, 60.1),
+    (flat(vref=(70, 75), up100=(59.9, 80)), 59.9),
+    (flat(vref=(70, 75), down100=(80, 59.9)), 59.9),
+    (flat(vref=(60.1, 75), down100=(80, 62)), 60.1),
+    (flat(vref=(75, 62), down100=(60.1, 80)), 60.1),
+    (flat(up10=(62, 80), down30=(63, 80)), 62),
+    (flat(up10=(63, 80), down30=(62, 80)), 62),
+    (flat(down10=(80, 61.5), up30=(80, 64)), 61.5),
+    (flat(down10=(80, 64), up30=(80, 61.5)), 61.5),
+    (flat(up10=(66, 80), up30=(80, 65)), 65),
+    (flat(up10=(80, 65), up30=(66, 80)), 65),
 ])
 def test_least_margin_in_both_orders(tmp_path, margins, least):
     write_points(tmp_path, margins)
     assert stability.stability(tmp_path)["phase_margin_min_deg"] == pytest.approx(least)
 
 
-def test_point_without_margin_leaves_out_the_least(tmp_path):
-    write_points(tmp_path, {"vref": (110, 109), "above": (65, 64.5)})
-    write_point(tmp_path, "below", straight_loop(61), two_pole_loop(0.5, 1e3, 1e6))
+@pytest.mark.parametrize("point", ["down100", "up10"])
+def test_point_without_margin_leaves_out_the_least(tmp_path, point):
+    write_points(tmp_path, SPREAD)
+    write_point(tmp_path, point, straight_loop(61), two_pole_loop(0.5, 1e3, 1e6))
     figures = stability.stability(tmp_path)
-    assert "phase_margin_well_below_deg" not in figures
+    assert f"phase_margin_well_{point}_deg" not in figures
     assert "phase_margin_min_deg" not in figures
-    assert figures["phase_margin_below_deg"] == pytest.approx(61)
+    assert figures[f"phase_margin_{point}_deg"] == pytest.approx(61)
 
 
 @pytest.mark.parametrize("levels", [
@@ -126,15 +171,15 @@ def test_point_without_margin_leaves_out_the_least(tmp_path):
     (0.9, 0.9, 0.9, 0.9005, 0.9005, 0.9008),
 ], ids=["well_vout", "well_a", "closed_vout"])
 def test_copies_at_different_dc_points(tmp_path, levels):
-    write_points(tmp_path, {"vref": (110, 109), "above": (65, 64.5), "below": (61.5, 61.2)})
-    write_point(tmp_path, "above", straight_loop(65), straight_loop(65), levels=levels)
+    write_points(tmp_path, SPREAD)
+    write_point(tmp_path, "down30", straight_loop(65), straight_loop(65), levels=levels)
     with pytest.raises(MeasureError, match="another DC point"):
         stability.stability(tmp_path)
 
 
 def test_copies_within_the_tolerance(tmp_path):
-    write_points(tmp_path, {"vref": (110, 109), "above": (65, 64.5), "below": (61.5, 61.2)})
-    write_point(tmp_path, "above", straight_loop(65), straight_loop(65),
+    write_points(tmp_path, SPREAD)
+    write_point(tmp_path, "down30", straight_loop(65), straight_loop(65),
                 levels=(0.9, 0.90005, 0.89996, 0.9005, 0.90045, 0.9005))
     assert "phase_margin_min_deg" in stability.stability(tmp_path)
 
@@ -162,21 +207,23 @@ def garble(path, kind):
         path.write_text("\n".join(lines[:2]) + "\n")
 
 
+@pytest.mark.parametrize("point", ["up100", "down10", "up30"])
 @pytest.mark.parametrize("kind, message", [
     ("missing", "can't read"), ("nan", "nan or inf"), ("text", "unparsed line"), ("short_row", "unparsed line"),
     ("header", "no column loop_well_im"), ("frequency", "do not rise"), ("one_row", "1 rows"),
 ])
-def test_garbled_loop_refused(tmp_path, kind, message):
-    write_points(tmp_path, {"vref": (110, 109), "above": (65, 64.5), "below": (61.5, 61.2)})
-    garble(tmp_path / "stability_above.txt", kind)
-    with pytest.raises(MeasureError, match=message):
+def test_garbled_loop_refused(tmp_path, point, kind, message):
+    write_points(tmp_path, SPREAD)
+    garble(tmp_path / f"stability_{point}.txt", kind)
+    with pytest.raises(MeasureError, match=rf"stability_{point}\.txt: .*{message}"):
         stability.stability(tmp_path)
 
 
-def test_missing_dc_point_refused(tmp_path):
-    write_points(tmp_path, {"vref": (110, 109), "above": (65, 64.5), "below": (61.5, 61.2)})
-    (tmp_path / "stability_vref_dc.txt").unlink()
-    with pytest.raises(MeasureError, match="stability_vref_dc.txt: can't read"):
+@pytest.mark.parametrize("point", ["vref", "down30"])
+def test_missing_dc_point_refused(tmp_path, point):
+    write_points(tmp_path, SPREAD)
+    (tmp_path / f"stability_{point}_dc.txt").unlink()
+    with pytest.raises(MeasureError, match=f"stability_{point}_dc.txt: can't read"):
         stability.stability(tmp_path)
 
 
@@ -350,7 +397,7 @@ def test_garbled_catch_sweep_refused(tmp_path, kind, message):
     ("stability", "phase_margin_min_deg"), ("feed_error", "feed_error_na"), ("catch_move", "catch_move_mv"),
 ])
 def test_post_script_prints_the_figure(tmp_path, bench, name):
-    write_points(tmp_path, {"vref": (110, 109), "above": (65, 64.5), "below": (61.5, 61.2)})
+    write_points(tmp_path, SPREAD)
     write_feed(tmp_path, *feed_sweep(on_negative=30e-9))
     write_catch(tmp_path, falling(0.01), falling(0.02))
     result = subprocess.run([sys.executable, "-m", "breve_sizer", "measure", bench, "--run-folder", str(tmp_path)],

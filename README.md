@@ -25,7 +25,7 @@ Each bench is an ngspice deck in benches/ with its inputs in tests/cases/, and a
 | supply | 100 mV, 100 kHz sine, control currents zero | idd_ua, the mean supply current with IBIAS |
 | clip | DC input at VREF +/- 100 mV, each half's control current swept, the other half at zero and at full clip | rising_steps, residual_pct, neg_clip_on_pos_pct, pos_clip_on_neg_pct (magnitudes) |
 | prediction | a lone mos_resistor's sweep, and the rectifier's input and clip sweeps | resistance_error_pct, range_error_pct, clip_current_error_pct against the engine's predictions (magnitudes) |
-| stability | AC injection between A and FB of rectifier_loop at VREF and VREF +/- 100 mV, with and without the kit's p-well to deep n-well diode on A and VOUT | phase_margin_min_deg (project row, at least 60) |
+| stability | AC injection between A and FB of rectifier_loop at VREF, VREF +/- 10 mV, +/- 30 mV and +/- 100 mV, with and without the kit's p-well to deep n-well diode on A and VOUT | phase_margin_min_deg (project row, at least 60) |
 | feed_error | DC sweep of VIN, copies of RA and the cores at their nodes | feed_error_na at VREF +/- 10 mV (project row, at most 25) |
 | catch_move | VIN at VREF, reverse current sunk from BP and BN up to the engine's largest | catch_move_mv (project row, at most 30) |
 

@@ -64,6 +64,48 @@ The path that `make` renders (build/netlists/input_path.spice) was run in ngspic
 
 M2 carries more than M3 at VREF because it also sinks RA's current, which the OTA's offset sets. The DC and loop figures lie within 16% of the engine's, apart from the loop's crossing at VREF, which the engine puts up to 22% higher (19 to 25 kHz against 16 to 21 kHz). The 10 mV mean does not. The engine works it from DC points of the sine, while at 100 kHz VIN - A reaches 11.7 mV at a 10 mV peak, so RA carries 36 to 50% less than its ideal mean and the feeds lose another 7 to 11% of that. A loop that crosses near 20 kHz at VREF can't track a 100 kHz input, so the 10 mV row, like the 10 MHz row, is out of reach at this bias (design review, rows 28 and 29).
 
+## Conveyor study
+
+The plan replaces this path with a class-AB current conveyor (What changes at 1.8 V, Signal path). The engine does not size it yet and the template does not draw it, so it is studied by hand. studies/conveyor.spice holds a hand-sized conveyor, and studies/conveyor.py runs it with the drawn RA on node A and a drawn core on each of BP and BN (the cores' outputs at 1.2 V), the clip copies' drains and 51 fF of p-well junction on A. Its OTA is this page's with 0.5 um loads and mirror, 8 uA of tail and an NMOS cascode under X. M2 and M3 are narrow (1/0.5 um and 2/0.5 um fingers, four each) so that the gate lines stay light, each with a low-VT cascode four times as wide on one gate line per type (VCN, VCP). Replica stacks set the idle current. Each feed is a source copy minus a sink copy: M6P and M6N into BP, and into BN M7N through M8/M9 and M7P through M10/M11 (2 um, uncascoded). A 100 fF MIM capacitor runs from A to each gate line.
+
+The table gives the worst of the seven corners from `.venv/bin/python studies/conveyor.py` on the build of this release (22 to 25 s a corner on one core), beside the drawn path's figures from the runs above and the whole-rectifier benches of the CI run.
+
+| figure | conveyor study | worst corner | drawn path |
+|---|---|---|---|
+| idle current of M2 and M3 at VREF | 0.40 to 0.79 uA and 0.46 to 0.94 uA | | 76 to 89 nA and 9.5 to 24 nA |
+| loop gain at VREF and 100 kHz | 23.3 to 29.5 dB | ff_cold | 4.5 to 6.4 dB at 1 kHz |
+| least phase margin over VREF, +/- 10, +/- 30 and +/- 100 mV | 31.5 degrees (VREF + 100 mV, crossing 24.4 MHz) | ff_hot | 61.1 degrees at ff_hot, VREF - 100 mV with the p-well diode, over the same seven points (stability bench on the whole rectifier, this release's build) |
+| node A's mean over VIN's at 10 mV and 100 kHz | 0.968 | ss_cold, ff_cold | 0.50 to 0.64 (sine study) |
+| cores' mean at 100 mV, 10 MHz over 100 kHz | 0.257 | ss_cold | 0.0050 at tt (positive core) |
+| worst feed DC error at VREF +/- 10 mV | 190.7 nA (negative feed, driven side) | ff_cold | 45.1 nA at ff_hot (feed_error bench) |
+| supply of the path at VREF, and mean at 100 mV and 100 kHz | 41.6 to 46.1 uA, 74.3 to 103.6 uA | ff_cold | |
+
+The conveyor tracks a 10 mV input at 100 kHz within 3.2% at every corner, where the drawn path loses 36 to 50%, and its 10 MHz mean is 50 times the drawn path's. It does not meet the plan yet. The loop gain at VREF is 10 to 17 dB short of 40 dB, the phase margin falls to 31.5 degrees at the 100 mV points, the 10 MHz mean is 0.26 to 0.67 of the 100 kHz one, and the negative feed's error is 146 to 191 nA at -40 C, from M8/M9 and M10/M11, which are not cascoded. At 125 C the feed error is 17.6 to 20.3 nA.
+
+These runs also show what limits the loop. By hand, RA's two devices (9.72/8 um) put about 0.9 pF of gate on node A (two thirds of W L Cox each), so with RA near 5 kOhm node A has a pole near 35 MHz. With an ideal 5 kOhm resistor in place of RA the least margin (50 fF capacitors, tt, ss 125 C and ff -40 C, scratch copy) rose only from -1.0 to 26.7 degrees, so the OTA's mirror poles near the crossing cost as much. The drive's transconductance grows five to six times from VREF to VREF +/- 30 mV at 0.5 to 1 uA idle, so a crossing of 3 to 5 MHz at VREF (25 to 30 dB at 100 kHz) already reaches 15 to 25 MHz there. Raising the idle current to three replica units made it spread from 1.0 to 13 uA over the corners, because the cascoded replicas did not hold it.
+
+Attempts on the same bench, in the order they were run (least margin over the seven points, node A's tracking at 10 mV and the 10 MHz mean, each at the worst corner run). Every row but the study's own sizes ran on scratch copies of the deck with ideal compensation capacitors, and those copies are not kept. The first seven rows ran at tt, ss 125 C and ff -40 C only, the rest at the seven corners.
+
+| attempt | least margin | tracking | 10 MHz mean |
+|---|---|---|---|
+| drive in 4/0.5 um fingers (four for M2, eight for M3), standard-VT cascodes as wide, diode-connected OTA loads, no capacitor | 31.0 degrees | 0.940 | 0.048 |
+| the same drive halved | none at VREF - 100 mV (no crossing) | 0.915 | 0.084 |
+| drive in 1/0.5 and 2/0.5 um fingers, four each | none at VREF +/- 30 and 100 mV | 0.895 | 0.139 |
+| the same with an NMOS cascode under X in the OTA | none | 0.929 | 0.141 |
+| MC2 low-VT (a standard-VT MC2 left VBP at 9 mV, from its body effect), cascodes four times as wide as the drive | none at VREF + 100 mV | 0.974 | 0.074 |
+| the cascodes of M2 and M3 widened as their copies' were | none at VREF + 100 mV at ff -40 C | 0.978 | 0.095 |
+| wide-swing cascodes on the OTA's diode side too | -22.0 degrees | 0.972 | 0.104 |
+| low-VT cascodes four times as wide, no capacitor | -39.5 degrees | 0.971 | 0.56 |
+| the same with 25, 50 and 100 fF from A to each gate line | -19.6, -6.3 and 10.8 degrees | 0.971 | 0.45, 0.36 and 0.28 |
+| idle current from three replica units, 50 and 150 fF | -1.1 and 21.5 degrees | 0.983 | 0.37 and 0.25 |
+| OTA loads and mirror at 0.5 um, 8 uA of tail, 50 or 100 fF | 12.9 and 30.4 degrees | 0.968 | 0.33 and 0.26 |
+| the study's sizes (the row above at 100 fF, as MIM capacitors) | 31.5 degrees | 0.968 | 0.26 |
+| the same at 16 uA of tail | -0.6 and 10.8 degrees | 0.898 | 0.43 and 0.35 |
+| mirror at 1 um, loads at 0.5 um, 8 or 16 uA, 50 or 100 fF | 9.9 to 25.3 degrees | 0.904 to 0.969 | 0.19 to 0.35 |
+| loads at 1 um, mirror at 0.5 um, 8 uA, 50 fF | -6.6 degrees | 0.970 | 0.35 |
+
+A conveyor that meets the plan needs a faster OTA (the mirror poles away from 20 to 40 MHz), a loop gain that grows less with drive, and cascoded or longer M8 to M11. These are the next attempts for the engine's sizing.
+
 ## What was tried
 
 The figures below are from the engine's own model (gm/ID tables), run with `breve-sizer size spec/rectifier.yaml` on the sizes of each attempt, unless a row names a DC or AC run (ngspice on the rendered path with RA and two cores). Those runs were made on the path of each attempt, which is no longer drawn, and they are not kept. None of the attempts closes the budgets, and the engine's result is on signoff/pending with its best figures.

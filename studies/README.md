@@ -10,6 +10,7 @@ These runs back figures in Central cells, Input path, Characterisation and Desig
 | input_path.py loop | phase margin and crossing of the follower's loop, broken at MO2's gate, at VREF and VREF +/- 100 mV, at the seven corners, against the engine | `.venv/bin/python studies/input_path.py loop` | 3 min |
 | input_path.py sine | 10 mV mean error at 100 kHz with each half's gain taken out, at the seven corners, and the positive core's mean at 100 mV and 1 and 10 MHz against 100 kHz (tt and ss 125 C) | `.venv/bin/python studies/input_path.py sine` | 1 to 4 min |
 | input_path.py clip | BP under a step of 1.5 times the full-clip control current in 5 ns, with VIN 100 mV below VREF, at the seven corners | `.venv/bin/python studies/input_path.py clip` | 15 to 40 s |
+| conveyor.py | idle currents, loop gain at 100 kHz, phase margin and crossing at VREF, +/- 10, +/- 30 and +/- 100 mV, feed DC errors, tracking at 10 mV and 100 kHz, the cores' 10 MHz mean over 100 kHz and the supply of the hand-sized conveyor in conveyor.spice, with RA and two cores, at the seven corners | `.venv/bin/python studies/conveyor.py` | 13 to 25 s a corner |
 | mirror.py sigma | signed ratio sigma of 300 core mirrors at tt_mm, with each unit as one nf-finger instance and with every finger an instance of its own (as Magic extracts it), against the engine | `.venv/bin/python studies/mirror.py sigma` | 3 min |
 | mirror.py drain | mirror error with OUT at a fixed 0.9 V and 10 uA at the 125 C corners, for the first cells' core and the drawn one | `.venv/bin/python studies/mirror.py drain` | 25 s |
 | mirror.py shift | ratio_shift_300mv_pct of the mirror bench at tt on a schematic 1/4 um core | `.venv/bin/python studies/mirror.py shift` | 5 s |
@@ -37,6 +38,10 @@ The first cells' 1.36/4 um unit is drawn from its sizes file in a scratch folder
 input_path.py renders nothing itself. It runs build/netlists/input_path.spice with build/netlists/mos_resistor.spice on node A and a build/netlists/core_mirror.spice on each of BP and BN, the cores' outputs held at 1.2 V, and compares with build/sizing/predictions.json. The dc and loop studies drive the benches in benches/ (input_path_dc.sp and input_loop_ac.sp), the others the decks here (input_path_op.sp, input_path_tran.sp and input_path_clip.sp).
 
 The sine runs last at least 40 us, because the loop at VREF crosses near 20 kHz and the slewed means at 1 and 10 MHz settle slowly. The 100 mV runs print how far the positive core's mean moved over the last period, which stayed under 0.15% at every frequency.
+
+## Conveyor
+
+conveyor.py runs conveyor.sp, which holds the hand-sized conveyor of conveyor.spice with build/netlists/mos_resistor.spice on node A and a build/netlists/core_mirror.spice on each of BP and BN, the cores' outputs at 1.2 V. The loop is broken at MO2's gate as in the stability bench. Each size at the top of conveyor.spice can be changed for one run with `--set NAME=VALUE`, and `--json` prints every figure. Its figures are in Input path (Conveyor study).
 
 ## Characterisation
 
