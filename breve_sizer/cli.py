@@ -92,23 +92,18 @@ def _size(arguments):
 
 
 def _print_input_path(path):
-    for name, candidate in path["candidates"].items():
-        worst, headroom = candidate["worst"], candidate["headroom"]
-        print(f"size: feed {name} has a worst DC error of {worst['error'] * 1e9:+.1f} nA ({worst['feed']}"
-              f" {worst['side']}, {worst['corner']}), headroom {headroom['margin'] * 1e3:+.0f} mV ({headroom['device']},"
-              f" {headroom['corner']}), {'closes' if candidate['closes'] else 'does not close'}")
-    how = "it closes" if path["status"] == "closes" else "the nearest, no feed closes"
-    ota = path["ota"]
-    corner, margin = min(((name, min(entry["phase_margin"])) for name, entry in path["corners"].items()),
-                         key=lambda item: item[1])
+    worst = path["worst_feed"]
     offset = max(path["corners"].items(), key=lambda item: abs(item[1]["offset"]))
-    print(f"size: feed {path['feed']} drawn, {how}. OTA pair {ota['pair'][0]:g}/{ota['pair'][1]:g} um"
-          f" x{ota['pair'][2]}, worst offset {offset[1]['offset'] * 1e3:+.2f} mV ({offset[0]}), least phase"
-          f" margin estimate {margin:.0f} deg ({corner}) with {path['miller'] * 1e12:g} pF from A to X and to Y,"
-          f" catch move {path['catch']['move'] * 1e3:.1f} mV")
+    least = path["least_margin"]
+    gain = min(path["corners"].items(), key=lambda item: item[1]["gain_100khz_db"])
+    print(f"size: conveyor drawn, worst feed error {worst['error'] * 1e9:.1f} nA ({worst['corner']}), worst offset"
+          f" {offset[1]['offset'] * 1e3:+.2f} mV ({offset[0]}), least phase margin"
+          f" {'none' if least is None else f'{least:.1f} deg'} with {path['compensation'] * 1e15:g} fF from A to X"
+          f" and to Y, least loop gain at 100 kHz {gain[1]['gain_100khz_db']:.1f} dB ({gain[0]}), catch move"
+          f" {path['catch']['move'] * 1e3:.1f} mV")
     budget = path["budget"]
     print(f"size: 10 mV budget at {budget['corner']} has feeds {budget['feeds'] * 100:+.1f}%,"
-          f" OTA {budget['ota'] * 100:+.1f}%, catch {budget['catch'] * 100:+.2f}% and output sigma"
+          f" tracking {budget['tracking'] * 100:+.1f}%, catch {budget['catch'] * 100:+.2f}% and output sigma"
           f" {budget['output_sigma'] * 100:.1f}%, so {budget['systematic'] * 100:.1f}% without and"
           f" {budget['with_sigma'] * 100:.1f}% with sigma against {budget['limit'] * 100:g}%")
 

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from breve_sizer import equations, follower, input_path, mismatch, sizes, spec as spec_module, study, tables
+from breve_sizer import equations, input_path, mismatch, sizes, spec as spec_module, study, tables
 
 MIRROR_CURRENTS = (1e-6, 5e-6, 10e-6)
 
@@ -155,7 +155,7 @@ def size(spec_path, tables_folder, mismatch_path, log=print):
 
     try:
         path = input_path.size(specification, found, chosen, log=log)
-    except (input_path.InputPathError, follower.FollowerError) as error:
+    except input_path.InputPathError as error:
         raise EngineError(f"input path: {error}") from None
 
     try:

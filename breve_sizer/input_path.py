@@ -1,54 +1,23 @@
-"""The input path at the chosen level: bias, OTA, feeds, catch, clip control and their budgets."""
+"""The input path at the chosen level: bias, the class-AB conveyor, catch, clip control and their figures."""
 
-import itertools
 import math
 import time
 
 import numpy as np
 
-from breve_sizer import devices, follower, sizes as sizes_module, tables
+from breve_sizer import conveyor, devices, tables
 
 TYPICAL = "tt"
-HEADROOM_CORNER = "ss_cold"
 SMALL_CORNER = "ss_hot"
 CATCH_CORNER = "ff_hot"
 
 # Saturation margin kept by the sizing, in V
-SATURATION_MARGIN = follower.SATURATION_MARGIN
+SATURATION_MARGIN = 0.05
 
 # Bias: IBIAS into MBI1's fingers sets the unit current of every copy
 BIAS_UNIT = {"w": 2.0, "l": 4.0}
 BIAS_FINGERS = 8
-
-# The class-AB drive: M2 and M3 each reach drive x the peak current at every corner with X at
-# most X_CEILING and Y at least Y_FLOOR
-DRIVE = 1.3
-X_CEILING = 0.75
-Y_FLOOR = 0.5
-SOURCE_CEILING = 1.3
-DRIVE_WIDTH = 4.0
-DRIVE_LENGTHS = (1.0, 2.0)
 FINGER_COUNTS = (1, 2, 4, 6, 8, 12, 16, 24, 32)
-
-# Quiescent currents worked for the class-AB drive
-QUIESCENT = (50e-9, 100e-9)
-
-# The control pair's PMOS is wide and short, so that its gate line VBP (Y at rest less its
-# source-gate voltage) stays above VSS at ss -40 C, where M3 idles with Y only 0.84 V
-CONTROL_PMOS = (2.0, 0.5, 2)
-
-# OTA candidates: the lvt pair's finger W, L and count
-PAIR_FINGERS = ((4.0, 1.0, 2), (4.0, 2.0, 4), (8.0, 2.0, 4))
-
-# The PMOS loads' finger W/L (two fingers): a longer load leaves its cascodes more room at 125 C
-LOADS = ((4.0, 2.0), (4.0, 4.0))
-
-# The NMOS mirror under X is plain (X falls to about 0.2 V at 125 C in the off half, too low for
-# a cascode): a long one holds the OTA's gain, a short one its phase. Finger W, L, count.
-NMOS_MIRRORS = ((4.0, 8.0, 2), (4.0, 4.0, 4), (8.0, 4.0, 8), (4.0, 2.0, 4))
-
-# The OTA's PMOS loads are low-VT so that the pair's drains stay high at ss -40 C
-LOAD_MODEL = "pfet_01v8_lvt"
 
 # The catch: MK1 follows from VDD into the node, MKA (lvt) senses the node and drives MK1's gate
 # against MKL's current
@@ -56,13 +25,6 @@ CATCH_FOLLOWER = {"model": "nfet_01v8", "w": 4.0, "l": 0.5}
 CATCH_SENSE_LENGTHS = (0.5, 1.0, 2.0)
 CATCH_LOAD = {"model": "pfet_01v8", "w": 0.5, "l": 8.0, "nf": 1}
 CATCH_FOLLOWER_FINGERS = (1, 2, 4, 8)
-
-# The loop's compensation: a MIM capacitor from A to X and another from A to Y, the least of these
-# that holds the phase margin. The kit's MIM density is 2 fF/um2 (cap_mim_m3_1).
-MILLER_CHOICES = (0.25e-12, 0.5e-12, 1e-12, 2e-12, 4e-12)
-MIM_MODEL = "cap_mim_m3_1"
-MIM_DENSITY = 2e-15
-MIM_SMALLEST = sizes_module.MIM_MINIMUM
 
 # Node A's own load besides its devices: the isolated p-well's junction to deep n-well as the
 # kit's diode model gives it at 0.9 V, and wiring
@@ -76,10 +38,6 @@ class InputPathError(Exception):
 
 def _device(model, w, l, nf, units=1):
     return {"model": model, "w": float(w), "l": float(l), "nf": int(nf), "units": int(units)}
-
-
-def _scaled(device, nf):
-    return _device(device["model"], device["w"], device["l"], nf)
 
 
 # Bias
@@ -173,206 +131,6 @@ def size_catch(found, core, turn_on, below, vdd, pgates, reverse, limit):
             "load_current": float(devices.current(found, load, CATCH_CORNER, pgates[CATCH_CORNER], 1.0))}
 
 
-# OTA and drive devices
-
-def _ota(pair, load, sink_mirror, tail_fingers, room_length):
-    """The symmetrical OTA: lvt pair, tail from the bias line, wide-swing cascoded PMOS mirrors, NMOS mirror.
-
-    MO10 is the diode that biases the PMOS cascodes. The NMOS mirror under X is left plain,
-    because X sits near 0.2 V at 125 C with M2 at its quiescent current.
-    """
-    w, l, nf = pair
-    load_w, load_l = load
-    pmos = _device(LOAD_MODEL, load_w, load_l, 2)
-    nmos = _device("nfet_01v8", *sink_mirror)
-    cascode_p = _device(LOAD_MODEL, load_w, 1.0, 2)
-    parts = {
-        "MO1": _device("nfet_01v8_lvt", w, l, nf), "MO2": _device("nfet_01v8_lvt", w, l, nf),
-        "MO3": _device("nfet_01v8", BIAS_UNIT["w"], BIAS_UNIT["l"], tail_fingers),
-        "MO10": _device(LOAD_MODEL, 0.5, room_length, 1),
-        "MO8": dict(nmos), "MO9": dict(nmos),
-    }
-    for name in ("MO4", "MO5", "MO6", "MO7"):
-        parts[name] = dict(pmos)
-        parts[name + "C"] = dict(cascode_p)
-    return parts
-
-
-def _fingers_for(found, finger, model, currents, limit, vds, pmos):
-    """Least finger count whose gate voltage at each corner's current stays within limit."""
-    for count in FINGER_COUNTS:
-        device = _device(model, finger["w"], finger["l"], count)
-        if all(float(devices.gate_for(found, device, corner, current, vds=vds)) <= limit
-               for corner, current in currents.items()):
-            return device
-    raise InputPathError(f"{model}: no finger count up to {FINGER_COUNTS[-1]} carries"
-                         f" {max(currents.values()) * 1e6:.1f} uA within {limit:g} V")
-
-
-def class_ab_devices(found, base, peaks, vdd, vref, large, quiescent, stack, length):
-    """The class-AB drive, its copies, the control pair and the replica stacks for one quiescent current."""
-    drive = {corner: DRIVE * peak for corner, peak in peaks.items()}
-    finger = {"w": DRIVE_WIDTH, "l": length}
-    sink = _fingers_for(found, finger, "nfet_01v8", drive, X_CEILING, vref - large, False)
-    source = _fingers_for(found, finger, "pfet_01v8", drive, vdd - Y_FLOOR, vdd - vref - large, True)
-    control = base["currents"]["control"]
-    # The control pair is not split evenly at the quiescent point: a pair that carries half its
-    # current in each device holds the idle drive device nearer its quiescent current, and that
-    # current reaches the other half's core (tried with MC2 of 1/1 um: worst feed error 49.5 nA against 35 nA)
-    control_n = _device("nfet_01v8", 1.0, 1.0, 2)
-    control_p = _device("pfet_01v8_lvt", *CONTROL_PMOS)
-
-    # Each replica finger carries the stack current at the density of its device's finger at
-    # the quiescent point, so the quiescent current sets how many fingers the M2 and M3 replicas have
-    replica_n = max(1, round(stack * sink["nf"] / quiescent))
-    replica_p = max(1, round(stack * source["nf"] / quiescent))
-    stack_n = max(1, round(stack / (control / 2 / control_n["nf"])))
-    stack_p = max(1, round(stack / (control / 2 / control_p["nf"])))
-    parts = dict(base["devices"])
-    parts.update({
-        "M2": sink, "M7": dict(sink), "M3": source, "M6": dict(source), "M8": dict(source), "M9": dict(source),
-        "MC1": control_n, "MC2": control_p,
-        "MC3": _scaled(sink, replica_n), "MC4": _scaled(control_n, stack_n),
-        "MC5": _scaled(source, replica_p), "MC6": _scaled(control_p, stack_p),
-    })
-    return dict(base, feed=follower.CLASS_AB, devices=parts, cache={}, quiescent_design=quiescent,
-                length=length)
-
-
-def class_a_devices(found, base, peaks, vdd, vref, large, catch_levels):
-    """The class-A feed: IQ sources with their references, M2 under its cascode, the copies."""
-    quiescent = {corner: DRIVE * peak for corner, peak in peaks.items()}
-    through = {corner: 2 * current for corner, current in quiescent.items()}
-    sink = _fingers_for(found, {"w": DRIVE_WIDTH, "l": 1.0}, "nfet_01v8", through, X_CEILING,
-                        min(catch_levels.values()), False)
-    source = _fingers_for(found, {"w": 4.0, "l": 2.0}, "pfet_01v8", quiescent, SOURCE_CEILING, vdd - vref - large,
-                          True)
-    reference = _fingers_for(found, {"w": 4.0, "l": 2.0}, "nfet_01v8", quiescent, X_CEILING, vref - large, False)
-    parts = dict(base["devices"])
-    parts.update({
-        "M2": sink, "M6": dict(sink), "M7": dict(sink), "MQC": _scaled(sink, sink["nf"]),
-        "M8": dict(source), "M9": dict(source),
-        "MQR": dict(source), "MQ0": dict(source), "MQ1": dict(source),
-        "MQS": dict(reference), "MQ2": dict(reference),
-    })
-    return dict(base, feed=follower.CLASS_A, devices=parts, quiescent=quiescent, cache={})
-
-
-def base_path(found, bias_network, vdd, pair, load, sink_mirror, tail):
-    """Bias and OTA devices shared by both feeds, with the currents that they set.
-
-    MO10 gets the shortest length that keeps the PMOS mirror devices under their cascodes
-    saturated at every corner, which leaves Y the most swing.
-    """
-    unit = bias_network["unit"]
-    tail_fingers = max(1, round(tail / unit))
-    room_length, room = _room_length(found, pair, load, sink_mirror, tail_fingers, unit, vdd)
-    parts = dict(bias_network["devices"])
-    parts.update(_ota(pair, load, sink_mirror, tail_fingers, room_length))
-    for name, model in (("MBI4", "pfet_01v8"), ("MBI5", "nfet_01v8"), ("MBI6", "nfet_01v8")):
-        parts[name] = _device(model, BIAS_UNIT["w"], BIAS_UNIT["l"], 1)
-    return {
-        "vdd": vdd,
-        "devices": parts,
-        "currents": {"tail": tail_fingers * unit, "control": tail_fingers * unit / 2, "stack": unit},
-        "bias_gate": bias_network["gates"]["n"],
-        "bias_gate_p": bias_network["gates"]["p"],
-        "pair": pair,
-        "load": load,
-        "sink_mirror": sink_mirror,
-        "room_margin": room,
-        "ota_cache": {},
-    }
-
-
-ROOM_CHOICES = (0.5, 1.0, 2.0, 3.0, 3.5, 4.0, 4.5, 5.0, 6.0, 8.0, 12.0, 16.0)
-
-
-def _room_margin(found, parts, path, corner, half):
-    """Least saturation margin of a mirror device (MO6) under its cascode and of the diode side's cascode (MO4C)."""
-    room = follower.cascode_level(found, path, corner)
-    drain = max(room, devices.FLOOR)
-    gate = float(devices.gate_for(found, parts["MO6"], corner, half, vds=drain))
-    below = room - float(devices.lookup(found, parts["MO6"], corner, "vdsat", gate, drain))
-
-    # MO4's gate is on MO4C's drain, so MO4C has MO4's source-gate voltage less the room
-    across = max(gate - room, devices.FLOOR)
-    cascode = float(devices.gate_for(found, parts["MO4C"], corner, half, vds=across, vsb=room))
-    above = across - float(devices.lookup(found, parts["MO4C"], corner, "vdsat", cascode, across, room))
-    return min(below, above)
-
-
-def _room_length(found, pair, load, sink_mirror, tail_fingers, unit, vdd):
-    """(MO10's length, least room margin) of the shortest MO10 that keeps every corner's margin over half of
-    SATURATION_MARGIN, or of the best when none does."""
-    best = None
-    for length in ROOM_CHOICES:
-        parts = _ota(pair, load, sink_mirror, tail_fingers, length)
-        path = {"devices": parts, "currents": {"tail": tail_fingers * unit, "stack": unit}, "vdd": vdd}
-        least = min(_room_margin(found, parts, path, corner, tail_fingers * unit / 2) for corner in tables.CORNERS)
-        if least >= SATURATION_MARGIN / 2:
-            return length, least
-        if best is None or least > best[1]:
-            best = (length, least)
-    return best
-
-
-# Feed figures at every corner
-
-def feed_figures(found, path, context):
-    """DC errors per corner, headroom at the headroom corner, and the worst error with its corner."""
-    errors = {}
-    for corner in tables.CORNERS:
-        errors[corner] = follower.feed_errors(found, path, corner, context["ra"][corner], context["vref"],
-                                              context["core"], context["catch"][corner], context["small"],
-                                              context["large"])
-    worst = None
-    for corner, entry in errors.items():
-        feed, side, value = follower.worst_error(entry)
-        if worst is None or abs(value) > abs(worst["error"]):
-            worst = {"corner": corner, "feed": feed, "side": side, "error": value}
-    corner = HEADROOM_CORNER
-    device, value = follower.headroom(found, path, corner, context["ra"][corner], context["vref"], context["core"],
-                                      context["catch"][corner], context["large"])
-    return {"errors": errors, "worst": worst, "headroom": {"corner": corner, "device": device, "margin": value}}
-
-
-def feed_margin(figures, limit):
-    """Least of the error margin (1 - worst / limit) and the headroom in units of 0.1 V."""
-    return min(1 - abs(figures["worst"]["error"]) / limit, figures["headroom"]["margin"] / 0.1)
-
-
-def closes(figures, limit):
-    return follower.within(figures["worst"]["error"], limit) and figures["headroom"]["margin"] >= 0
-
-
-def choose_feed(candidates, limit):
-    """(name, status) of the feed to draw: one that closes with the most margin, else the nearest.
-
-    candidates maps each feed's name to its figures. A tie goes to the name first in follower.FEEDS,
-    so the order of the candidates does not matter.
-    """
-    if not candidates:
-        raise InputPathError("no feed candidates to choose from")
-    names = sorted(candidates, key=follower.FEEDS.index)
-    closing = [name for name in names if closes(candidates[name], limit)]
-    pool = closing or names
-    best = max(pool, key=lambda name: (feed_margin(candidates[name], limit), -follower.FEEDS.index(name)))
-    return best, "closes" if closing else "nearest"
-
-
-def drawn_devices(path, catch, clip):
-    """Every device of the input path under the names that the netlist uses, each catch and clip pair drawn twice."""
-    parts = {name: dict(device) for name, device in path["devices"].items()}
-    for name in ("MCL1", "MCL2", "MCL3", "MCL4"):
-        parts[name] = dict(clip)
-    for half in ("1", "2"):
-        parts["MK" + half] = dict(catch["MK1"])
-        parts["MKA" + half] = dict(catch["MKA"])
-        parts["MKL" + half] = dict(catch["MKL"])
-    return parts
-
-
 # The published follower, equation (7)
 
 PUBLISHED = {"w": 5.0, "l": 1.0, "current": 10e-6}
@@ -398,137 +156,6 @@ def published_range(found, vdd, vref):
                           "empty": highest <= lowest, "vt_n": vt_n, "vt_p": vt_p,
                           "overdrive_n": gate_n - vt_n, "overdrive_p": gate_p - vt_p}
     return ranges
-
-
-# Sizing of the whole input path
-
-def _context(level, catch_levels, targets):
-    vdd = targets["vdd"]
-    return {"ra": {corner: point["ra_ohm"] for corner, point in level["resistor"]["corners"].items()},
-            "vref": vdd / 2, "core": dict(level["core"]), "catch": catch_levels,
-            "small": targets["peak_small"], "large": targets["peak_large"]}
-
-
-def _ota_offsets(found, path, context):
-    """Systematic input offset (VIN - VA at VIN = VREF) per corner, in V."""
-    return {corner: float(follower.state(found, path, corner, np.array([context["vref"]]), context["ra"][corner],
-                                         context["vref"], context["core"], context["catch"][corner])["split"][0])
-            for corner in tables.CORNERS}
-
-
-def _ota_low_margin(found, path, context, below):
-    """Least saturation margin of the OTA's devices with the input at VREF - below at the headroom corner."""
-    corner = HEADROOM_CORNER
-    worked = follower.state(found, path, corner, np.array([context["vref"] - below]), context["ra"][corner],
-                            context["vref"], context["core"], context["catch"][corner])
-    return min(float(worked["margins"][name][0]) for name in worked["margins"] if name.startswith("MO"))
-
-
-OTA_KEYS = ("pair", "load", "sink_mirror", "offsets", "worst", "low_margin", "room_margin", "tracking", "failing",
-            "area", "miller")
-
-# OTA candidates whose tracking share is this close to the best are weighed by their compensation
-TRACKING_SLACK = 0.01
-
-
-def size_ota(found, network, level, context, limits, vdd, log=print):
-    """The OTA (pair, PMOS loads and NMOS mirror) that fails the fewest of its limits and needs the least compensation.
-
-    Its limits: the systematic offset at every corner, the low input common-mode range at the
-    headroom corner, and the room of the PMOS cascodes at every corner. Of the candidates that
-    fail the fewest, those whose tracking share of the 10 mV mean (at the small-input corner) is
-    within TRACKING_SLACK of the best are compensated, and the one with the least capacitor is
-    taken, then the best tracking. Each candidate is worked with the longest drive and the least
-    quiescent current, the class-AB option with the least feed error.
-    """
-    tried = []
-    options = list(itertools.product(PAIR_FINGERS, LOADS, NMOS_MIRRORS))
-    for number, (pair, load, mirror) in enumerate(options, 1):
-        base = base_path(found, network, vdd, pair, load, mirror, limits["tail"])
-        path = class_ab_devices(found, base, level["peaks"], vdd, context["vref"], context["large"], QUIESCENT[0],
-                                base["currents"]["stack"], DRIVE_LENGTHS[-1])
-        offsets = _ota_offsets(found, path, context)
-        worst = max(offsets, key=lambda corner: abs(offsets[corner]))
-        low = _ota_low_margin(found, path, context, limits["range_below"])
-        corner = SMALL_CORNER
-        tracking = follower.tracking_share(found, path, corner, context["ra"][corner], context["vref"],
-                                           context["core"], context["catch"][corner], context["small"],
-                                           context["large"])
-        failing = [name for name, fails in (("offset", abs(offsets[worst]) > limits["ota_offset"]),
-                                            ("low input range", low < 0),
-                                            ("cascode room", base["room_margin"] < 0)) if fails]
-        tried.append({"pair": pair, "load": load, "sink_mirror": mirror, "offsets": offsets, "worst": worst,
-                      "low_margin": low, "room_margin": base["room_margin"], "tracking": tracking,
-                      "failing": failing, "area": pair[0] * pair[1] * pair[2], "base": base, "path": path,
-                      "miller": None})
-        log(f"size: OTA candidate {number}/{len(options)}, pair {pair[0]:g}/{pair[1]:g} um x{pair[2]}, loads"
-            f" {load[0]:g}/{load[1]:g} um, NMOS mirror {mirror[0]:g}/{mirror[1]:g} um x{mirror[2]},"
-            f" {'fails ' + ' and '.join(failing) if failing else 'meets its limits'}")
-    fewest = min(len(entry["failing"]) for entry in tried)
-    pool = [entry for entry in tried if len(entry["failing"]) == fewest]
-    best = min(abs(entry["tracking"]) for entry in pool)
-    near = [entry for entry in pool if abs(entry["tracking"]) <= best + TRACKING_SLACK]
-    for entry in near:
-        number = tried.index(entry) + 1
-        log(f"size: OTA candidate {number}/{len(options)} is within {TRACKING_SLACK * 100:g}% of the best tracking,"
-            f" compensating it")
-        entry["miller"], _ = size_compensation(found, entry["path"], level, context, limits["phase_margin"], log=log)
-    return min(near, key=lambda entry: (entry["miller"], abs(entry["tracking"]), entry["area"])), tried
-
-
-def _phase(found, path, level, context, miller):
-    """Each corner's phase margins at VREF and VREF +/- the large peak, and the loop's crossings."""
-    points = np.array([context["vref"], context["vref"] + context["large"], context["vref"] - context["large"]])
-    return {corner: follower.phase_margin(found, path, corner, points, context["ra"][corner], context["vref"],
-                                          context["core"], context["catch"][corner], node_a(found, level, corner),
-                                          miller)
-            for corner in tables.CORNERS}
-
-
-def size_compensation(found, path, level, context, limit, log=print):
-    """The least Miller capacitor (A to X and A to Y) whose loop keeps limit degrees at every corner and point.
-
-    Returns (capacitance, each corner's loop figures). The largest choice when none holds.
-    """
-    for miller in MILLER_CHOICES:
-        loops = _phase(found, path, level, context, miller)
-        least = min(min(entry["margin"]) for entry in loops.values())
-        log(f"size: compensation {miller * 1e12:g} pF, least phase margin {least:.0f} deg against {limit:g}")
-        if least >= limit:
-            return miller, loops
-    return MILLER_CHOICES[-1], loops
-
-
-def compensation_devices(miller):
-    """Two square MIM capacitors of the kit's density, one from A to X and one from A to Y."""
-    side = round(math.sqrt(miller / MIM_DENSITY) / sizes_module.WIDTH_GRID) * sizes_module.WIDTH_GRID
-    side = max(side, MIM_SMALLEST)
-    entry = {"model": MIM_MODEL, "w": round(side, 2), "l": round(side, 2)}
-    return {"CM1": dict(entry), "CM2": dict(entry)}
-
-
-def _drive_area(path):
-    return sum(devices.width(path["devices"][name]) * path["devices"][name]["l"] for name in ("M2", "M3"))
-
-
-def size_class_ab(found, base, level, context, limit, vdd, log=print):
-    """Every drive length and quiescent current worked. The least drive area among those within 0.8 of the
-    limit, else among those within it, else the least worst error."""
-    options = []
-    for length in DRIVE_LENGTHS:
-        for quiescent in QUIESCENT:
-            path = class_ab_devices(found, base, level["peaks"], vdd, context["vref"], context["large"], quiescent,
-                                    base["currents"]["stack"], length)
-            options.append((path, feed_figures(found, path, context)))
-            log(f"size: class-AB drive at L = {length:g} um and {quiescent * 1e9:g} nA quiescent, worst DC error"
-                f" {options[-1][1]['worst']['error'] * 1e9:+.1f} nA")
-    for share in (0.8, 1.0):
-        fitting = [(path, figures) for path, figures in options
-                   if abs(figures["worst"]["error"]) <= share * limit and figures["headroom"]["margin"] >= 0]
-        if fitting:
-            return min(fitting, key=lambda item: (_drive_area(item[0]), -item[0]["quiescent_design"])), options
-    return min(options, key=lambda item: abs(item[1]["worst"]["error"])), options
-
 
 
 
@@ -565,23 +192,44 @@ def _catch_leak(found, catch, corner, node, vdd, pgate):
     return float(devices.current(found, catch["MK1"], corner, float(gate[0]) - node, vdd - node, node)), float(gate[0])
 
 
-def node_ranges(found, level, worked, corner, vdd, vref, large, clip, clip_current):
-    """Equation (8) in this circuit: the span of BP, BN, S and OUT over +/- large, and each one's limits."""
+
+
+def drawn_devices(path, catch, clip):
+    """Every device of the input path under the names that the netlist uses, each catch and clip pair drawn twice."""
+    parts = {name: dict(device) for name, device in path.items()}
+    for name in ("MCL1", "MCL2", "MCL3", "MCL4"):
+        parts[name] = dict(clip)
+    for half in ("1", "2"):
+        parts["MK" + half] = dict(catch["MK1"])
+        parts["MKA" + half] = dict(catch["MKA"])
+        parts["MKL" + half] = dict(catch["MKL"])
+    return parts
+
+
+def node_ranges(found, level, run, path, corner, vdd, vref, large, clip, clip_current):
+    """Equation (8) in this circuit: the span of BP, BN, S and OUT over +/- large, and each one's limits.
+
+    BP and BN span what the run of the path gives over +/- large. Their floor is the clip copy's
+    saturation voltage and their ceiling where the source copy's cascode (M6PC or M9C, gate on
+    VCP) leaves saturation at the half's peak.
+    """
     core = level["core"]
     output = {"model": level["output"]["model"], "w": level["output"]["w"], "l": level["output"]["l"],
               "nf": level["output"]["fingers"] // 2, "units": 2}
     vsg = level["output"]["vsg"][corner]
     clip_gate = float(devices.gate_for(found, clip, corner, clip_current))
+    line = vdd - float(devices.gate_for(found, path["MCP"], corner, path["_unit"]))
     ranges = {}
-    for name, values in (("BP", worked["bp"]), ("BN", worked["bn"])):
-        low, high = float(np.min(values)), float(np.max(values))
+    for name, (low, high), cascode, peak in (("BP", run["bp"], "M6PC", run["peak_positive"]),
+                                            ("BN", run["bn"], "M9C", run["peak_negative"])):
+        source_gate = float(devices.gate_for(found, path[cascode], corner, peak))
+        top = line + source_gate
+        ceiling = top - float(devices.lookup(found, path[cascode], corner, "vdsat", source_gate, top - high))
         floor = float(devices.lookup(found, clip, corner, "vdsat", clip_gate, low))
-        feed = "M6" if name == "BP" else "M9"
-        ranges[name] = {"low": low, "high": high, "floor": floor,
-                        "ceiling": high + float(np.min(worked["margins"][feed])), "limit_low": "clip copy",
-                        "limit_high": feed}
+        ranges[name] = {"low": low, "high": high, "floor": floor, "ceiling": ceiling, "limit_low": "clip copy",
+                        "limit_high": cascode}
     s_node = vdd - vsg
-    gate = float(np.max(worked["bp"]))
+    gate = run["bp"][1]
     ranges["S"] = {"low": s_node, "high": vdd - float(devices.gate_for(found, output, corner, 1e-9)),
                    "floor": float(devices.lookup(found, core, corner, "vdsat", gate, s_node)),
                    "ceiling": vdd, "limit_low": "M20", "limit_high": "VDD"}
@@ -594,29 +242,28 @@ def node_ranges(found, level, worked, corner, vdd, vref, large, clip, clip_curre
     return ranges
 
 
-def _static_supply(found, path, network, catch, corner, worked_zero, vdd):
-    """Current that the input path draws from VDD with the input at VREF, IBIAS included."""
-    unit = network["unit"]
-    currents = path["currents"]
-    pgate = network["gates"]["p"][corner]
-    load = float(devices.current(found, catch["MKL"], corner, pgate, 1.0))
-    branches = {
-        "IBIAS and MBI3": unit * BIAS_FINGERS + 4 * unit,
-        "bias units (MBI4 to MBI6)": 3 * unit,
-        "OTA tail and output branches": currents["tail"] + 2 * currents["control"],
-        "catch loads": 2 * load,
-    }
-    if path["feed"] == follower.CLASS_AB:
-        branches["class AB at rest (M3, M6, M8, M9)"] = float(worked_zero["source"][0] + worked_zero["positive"][0]
-                                                              + 2 * worked_zero["sink"][0])
-    else:
-        branches["class A at rest (MQ0, MQ1, M8, M9)"] = float(2 * path["quiescent"][corner]
-                                                               + 2 * worked_zero["sink"][0])
-    return branches
+def worst_corner(corners, key):
+    """The corner whose figure under key is largest. A tie goes to the corner listed first."""
+    if not corners:
+        raise InputPathError(f"no corners to pick the worst {key} from")
+    return max(corners, key=lambda corner: corners[corner][key])
+
+
+def least_margin(corners):
+    """Least phase margin over the corners, or None when a corner's loop has none."""
+    margins = [entry["least_margin"] for entry in corners.values()]
+    return None if None in margins else min(margins)
+
+
+def _level_devices(level):
+    """RA's and the core's devices, which the runs of the path load it with."""
+    resistor = level["resistor"]
+    unit = {"model": resistor["model"], "w": resistor["w"], "l": resistor["l"], "nf": resistor["nf"], "units": 1}
+    return {"MA1": dict(unit), "MA2": dict(unit), "M19": dict(level["core"]), "M20": dict(level["core"])}
 
 
 def size(spec, found, level, log=print):
-    """The input path for the chosen level, its feed picked by the budgets, and every figure that it predicts.
+    """The conveyor for the chosen level, its compensation picked by runs, and every figure that it predicts.
 
     A line goes to log at every step, with the time since the input path began.
     """
@@ -627,126 +274,103 @@ def size(spec, found, level, log=print):
 
     targets, budgets, design, inputs = spec["targets"], spec["budgets"], spec["design"], spec["input"]
     vdd = targets["vdd"]
+    vref = vdd / 2
     large, small = targets["peak_large"], targets["peak_small"]
-    network = bias(found, design["planning"]["ibias"])
+    ibias = design["planning"]["ibias"]
+    network = bias(found, ibias)
     core = dict(level["core"])
     timed(f"size: input path bias lines at {len(tables.CORNERS)} corners, {network['unit'] * 1e9:g} nA a unit")
 
-    # The catch holds against the largest reverse current: the clip control past full clip, plus a
-    # class-A feed's own reverse current
-    reverse = inputs["clip_overdrive"] * DRIVE * level["peaks"][CATCH_CORNER]
+    # The catch sources the whole reverse half, up to the clip control past full clip
+    reverse = inputs["clip_overdrive"] * conveyor.DRIVE * level["peaks"][CATCH_CORNER]
     catch = size_catch(found, core, budgets["turn_on"], budgets["catch_below"], vdd, network["gates"]["p"],
                        reverse, inputs["catch_move"])
     timed(f"size: catch sized, its level moves {catch['move'] * 1e3:.1f} mV up to {reverse * 1e6:.1f} uA")
-    context = _context(level, catch["levels"], targets)
 
-    limits = {"tail": design["planning"]["ota_tail"], "range_below": inputs["range_below"],
-              "ota_offset": inputs["ota_offset"], "phase_margin": inputs["phase_margin"]}
-    ota, ota_tried = size_ota(found, network, level, context, limits, vdd, log=timed)
-    base = ota["base"]
+    try:
+        path = conveyor.path_devices(found, level["peaks"], vdd, design["planning"]["ota_tail"], network["unit"])
+    except conveyor.ConveyorError as error:
+        raise InputPathError(str(error)) from None
+    path.update(network["devices"])
+    clip = size_clip(found, catch["levels"], level["peaks"], inputs["clip_overdrive"])
+    parts = drawn_devices(path, catch["devices"], clip)
+    timed(f"size: conveyor drawn, M2 {parts['M2']['nf']} and M3 {parts['M3']['nf']} fingers, idle near"
+          f" {parts['M2']['nf'] * network['unit'] * 1e6:.2g} uA")
 
-    # Both feeds, in the specification's order
-    candidates, paths, details = {}, {}, {}
-    for name in inputs["feeds"]:
-        if name == follower.CLASS_AB:
-            (path, figures), options = size_class_ab(found, base, level, context, inputs["feed_error"], vdd,
-                                                     log=timed)
-            details[name] = [{"length": option["length"], "quiescent": option["quiescent_design"],
-                              "worst": figures_["worst"], "headroom": figures_["headroom"],
-                              "area": _drive_area(option)} for option, figures_ in options]
-        else:
-            path = class_a_devices(found, base, level["peaks"], vdd, context["vref"], large, catch["levels"])
-            figures = feed_figures(found, path, context)
-        paths[name], candidates[name] = path, figures
-        timed(f"size: feed {name} worked, worst DC error {figures['worst']['error'] * 1e9:+.1f} nA at"
-              f" {figures['worst']['corner']}")
-    chosen, status = choose_feed(candidates, inputs["feed_error"])
-    path = paths[chosen]
-    miller, loops = size_compensation(found, path, level, context, inputs["phase_margin"], log=timed)
+    loads = _level_devices(level)
+    try:
+        value, capacitors, _ = conveyor.choose_compensation(loads, parts, ibias, inputs["phase_margin"], log=timed)
+        runs = conveyor.run_corners(conveyor.netlists({**loads, **parts}, capacitors), ibias)
+    except conveyor.ConveyorError as error:
+        raise InputPathError(str(error)) from None
+    timed(f"size: conveyor run at {len(runs)} corners with {value * 1e15:g} fF")
 
-    # Predictions and ranges per corner
-    points = np.array([context["vref"], context["vref"] + large, context["vref"] - large])
-    states = {corner: follower.state(found, path, corner, points, context["ra"][corner], context["vref"], core,
-                                     catch["levels"][corner])
-              for corner in tables.CORNERS}
-    full_clip = {corner: max(float(worked["positive"][1]), float(worked["negative"][2]))
-                 for corner, worked in states.items()}
-    clip = size_clip(found, catch["levels"], full_clip, inputs["clip_overdrive"])
-    published = published_range(found, vdd, context["vref"])
+    ra = {corner: point["ra_ohm"] for corner, point in level["resistor"]["corners"].items()}
+    published = published_range(found, vdd, vref)
+    lookup_path = dict(parts, _unit=network["unit"])
     corners = {}
-    for corner, worked in states.items():
-        ra, level_catch = context["ra"][corner], catch["levels"][corner]
-        ranges = follower.input_range(found, path, corner, ra, context["vref"], core, level_catch)
-        clip_positive = _clip_current(found, clip, corner, float(worked["positive"][1]), level_catch)
-        clip_negative = _clip_current(found, clip, corner, float(worked["negative"][2]), level_catch)
-        stability = loops[corner]
+    for corner, run in runs.items():
+        clip_positive = _clip_current(found, clip, corner, run["peak_positive"], catch["levels"][corner])
+        clip_negative = _clip_current(found, clip, corner, run["peak_negative"], catch["levels"][corner])
+        edge = conveyor.output_range(found, level, corner, ra[corner], vdd, vref)
         corners[corner] = {
-            "ra_ohm": ra,
-            "range": ranges,
+            "ra_ohm": ra[corner],
+            "range": {"below": edge["limit"], "above": edge["limit"], "below_device": edge["device"],
+                      "above_device": edge["device"]},
             "clip_current": {"positive": clip_positive, "negative": clip_negative},
-            "phase_margin": stability["margin"],
-            "crossing_hz": stability["crossing"],
-            "nodes": node_ranges(found, level, worked, corner, vdd, context["vref"], large, clip,
+            "loop": run["loop"],
+            "least_margin": run["least_margin"],
+            "gain_100khz_db": run["gain_100khz_db"],
+            "idle": {"sink": run["idle_sink"], "source": run["idle_source"]},
+            "feeds": run["feeds"],
+            "feed_error": run["feed_error"],
+            "offset": run["offset"],
+            "supply": run["supply"],
+            "nodes": node_ranges(found, level, run, lookup_path, corner, vdd, vref, large, clip,
                                  inputs["clip_overdrive"] * max(clip_positive, clip_negative)),
-            "offset": float(worked["split"][0]),
-            "supply": _static_supply(found, path, network, catch["devices"], corner,
-                                     {key: values[:1] for key, values in worked.items() if key != "margins"}, vdd),
         }
-        timed(f"size: predictions at {corner}, input range {ranges['below'] * 1e3:.0f} mV below and"
-              f" {ranges['above'] * 1e3:.0f} mV above VREF")
+    worst_feed = worst_corner(corners, "feed_error")
+    least = least_margin(corners)
 
-    # The 10 mV budget at its corner
+    # The 10 mV budget at its corner, from the run there
     corner = SMALL_CORNER
-    ra = context["ra"][corner]
-    feeds_share = follower.mean_share(found, path, corner, ra, context["vref"], core, catch["levels"][corner], small,
-                                      large)
+    peak = small / ra[corner]
+    feeds_share = math.pi * corners[corner]["feed_error"] / (4 * peak)
+    tracking_share = runs[corner]["tracking"] - 1
     offset = corners[corner]["offset"]
     offset_share = (offset / small) ** 2 / 2
-    tracking_share = follower.tracking_share(found, path, corner, ra, context["vref"], core, catch["levels"][corner],
-                                             small, large)
-    worked_small = follower.state(found, path, corner, np.array([context["vref"] - small]), ra, context["vref"], core,
-                                  catch["levels"][corner])
-    leak, _ = _catch_leak(found, catch["devices"], corner, float(worked_small["bp"][0]), vdd,
-                          network["gates"]["p"][corner])
-    mean = 2 / np.pi * small / ra
+    worked_small = float(catch["levels"][corner])
+    leak, _ = _catch_leak(found, catch["devices"], corner, worked_small + 0.05, vdd, network["gates"]["p"][corner])
+    mean = 2 / np.pi * peak
     catch_share = 2 * leak / mean
-    if chosen == follower.CLASS_A:
-        catch_share += float(devices.current(found, core, corner, catch["levels"][corner], catch["levels"][corner])) / mean
     output_share = level["offset"]["sigma"] / (2 / np.pi * small)
-    # The signed shares can cancel; the budget counts their magnitudes
-    systematic = abs(feeds_share) + abs(tracking_share) + abs(catch_share)
-    budget = {"corner": corner, "feeds": feeds_share, "ota": tracking_share, "ota_offset": offset,
+    systematic = abs(feeds_share) + abs(tracking_share) + abs(catch_share) + offset_share
+    budget = {"corner": corner, "feeds": feeds_share, "tracking": tracking_share, "ota_offset": offset,
               "offset_alone": offset_share, "catch": catch_share, "catch_leak": leak, "output_sigma": output_share,
-              "signed": feeds_share + tracking_share + catch_share, "systematic": systematic,
-              "with_sigma": systematic + output_share, "limit": inputs["mean_error"]}
+              "systematic": systematic, "with_sigma": systematic + output_share, "limit": inputs["mean_error"]}
     timed(f"size: {small * 1e3:g} mV budget at {corner}, {systematic * 100:.1f}% without and"
           f" {(systematic + output_share) * 100:.1f}% with sigma against {inputs['mean_error'] * 100:g}%")
 
     return {
-        "feed": chosen,
-        "status": status,
-        "candidates": {name: {"worst": figures["worst"], "headroom": figures["headroom"],
-                              "errors": figures["errors"], "closes": closes(figures, inputs["feed_error"])}
-                       for name, figures in candidates.items()},
-        "class_ab_options": details.get(follower.CLASS_AB, []),
-        "ota": {**{key: ota[key] for key in OTA_KEYS},
-                "tried": [{key: entry[key] for key in OTA_KEYS} for entry in ota_tried]},
+        "feed": "conveyor",
         "catch": {key: catch[key] for key in ("levels", "move", "target", "reverse", "load_current")},
-        "quiescent": path.get("quiescent_design"),
-        "length": path.get("length"),
-        "currents": path["currents"],
         "published": published,
         "corners": corners,
         "budget": budget,
-        "devices": drawn_devices(path, catch["devices"], clip),
-        "capacitors": compensation_devices(miller),
-        "miller": miller,
-        "miller_choices": list(MILLER_CHOICES),
+        "worst_feed": {"corner": worst_feed, "error": corners[worst_feed]["feed_error"],
+                       "limit": inputs["feed_error"]},
+        "devices": parts,
+        "capacitors": capacitors,
+        "compensation": value,
+        "compensation_choices": list(conveyor.COMPENSATION),
         "phase_limit": inputs["phase_margin"],
-        "phase_met": min(min(entry["margin"]) for entry in loops.values()) >= inputs["phase_margin"],
+        "least_margin": least,
+        "phase_met": least is not None and least >= inputs["phase_margin"],
+        "tracking": {"corner": SMALL_CORNER, "value": runs[SMALL_CORNER]["tracking"]},
+        "unit": network["unit"],
+        "tail": path["MO3"]["nf"] * network["unit"],
         "clip": clip,
     }
-
 
 def node_a(found, level, corner):
     """Node A's load besides the drive devices: RA's two devices, the deep n-well junction and wiring."""

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import yaml
 
-from breve_sizer import engine, measure, study, tables
+from breve_sizer import conveyor, engine, measure, study, tables
 
 GENERATOR = "breve-sizer report (breve_sizer/report.py)"
 SIZE_COMMAND = "breve-sizer size spec/rectifier.yaml (run by make)"
@@ -204,87 +204,63 @@ def _mv(value):
     return f"{value * 1e3:.0f}"
 
 
+def _degrees(value):
+    return "none" if value is None else f"{value:.0f}"
+
+
 def _input_path(predictions):
     """Sections of the input path, all from the engine's predictions."""
     path = predictions["input_path"]
-    corners, budget, catch, ota = path["corners"], path["budget"], path["catch"], path["ota"]
-    chosen = path["feed"]
-    names = {"class_ab": "class AB", "class_a": "class A"}
+    corners, budget, catch = path["corners"], path["budget"], path["catch"]
+    devices = path["devices"]
+    points = [conveyor.point_name(offset) for offset in conveyor.POINTS]
     lines = [
         "",
         "## Input path",
         "",
-        f"Every figure of this section is from `{SIZE_COMMAND}`, worked from the gm/ID tables at the level taken"
-        " above. The circuit is described in the Input path document.",
+        f"Every figure of this section is from `{SIZE_COMMAND}`. The conveyor's devices are sized from the gm/ID"
+        " tables, and its loop, feeds, idle currents, offset and supply are read from ngspice runs of the rendered"
+        " path with RA on node A and a core on each of BP and BN, their outputs at 1.2 V. The circuit is described"
+        " in the Input path document.",
         "",
-        "### Feed comparison",
+        "### Conveyor",
         "",
-        "Each feed's DC error is what its copy drives into its core at VREF +/- 10 mV beyond what RA's own current"
-        " asks, once the gain that the feed shows at VREF +/- 100 mV is taken out. The idle half's feed counts what"
-        " it drives forward. The table gives the worst of the four errors at each corner (in nA, with the feed and"
-        " side) against 25 nA.",
+        f"M2 has {devices['M2']['nf']} fingers of {devices['M2']['w']:g}/{devices['M2']['l']:g} um and M3"
+        f" {devices['M3']['nf']} of {devices['M3']['w']:g}/{devices['M3']['l']:g} um, the fewest that reach 1.3 times"
+        " each corner's peak half current with X at most 0.9 V and Y at least 0.45 V. Each cascode has eight low-VT"
+        f" fingers for each of its device's. The OTA's tail is {path['tail'] * 1e6:.0f} uA.",
         "",
-        "| corner | " + " | ".join(names.get(name, name) for name in path["candidates"]) + " |",
-        "|---|" + "---|" * len(path["candidates"]),
+        "| corner | M2 idle (uA) | M3 idle (uA) | offset VIN - A (mV) | supply at VREF (uA) | worst feed error (nA) |",
+        "|---|---|---|---|---|---|",
     ]
     for corner in tables.CORNERS:
-        cells = []
-        for name, candidate in path["candidates"].items():
-            errors = candidate["errors"][corner]
-            side = max(((feed, which) for feed in ("positive", "negative") for which in ("on", "off")),
-                       key=lambda item: abs(errors[item[0]][item[1]]))
-            cells.append(f"{errors[side[0]][side[1]] * 1e9:+.1f} ({side[0]} {side[1]})")
-        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
-    lines += ["", "| feed | worst error | headroom at ss_cold | closes |", "|---|---|---|---|"]
-    for name, candidate in path["candidates"].items():
-        worst, headroom = candidate["worst"], candidate["headroom"]
-        lines.append(f"| {names.get(name, name)} | {worst['error'] * 1e9:+.1f} nA ({worst['corner']}) |"
-                     f" {headroom['margin'] * 1e3:+.1f} mV ({headroom['device']}) | {'yes' if candidate['closes'] else 'no'} |")
-    if path["status"] == "closes":
-        why = (f"The engine draws {names.get(chosen, chosen)}, the feed that closes the error and headroom budgets"
-               " with the most margin.")
-    else:
-        why = (f"No feed closes both the 25 nA error and the headroom at ss -40 C. The engine draws"
-               f" {names.get(chosen, chosen)}, the nearest by the lesser of its error margin and its headroom in"
-               " units of 100 mV. The class-A feed subtracts IQ (1.3 times the largest half current) from copies"
-               " whose drains sit at node A and at BP and BN, and the drain-voltage error on that large current"
-               " is far over 25 nA. The class-AB copies carry only their half, so what is left is the idle"
-               " device's current and the drain-voltage difference of each copy over a half.")
-    lines += ["", why, ""]
-    if path["class_ab_options"]:
-        lines += ["Class-AB options, each worked at every corner:", "",
-                  "| drive length (um) | quiescent (nA) | worst error | headroom | M2 and M3 area (um2) |",
-                  "|---|---|---|---|---|"]
-        for option in path["class_ab_options"]:
-            mark = " (drawn)" if option["length"] == path["length"] and option["quiescent"] == path["quiescent"] else ""
-            lines.append(f"| {option['length']:g}{mark} | {option['quiescent'] * 1e9:.0f} |"
-                         f" {option['worst']['error'] * 1e9:+.1f} nA ({option['worst']['corner']}) |"
-                         f" {option['headroom']['margin'] * 1e3:+.1f} mV ({option['headroom']['device']}) |"
-                         f" {option['area']:.0f} |")
-        lines.append("")
-
-    # OTA
+        entry = corners[corner]
+        lines.append(f"| {corner} | {entry['idle']['sink'] * 1e6:.2f} | {entry['idle']['source'] * 1e6:.2f} |"
+                     f" {entry['offset'] * 1e3:+.2f} | {entry['supply'] * 1e6:.1f} | {entry['feed_error'] * 1e9:.1f} |")
+    worst = path["worst_feed"]
     lines += [
-        "### OTA",
         "",
-        "Each candidate is worked with the longest drive and the least quiescent current. The offset is VIN - VA at VREF, and the tracking"
-        " share what the follower's VA against VIN adds to the 10 mV mean at ss_hot with each half's gain taken"
-        " out. Of the candidates that fail the fewest limits, those within 1% of the best tracking are compensated"
-        " (last column), and the engine keeps the one with the least capacitor, then the best tracking.",
+        f"The worst feed error is {worst['error'] * 1e9:.1f} nA at {worst['corner']} against"
+        f" {worst['limit'] * 1e9:.0f} nA. It is what each feed drives into its core at VREF +/- 10 mV beyond RA's"
+        " own current once the feed's gain at VREF +/- 100 mV is taken out, the idle half's forward current"
+        " included.",
         "",
-        "| pair finger W/L (um), fingers | PMOS load finger W/L (um) | NMOS mirror finger W/L (um), fingers |"
-        " worst offset | low range margin at ss_cold | least cascode room | tracking share | fails | compensation |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "### Loop",
+        "",
+        f"Phase margin of the loop broken at MO2's gate, in degrees, at VREF and VREF +/- 10, 30 and 100 mV (columns up and down). A MIM"
+        f" capacitor of {path['compensation'] * 1e15:g} fF from A to X and its twin from A to Y compensate it, the"
+        f" least of {', '.join(f'{value * 1e15:g}' for value in path['compensation_choices'])} fF that keeps"
+        f" {path['phase_limit']:g} degrees at every corner and point"
+        + ("" if path["phase_met"] else " (none does, so the largest is drawn)") + ". The loop gain is at VREF and"
+        " 100 kHz.",
+        "",
+        "| corner | " + " | ".join(points) + " | least | loop gain (dB) |",
+        "|---|" + "---|" * (len(points) + 2),
     ]
-    for entry in ota["tried"]:
-        drawn = all(entry[key] == ota[key] for key in ("pair", "load", "sink_mirror"))
-        pair, load, mirror = entry["pair"], entry["load"], entry["sink_mirror"]
-        lines.append(f"| {pair[0]:g}/{pair[1]:g}, {pair[2]}{' (drawn)' if drawn else ''} | {load[0]:g}/{load[1]:g} |"
-                     f" {mirror[0]:g}/{mirror[1]:g}, {mirror[2]} |"
-                     f" {entry['offsets'][entry['worst']] * 1e3:+.2f} mV ({entry['worst']}) |"
-                     f" {entry['low_margin'] * 1e3:+.0f} mV | {entry['room_margin'] * 1e3:+.0f} mV |"
-                     f" {_percent(entry['tracking'])} | {', '.join(entry['failing']) or 'none'} |"
-                     f" {'-' if entry['miller'] is None else format(entry['miller'] * 1e12, 'g') + ' pF'} |")
+    for corner in tables.CORNERS:
+        entry = corners[corner]
+        lines.append(f"| {corner} | " + " | ".join(_degrees(entry["loop"][point]["margin"]) for point in points)
+                     + f" | {_degrees(entry['least_margin'])} | {entry['gain_100khz_db']:.1f} |")
 
     # Catch
     lines += [
@@ -301,24 +277,23 @@ def _input_path(predictions):
         "",
         "### Input range, equations (7) and (8)",
         "",
-        "The regulated follower's range is how far VIN goes from VREF before a device of the path leaves"
-        " saturation or the drive falls short of IR (span searched: 450 mV). Equation (7) of the reference paper"
-        " for the published follower (5/1 um devices at 10 uA, a = 1) is given beside it, a negative figure"
-        " meaning no range at all. The requirement is VREF - 150 mV at ss -40 C.",
+        "The conveyor's range is how far VIN goes from VREF before S or OUT leaves its range by equation (8), each"
+        " half carrying (VIN - VREF) / RA (span searched: 450 mV). Equation (7) of the reference paper for the"
+        " published follower (5/1 um devices at 10 uA, a = 1) is given beside it, a negative figure meaning no range"
+        " at all.",
         "",
-        "| corner | regulated below VREF (mV) | regulated above VREF (mV) | published below (mV) | published above (mV) |",
-        "|---|---|---|---|---|",
+        "| corner | conveyor (mV) | published below (mV) | published above (mV) |",
+        "|---|---|---|---|",
     ]
     for corner in tables.CORNERS:
         entry, published = corners[corner]["range"], path["published"][corner]
-        lines.append(f"| {corner} | {_mv(entry['below'])} ({entry['below_device']}) |"
-                     f" {_mv(entry['above'])} ({entry['above_device']}) | {_mv(published['below'])} |"
+        lines.append(f"| {corner} | {_mv(entry['below'])} ({entry['below_device']}) | {_mv(published['below'])} |"
                      f" {_mv(published['above'])} |")
     lines += [
         "",
         "Equation (8) in this circuit: each node's span over VIN = VREF +/- 100 mV and its margin to what bounds it"
-        " (the clip copy below BP and BN at the full control current, M6 and M9 above them, M20 below S, M24 above"
-        " OUT). The figure is the least margin in mV.",
+        " (the clip copy below BP and BN at the full control current, M6PC and M9C above them, M20 below S, M24"
+        " above OUT). The figure is the least margin in mV.",
         "",
         "| corner | BP | BN | S | OUT |",
         "|---|---|---|---|---|",
@@ -345,63 +320,29 @@ def _input_path(predictions):
                      f" {_mv(entry['range']['above'])} | {entry['clip_current']['positive'] * 1e6:.2f} /"
                      f" {entry['clip_current']['negative'] * 1e6:.2f} |")
 
-    # Loop
-    lines += [
-        "",
-        "### Loop estimate",
-        "",
-        "Phase margin of the follower's loop broken at MO2's gate, from a small-signal model of X, Y and node A"
-        " with the OTA's two paths (one mirror pole to Y, the tail and two mirror poles to X), the control pair"
-        " between X and Y, and node A loaded by RA, the p-well junction (11 fF) and wiring (5 fF). A MIM capacitor"
-        f" of {path['miller'] * 1e12:g} pF from A to X and another from A to Y compensate the loop, the least of"
-        f" {', '.join(f'{value * 1e12:g}' for value in path['miller_choices'])} pF that keeps"
-        f" {path['phase_limit']:g} degrees at every corner and point"
-        + ("" if path["phase_met"] else " (none does, so the largest is drawn)") + ". The stability bench is the"
-        " figure that counts.",
-        "",
-        "| corner | at VREF | VREF + 100 mV | VREF - 100 mV | crossing at VREF + 100 mV (MHz) |",
-        "|---|---|---|---|---|",
-    ]
-    for corner in tables.CORNERS:
-        entry = corners[corner]
-        margins = entry["phase_margin"]
-        lines.append(f"| {corner} | {margins[0]:.0f} deg | {margins[1]:.0f} deg | {margins[2]:.0f} deg |"
-                     f" {entry['crossing_hz'][1] / 1e6:.1f} |")
-
     # Budget
     mean_limit = budget["limit"]
     lines += [
         "",
         f"### 10 mV budget at {budget['corner']}",
         "",
-        "Each term's share of the half-wave mean at 10 mV peak, signed where it has a sign. The budget counts the"
-        " magnitudes of the systematic terms. The OTA's term is its tracking over the sine, which holds its"
-        f" systematic offset ({budget['ota_offset'] * 1e3:+.2f} mV at VREF, {_percent(budget['offset_alone'], 2)}"
-        " alone by (Vos / 10 mV)^2 / 2) and the part of its split that the trim can't remove.",
+        "Each term's share of the half-wave mean at 10 mV peak. The tracking term is node A's mean over VIN's in a"
+        " 10 mV, 100 kHz transient of the path, less one. The feeds' term is pi d / (4 A) for the worst feed error d"
+        f" at that corner, and the offset's (Vos / 10 mV)^2 / 2 for Vos = {budget['ota_offset'] * 1e3:+.2f} mV.",
         "",
         "| term | share of the mean |",
         "|---|---|",
         f"| feed errors | {_percent(budget['feeds'], 2)} |",
-        f"| OTA tracking | {_percent(budget['ota'], 2)} |",
+        f"| tracking | {_percent(budget['tracking'], 2)} |",
+        f"| offset | {_percent(budget['offset_alone'], 3)} |",
         f"| catch leakage ({budget['catch_leak'] * 1e12:.0f} pA) | {_percent(budget['catch'], 3)} |",
         f"| systematic, magnitudes added | {_percent(budget['systematic'], 2)} |",
         f"| output offset, signed sigma | {_percent(budget['output_sigma'], 2)} |",
         f"| systematic plus one sigma | {_percent(budget['with_sigma'], 2)} |",
         "",
         f"The limit is {_percent(mean_limit, 0)}. The systematic terms alone "
-        + ("stay within it." if budget["systematic"] <= mean_limit else "exceed it, so the budget does not close.")
-        + f" Signed, they add to {_percent(budget['signed'], 2)}, but the engine does not count on that.",
-        "",
-        "### Supply of the input path",
-        "",
-        "Static current from VDD with VIN at VREF, IBIAS included, at the corner where it is largest.",
-        "",
+        + ("stay within it." if budget["systematic"] <= mean_limit else "exceed it, so the budget does not close."),
     ]
-    corner = max(tables.CORNERS, key=lambda name: sum(corners[name]["supply"].values()))
-    lines += ["| branch | current (uA) |", "|---|---|"]
-    for name, value in corners[corner]["supply"].items():
-        lines.append(f"| {name} | {value * 1e6:.2f} |")
-    lines.append(f"| total at {corner} | {sum(corners[corner]['supply'].values()) * 1e6:.2f} |")
     return lines
 
 

@@ -21,20 +21,25 @@ KIT_LIMIT = 28.0
 
 CORE_DEVICES = ("MA1", "MA2", "MB1", "MB2", "MR1", "MR2", "M19", "M20", "M21", "M22", "M23", "M24")
 
-# The input path of the class-AB feed: bias, OTA, drive and its control, feeds, catches, clip control
-FEEDS = ("class_ab",)
-INPUT_NMOS = ("MBI1", "MBI2", "MBI5", "MBI6", "MO1", "MO2", "MO3", "MO8", "MO9", "M2", "M7", "MC1", "MC3", "MC4",
-              "MK1", "MK2", "MKA1", "MKA2", "MCL1", "MCL2", "MCL3", "MCL4")
-INPUT_PMOS = ("MBI3", "MBI4", "MO4", "MO5", "MO6", "MO7", "MO4C", "MO5C", "MO6C", "MO7C", "MO10", "M3", "M6", "M8",
-              "M9", "MC2", "MC5", "MC6", "MKL1", "MKL2")
+# The input path, a class-AB current conveyor: bias, OTA, drive and its control, cascode lines,
+# feeds, catches and clip control
+FEEDS = ("conveyor",)
+INPUT_NMOS = ("MBI1", "MBI2", "MBI5", "MBI6", "MBI8", "MO1", "MO2", "MO3", "MO8", "MO9", "MO8C", "MO9C", "MO11",
+              "MC1", "MC3", "MC3C", "MC4", "MCN", "M2", "M2C", "M6N", "M6NC", "M7N", "M7NC", "M10", "M10C", "M11",
+              "M11C", "MK1", "MK2", "MKA1", "MKA2", "MCL1", "MCL2", "MCL3", "MCL4")
+INPUT_PMOS = ("MBI3", "MBI4", "MBI7", "MBI9", "MO4", "MO5", "MO6", "MO7", "MO4C", "MO5C", "MO6C", "MO7C", "MO10",
+              "MC2", "MC5", "MC5C", "MC6", "MCP", "M3", "M3C", "M6P", "M6PC", "M7P", "M7PC", "M8", "M8C", "M9", "M9C",
+              "MKL1", "MKL2")
 INPUT_DEVICES = INPUT_NMOS + INPUT_PMOS
 DEVICES = CORE_DEVICES + INPUT_DEVICES
 
-# Devices drawn as one another: the OTA's pair and mirrors, the feed copies, the two catches and
-# the clip control of both halves
+# Devices drawn as one another: the OTA's pair and mirrors, every copy of the drive with its
+# cascode, the feed mirrors, the two catches and the clip control of both halves
 INPUT_TWINS = (("MO2", "MO1"), ("MO5", "MO4"), ("MO6", "MO4"), ("MO7", "MO4"), ("MO5C", "MO4C"), ("MO6C", "MO4C"),
-               ("MO7C", "MO4C"), ("MO9", "MO8"), ("M7", "M2"), ("M6", "M3"), ("M9", "M8"), ("MK2", "MK1"),
-               ("MKA2", "MKA1"), ("MKL2", "MKL1"), ("MCL2", "MCL1"), ("MCL3", "MCL1"), ("MCL4", "MCL1"))
+               ("MO7C", "MO4C"), ("MO9", "MO8"), ("MO9C", "MO8C"), ("M6N", "M2"), ("M7N", "M2"), ("M6NC", "M2C"),
+               ("M7NC", "M2C"), ("M6P", "M3"), ("M7P", "M3"), ("M6PC", "M3C"), ("M7PC", "M3C"), ("M9", "M8"),
+               ("M9C", "M8C"), ("M11", "M10"), ("M11C", "M10C"), ("MK2", "MK1"), ("MKA2", "MKA1"), ("MKL2", "MKL1"),
+               ("MCL2", "MCL1"), ("MCL3", "MCL1"), ("MCL4", "MCL1"))
 TOP_KEYS = ("targets", "feed", "devices", "capacitors", "trim")
 
 # The loop's compensation: a MIM capacitor from A to X (CM1) and its twin from A to Y (CM2)

@@ -48,7 +48,7 @@ RB_SPREAD = 1.5
 INPUT_QUANTITIES = {"feed_error": "A", "ota_offset": "V", "catch_move": "V", "range_below": "V"}
 INPUT_NUMBERS = ("mean_error", "clip_overdrive", "phase_margin")
 INPUT_KEYS = ("feeds",) + tuple(INPUT_QUANTITIES) + INPUT_NUMBERS
-FEEDS = ("class_ab", "class_a")
+FEEDS = ("conveyor",)
 
 
 class SpecError(Exception):

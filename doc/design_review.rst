@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was worked through by reading and hand calculation, from the requirements alone, before any design work (rows 1 to 9). A second round after the first cells added rows 10 to 18, from reading, hand calculation and short ngspice decks against the kit. A third round, on the current-level study of the sizing engine, added rows 19 to 21 from the requirements, the plan, the study's changes to it and the engine's result for the default specification, with short ngspice decks. A fourth round on the study after those fixes added rows 22 to 25 the same way. A fifth round, on the input path as the engine sized it (Input path), added rows 26 to 34 from the requirements, the plan and that page, with ngspice DC, AC and transient runs of the rendered input path, its RA cell and two cores (no layout, no Monte Carlo). Row 26 came from the second simulation of the input range before that round. Each row is a fault shown with its failing case, and the plan was changed as the fix says. No limit was eased. A row whose cover is marked pending names the sign-off item or project row on the pending list that will cover it. The Design review of the architecture (Third round: the conveyor input path and the current-steering trim) found five more faults, its rows 19 to 23, which are rows 35 to 39 here. The conveyor is not drawn yet, so their cover is the conveyor study (studies/conveyor.py, Input path, Conveyor study) and the pending rows until it is.
+The plan was worked through by reading and hand calculation, from the requirements alone, before any design work (rows 1 to 9). A second round after the first cells added rows 10 to 18, from reading, hand calculation and short ngspice decks against the kit. A third round, on the current-level study of the sizing engine, added rows 19 to 21 from the requirements, the plan, the study's changes to it and the engine's result for the default specification, with short ngspice decks. A fourth round on the study after those fixes added rows 22 to 25 the same way. A fifth round, on the input path as the engine sized it (Input path), added rows 26 to 34 from the requirements, the plan and that page, with ngspice DC, AC and transient runs of the rendered input path, its RA cell and two cores (no layout, no Monte Carlo). Row 26 came from the second simulation of the input range before that round. Each row is a fault shown with its failing case, and the plan was changed as the fix says. No limit was eased. A row whose cover is marked pending names the sign-off item or project row on the pending list that will cover it. The Design review of the architecture (Third round: the conveyor input path and the current-steering trim) found five more faults, its rows 19 to 23, which are rows 35 to 39 here. Rows 35 to 37 are covered by the drawn conveyor's benches and tests, row 38 by the pending list and row 39 by the CI log.
 
-The short decks of the second to fourth rounds ran on the cells, cores and trims of their round, which have since changed, and they are not kept, so the figures that rows 10 to 25 took from them describe the design of that round. Row 21's Monte Carlo is the exception, and a study repeats it. The fifth round's runs were made on the input path before its compensation and its later OTA changes, and they are not kept either. The same runs on the drawn path are kept as studies outside CI (studies/input_path.py and studies/mirror.py, commands in the Studies README), and the rows name the study that gives each present figure.
+The short decks of the second to fourth rounds ran on the cells, cores and trims of their round, which have since changed, and they are not kept, so the figures that rows 10 to 25 took from them describe the design of that round. Row 21's Monte Carlo is the exception, and a study repeats it. The fifth round's runs were made on the input path before its compensation and its later OTA changes, and they are not kept either. The same runs on the class-AB path were kept as studies (studies/input_path.py, with studies/mirror.py), and the rows name the study that gave each figure. The conveyor replaced that path in this release, and studies/input_path.py and its decks went with it (the last commit that holds them is ea66f94), so rows 26 to 34 describe the class-AB path as those studies ran it.
 
 .. list-table::
    :header-rows: 1
@@ -18,32 +18,32 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - With 0.1 uA of bias in each core and one unscaled bias current taken off at OUT, the 10 mV-peak mean reads about 16% high.
      - high
      - No bias current in the cores and nothing subtracted at OUT.
-     - small_signal bench, spec:small_input_error/schematic (pending: -50.5% at ss_hot, from the input path's loop, not from a bias term); test_mean_error_of_an_ideal_source_with_offset (known offset against a hand calculation)
+     - small_signal bench, spec:small_input_error/schematic (pending: +11.0% at ff_hot, -0.9 to +9.3% at the other corners, not from a bias term); test_mean_error_of_an_ideal_source_with_offset (known offset against a hand calculation)
    * - 2
      - Past full clip the OUT sink pulls VOUT 2 to 3 mV below VREF.
      - high
      - The sink is removed and the residual is judged as a magnitude.
-     - clip bench, spec:clip_to_zero/schematic (met, residual magnitude 0.136% at ss_hot); test_residual_just_past_the_limit and test_output_below_vref_unclipped_fails
+     - clip bench, spec:clip_to_zero/schematic (met, residual magnitude 0.039% at ss_hot); test_residual_just_past_the_limit and test_output_below_vref_unclipped_fails
    * - 3
      - The off core's diode node falls near ground, so at ss 125 C the 10 MHz mean drops to 0.59 to 0.85 of its 100 kHz value.
      - high
      - Catch devices hold BP and BN below turn-on, and the engine budgets their charge.
-     - bandwidth bench, spec:bandwidth/schematic (pending: 0.274 MHz at ss_hot); catch_move bench (met, 8.4 mV at ff_hot); test_10mhz_mean_against_the_charge_loss (listed miss, the path slews)
+     - bandwidth bench, spec:bandwidth/schematic (pending: 3.38 MHz at ss_cold); catch_move bench (pending: 91.9 mV at ff_hot, from the OTA's offset at VREF); test_10mhz_mean_against_the_charge_loss (listed miss)
    * - 4
      - A fixed IQ against an RA that spreads from 0.77 to 1.31 of its tt value costs about 6% at ss 125 C and nearly runs out at ff -40 C.
      - high
      - IQ covers the peak at the lowest-RA corner by 30%, and may track RA through a replica.
-     - small_signal bench at every corner, spec:small_input_error/schematic (pending, worst at ss_hot); stability bench at VREF, VREF +/- 10, +/- 30 and +/- 100 mV (met, 61.1 deg at ff_hot, VREF - 100 mV with the p-well diode)
+     - small_signal bench at every corner, spec:small_input_error/schematic (pending, worst at ss_hot); stability bench at VREF, VREF +/- 10, +/- 30 and +/- 100 mV (met, 60.8 deg at ff_hot, VREF + 30 mV with the p-well diode)
    * - 5
      - A standard-VT OTA pair at ss -40 C leaves its tail in triode with VIN at 0.80 V.
      - high
      - An nfet_01v8_lvt pair, and the input range must reach VREF - 150 mV.
-     - prediction bench, spec:range_prediction/schematic (pending: the simulated range reaches 365 to 540 mV below VREF, past the 150 mV the row needs, but the prediction misses by up to 267.5% at ss_cold)
+     - prediction bench, spec:range_prediction/schematic (pending: the simulated range reaches 288 mV or more, past the 150 mV the row needs, but the prediction misses by up to 36.1% at ff_cold)
    * - 6
      - A five-transistor OTA has 5.6 mV of systematic offset at ss -40 C.
      - high
      - A symmetrical OTA whose output rests at an NMOS replica's VGS keeps it under 0.5 mV.
-     - small_signal bench, spec:small_input_error/schematic (pending); the OTA offset in the input path dc study (0.26 to 0.45 mV)
+     - small_signal bench, spec:small_input_error/schematic (pending); the conveyor's offset in the engine's runs (-0.11 to -1.00 mV, over the 0.5 mV limit at the hot corners)
    * - 7
      - The trim range reaches far enough below the nominal code to trim away the planted 8% mirror fault.
      - high
@@ -83,12 +83,12 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - A follower catch lets BP fall to 0.05 to 0.08 V at the reverse peak (ss 125 C).
      - high
      - The catch level is held by feedback and may move at most 30 mV.
-     - catch_move bench, spec:catch_move/schematic (met, 8.4 mV at ff_hot); test_catch_move_just_past_the_limit
+     - catch_move bench, spec:catch_move/schematic (pending: 4.2 to 7.5 mV at 27 C and -40 C, 84.0 to 91.9 mV at 125 C, where the OTA's offset feeds BP's core at VREF); test_catch_move_just_past_the_limit
    * - 15
      - Feed copies at BP carry 2.1 to 3.4% less than M2, which is 38 to 61% of the mean error per half.
      - high
      - The engine compares a VDS-matched class-A feed with a class-AB split, and a row holds the feeds' DC error to 25 nA.
-     - feed_error bench, spec:feed_error/schematic (pending: 45.1 nA at ff_hot); test_feed_error_just_past_the_limit and test_feed_error_of_a_recorded_run
+     - feed_error bench, spec:feed_error/schematic (met, 20.3 nA at ff_cold); test_feed_error_just_past_the_limit and test_feed_error_of_a_recorded_run
    * - 16
      - With 3.5 sigma of trim room the 8% fault fails the gain row only below 1.43% sigma per half, while the core alone has 1.33%.
      - high
@@ -98,7 +98,7 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - The plan took a MOS pair's standing current as VDT / (2R), twice the true VDT / (4R).
      - medium
      - The engine takes it from the tables and checks it against one operating point.
-     - test_pair_standing_current_against_operating_point and test_pairs_and_bias_branches_against_operating_point; supply bench, spec:supply_current/schematic (met, 123.5 uA at ff_cold)
+     - test_pair_standing_current_against_operating_point and test_pairs_and_bias_branches_against_operating_point; supply bench, spec:supply_current/schematic (met, 163.1 uA at ff_cold)
    * - 18
      - The CI table left out the 30-sample small_signal run and the second stability pass.
      - medium
@@ -188,18 +188,18 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
    * - 35
      - A sink copy pulls from BP, so its drain sits near 0.25 to 0.35 V while M2's is at 0.9 V. At 1 uA and 2/0.5 um the copy carries 76 to 124 nA less over the corners, which fails the 25 nA feed row everywhere (review of the architecture, row 19).
      - high
-     - M2, M3 and every copy cascoded with one common gate per type. In the conveyor study (low-VT cascodes four times as wide as the drive on VCN and VCP) the positive feed's error is 0.6 to 29.8 nA and the negative feed's 17.6 to 20.3 nA at 125 C but 146 to 191 nA at -40 C, from the uncascoded M8 to M11. Not met yet.
-     - conveyor.py (study); spec:feed_error/schematic (pending, 45.1 nA on the drawn path); plan:cell:conveyor (pending)
+     - M2, M3 and every copy cascoded with one common gate per type (low-VT cascodes eight times as wide, gate lines from 16 um diodes), and M8 to M11 cascoded on the same lines. The drawn conveyor's worst feed error is 20.3 nA at ff_cold on the whole rectifier. With four-finger cascodes and plain M8 to M11 the conveyor study left 146 to 191 nA at -40 C.
+     - feed_error bench, spec:feed_error/schematic (met, 20.3 nA at ff_cold with the drawn conveyor); test_feed_error_against_the_feed_error_bench (listed miss, the engine's 12.4 nA); conveyor.py (study)
    * - 36
      - A flipped-voltage-follower catch holding BP at 0.24 V (tt) sinks the whole forward current, so the core carries 0.33 nA of +2 to +26 uA fed in (review of the architecture, row 20).
      - high
-     - The catch is a source-only NMOS follower (MK1, drain at VDD) with an amplifier on its gate (MKA, MKL). The drawn path and the conveyor study both use it.
+     - The catch is a source-only NMOS follower (MK1, drain at VDD) with an amplifier on its gate (MKA, MKL), as the conveyor draws it.
      - test_catch_leaves_the_forward_feed_to_the_core (the drawn catch with a drawn core on BP, 2 and 26 uA fed forward at tt, ff 125 C and ss -40 C: the core carries all but 0.001 nA, and a catch that sinks takes the whole feed); catch_move bench (met, 8.4 mV at ff_hot)
    * - 37
      - With signed feeds M8 carries I(M7N) - I(M7P), which is negative in the positive half, so M8/M9 cut off and their node swings 0.7 to 1.8 V every cycle. At 10 MHz and ss 125 C the negative mean falls to 0.902 of its 100 kHz value against 0.935 fed directly (review of the architecture, row 21).
      - medium
-     - Each mirror carries one unsigned copy: M2's copy through M8/M9 sources into BN, M3's copy through M10/M11 sinks from it. The conveyor study draws it so. The drawn path feeds each core one unsigned copy (M6 into BP, M7 through M8/M9 into BN), so no signed current passes a diode there either.
-     - conveyor.py (study, 10 MHz mean with the mirror nodes included, 0.26 to 0.67); spec:bandwidth/schematic (pending)
+     - Each mirror carries one unsigned copy: M2's copy through M8/M9 sources into BN, M3's copy through M10/M11 sinks from it, as the conveyor draws it.
+     - bandwidth bench per corner with the drawn conveyor, mirror nodes included (3.38 to 4.49 MHz, spec:bandwidth/schematic pending); conveyor.py (study, the cores' 10 MHz mean 0.25 to 0.37 of their 100 kHz mean)
    * - 38
      - With room r below the nominal code the faulted gain is 1.08 (1 - r), which fails the 3% row only for r under 4.63%. At r = 5% the mis-sized mirror fault is not caught (review of the architecture, row 22).
      - medium

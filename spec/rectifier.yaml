@@ -56,25 +56,25 @@ design:
     model: pfet_01v8
 
   # Planning values for the parts that the input path sizes later: the devices on BP and BN
-  # besides the core, and the bias currents. The feeds are planned as the class-AB split.
+  # besides the core, and the bias currents. ota_tail is also the conveyor's own tail.
   planning:
     feed_source: {model: pfet_01v8, w: 8 um, l: 4 um, nf: 2}
     feed_sink: {model: nfet_01v8, w: 8 um, l: 4 um, nf: 2}
     clip_copy: {model: nfet_01v8, w: 2 um, l: 2 um, nf: 1}
     catch: {model: nfet_01v8, w: 4 um, l: 0.5 um, nf: 1}
     ibias: 2 uA
-    ota_tail: 4 uA
+    ota_tail: 8 uA
     catch_bias: 2 uA
     feed_quiescent: 0.5 uA
 
-# The input path. Every feed listed is worked, and the one that meets feed_error (each feed's
-# DC error at VREF +/- peak_small, either sign) with its headroom at ss -40 C is drawn, whatever
-# the order. The OTA's systematic offset stays under ota_offset, its input reaches range_below
-# under VREF at ss -40 C, and the follower keeps phase_margin degrees. The catch level moves at
-# most catch_move up to clip_overdrive times the full-clip current at ff 125 C. mean_error is
-# the small-input row, against which the 10 mV budget is printed.
+# The input path, a class-AB current conveyor (the one feed that the templates draw). Its feeds'
+# DC error at VREF +/- peak_small is printed against feed_error and its loop is compensated for
+# phase_margin degrees at every corner. ota_offset and range_below are the limits that the class-AB
+# path was sized to and are kept in the file's format. The catch level moves at most catch_move up
+# to clip_overdrive times the full-clip current at ff 125 C. mean_error is the small-input row,
+# against which the 10 mV budget is printed.
 input:
-  feeds: [class_ab, class_a]
+  feeds: [conveyor]
   feed_error: 25 nA
   ota_offset: 0.5 mV
   catch_move: 30 mV

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from breve_sizer import ngspice, stability, tables, transient  # noqa: E402
+from breve_sizer.conveyor import gain_db_at, point_name, tracking  # noqa: E402
 from breve_sizer.measure import MeasureError  # noqa: E402
 
 STUDIES = ROOT / "studies"
@@ -28,28 +29,6 @@ TRACKING_HZ = 100e3
 
 class StudyError(Exception):
     pass
-
-
-def point_name(offset):
-    return "vref" if offset == 0 else f"{'up' if offset > 0 else 'down'}{abs(offset) * 1e3:g}"
-
-
-def gain_db_at(frequency, gain, at):
-    """|T| in dB at one frequency, interpolated on log f."""
-    if not frequency[0] <= at <= frequency[-1]:
-        raise MeasureError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not hold {at:g} Hz")
-    return float(np.interp(np.log(at), np.log(frequency), 20 * np.log10(np.abs(gain))))
-
-
-def tracking(wave):
-    """Mean |A - VREF| over mean |VIN - VREF| in the last period of VIN."""
-    period = transient.input_period(wave["time"], wave["vin_rel"])
-    end = wave["time"][-1]
-    follower = transient.mean_over(wave["time"], np.abs(wave["a_rel"]), end - period, end)
-    source = transient.mean_over(wave["time"], np.abs(wave["vin_rel"]), end - period, end)
-    if not source > 0:
-        raise MeasureError("VIN does not move")
-    return follower / source
 
 
 def core_ratio(fast, slow):

@@ -5,10 +5,10 @@
 .param tail_fingers=32 pair_w=4 pair_fingers=2 pair_l=1
 .param load_w=4 load_l=0.5 mirror_w=4 mirror_l=0.5 mirror_fingers=2
 .param control_n_fingers=8 control_p_fingers=8
-.param drive_n_w=1 drive_n_fingers=4 drive_p_w=2 drive_p_fingers=4 drive_l=0.5 cascode_factor=4
+.param drive_n_w=1 drive_n_fingers=4 drive_p_w=2 drive_p_fingers=4 drive_l=0.5 cascode_factor=8
 .param feed_w=4 feed_fingers=4 feed_l=2
-.param catch_w=4 catch_fingers=1 sense_w=10.86 sense_l=0.5
-.param compensation_x=100f compensation_y=100f
+.param catch_w=4 catch_fingers=1 sense_w=10.86 sense_l=0.5 cascode_line_l=16 ota_cascode_l=16
+.param compensation_x=300f compensation_y=300f
 
 .subckt conveyor VDD VSS VIN A BP BN IBIAS FB
 
@@ -35,7 +35,7 @@ XMO9C X VCNO N9 VSS sky130_fd_pr__nfet_01v8 W={mirror_w*mirror_fingers} L={mirro
 XMO9 N9 D8 VSS VSS sky130_fd_pr__nfet_01v8 W={mirror_w*mirror_fingers} L={mirror_l} nf={mirror_fingers}
 XMO10 VCO VCO VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 nf=1
 XMBI6 VCO IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
-XMO11 VCNO VCNO VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 nf=1
+XMO11 VCNO VCNO VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L={ota_cascode_l} nf=1
 XMBI9 VCNO PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1
 
 * control pair from Y to X, and its replica stacks: cascoded replicas of M2 and M3 on one unit each
@@ -52,9 +52,9 @@ XMC5 P5 S5 VDD VDD sky130_fd_pr__pfet_01v8 W={drive_p_w} L={drive_l} nf=1
 
 * cascode gate lines of the drive and its copies
 XMBI7 VCN PB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1
-XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=4 nf=1
+XMCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L={cascode_line_l} nf=1
 XMBI8 VCP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1
-XMCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L=4 nf=1
+XMCP VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.5 L={cascode_line_l} nf=1
 
 * drive of node A
 XM2 N2 X VSS VSS sky130_fd_pr__nfet_01v8 W={drive_n_w*drive_n_fingers} L={drive_l} nf={drive_n_fingers}
@@ -68,15 +68,20 @@ XM6PC BP VCP P6 VDD sky130_fd_pr__pfet_01v8_lvt W={drive_p_w*drive_p_fingers*cas
 XM6N N6N X VSS VSS sky130_fd_pr__nfet_01v8 W={drive_n_w*drive_n_fingers} L={drive_l} nf={drive_n_fingers}
 XM6NC BP VCN N6N VSS sky130_fd_pr__nfet_01v8_lvt W={drive_n_w*drive_n_fingers*cascode_factor} L={drive_l} nf={drive_n_fingers*cascode_factor}
 
-* negative feed: M2's copy M7N sources into BN through M8/M9, M3's copy M7P sinks from it through M10/M11
+* negative feed: M2's copy M7N sources into BN through M8/M9, M3's copy M7P sinks from it through M10/M11,
+* both mirrors cascoded on the same gate lines, each diode's gate on its cascode's drain
 XM7N N7N X VSS VSS sky130_fd_pr__nfet_01v8 W={drive_n_w*drive_n_fingers} L={drive_l} nf={drive_n_fingers}
 XM7NC D9 VCN N7N VSS sky130_fd_pr__nfet_01v8_lvt W={drive_n_w*drive_n_fingers*cascode_factor} L={drive_l} nf={drive_n_fingers*cascode_factor}
-XM8 D9 D9 VDD VDD sky130_fd_pr__pfet_01v8 W={feed_w*feed_fingers} L={feed_l} nf={feed_fingers}
-XM9 BN D9 VDD VDD sky130_fd_pr__pfet_01v8 W={feed_w*feed_fingers} L={feed_l} nf={feed_fingers}
+XM8 P8 D9 VDD VDD sky130_fd_pr__pfet_01v8 W={feed_w*feed_fingers} L={feed_l} nf={feed_fingers}
+XM8C D9 VCP P8 VDD sky130_fd_pr__pfet_01v8_lvt W={feed_w*feed_fingers} L={drive_l} nf={feed_fingers}
+XM9 P9 D9 VDD VDD sky130_fd_pr__pfet_01v8 W={feed_w*feed_fingers} L={feed_l} nf={feed_fingers}
+XM9C BN VCP P9 VDD sky130_fd_pr__pfet_01v8_lvt W={feed_w*feed_fingers} L={drive_l} nf={feed_fingers}
 XM7P P7 Y VDD VDD sky130_fd_pr__pfet_01v8 W={drive_p_w*drive_p_fingers} L={drive_l} nf={drive_p_fingers}
 XM7PC D11 VCP P7 VDD sky130_fd_pr__pfet_01v8_lvt W={drive_p_w*drive_p_fingers*cascode_factor} L={drive_l} nf={drive_p_fingers*cascode_factor}
-XM10 D11 D11 VSS VSS sky130_fd_pr__nfet_01v8 W={feed_w*feed_fingers} L={feed_l} nf={feed_fingers}
-XM11 BN D11 VSS VSS sky130_fd_pr__nfet_01v8 W={feed_w*feed_fingers} L={feed_l} nf={feed_fingers}
+XM10 N10 D11 VSS VSS sky130_fd_pr__nfet_01v8 W={feed_w*feed_fingers} L={feed_l} nf={feed_fingers}
+XM10C D11 VCN N10 VSS sky130_fd_pr__nfet_01v8_lvt W={feed_w*feed_fingers} L={drive_l} nf={feed_fingers}
+XM11 N11 D11 VSS VSS sky130_fd_pr__nfet_01v8 W={feed_w*feed_fingers} L={feed_l} nf={feed_fingers}
+XM11C BN VCN N11 VSS sky130_fd_pr__nfet_01v8_lvt W={feed_w*feed_fingers} L={drive_l} nf={feed_fingers}
 
 * compensation from A to each gate line, MIM capacitors of the kit at 2 fF/um2
 XCX A X sky130_fd_pr__cap_mim_m3_1 W={sqrt(compensation_x/2f)} L={sqrt(compensation_x/2f)}

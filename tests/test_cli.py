@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from breve_sizer import cli, input_path, mismatch, render, spec, study, tables, trim
+from breve_sizer import cli, conveyor, input_path, mismatch, render, spec, study, tables, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "rectifier.yaml"
@@ -195,30 +195,17 @@ def test_simulated_trim_prints_each_attempt(monkeypatch, scale, covers):
 
 
 def test_compensation_prints_each_choice(monkeypatch):
-    margins = iter([40.0, 55.0, 65.0])
-    monkeypatch.setattr(input_path, "_phase", lambda *arguments: {"tt": {"margin": [next(margins)]}})
+    margins = iter([40.0, 55.0, None, 65.0])
+    monkeypatch.setattr(conveyor, "netlists", lambda parts, capacitors: None)
+    monkeypatch.setattr(conveyor, "run_corners",
+                        lambda cells, ibias, loop_only=False, jobs=1: {"tt": {"least_margin": next(margins)}})
     lines = []
-    miller, _ = input_path.size_compensation(None, None, None, None, 60, log=lines.append)
-    assert miller == input_path.MILLER_CHOICES[2]
-    assert lines == ["size: compensation 0.25 pF, least phase margin 40 deg against 60",
-                     "size: compensation 0.5 pF, least phase margin 55 deg against 60",
-                     "size: compensation 1 pF, least phase margin 65 deg against 60"]
-
-
-def test_class_ab_prints_each_option(monkeypatch):
-    def devices(found, base, peaks, vdd, vref, large, quiescent, stack, length):
-        return {"quiescent_design": quiescent, "length": length,
-                "devices": {name: {"w": 4.0, "l": length, "nf": 2} for name in ("M2", "M3")}}
-
-    monkeypatch.setattr(input_path, "class_ab_devices", devices)
-    monkeypatch.setattr(input_path, "feed_figures", lambda found, path, context: {
-        "worst": {"error": -path["quiescent_design"] / 5}, "headroom": {"margin": 0.1}})
-    lines = []
-    input_path.size_class_ab(None, {"currents": {"stack": 1e-7}}, {"peaks": {}}, {"vref": 0.9, "large": 0.1}, 25e-9,
-                             1.8, log=lines.append)
-    assert lines == [f"size: class-AB drive at L = {length:g} um and {quiescent * 1e9:g} nA quiescent, worst DC"
-                     f" error {-quiescent / 5 * 1e9:+.1f} nA"
-                     for length in input_path.DRIVE_LENGTHS for quiescent in input_path.QUIESCENT]
+    value, _, _ = conveyor.choose_compensation({}, {}, 2e-6, 60, log=lines.append)
+    assert value == conveyor.COMPENSATION[3]
+    assert lines == ["size: conveyor compensation 200 fF, least phase margin 40.0 deg against 60",
+                     "size: conveyor compensation 300 fF, least phase margin 55.0 deg against 60",
+                     "size: conveyor compensation 400 fF, least phase margin none against 60",
+                     "size: conveyor compensation 600 fF, least phase margin 65.0 deg against 60"]
 
 
 def test_mismatch_prints_each_run_and_keeps_the_order(monkeypatch):

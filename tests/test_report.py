@@ -92,7 +92,7 @@ def test_report_budget_names_its_terms(tmp_path, predictions):
     text = report.render(predictions, FIXTURE_TABLES, COEFFICIENTS, [DIRECT], signoff_run(tmp_path))
     budget = predictions["input_path"]["budget"]
     assert f"| feed errors | {budget['feeds'] * 100:.2f}% |" in text
-    assert f"| OTA tracking | {budget['ota'] * 100:.2f}% |" in text
+    assert f"| tracking | {budget['tracking'] * 100:.2f}% |" in text
     assert f"| output offset, signed sigma | {budget['output_sigma'] * 100:.2f}% |" in text
     closes = budget["systematic"] <= budget["limit"]
     assert ("stay within it." in text) == closes and ("exceed it" in text) == (not closes)

@@ -326,7 +326,7 @@ def test_feed_is_required(table):
 
 def test_class_a_feed_has_no_template(table):
     table["feed"] = "class_a"
-    assert error_of(table) == "feed: 'class_a' has no netlist template (drawn: class_ab)"
+    assert error_of(table) == "feed: 'class_a' has no netlist template (drawn: conveyor)"
 
 
 @pytest.mark.parametrize("name, model", [("M3", "nfet_01v8"), ("MKL1", "nfet_01v8_lvt"), ("M2", "pfet_01v8"),
@@ -348,7 +348,7 @@ def test_input_pmos_polarity_message(table):
     assert error_of(table) == "devices.M3.model: the input path draws M3 as a pfet, not nfet_01v8"
 
 
-@pytest.mark.parametrize("name, twin, key, value", [("MK2", "MK1", "w", 4.5), ("M7", "M2", "l", 2.5)])
+@pytest.mark.parametrize("name, twin, key, value", [("MK2", "MK1", "w", 4.5), ("M7N", "M2", "l", 2.5)])
 def test_input_twins_must_match(table, name, twin, key, value):
     drawn = table["devices"][twin][key]
     table["devices"][name][key] = value

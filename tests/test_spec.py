@@ -117,8 +117,8 @@ def test_bad_files(case, message):
 @pytest.mark.parametrize("case, message", [
     ("spec_missing_input.yaml", "input: missing"),
     ("spec_phase_margin_text.yaml", "input.phase_margin: expected a plain number above zero, got 'sixty'"),
-    ("spec_feed_class_z.yaml", "input.feeds[1]: unknown feed 'class_z' (known: class_ab, class_a)"),
-    ("spec_no_feeds.yaml", "input.feeds: expected a list of feeds to compare (class_ab, class_a)"),
+    ("spec_feed_class_z.yaml", "input.feeds[1]: unknown feed 'class_z' (known: conveyor)"),
+    ("spec_no_feeds.yaml", "input.feeds: expected a list of feeds to compare (conveyor)"),
 ])
 def test_bad_input_section(case, message):
     with pytest.raises(spec.SpecError) as caught:
@@ -128,14 +128,14 @@ def test_bad_input_section(case, message):
 
 def test_input_section(data):
     checked = spec.check(data)["input"]
-    assert checked["feeds"] == ["class_ab", "class_a"]
+    assert checked["feeds"] == ["conveyor"]
     assert checked["feed_error"] == pytest.approx(25e-9)
     assert checked["range_below"] == pytest.approx(0.15)
     assert checked["phase_margin"] == 60
 
 
 def test_feed_listed_twice(data):
-    data["input"]["feeds"] = ["class_a", "class_a"]
+    data["input"]["feeds"] = ["conveyor", "conveyor"]
     assert error_of(data) == "input.feeds: a feed is listed twice"
 
 

@@ -3,11 +3,11 @@ targets:
   ra_kohm: 20.0
   vdd: 1.8
 
-feed: class_ab
+feed: conveyor
 
 # Widths and lengths in um; w is the width of one finger.
 devices:
-  # Input path of the class-AB feed, as the engine sized it for spec/rectifier.yaml
+  # Input path, the class-AB conveyor, as the engine sized it for spec/rectifier.yaml
   MBI1:
     model: nfet_01v8
     w: 2.0
@@ -32,65 +32,149 @@ devices:
     l: 4.0
     nf: 1
     units: 1
+  MBI8:
+    model: nfet_01v8
+    w: 2.0
+    l: 4.0
+    nf: 1
+    units: 1
   MO1:
     model: nfet_01v8_lvt
     w: 4.0
-    l: 2.0
-    nf: 4
+    l: 1.0
+    nf: 2
     units: 1
   MO2:
     model: nfet_01v8_lvt
     w: 4.0
-    l: 2.0
-    nf: 4
+    l: 1.0
+    nf: 2
     units: 1
   MO3:
     model: nfet_01v8
     w: 2.0
     l: 4.0
-    nf: 16
+    nf: 32
     units: 1
   MO8:
     model: nfet_01v8
-    w: 8.0
-    l: 4.0
-    nf: 8
+    w: 4.0
+    l: 0.5
+    nf: 2
     units: 1
   MO9:
     model: nfet_01v8
-    w: 8.0
-    l: 4.0
-    nf: 8
+    w: 4.0
+    l: 0.5
+    nf: 2
     units: 1
-  M2:
+  MO8C:
     model: nfet_01v8
     w: 4.0
-    l: 2.0
-    nf: 6
+    l: 0.5
+    nf: 2
     units: 1
-  M7:
+  MO9C:
     model: nfet_01v8
     w: 4.0
-    l: 2.0
-    nf: 6
+    l: 0.5
+    nf: 2
+    units: 1
+  MO11:
+    model: nfet_01v8
+    w: 0.5
+    l: 16.0
+    nf: 1
     units: 1
   MC1:
     model: nfet_01v8
     w: 1.0
     l: 1.0
-    nf: 2
+    nf: 8
     units: 1
   MC3:
     model: nfet_01v8
-    w: 4.0
-    l: 2.0
-    nf: 30
+    w: 1.0
+    l: 0.5
+    nf: 1
+    units: 1
+  MC3C:
+    model: nfet_01v8_lvt
+    w: 1.0
+    l: 0.5
+    nf: 8
     units: 1
   MC4:
     model: nfet_01v8
     w: 1.0
     l: 1.0
     nf: 1
+    units: 1
+  MCN:
+    model: nfet_01v8_lvt
+    w: 0.5
+    l: 16.0
+    nf: 1
+    units: 1
+  M2:
+    model: nfet_01v8
+    w: 1.0
+    l: 0.5
+    nf: 4
+    units: 1
+  M2C:
+    model: nfet_01v8_lvt
+    w: 1.0
+    l: 0.5
+    nf: 32
+    units: 1
+  M6N:
+    model: nfet_01v8
+    w: 1.0
+    l: 0.5
+    nf: 4
+    units: 1
+  M6NC:
+    model: nfet_01v8_lvt
+    w: 1.0
+    l: 0.5
+    nf: 32
+    units: 1
+  M7N:
+    model: nfet_01v8
+    w: 1.0
+    l: 0.5
+    nf: 4
+    units: 1
+  M7NC:
+    model: nfet_01v8_lvt
+    w: 1.0
+    l: 0.5
+    nf: 32
+    units: 1
+  M10:
+    model: nfet_01v8
+    w: 4.0
+    l: 2.0
+    nf: 2
+    units: 1
+  M10C:
+    model: nfet_01v8_lvt
+    w: 4.0
+    l: 0.5
+    nf: 2
+    units: 1
+  M11:
+    model: nfet_01v8
+    w: 4.0
+    l: 2.0
+    nf: 2
+    units: 1
+  M11C:
+    model: nfet_01v8_lvt
+    w: 4.0
+    l: 0.5
+    nf: 2
     units: 1
   MK1:
     model: nfet_01v8
@@ -152,76 +236,148 @@ devices:
     l: 4.0
     nf: 1
     units: 1
+  MBI7:
+    model: pfet_01v8
+    w: 2.0
+    l: 4.0
+    nf: 1
+    units: 1
+  MBI9:
+    model: pfet_01v8
+    w: 2.0
+    l: 4.0
+    nf: 1
+    units: 1
   MO4:
     model: pfet_01v8_lvt
     w: 4.0
-    l: 4.0
+    l: 0.5
     nf: 2
     units: 1
   MO5:
     model: pfet_01v8_lvt
     w: 4.0
-    l: 4.0
+    l: 0.5
     nf: 2
     units: 1
   MO6:
     model: pfet_01v8_lvt
     w: 4.0
-    l: 4.0
+    l: 0.5
     nf: 2
     units: 1
   MO7:
     model: pfet_01v8_lvt
     w: 4.0
-    l: 4.0
+    l: 0.5
     nf: 2
     units: 1
   MO4C:
     model: pfet_01v8_lvt
     w: 4.0
-    l: 1.0
+    l: 0.5
     nf: 2
     units: 1
   MO5C:
     model: pfet_01v8_lvt
     w: 4.0
-    l: 1.0
+    l: 0.5
     nf: 2
     units: 1
   MO6C:
     model: pfet_01v8_lvt
     w: 4.0
-    l: 1.0
+    l: 0.5
     nf: 2
     units: 1
   MO7C:
     model: pfet_01v8_lvt
     w: 4.0
-    l: 1.0
+    l: 0.5
     nf: 2
     units: 1
   MO10:
     model: pfet_01v8_lvt
     w: 0.5
-    l: 6.0
+    l: 4.0
+    nf: 1
+    units: 1
+  MC2:
+    model: pfet_01v8_lvt
+    w: 2.0
+    l: 0.5
+    nf: 8
+    units: 1
+  MC5:
+    model: pfet_01v8
+    w: 2.0
+    l: 0.5
+    nf: 1
+    units: 1
+  MC5C:
+    model: pfet_01v8_lvt
+    w: 2.0
+    l: 0.5
+    nf: 8
+    units: 1
+  MC6:
+    model: pfet_01v8_lvt
+    w: 2.0
+    l: 0.5
+    nf: 1
+    units: 1
+  MCP:
+    model: pfet_01v8_lvt
+    w: 0.5
+    l: 16.0
     nf: 1
     units: 1
   M3:
     model: pfet_01v8
-    w: 4.0
-    l: 2.0
-    nf: 12
+    w: 2.0
+    l: 0.5
+    nf: 4
     units: 1
-  M6:
+  M3C:
+    model: pfet_01v8_lvt
+    w: 2.0
+    l: 0.5
+    nf: 32
+    units: 1
+  M6P:
     model: pfet_01v8
-    w: 4.0
-    l: 2.0
-    nf: 12
+    w: 2.0
+    l: 0.5
+    nf: 4
+    units: 1
+  M6PC:
+    model: pfet_01v8_lvt
+    w: 2.0
+    l: 0.5
+    nf: 32
+    units: 1
+  M7P:
+    model: pfet_01v8
+    w: 2.0
+    l: 0.5
+    nf: 4
+    units: 1
+  M7PC:
+    model: pfet_01v8_lvt
+    w: 2.0
+    l: 0.5
+    nf: 32
     units: 1
   M8:
     model: pfet_01v8
     w: 4.0
     l: 2.0
+    nf: 12
+    units: 1
+  M8C:
+    model: pfet_01v8_lvt
+    w: 4.0
+    l: 0.5
     nf: 12
     units: 1
   M9:
@@ -230,23 +386,11 @@ devices:
     l: 2.0
     nf: 12
     units: 1
-  MC2:
+  M9C:
     model: pfet_01v8_lvt
-    w: 2.0
-    l: 0.5
-    nf: 2
-    units: 1
-  MC5:
-    model: pfet_01v8
     w: 4.0
-    l: 2.0
-    nf: 60
-    units: 1
-  MC6:
-    model: pfet_01v8_lvt
-    w: 2.0
     l: 0.5
-    nf: 1
+    nf: 12
     units: 1
   MKL1:
     model: pfet_01v8
@@ -338,14 +482,13 @@ devices:
 capacitors:
   CM1:
     model: cap_mim_m3_1
-    w: 31.62
-    l: 31.62
+    w: 14.14
+    l: 14.14
   CM2:
     model: cap_mim_m3_1
-    w: 31.62
-    l: 31.62
+    w: 14.14
+    l: 14.14
 
-# Five binary segments of M20 and M22, LSB first, from 0.42 um units at M20's length
 trim:
   bits: 5
   nominal_code: 15

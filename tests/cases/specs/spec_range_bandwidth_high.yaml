@@ -46,7 +46,7 @@ design:
     clip_copy: {model: nfet_01v8, w: 2 um, l: 2 um, nf: 1}
     catch: {model: nfet_01v8, w: 4 um, l: 0.5 um, nf: 1}
     ibias: 2 uA
-    ota_tail: 4 uA
+    ota_tail: 8 uA
     catch_bias: 2 uA
     feed_quiescent: 0.5 uA
 
@@ -57,7 +57,7 @@ design:
 # most catch_move up to clip_overdrive times the full-clip current at ff 125 C. mean_error is
 # the small-input row, against which the 10 mV budget is printed.
 input:
-  feeds: [class_ab, class_a]
+  feeds: [conveyor]
   feed_error: 25 nA
   ota_offset: 0.5 mV
   catch_move: 30 mV

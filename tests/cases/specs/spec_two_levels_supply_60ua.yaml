@@ -47,12 +47,12 @@ design:
     clip_copy: {model: nfet_01v8, w: 2 um, l: 2 um, nf: 1}
     catch: {model: nfet_01v8, w: 4 um, l: 0.5 um, nf: 1}
     ibias: 2 uA
-    ota_tail: 4 uA
+    ota_tail: 8 uA
     catch_bias: 2 uA
     feed_quiescent: 0.5 uA
 
 input:
-  feeds: [class_ab, class_a]
+  feeds: [conveyor]
   feed_error: 25 nA
   ota_offset: 0.5 mV
   catch_move: 30 mV

@@ -2,7 +2,7 @@
 
 The whole rectifier (cell `rectifier`, build/netlists/rectifier.spice) turns VIN - VREF into a current in RA, feeds the positive half into the core at BP and the negative half into the core at BN, and mirrors the sum of both cores into RB, so VOUT - VREF follows |VIN - VREF|. Each half is shifted down by its own control current (ICLP or ICLN) and clips fully once that current reaches the half's peak current. This page gives the runs that stand for the reference paper's results (the reference paper on the current-controlled-power technique, Section 4, Figures 3 and 4 and Table 1). They are schematic runs, made outside CI.
 
-Every run uses the conditions below. The numbers on this page come from the two commands named with each figure, run on the build of this release, and the PNG files in doc/figures are generated files. studies/characterise.py writes them, and they change only when it runs again (Studies README, Characterisation).
+The figures and plots on this page were made on the class-AB input path of the previous release (commit ea66f94). The conveyor that replaced it (Input path) has not been characterised yet, so they describe that path and not the one that `make` draws now. Every run uses the conditions below. The numbers on this page come from the two commands named with each figure, run on that release's build, and the PNG files in doc/figures are generated files. studies/characterise.py writes them, and they change only when it runs again (Studies README, Characterisation).
 
 | condition | value |
 |---|---|

@@ -1,6 +1,6 @@
 # Input path
 
-The input path turns VIN into the two half-wave currents that feed the cores. An OTA holds node A at VIN, node A drives the input resistor RA to VREF, and copies of the devices that drive node A carry RA's current IR into BP (positive half) or BN (negative half). The engine sizes every device of it at the current level that the study picked, compares the two feeds of the architecture and draws the one that comes nearest to the budgets, which for spec/rectifier.yaml is the class-AB feed below. The netlist is templates/cells/input_path.spice.j2 (cell `input_path`, schematic only until the whole rectifier is laid out).
+The input path turns VIN into the two half-wave currents that feed the cores. It is the class-AB current conveyor of the plan (What changes at 1.8 V, Signal path). A symmetrical OTA holds node A at VIN through an NMOS sink M2 and a PMOS source M3, node A drives the input resistor RA to VREF, and a control pair between the two gate lines keeps both drive devices at an idle current near 1 uA. The current into RA is I(M3) - I(M2), so each feed is a source copy minus a sink copy: BP receives IR and BN receives -IR, and each core conducts only while its feed is positive. In its off half a core's node is held by its catch, which sources the reverse current. The engine sizes every device of the path at the current level that the study picked, and the netlist is templates/cells/input_path.spice.j2 (cell `input_path`, schematic only until the whole rectifier is laid out).
 
 | port | direction | use |
 |---|---|---|
@@ -13,37 +13,115 @@ The input path turns VIN into the two half-wave currents that feed the cores. An
 
 ## Devices
 
+The sizes below are those that `make` draws for spec/rectifier.yaml (build/sizing/sizes.json of this release).
+
 | group | devices | job |
 |---|---|---|
-| bias | MBI1 (diode, 8 fingers of 2/4 um), MBI2, MBI3 (PMOS line PB), MBI4 to MBI6 | one unit is IBIAS / 8; MBI4 feeds the NMOS control stack (VBN), MBI5 sinks the PMOS stack (VBP), MBI6 biases the OTA cascodes (VCP) |
-| OTA | MO1, MO2 (nfet_01v8_lvt pair, four fingers of 4/2 um), MO3 (tail), MO4 to MO7 (pfet_01v8_lvt, two fingers of 4/4 um) with cascodes MO4C to MO7C (cascode gate from the diode MO10), MO8/MO9 (plain NMOS mirror, eight fingers of 8/4 um) | symmetrical OTA; MO6C sources the copy of MO2's current into Y, MO9 sinks the copy of MO1's from X |
-| drive | M2 (nfet sink, gate X), M3 (pfet source, gate Y) | each carries one half of IR over a small idle current (the replicas are scaled for 50 nA, and the idle currents of the drawn path are given under Runs of the drawn path) |
-| class-AB control | MC1 (nfet, gate VBN) and MC2 (pfet_01v8_lvt, 2/0.5 um, gate VBP) from Y to X; replica stacks MC3/MC4 and MC5/MC6 | a Monticelli pair: it keeps the product of the two drive currents near the quiescent one, so the idle device never shuts off |
-| feeds | M6 (copy of M3 into BP), M7 (copy of M2) into the PMOS mirror M8/M9 (into BN) | the copies feed the cores directly; no IQ is subtracted |
-| catch | per half: MK1 (nfet follower from VDD into BP), MKA1 (nfet_01v8_lvt sense, gate on BP, drain on MK1's gate), MKL1 (PMOS load from PB) | a two-transistor amplifier holds the node 125 mV below the core's VGS at 50 nA (tt) while the core is off |
+| bias | MBI1 (diode, 8 fingers of 2/4 um), MBI2 and MBI3 (PMOS line PB), MBI4 to MBI9 (one 250 nA unit each) | one unit is IBIAS / 8; MBI4 and MBI5 feed the control stacks (VBN, VBP), MBI6 and MBI9 the OTA's cascode lines (VCO, VCNO), MBI7 and MBI8 the drive's cascode lines (VCN, VCP) |
+| OTA | MO1, MO2 (nfet_01v8_lvt, two fingers of 4/1 um), MO3 (tail, 32 units, 8 uA), MO4 to MO7 with cascodes MO4C to MO7C (pfet_01v8_lvt, two fingers of 4/0.5 um, line VCO from MO10, 0.5/8 um), MO8/MO9 with cascodes MO8C/MO9C (two fingers of 4/0.5 um, line VCNO from MO11, 0.5/16 um) | symmetrical OTA; MO6C sources the copy of MO2's current into Y, MO9C sinks the copy of MO1's from X |
+| drive | M2 (four fingers of 1/0.5 um, gate X), M3 (pfet, four fingers of 2/0.5 um, gate Y), each under a low-VT cascode of 32 fingers (M2C on VCN, M3C on VCP) | sink and source of node A |
+| class-AB control | MC1 (nfet, eight fingers of 1/1 um, gate VBN) and MC2 (pfet_01v8_lvt, eight fingers of 2/0.5 um, gate VBP) from Y to X; replica stacks MC4 on MC3C/MC3 and MC6 on MC5C/MC5 | one finger of M2 and of M3 under their cascodes on one unit each, so M2 and M3 idle near four units (1 uA) |
+| cascode lines | MCN (nfet_01v8_lvt diode, 0.5/16 um) and MCP (pfet_01v8_lvt diode, 0.5/16 um) | one gate line per type for every drive device and copy |
+| positive feed | M6P/M6PC (copy of M3 and its cascode) sources into BP, M6N/M6NC (copy of M2) sinks from it | IR into BP |
+| negative feed | M7N/M7NC (copy of M2) into the PMOS mirror M8/M9 (12 fingers of 4/2 um) sources into BN, M7P/M7PC (copy of M3) into the NMOS mirror M10/M11 (two fingers of 4/2 um) sinks from it, each mirror under low-VT cascodes on VCP and VCN | -IR into BN, one unsigned copy in each mirror |
+| catch | per half: MK1 (nfet follower from VDD into BP), MKA1 (nfet_01v8_lvt sense, gate on BP, drain on MK1's gate), MKL1 (PMOS load from PB) | a two-transistor amplifier holds the node 125 mV below the core's VGS at 50 nA (tt) and sources the reverse half |
 | clip control | MCL1/MCL2 from ICLP, MCL3/MCL4 from ICLN | diode and copy; each copy sinks its control current from BP or BN |
-| compensation | CM1 (A to X) and CM2 (A to Y), MIM capacitors (cap_mim_m3_1) | Miller compensation of the follower's loop, 2 pF each (31.62 um square) |
+| compensation | CM1 (A to X) and CM2 (A to Y), MIM capacitors (cap_mim_m3_1) | 400 fF each (14.14 um square) |
 
-The OTA's input pair is low-VT because a standard-VT pair leaves its tail too low at ss -40 C with VIN 150 mV under VREF. Its PMOS loads are low-VT too, and wide-swing cascoded, so that the pair's drains stay high at the same corner. At ff 125 C a low-VT load at 4/2 um leaves its cascodes no room (MO4C 3 mV out of saturation for any length of MO10), so the loads are 4/4 um. The NMOS mirror MO8/MO9 is not cascoded. X sits near 0.2 V at 125 C while M2 idles, and an NMOS cascode under X left MO9's cascode out of saturation there. M2 and M3 are sized so that each reaches 1.3 times the largest half current at every corner with X at most 0.75 V and Y at least 0.5 V. The control pair's replica stacks set its gate lines from one bias unit each, with the M2 and M3 replicas scaled to the quiescent current. M3 idles with Y only 0.84 V above VSS at ss -40 C, so MC2 is a wide, short low-VT device: VBP is Y less MC2's source-gate voltage, and it must leave MBI5 saturated. The engine checks MBI4 and MBI5 with the other devices.
+## Sizing
 
-## Feed comparison
+The engine takes M2 and M3 from the tables. Each is the fewest fingers of 1/0.5 um (M2) or 2/0.5 um (M3) that carries 1.3 times the largest half current of every corner with X at most 0.9 V and Y at least 0.45 V, so that MC2 and the OTA's PMOS output keep about 0.9 V and MC1 and the NMOS output keep 0.45 V. Every copy is drawn as its device, and every cascode has eight low-VT fingers for each of its device's. The cascode lines are fixed, so at the peak a cascode must pass the whole current with its device's drain still off ground. With four fingers a cascode the conveyor study left the negative feed 100 to 300 nA out at -40 C. M8 and M10 are the fewest fingers of 4/2 um that carry the same current with M8's gate at least 0.5 V above VSS and M10's at most 1.0 V. The OTA, the control pair and the bias lines keep the sizes of the conveyor study below, apart from MO10, whose 8 um length leaves the OTA's PMOS mirror devices further from triode at ff 125 C (the offset there fell from -1.41 to -1.00 mV).
+
+The compensation is chosen by simulation. For each of 200, 300, 400 and 600 fF the engine renders the path with its capacitors, RA and two cores, runs the loop broken at MO2's gate at VREF, VREF +/- 10 mV, +/- 30 mV and +/- 100 mV at the seven corners, and takes the least capacitor that keeps 60 degrees at every point. For spec/rectifier.yaml 200 fF gives 49.4 degrees at worst, 300 fF 58.7 degrees and 400 fF 62.5 degrees, so 400 fF is drawn. The plan expected tens of femtofarads (Small-input budget). The runs show that this much is needed because node A carries about 0.9 pF of RA's gate and the drive's transconductance grows five to six times by VREF +/- 30 mV. A second run at every corner with the drawn capacitors gives the figures that the engine prints (below), and a 10 mV, 100 kHz transient at ss 125 C gives the tracking term of the 10 mV budget. These runs take about 135 s of the engine's time on one core.
+
+The input range is worked from equation (8). Each half carries (VIN - VREF) / RA, and the range ends where M20 leaves saturation at S (a diode voltage of M23 under VDD) or M24 leaves it at OUT. For spec/rectifier.yaml neither does within 450 mV at any corner, so the engine predicts 450 mV as a bound. Equation (7) for the published follower (M1 to M4 and MI1 to MI5 at 5/1 um and 10 uA) is printed beside it and leaves no range at all on 1.8 V.
+
+## Figures
+
+The engine's figures come from its own runs of the path with RA and two cores (`size` on spec/rectifier.yaml, this release's build). The rows come from the sign-off run of the whole rectifier on the same build, at schematic level and with nominal devices, beside the class-AB path that the conveyor replaced (the CI run of commit ea66f94).
+
+| figure | engine, conveyor | rectifier benches, conveyor | class-AB path |
+|---|---|---|---|
+| idle current of M2 and M3 at VREF | 0.40 to 0.75 uA and 0.46 to 0.86 uA | | 76 to 89 nA and 9.5 to 24 nA (DC study) |
+| offset VIN - A at VREF | -0.11 mV (ss_cold) to -1.00 mV (ff_hot) | | 0.26 to 0.45 mV (DC study) |
+| loop gain at VREF and 100 kHz | 19.7 dB (ff_cold) to 23.5 dB (ss_hot) | | 4.5 to 6.4 dB at 1 kHz (loop study) |
+| least phase margin over the seven points | 62.5 degrees (ff_hot) | 60.8 degrees (ff_hot, VREF + 30 mV, with the p-well diode) | 61.1 degrees (ff_hot) |
+| worst feed DC error at VREF +/- 10 mV | 12.4 nA (ff_cold) | 20.3 nA (ff_cold) | 45.1 nA (ff_hot) |
+| tracking of node A at 10 mV and 100 kHz, ss 125 C | 0.988 | | 0.50 to 0.64 (sine study) |
+| 10 mV mean error (small_signal row) | budget 1.7% without and 7.8% with one output sigma, ss_hot | -0.9% (ss_cold) to +11.0% (ff_hot) | -40.4 to -50.5% |
+| -3 dB bandwidth at 100 mV (bandwidth row) | | 3.38 MHz (ss_cold) to 4.49 MHz (ff_hot) | 0.274 to 0.348 MHz |
+| supply of the path at VREF / of the rectifier at 100 mV | 41.7 to 46.1 uA | 113.3 to 163.1 uA (ff_cold) | 83.8 to 123.5 uA |
+| catch move up to 32 uA (catch_move row) | 9.3 mV at ff_hot | 4.2 to 7.5 mV at 27 C and -40 C, 84.0 to 91.9 mV at 125 C | 4.1 to 8.4 mV |
+| input range error (range_prediction row) | 450 mV bound at every corner | 0 to 36.1% (ff_cold) | 19.1 to 267.5% |
+| full-clip control current error | | 4.8 to 7.7% (ff_hot) | 2.2 to 5.3% |
+| clip rows (clip_effect, clip_monotonic, clip_to_zero) | | met at every corner (0.0006%, no rising step, 0.039%) | met |
+| 10 mV mean error on 30 Monte Carlo samples (stretch, tt) | | -2.2% to +236%, 22 samples outside +/-10% | -58.9 to -24.1% |
+
+The conveyor meets the stability and feed-error rows, where the class-AB path missed the feed row, and it tracks the 10 mV input within 1.2% at ss 125 C, against a loss of 36 to 50% before. The 10 mV row now passes at six corners and misses at ff 125 C (+11.0%). The bandwidth rose twelvefold but is still a third of 10 MHz, because the loop crosses near 2 MHz at VREF and 10 MHz at the peaks with 400 fF of compensation, and the loop gain at 100 kHz is 16 to 20 dB short of the plan's 40 dB.
+
+The catch row misses at 125 C for a reason that the bench shows. The bench holds VIN at VREF and reads each node's level before it sinks any reverse current. There the OTA's offset (-0.72 to -1.00 mV at 125 C) puts 0.15 to 0.25 uA through RA, which the positive feed drives into its core, so BP starts at the core's own gate voltage (0.282 V at ff 125 C) and falls to the catch's level (0.191 V) as soon as 4 uA is sunk. BN, whose core is off, moves only 4.7 mV over the same sweep. The positive 10 mV errors at 125 C (+7.6 to +11.0%) also come with the larger offset there, but that link has not been shown by a run. The Monte Carlo spread is far wider than the class-AB path's. A DC point of sample 8 (+236%) shows node A 2.3 mV off VIN, so the OTA's mismatch offset drives about 0.46 uA into one core at rest, while the sample's transient peaks (21 and 32 mV at 10 mV in) are not explained by that offset alone. Both are open on the pending list.
+
+## Conveyor study
+
+The engine's sizes came from a hand-sized conveyor, which studies/conveyor.spice keeps and studies/conveyor.py runs with the drawn RA on node A and a drawn core on each of BP and BN (the cores' outputs at 1.2 V), the clip copies' drains and 51 fF of p-well junction on A. Its sizes are parameters at the top of the file, and `--set` changes one for a run. Its final sizes are the engine's, apart from M8 to M11 (four fingers of 4/2 um each), MO10 (4 um), and 300 fF of compensation. On the build of this release it gives the figures below (`.venv/bin/python studies/conveyor.py`, 13 to 25 s a corner on one core), the worst of the seven corners.
+
+| figure | conveyor study | worst corner |
+|---|---|---|
+| idle current of M2 and M3 at VREF | 0.40 to 0.75 uA and 0.46 to 0.90 uA | |
+| loop gain at VREF and 100 kHz | 21.1 to 25.5 dB | ff_cold |
+| least phase margin over VREF, +/- 10, +/- 30 and +/- 100 mV | 60.0 degrees (VREF + 30 and + 100 mV) | ff_hot |
+| node A's mean over VIN's at 10 mV and 100 kHz | 0.972 | ss_cold |
+| cores' mean at 100 mV, 10 MHz over 100 kHz | 0.253 | ss_cold |
+| worst feed DC error at VREF +/- 10 mV | 24.5 nA (negative feed, driven side) | ff_cold |
+| supply of the path at VREF, and mean at 100 mV and 100 kHz | 41.8 to 46.2 uA, 74.4 to 105.9 uA | ff_cold |
+
+These runs also show what limits the loop. By hand, RA's two devices (9.72/8 um) put about 0.9 pF of gate on node A (two thirds of W L Cox each), so with RA near 5 kOhm node A has a pole near 35 MHz. With an ideal 5 kOhm resistor in place of RA the least margin (50 fF capacitors, tt, ss 125 C and ff -40 C, scratch copy) rose only from -1.0 to 26.7 degrees, so the OTA's mirror poles near the crossing cost as much. The drive's transconductance grows five to six times from VREF to VREF +/- 30 mV at 0.5 to 1 uA idle, so a crossing of 2 to 5 MHz at VREF (21 to 30 dB at 100 kHz) already reaches 10 to 25 MHz there. Raising the idle current to three replica units made it spread from 1.0 to 13 uA over the corners, because the cascoded replicas did not hold it.
+
+Attempts on the same bench, in the order they were run (least margin over the seven points, node A's tracking at 10 mV and the 10 MHz mean, each at the worst corner run). Every row up to the one with MIM capacitors ran on scratch copies of the deck with ideal compensation capacitors, and those copies are not kept. The first seven rows ran at tt, ss 125 C and ff -40 C only, the rest at the seven corners, and the last six on the deck itself with `--set`.
+
+| attempt | least margin | tracking | 10 MHz mean |
+|---|---|---|---|
+| drive in 4/0.5 um fingers (four for M2, eight for M3), standard-VT cascodes as wide, diode-connected OTA loads, no capacitor | 31.0 degrees | 0.940 | 0.048 |
+| the same drive halved | none at VREF - 100 mV (no crossing) | 0.915 | 0.084 |
+| drive in 1/0.5 and 2/0.5 um fingers, four each | none at VREF +/- 30 and 100 mV | 0.895 | 0.139 |
+| the same with an NMOS cascode under X in the OTA | none | 0.929 | 0.141 |
+| MC2 low-VT (a standard-VT MC2 left VBP at 9 mV, from its body effect), cascodes four times as wide as the drive | none at VREF + 100 mV | 0.974 | 0.074 |
+| the cascodes of M2 and M3 widened as their copies' were | none at VREF + 100 mV at ff -40 C | 0.978 | 0.095 |
+| wide-swing cascodes on the OTA's diode side too | -22.0 degrees | 0.972 | 0.104 |
+| low-VT cascodes four times as wide, no capacitor | -39.5 degrees | 0.971 | 0.56 |
+| the same with 25, 50 and 100 fF from A to each gate line | -19.6, -6.3 and 10.8 degrees | 0.971 | 0.45, 0.36 and 0.28 |
+| idle current from three replica units, 50 and 150 fF | -1.1 and 21.5 degrees | 0.983 | 0.37 and 0.25 |
+| OTA loads and mirror at 0.5 um, 8 uA of tail, 50 or 100 fF | 12.9 and 30.4 degrees | 0.968 | 0.33 and 0.26 |
+| the row above at 100 fF, as MIM capacitors | 31.5 degrees | 0.968 | 0.26 |
+| cascodes eight times as wide, 300 fF | 56.9 degrees, the negative feed 244 to 276 nA out at -40 C | 0.967 | 0.19 |
+| the cascode lines' diodes at 8 um, cascodes four times as wide | 58.9 degrees, 117 to 138 nA | 0.967 | 0.25 |
+| the same with cascodes eight times as wide | 58.9 degrees, 94 to 110 nA | 0.967 | 0.23 |
+| the lines' diodes at 16 um, cascodes eight times as wide | 59.0 degrees, 24.2 nA | 0.968 | 0.26 |
+| the OTA's NMOS cascode line from a 16 um diode too (the study's final sizes) | 60.0 degrees, 24.5 nA | 0.972 | 0.25 |
+| the same at 16 uA of tail | -0.6 and 10.8 degrees | 0.898 | 0.43 and 0.35 |
+| mirror at 1 um, loads at 0.5 um, 8 or 16 uA, 50 or 100 fF | 9.9 to 25.3 degrees | 0.904 to 0.969 | 0.19 to 0.35 |
+| loads at 1 um, mirror at 0.5 um, 8 uA, 50 fF | -6.6 degrees | 0.970 | 0.35 |
+
+The last rows cascode M8 to M11 on the same gate lines as the copies, which the first sizes left plain, and lengthen the lines' diodes. The engine then took these sizes, chose 400 fF by its own runs and MO10 at 8 um, which cut the OTA's offset at ff 125 C from 1.41 to 1.00 mV.
+
+## What was tried
+
+### The class-AB split and the class-A feed
+
+Before the conveyor the engine compared two feeds and drew the nearer one, a class-AB split of node A. Its OTA was this page's with 4/4 um loads and a plain 8/4 um NMOS mirror under X, M2 and M3 idled near 50 nA (replica design value), each feed copied one drive device straight into its core (M6 from M3 into BP, M7 from M2 through M8/M9 into BN), and 2 pF MIM capacitors compensated the loop. A class-A feed subtracted IQ, 1.3 times the largest half current, from copies of M2 under a cascode held at the catch level. The figures below are from the engine of commit ea66f94 and from runs of its drawn path with RA and two cores, made with studies/input_path.py of that commit (no longer in the tree), and from the CI run of that commit for the whole rectifier's rows.
 
 A feed's DC error is what its copy puts into its core at VREF +/- 10 mV beyond what IR asks, once the gain that the same feed shows at VREF +/- 100 mV is taken out (the trim removes a gain error). The reference is RA's own current, so the OTA's offset is budgeted apart. The feed of the idle half counts what it drives forward into its core. Both feeds are worked at every corner from the gm/ID tables, with the limit of 25 nA and the headroom at ss -40 C.
 
 - Class A (IQ = 1.3 times the largest half current, M2 under a cascode held at the catch level) leaves an error of about 1.9 uA at ff 125 C. The IQ sources and the copies sit at different drain voltages (node A near 0.9 V, BP and BN 0.2 to 0.45 V), and 0.1% of 26 uA is already 26 nA.
 - Class AB (quiescent 50 nA, drive length 2 um) leaves 44.3 nA at ff 125 C on the negative feed, mostly the idle device's current and the drain-voltage difference of M9 against M8. Its headroom at ss -40 C is 1 mV on MC1.
 
-Neither closes, so the engine draws the nearest, class AB. The numbers above are from `breve-sizer size spec/rectifier.yaml` of this release, and Sizing (Input path) has the per-corner tables.
-
-## Loop and ranges
+Neither closes, so the engine draws the nearest, class AB. The numbers above are from `breve-sizer size spec/rectifier.yaml` of that commit.
 
 The follower's loop runs from the OTA through X and Y (tied by the control pair) to M2 and M3 and back from node A to MO2. Node A is loaded by RA's two devices, the isolated p-well junction to deep n-well (11 fF, the kit's diode model at 0.9 V) and 5 fF of wiring. At VREF the drive devices idle, so the loop gain is only 4.5 to 6.4 dB at 1 kHz and the loop crosses at 16 to 21 kHz (loop study, every corner). At VREF +/- 100 mV the drive devices carry up to 20 uA. Before compensation, with the OTA as first sized, the loop crossed at 10 to 15 MHz on the sink side, past the OTA's mirror poles (the path to X crosses the tail and two mirrors), and an AC run of the broken loop gave -16 to -20 degrees there, so the loop oscillated (design review, row 27). That path and its runs are not kept. A MIM capacitor from A to X and another from A to Y now split the poles. The engine works the loop as three nodes (X, Y and A, with the control pair between X and Y as two common-gate devices and the OTA's two paths into them) and draws the least capacitor of 0.25, 0.5, 1, 2 and 4 pF that keeps 60 degrees at every corner at VREF and VREF +/- 100 mV. Among the OTAs that meet their own limits and track within 1% of the best, it takes the one that needs the least capacitor. For spec/rectifier.yaml that is 2 pF, with 61 to 67 degrees and a crossing of 0.8 to 1.4 MHz, and the loop study gives 61 to 68 degrees and 0.78 to 1.33 MHz at every corner. A crossing near 1 MHz is far below the 10 MHz row, which the slewing of X and Y already could not meet (design review, row 28): a loop that is both stable and fast needs much more current in the OTA.
 
 The input range is worked by stepping VIN away from VREF until a device of the path leaves saturation or the drive can no longer supply IR. Equation (7) of the reference paper for the published follower (M1 to M4 and MI1 to MI5 at 5/1 um and 10 uA) leaves no range at all on 1.8 V, because it leaves an NMOS and a PMOS threshold and two overdrives (1.93 V at tt) to each rail. Equation (8) is worked for BP, BN, S and OUT from the same operating points.
 
-## Runs of the drawn path
-
-The path that `make` renders (build/netlists/input_path.spice) was run in ngspice with RA on node A, a core on each of BP and BN and the cores' outputs at 1.2 V, at the seven corners. The runs are kept as studies outside CI (studies/input_path.py with the study named in the table, commands in the Studies README). In CI the second simulations check the engine's feed error, input range, phase margin and 10 mV budget terms at one corner each, against the same path.
+The drawn class-AB path was run in ngspice with RA on node A, a core on each of BP and BN and the cores' outputs at 1.2 V, at the seven corners. The study named in each row is a mode of studies/input_path.py of that commit.
 
 | figure | study | simulated | engine |
 |---|---|---|---|
@@ -64,49 +142,7 @@ The path that `make` renders (build/netlists/input_path.spice) was run in ngspic
 
 M2 carries more than M3 at VREF because it also sinks RA's current, which the OTA's offset sets. The DC and loop figures lie within 16% of the engine's, apart from the loop's crossing at VREF, which the engine puts up to 22% higher (19 to 25 kHz against 16 to 21 kHz). The 10 mV mean does not. The engine works it from DC points of the sine, while at 100 kHz VIN - A reaches 11.7 mV at a 10 mV peak, so RA carries 36 to 50% less than its ideal mean and the feeds lose another 7 to 11% of that. A loop that crosses near 20 kHz at VREF can't track a 100 kHz input, so the 10 mV row, like the 10 MHz row, is out of reach at this bias (design review, rows 28 and 29).
 
-## Conveyor study
-
-The plan replaces this path with a class-AB current conveyor (What changes at 1.8 V, Signal path). The engine does not size it yet and the template does not draw it, so it is studied by hand. studies/conveyor.spice holds a hand-sized conveyor, and studies/conveyor.py runs it with the drawn RA on node A and a drawn core on each of BP and BN (the cores' outputs at 1.2 V), the clip copies' drains and 51 fF of p-well junction on A. Its OTA is this page's with 0.5 um loads and mirror, 8 uA of tail and an NMOS cascode under X. M2 and M3 are narrow (1/0.5 um and 2/0.5 um fingers, four each) so that the gate lines stay light, each with a low-VT cascode four times as wide on one gate line per type (VCN, VCP). Replica stacks set the idle current. Each feed is a source copy minus a sink copy: M6P and M6N into BP, and into BN M7N through M8/M9 and M7P through M10/M11 (2 um, uncascoded). A 100 fF MIM capacitor runs from A to each gate line.
-
-The table gives the worst of the seven corners from `.venv/bin/python studies/conveyor.py` on the build of this release (22 to 25 s a corner on one core), beside the drawn path's figures from the runs above and the whole-rectifier benches of the CI run.
-
-| figure | conveyor study | worst corner | drawn path |
-|---|---|---|---|
-| idle current of M2 and M3 at VREF | 0.40 to 0.79 uA and 0.46 to 0.94 uA | | 76 to 89 nA and 9.5 to 24 nA |
-| loop gain at VREF and 100 kHz | 23.3 to 29.5 dB | ff_cold | 4.5 to 6.4 dB at 1 kHz |
-| least phase margin over VREF, +/- 10, +/- 30 and +/- 100 mV | 31.5 degrees (VREF + 100 mV, crossing 24.4 MHz) | ff_hot | 61.1 degrees at ff_hot, VREF - 100 mV with the p-well diode, over the same seven points (stability bench on the whole rectifier, this release's build) |
-| node A's mean over VIN's at 10 mV and 100 kHz | 0.968 | ss_cold, ff_cold | 0.50 to 0.64 (sine study) |
-| cores' mean at 100 mV, 10 MHz over 100 kHz | 0.257 | ss_cold | 0.0050 at tt (positive core) |
-| worst feed DC error at VREF +/- 10 mV | 190.7 nA (negative feed, driven side) | ff_cold | 45.1 nA at ff_hot (feed_error bench) |
-| supply of the path at VREF, and mean at 100 mV and 100 kHz | 41.6 to 46.1 uA, 74.3 to 103.6 uA | ff_cold | |
-
-The conveyor tracks a 10 mV input at 100 kHz within 3.2% at every corner, where the drawn path loses 36 to 50%, and its 10 MHz mean is 50 times the drawn path's. It does not meet the plan yet. The loop gain at VREF is 10 to 17 dB short of 40 dB, the phase margin falls to 31.5 degrees at the 100 mV points, the 10 MHz mean is 0.26 to 0.67 of the 100 kHz one, and the negative feed's error is 146 to 191 nA at -40 C, from M8/M9 and M10/M11, which are not cascoded. At 125 C the feed error is 17.6 to 20.3 nA.
-
-These runs also show what limits the loop. By hand, RA's two devices (9.72/8 um) put about 0.9 pF of gate on node A (two thirds of W L Cox each), so with RA near 5 kOhm node A has a pole near 35 MHz. With an ideal 5 kOhm resistor in place of RA the least margin (50 fF capacitors, tt, ss 125 C and ff -40 C, scratch copy) rose only from -1.0 to 26.7 degrees, so the OTA's mirror poles near the crossing cost as much. The drive's transconductance grows five to six times from VREF to VREF +/- 30 mV at 0.5 to 1 uA idle, so a crossing of 3 to 5 MHz at VREF (25 to 30 dB at 100 kHz) already reaches 15 to 25 MHz there. Raising the idle current to three replica units made it spread from 1.0 to 13 uA over the corners, because the cascoded replicas did not hold it.
-
-Attempts on the same bench, in the order they were run (least margin over the seven points, node A's tracking at 10 mV and the 10 MHz mean, each at the worst corner run). Every row but the study's own sizes ran on scratch copies of the deck with ideal compensation capacitors, and those copies are not kept. The first seven rows ran at tt, ss 125 C and ff -40 C only, the rest at the seven corners.
-
-| attempt | least margin | tracking | 10 MHz mean |
-|---|---|---|---|
-| drive in 4/0.5 um fingers (four for M2, eight for M3), standard-VT cascodes as wide, diode-connected OTA loads, no capacitor | 31.0 degrees | 0.940 | 0.048 |
-| the same drive halved | none at VREF - 100 mV (no crossing) | 0.915 | 0.084 |
-| drive in 1/0.5 and 2/0.5 um fingers, four each | none at VREF +/- 30 and 100 mV | 0.895 | 0.139 |
-| the same with an NMOS cascode under X in the OTA | none | 0.929 | 0.141 |
-| MC2 low-VT (a standard-VT MC2 left VBP at 9 mV, from its body effect), cascodes four times as wide as the drive | none at VREF + 100 mV | 0.974 | 0.074 |
-| the cascodes of M2 and M3 widened as their copies' were | none at VREF + 100 mV at ff -40 C | 0.978 | 0.095 |
-| wide-swing cascodes on the OTA's diode side too | -22.0 degrees | 0.972 | 0.104 |
-| low-VT cascodes four times as wide, no capacitor | -39.5 degrees | 0.971 | 0.56 |
-| the same with 25, 50 and 100 fF from A to each gate line | -19.6, -6.3 and 10.8 degrees | 0.971 | 0.45, 0.36 and 0.28 |
-| idle current from three replica units, 50 and 150 fF | -1.1 and 21.5 degrees | 0.983 | 0.37 and 0.25 |
-| OTA loads and mirror at 0.5 um, 8 uA of tail, 50 or 100 fF | 12.9 and 30.4 degrees | 0.968 | 0.33 and 0.26 |
-| the study's sizes (the row above at 100 fF, as MIM capacitors) | 31.5 degrees | 0.968 | 0.26 |
-| the same at 16 uA of tail | -0.6 and 10.8 degrees | 0.898 | 0.43 and 0.35 |
-| mirror at 1 um, loads at 0.5 um, 8 or 16 uA, 50 or 100 fF | 9.9 to 25.3 degrees | 0.904 to 0.969 | 0.19 to 0.35 |
-| loads at 1 um, mirror at 0.5 um, 8 uA, 50 fF | -6.6 degrees | 0.970 | 0.35 |
-
-A conveyor that meets the plan needs a faster OTA (the mirror poles away from 20 to 40 MHz), a loop gain that grows less with drive, and cascoded or longer M8 to M11. These are the next attempts for the engine's sizing.
-
-## What was tried
+### Attempts on the class-AB path
 
 The figures below are from the engine's own model (gm/ID tables), run with `breve-sizer size spec/rectifier.yaml` on the sizes of each attempt, unless a row names a DC or AC run (ngspice on the rendered path with RA and two cores). Those runs were made on the path of each attempt, which is no longer drawn, and they are not kept. None of the attempts closes the budgets, and the engine's result is on signoff/pending with its best figures.
 

@@ -86,11 +86,11 @@ At each signal level the engine sizes the resistors, the output mirror, the core
 
 | RA at tt | core finger W/L, fingers | charge loss | swing bound | half sigma | least room below | supply (worst corner) | margins: charge, trim, window, supply |
 |---|---|---|---|---|---|---|---|
-| 5 kOhm (chosen) | 2/1 um, 2 | 0.122 | 0.298 | 2.84% | 7.72% | 134.5 uA (ff_cold) | +19%, -28%, -28%, +33% |
-| 7.5 kOhm | 2/1.5 um, 2 | 0.197 | 0.431 | 2.48% | 7.35% | 97.0 uA (ff_cold) | -31%, +1%, -51%, +51% |
-| 10 kOhm | 2/1.5 um, 2 | 0.279 | 0.583 | 2.81% | 8.59% | 78.4 uA (ff_cold) | -86%, +1%, -77%, +61% |
-| 14 kOhm | 1.5/1.5 um, 2 | 0.330 | 0.683 | 3.38% | 9.65% | 62.3 uA (ff_cold) | -120%, -9%, -99%, +69% |
-| 20 kOhm | 0.75/1 um, 6 | 0.211 | 0.433 | 5.36% | 14.86% | 50.6 uA (ff_cold) | -40%, -75%, -206%, +75% |
+| 5 kOhm (chosen) | 2/1 um, 2 | 0.122 | 0.298 | 2.84% | 7.72% | 142.5 uA (ff_cold) | +19%, -28%, -28%, +29% |
+| 7.5 kOhm | 2/1.5 um, 2 | 0.197 | 0.431 | 2.48% | 7.35% | 105.0 uA (ff_cold) | -31%, +1%, -51%, +47% |
+| 10 kOhm | 2/1.5 um, 2 | 0.279 | 0.583 | 2.81% | 8.59% | 86.4 uA (ff_cold) | -86%, +1%, -77%, +57% |
+| 14 kOhm | 1.5/1.5 um, 2 | 0.330 | 0.683 | 3.38% | 9.65% | 70.3 uA (ff_cold) | -120%, -9%, -99%, +65% |
+| 20 kOhm | 0.75/1 um, 6 | 0.211 | 0.433 | 5.36% | 14.86% | 58.6 uA (ff_cold) | -40%, -75%, -206%, +71% |
 
 No level meets the charge, trim and supply budgets together. RA = 5 kOhm comes nearest and is sized, and it fails trim by 28.2%, window by 28.2%. Its misses stand on signoff/pending.
 
@@ -150,7 +150,7 @@ At ff_cold, the worst corner. The pair currents come from the tables at the null
 | branch | current (uA) |
 |---|---|
 | IBIAS and its PMOS reference | 4.0 |
-| OTA (twice its tail) | 8.0 |
+| OTA (twice its tail) | 16.0 |
 | RA pair | 22.7 |
 | RB pair | 24.6 |
 | VREF replica | 5.4 |
@@ -158,7 +158,7 @@ At ff_cold, the worst corner. The pair currents come from the tables at the null
 | feeds, each half's current twice | 34.2 |
 | feeds, quiescent | 2.0 |
 | signal | 25.6 |
-| total | 134.5 |
+| total | 142.5 |
 
 ### Resistors and output offset
 
@@ -170,68 +170,37 @@ RB's null against the replica's gives an output offset of 0.39 mV signed sigma (
 
 ## Input path
 
-Every figure of this section is from `breve-sizer size spec/rectifier.yaml (run by make)`, worked from the gm/ID tables at the level taken above. The circuit is described in the Input path document.
+Every figure of this section is from `breve-sizer size spec/rectifier.yaml (run by make)`. The conveyor's devices are sized from the gm/ID tables, and its loop, feeds, idle currents, offset and supply are read from ngspice runs of the rendered path with RA on node A and a core on each of BP and BN, their outputs at 1.2 V. The circuit is described in the Input path document.
 
-### Feed comparison
+### Conveyor
 
-Each feed's DC error is what its copy drives into its core at VREF +/- 10 mV beyond what RA's own current asks, once the gain that the feed shows at VREF +/- 100 mV is taken out. The idle half's feed counts what it drives forward. The table gives the worst of the four errors at each corner (in nA, with the feed and side) against 25 nA.
+M2 has 4 fingers of 1/0.5 um and M3 4 of 2/0.5 um, the fewest that reach 1.3 times each corner's peak half current with X at most 0.9 V and Y at least 0.45 V. Each cascode has eight low-VT fingers for each of its device's. The OTA's tail is 8 uA.
 
-| corner | class A | class AB |
-|---|---|---|
-| tt | +1035.4 (negative on) | +20.6 (negative on) |
-| tt_cold | -958.0 (positive on) | +11.3 (positive on) |
-| tt_hot | +1640.1 (negative on) | +40.2 (negative on) |
-| ss_cold | -867.1 (positive on) | -12.5 (negative on) |
-| ss_hot | +1465.2 (negative on) | +37.0 (negative on) |
-| ff_cold | -1070.9 (positive on) | +11.8 (positive on) |
-| ff_hot | +1872.4 (negative on) | +44.3 (negative on) |
+| corner | M2 idle (uA) | M3 idle (uA) | offset VIN - A (mV) | supply at VREF (uA) | worst feed error (nA) |
+|---|---|---|---|---|---|
+| tt | 0.52 | 0.61 | -0.44 | 43.5 | 2.6 |
+| tt_cold | 0.45 | 0.49 | -0.17 | 43.9 | 9.1 |
+| tt_hot | 0.65 | 0.79 | -0.85 | 44.0 | 3.3 |
+| ss_cold | 0.48 | 0.51 | -0.11 | 41.7 | 5.9 |
+| ss_hot | 0.75 | 0.86 | -0.72 | 42.6 | 4.0 |
+| ff_cold | 0.40 | 0.46 | -0.22 | 46.1 | 12.4 |
+| ff_hot | 0.57 | 0.73 | -1.00 | 46.1 | 2.7 |
 
-| feed | worst error | headroom at ss_cold | closes |
-|---|---|---|---|
-| class A | +1872.4 nA (ff_hot) | +49.6 mV (MO6) | no |
-| class AB | +44.3 nA (ff_hot) | +1.1 mV (MC1) | no |
+The worst feed error is 12.4 nA at ff_cold against 25 nA. It is what each feed drives into its core at VREF +/- 10 mV beyond RA's own current once the feed's gain at VREF +/- 100 mV is taken out, the idle half's forward current included.
 
-No feed closes both the 25 nA error and the headroom at ss -40 C. The engine draws class AB, the nearest by the lesser of its error margin and its headroom in units of 100 mV. The class-A feed subtracts IQ (1.3 times the largest half current) from copies whose drains sit at node A and at BP and BN, and the drain-voltage error on that large current is far over 25 nA. The class-AB copies carry only their half, so what is left is the idle device's current and the drain-voltage difference of each copy over a half.
+### Loop
 
-Class-AB options, each worked at every corner:
+Phase margin of the loop broken at MO2's gate, in degrees, at VREF and VREF +/- 10, 30 and 100 mV (columns up and down). A MIM capacitor of 400 fF from A to X and its twin from A to Y compensate it, the least of 200, 300, 400, 600 fF that keeps 60 degrees at every corner and point. The loop gain is at VREF and 100 kHz.
 
-| drive length (um) | quiescent (nA) | worst error | headroom | M2 and M3 area (um2) |
-|---|---|---|---|---|
-| 1 | 50 | +53.8 nA (ff_hot) | +19.4 mV (MC1) | 40 |
-| 1 | 100 | +69.4 nA (ff_hot) | -1.6 mV (MC1) | 40 |
-| 2 (drawn) | 50 | +44.3 nA (ff_hot) | +1.1 mV (MC1) | 144 |
-| 2 | 100 | +59.9 nA (ff_hot) | -20.1 mV (MC1) | 144 |
-
-### OTA
-
-Each candidate is worked with the longest drive and the least quiescent current. The offset is VIN - VA at VREF, and the tracking share what the follower's VA against VIN adds to the 10 mV mean at ss_hot with each half's gain taken out. Of the candidates that fail the fewest limits, those within 1% of the best tracking are compensated (last column), and the engine keeps the one with the least capacitor, then the best tracking.
-
-| pair finger W/L (um), fingers | PMOS load finger W/L (um) | NMOS mirror finger W/L (um), fingers | worst offset | low range margin at ss_cold | least cascode room | tracking share | fails | compensation |
-|---|---|---|---|---|---|---|---|---|
-| 4/1, 2 | 4/2 | 4/8, 2 | +0.76 mV (tt_hot) | +32 mV | -3 mV | -11.1% | offset, cascode room | - |
-| 4/1, 2 | 4/2 | 4/4, 4 | +0.43 mV (ss_hot) | +32 mV | -3 mV | -10.0% | cascode room | - |
-| 4/1, 2 | 4/2 | 8/4, 8 | +0.25 mV (ss_hot) | +32 mV | -3 mV | -10.8% | cascode room | - |
-| 4/1, 2 | 4/2 | 4/2, 4 | +0.82 mV (ff_hot) | +32 mV | -3 mV | -13.8% | offset, cascode room | - |
-| 4/1, 2 | 4/4 | 4/8, 2 | +0.78 mV (ff_hot) | +50 mV | +22 mV | -10.0% | offset | - |
-| 4/1, 2 | 4/4 | 4/4, 4 | +0.61 mV (ss_hot) | +50 mV | +22 mV | -8.9% | offset | - |
-| 4/1, 2 | 4/4 | 8/4, 8 | +0.51 mV (ss_hot) | +50 mV | +22 mV | -9.6% | offset | - |
-| 4/1, 2 | 4/4 | 4/2, 4 | +0.98 mV (ss_hot) | +50 mV | +22 mV | -12.5% | offset | - |
-| 4/2, 4 | 4/2 | 4/8, 2 | +0.74 mV (tt_hot) | +32 mV | -3 mV | -10.9% | offset, cascode room | - |
-| 4/2, 4 | 4/2 | 4/4, 4 | +0.42 mV (ss_hot) | +32 mV | -3 mV | -9.8% | cascode room | - |
-| 4/2, 4 | 4/2 | 8/4, 8 | +0.24 mV (ss_hot) | +32 mV | -3 mV | -10.5% | cascode room | - |
-| 4/2, 4 | 4/2 | 4/2, 4 | +0.79 mV (ff_hot) | +32 mV | -3 mV | -13.6% | offset, cascode room | - |
-| 4/2, 4 | 4/4 | 4/8, 2 | +0.76 mV (ff_hot) | +50 mV | +22 mV | -9.8% | offset | - |
-| 4/2, 4 | 4/4 | 4/4, 4 | +0.60 mV (ss_hot) | +50 mV | +22 mV | -8.7% | offset | - |
-| 4/2, 4 (drawn) | 4/4 | 8/4, 8 | +0.50 mV (ss_hot) | +50 mV | +22 mV | -9.4% | none | 2 pF |
-| 4/2, 4 | 4/4 | 4/2, 4 | +0.96 mV (ss_hot) | +50 mV | +22 mV | -12.3% | offset | - |
-| 8/2, 4 | 4/2 | 4/8, 2 | +0.67 mV (tt_hot) | +32 mV | -3 mV | -10.2% | offset, cascode room | - |
-| 8/2, 4 | 4/2 | 4/4, 4 | +0.38 mV (ss_hot) | +32 mV | -3 mV | -9.3% | cascode room | - |
-| 8/2, 4 | 4/2 | 8/4, 8 | +0.21 mV (ss_hot) | +32 mV | -3 mV | -9.9% | cascode room | - |
-| 8/2, 4 | 4/2 | 4/2, 4 | +0.72 mV (tt_hot) | +32 mV | -3 mV | -12.8% | offset, cascode room | - |
-| 8/2, 4 | 4/4 | 4/8, 2 | +0.72 mV (ff_hot) | +50 mV | +22 mV | -9.2% | offset | - |
-| 8/2, 4 | 4/4 | 4/4, 4 | +0.56 mV (ss_hot) | +50 mV | +22 mV | -8.2% | offset | - |
-| 8/2, 4 | 4/4 | 8/4, 8 | +0.46 mV (ss_hot) | +50 mV | +22 mV | -8.8% | none | 4 pF |
-| 8/2, 4 | 4/4 | 4/2, 4 | +0.91 mV (ss_hot) | +50 mV | +22 mV | -11.6% | offset | - |
+| corner | vref | up10 | down10 | up30 | down30 | up100 | down100 | least | loop gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 70 | 66 | 68 | 65 | 67 | 66 | 69 | 65 | 21.5 |
+| tt_cold | 73 | 68 | 70 | 70 | 69 | 73 | 71 | 68 | 20.5 |
+| tt_hot | 68 | 65 | 67 | 63 | 65 | 65 | 66 | 63 | 22.5 |
+| ss_cold | 72 | 69 | 69 | 70 | 69 | 72 | 71 | 69 | 21.1 |
+| ss_hot | 67 | 64 | 67 | 63 | 65 | 65 | 67 | 63 | 23.5 |
+| ff_cold | 74 | 68 | 70 | 69 | 70 | 73 | 71 | 68 | 19.7 |
+| ff_hot | 68 | 64 | 66 | 62 | 64 | 64 | 65 | 62 | 21.7 |
 
 ### Catch
 
@@ -243,29 +212,29 @@ The catch's level is aimed at 0.332 V at tt and moves by 9.3 mV at ff_hot from 1
 
 ### Input range, equations (7) and (8)
 
-The regulated follower's range is how far VIN goes from VREF before a device of the path leaves saturation or the drive falls short of IR (span searched: 450 mV). Equation (7) of the reference paper for the published follower (5/1 um devices at 10 uA, a = 1) is given beside it, a negative figure meaning no range at all. The requirement is VREF - 150 mV at ss -40 C.
+The conveyor's range is how far VIN goes from VREF before S or OUT leaves its range by equation (8), each half carrying (VIN - VREF) / RA (span searched: 450 mV). Equation (7) of the reference paper for the published follower (5/1 um devices at 10 uA, a = 1) is given beside it, a negative figure meaning no range at all.
 
-| corner | regulated below VREF (mV) | regulated above VREF (mV) | published below (mV) | published above (mV) |
-|---|---|---|---|---|
-| tt | 356 (MO3) | 450 (none within the span) | -1033 | -1033 |
-| tt_cold | 326 (MO3) | 133 (MC1) | -1146 | -1146 |
-| tt_hot | 393 (MO3) | 450 (none within the span) | -870 | -870 |
-| ss_cold | 305 (MO3) | 101 (MC1) | -1177 | -1177 |
-| ss_hot | 370 (MO3) | 450 (none within the span) | -903 | -903 |
-| ff_cold | 348 (MO3) | 169 (MC1) | -1115 | -1115 |
-| ff_hot | 415 (MO3) | 450 (none within the span) | -837 | -837 |
+| corner | conveyor (mV) | published below (mV) | published above (mV) |
+|---|---|---|---|
+| tt | 450 (none within the span) | -1033 | -1033 |
+| tt_cold | 450 (none within the span) | -1146 | -1146 |
+| tt_hot | 450 (none within the span) | -870 | -870 |
+| ss_cold | 450 (none within the span) | -1177 | -1177 |
+| ss_hot | 450 (none within the span) | -903 | -903 |
+| ff_cold | 450 (none within the span) | -1115 | -1115 |
+| ff_hot | 450 (none within the span) | -837 | -837 |
 
-Equation (8) in this circuit: each node's span over VIN = VREF +/- 100 mV and its margin to what bounds it (the clip copy below BP and BN at the full control current, M6 and M9 above them, M20 below S, M24 above OUT). The figure is the least margin in mV.
+Equation (8) in this circuit: each node's span over VIN = VREF +/- 100 mV and its margin to what bounds it (the clip copy below BP and BN at the full control current, M6PC and M9C above them, M20 below S, M24 above OUT). The figure is the least margin in mV.
 
 | corner | BP | BN | S | OUT |
 |---|---|---|---|---|
-| tt | 0.392 to 0.784 V, 272 | 0.396 to 0.782 V, 277 | 0.627 to 1.160 V, 447 | 0.900 to 1.000 V, 654 |
-| tt_cold | 0.460 to 0.827 V, 355 | 0.461 to 0.824 V, 357 | 0.515 to 1.002 V, 356 | 0.900 to 1.000 V, 660 |
-| tt_hot | 0.293 to 0.729 V, 153 | 0.301 to 0.729 V, 161 | 0.794 to 1.382 V, 418 | 0.900 to 1.000 V, 646 |
-| ss_cold | 0.474 to 0.842 V, 371 | 0.477 to 0.839 V, 374 | 0.509 to 0.992 V, 351 | 0.900 to 1.000 V, 663 |
-| ss_hot | 0.306 to 0.746 V, 168 | 0.317 to 0.745 V, 179 | 0.786 to 1.371 V, 429 | 0.900 to 1.000 V, 648 |
-| ff_cold | 0.445 to 0.813 V, 339 | 0.444 to 0.809 V, 337 | 0.522 to 1.013 V, 361 | 0.900 to 1.000 V, 657 |
-| ff_hot | 0.282 to 0.713 V, 141 | 0.285 to 0.713 V, 144 | 0.801 to 1.393 V, 407 | 0.900 to 1.000 V, 645 |
+| tt | 0.327 to 0.787 V, 206 | 0.327 to 0.786 V, 206 | 0.627 to 1.160 V, 445 | 0.900 to 1.000 V, 654 |
+| tt_cold | 0.405 to 0.829 V, 299 | 0.405 to 0.829 V, 299 | 0.515 to 1.002 V, 354 | 0.900 to 1.000 V, 660 |
+| tt_hot | 0.213 to 0.733 V, 72 | 0.213 to 0.731 V, 72 | 0.794 to 1.382 V, 418 | 0.900 to 1.000 V, 646 |
+| ss_cold | 0.430 to 0.844 V, 326 | 0.430 to 0.843 V, 326 | 0.509 to 0.992 V, 350 | 0.900 to 1.000 V, 663 |
+| ss_hot | 0.232 to 0.749 V, 92 | 0.232 to 0.748 V, 92 | 0.786 to 1.371 V, 429 | 0.900 to 1.000 V, 648 |
+| ff_cold | 0.379 to 0.815 V, 272 | 0.379 to 0.814 V, 272 | 0.522 to 1.013 V, 359 | 0.900 to 1.000 V, 657 |
+| ff_hot | 0.193 to 0.717 V, 50 | 0.193 to 0.715 V, 50 | 0.801 to 1.393 V, 407 | 0.900 to 1.000 V, 645 |
 
 ### Predictions
 
@@ -273,55 +242,29 @@ RA, the input range and the control current at which each half clips fully, at e
 
 | corner | RA (kOhm) | range below / above VREF (mV) | full-clip control current, positive / negative (uA) |
 |---|---|---|---|
-| tt | 5.00 | 356 / 450 | 20.80 / 20.39 |
-| tt_cold | 3.96 | 326 / 133 | 26.15 / 25.31 |
-| tt_hot | 6.42 | 393 / 450 | 16.47 / 16.44 |
-| ss_cold | 4.22 | 305 / 101 | 24.50 / 23.70 |
-| ss_hot | 6.69 | 370 / 450 | 15.75 / 15.71 |
-| ff_cold | 3.73 | 348 / 169 | 27.86 / 26.97 |
-| ff_hot | 6.17 | 415 / 450 | 17.26 / 17.26 |
-
-### Loop estimate
-
-Phase margin of the follower's loop broken at MO2's gate, from a small-signal model of X, Y and node A with the OTA's two paths (one mirror pole to Y, the tail and two mirror poles to X), the control pair between X and Y, and node A loaded by RA, the p-well junction (11 fF) and wiring (5 fF). A MIM capacitor of 2 pF from A to X and another from A to Y compensate the loop, the least of 0.25, 0.5, 1, 2, 4 pF that keeps 60 degrees at every corner and point. The stability bench is the figure that counts.
-
-| corner | at VREF | VREF + 100 mV | VREF - 100 mV | crossing at VREF + 100 mV (MHz) |
-|---|---|---|---|---|
-| tt | 111 deg | 66 deg | 61 deg | 1.0 |
-| tt_cold | 110 deg | 67 deg | 62 deg | 1.1 |
-| tt_hot | 109 deg | 66 deg | 61 deg | 0.8 |
-| ss_cold | 108 deg | 67 deg | 63 deg | 1.1 |
-| ss_hot | 107 deg | 66 deg | 62 deg | 0.8 |
-| ff_cold | 112 deg | 66 deg | 62 deg | 1.1 |
-| ff_hot | 113 deg | 66 deg | 61 deg | 0.8 |
+| tt | 5.00 | 450 / 450 | 21.43 / 21.21 |
+| tt_cold | 3.96 | 450 / 450 | 26.86 / 26.61 |
+| tt_hot | 6.42 | 450 / 450 | 17.09 / 16.80 |
+| ss_cold | 4.22 | 450 / 450 | 25.22 / 25.01 |
+| ss_hot | 6.69 | 450 / 450 | 16.33 / 16.10 |
+| ff_cold | 3.73 | 450 / 450 | 28.55 / 28.25 |
+| ff_hot | 6.17 | 450 / 450 | 17.94 / 17.59 |
 
 ### 10 mV budget at ss_hot
 
-Each term's share of the half-wave mean at 10 mV peak, signed where it has a sign. The budget counts the magnitudes of the systematic terms. The OTA's term is its tracking over the sine, which holds its systematic offset (+0.50 mV at VREF, 0.12% alone by (Vos / 10 mV)^2 / 2) and the part of its split that the trim can't remove.
+Each term's share of the half-wave mean at 10 mV peak. The tracking term is node A's mean over VIN's in a 10 mV, 100 kHz transient of the path, less one. The feeds' term is pi d / (4 A) for the worst feed error d at that corner, and the offset's (Vos / 10 mV)^2 / 2 for Vos = -0.72 mV.
 
 | term | share of the mean |
 |---|---|
-| feed errors | 4.43% |
-| OTA tracking | -9.37% |
-| catch leakage (49 pA) | 0.010% |
-| systematic, magnitudes added | 13.82% |
+| feed errors | 0.21% |
+| tracking | -1.24% |
+| offset | 0.260% |
+| catch leakage (56 pA) | 0.012% |
+| systematic, magnitudes added | 1.72% |
 | output offset, signed sigma | 6.05% |
-| systematic plus one sigma | 19.86% |
+| systematic plus one sigma | 7.77% |
 
-The limit is 10%. The systematic terms alone exceed it, so the budget does not close. Signed, they add to -4.93%, but the engine does not count on that.
-
-### Supply of the input path
-
-Static current from VDD with VIN at VREF, IBIAS included, at the corner where it is largest.
-
-| branch | current (uA) |
-|---|---|
-| IBIAS and MBI3 | 3.00 |
-| OTA tail and output branches | 8.00 |
-| bias units (MBI4 to MBI6) | 0.75 |
-| catch loads | 0.15 |
-| class AB at rest (M3, M6, M8, M9) | 0.24 |
-| total at ff_hot | 12.13 |
+The limit is 10%. The systematic terms alone stay within it.
 
 ## Input resistor
 

@@ -6,10 +6,6 @@ These runs back figures in Central cells, Input path, Characterisation and Desig
 |---|---|---|---|
 | abutment_drc.tcl | DRC error count of two mos_resistor copies abutted at Magic's bounding box, in five arrangements and alone, under Magic's full deck, and whether the two X strips meet | `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc studies/abutment_drc.tcl </dev/null` | 4 s |
 | abutment_gaps.py | closest approach of each layer between the same two copies, read from the GDS, including psdm, which Magic does not keep | `.venv/bin/python studies/abutment_gaps.py --box X0 Y0 X1 Y1` | 1 s |
-| input_path.py dc | feed DC errors, input range and operating point at VREF of the rendered input path with RA and two cores, at the seven corners, against the engine | `.venv/bin/python studies/input_path.py dc` | 1 to 3 min |
-| input_path.py loop | phase margin and crossing of the follower's loop, broken at MO2's gate, at VREF and VREF +/- 100 mV, at the seven corners, against the engine | `.venv/bin/python studies/input_path.py loop` | 3 min |
-| input_path.py sine | 10 mV mean error at 100 kHz with each half's gain taken out, at the seven corners, and the positive core's mean at 100 mV and 1 and 10 MHz against 100 kHz (tt and ss 125 C) | `.venv/bin/python studies/input_path.py sine` | 1 to 4 min |
-| input_path.py clip | BP under a step of 1.5 times the full-clip control current in 5 ns, with VIN 100 mV below VREF, at the seven corners | `.venv/bin/python studies/input_path.py clip` | 15 to 40 s |
 | conveyor.py | idle currents, loop gain at 100 kHz, phase margin and crossing at VREF, +/- 10, +/- 30 and +/- 100 mV, feed DC errors, tracking at 10 mV and 100 kHz, the cores' 10 MHz mean over 100 kHz and the supply of the hand-sized conveyor in conveyor.spice, with RA and two cores, at the seven corners | `.venv/bin/python studies/conveyor.py` | 13 to 25 s a corner |
 | mirror.py sigma | signed ratio sigma of 300 core mirrors at tt_mm, with each unit as one nf-finger instance and with every finger an instance of its own (as Magic extracts it), against the engine | `.venv/bin/python studies/mirror.py sigma` | 3 min |
 | mirror.py drain | mirror error with OUT at a fixed 0.9 V and 10 uA at the 125 C corners, for the first cells' core and the drawn one | `.venv/bin/python studies/mirror.py drain` | 25 s |
@@ -17,7 +13,7 @@ These runs back figures in Central cells, Input path, Characterisation and Desig
 | characterise.py transient | VIN, node A and VOUT of the whole rectifier at 100 mV peak and tt: 100 kHz and 1 MHz with the control currents at zero, 1 MHz with the reference paper's Figure 4 currents, and 100 kHz with those currents scaled to our RA; peaks, mean, ripple and supply of the last period, and three plots | `.venv/bin/python studies/characterise.py transient` | 1 min |
 | characterise.py clip | output against both control currents together at tt, ss 125 C and ff -40 C: DC at +/-100 mV swept to 1.25 times the engine's full clip, and each half's peak at 100 kHz at the points of the reference paper's Table 1; rising steps, full clip and residual, and one plot | `.venv/bin/python studies/characterise.py clip` | 6 to 8 min |
 
-The times are those of our runs on two cores, longer while other jobs shared the machine. The input path, mirror and characterisation studies use at most two ngspice processes at once (`--jobs` changes that for the input path and characterisation), each with one thread, and the Monte Carlo decks have fixed seeds.
+The times are those of our runs on two cores, longer while other jobs shared the machine. The conveyor, mirror and characterisation studies use at most two ngspice processes at once (`--jobs` changes that for the conveyor and characterisation), each with one thread, and the Monte Carlo decks have fixed seeds.
 
 ## Abutment
 
@@ -32,12 +28,6 @@ The first cells' 1.36/4 um unit is drawn from its sizes file in a scratch folder
     BREVE_GDS=/tmp/starting/mos_resistor.gds \
       magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc studies/abutment_drc.tcl </dev/null
     .venv/bin/python studies/abutment_gaps.py /tmp/starting/mos_resistor.gds --box 0 -3.135 15.3 3.135
-
-## Input path
-
-input_path.py renders nothing itself. It runs build/netlists/input_path.spice with build/netlists/mos_resistor.spice on node A and a build/netlists/core_mirror.spice on each of BP and BN, the cores' outputs held at 1.2 V, and compares with build/sizing/predictions.json. The dc and loop studies drive the benches in benches/ (input_path_dc.sp and input_loop_ac.sp), the others the decks here (input_path_op.sp, input_path_tran.sp and input_path_clip.sp).
-
-The sine runs last at least 40 us, because the loop at VREF crosses near 20 kHz and the slewed means at 1 and 10 MHz settle slowly. The 100 mV runs print how far the positive core's mean moved over the last period, which stayed under 0.15% at every frequency.
 
 ## Conveyor
 
