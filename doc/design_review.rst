@@ -198,8 +198,8 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
    * - 37
      - With signed feeds M8 carries I(M7N) - I(M7P), which is negative in the positive half, so M8/M9 cut off and their node swings 0.7 to 1.8 V every cycle. At 10 MHz and ss 125 C the negative mean falls to 0.902 of its 100 kHz value against 0.935 fed directly (review of the architecture, row 21).
      - medium
-     - Each mirror carries one unsigned copy: M2's copy through M8/M9 sources into BN, M3's copy through M10/M11 sinks from it, as the conveyor draws it.
-     - bandwidth bench per corner with the drawn conveyor, mirror nodes included (3.38 to 4.49 MHz, spec:bandwidth/schematic pending); conveyor.py (study, the cores' 10 MHz mean 0.25 to 0.37 of their 100 kHz mean)
+     - Each mirror carries one unsigned copy: M2's copy through M8/M9 sources into BN, M3's copy through M10/M11 sinks from it, as the conveyor draws it. The mirrors still cost the negative half more than the positive one at 10 MHz, so the row is not closed.
+     - test_each_half_keeps_its_10mhz_mean_through_the_mirrors (listed miss: at ss_hot, on the drawn path with RA and two cores, the negative half keeps 0.138 of its 100 kHz mean at 10 MHz and the positive half 0.254, because M8/M9 are 12 fingers of 4/2 um); bandwidth bench (3.38 to 4.49 MHz, spec:bandwidth/schematic pending)
    * - 38
      - With room r below the nominal code the faulted gain is 1.08 (1 - r), which fails the 3% row only for r under 4.63%. At r = 5% the mis-sized mirror fault is not caught (review of the architecture, row 22).
      - medium

@@ -74,3 +74,43 @@ def test_feed_error_against_the_feed_error_bench(sized):
     predicted = sized[1]["input_path"]["corners"][FEED_CORNER]["feed_error"] * 1e9
     if abs(predicted / figures["feed_error_na"] - 1) > TOLERANCE:
         raise Miss(f"the engine gives {predicted:.1f} nA, the bench {figures['feed_error_na']:.1f} nA")
+
+
+def half_means(cells, corner, frequency, periods):
+    """Each core's mean current over the last period of a 100 mV sine, the mirror nodes included."""
+    process, temperature = tables.CORNERS[corner]
+    step = 1 / (frequency * 400)
+    deck = "\n".join([
+        "* each half's mean through the conveyor's feeds, M8 to M11 included",
+        f".lib {spice.pdk_root() / spice.MODELS} {process}", f".temp {temperature}", cells,
+        "Vdd vdd 0 1.8", "Ibias vdd ibias 2u", "Vref vref 0 0.9",
+        f"Vin vin vref dc 0 sin(0 0.1 {frequency:g})",
+        "Xpath vdd 0 vin a bp bn ibias 0 0 a input_path_loop",
+        "Xra vdd 0 a mos_resistor",
+        "Vcore_p bp bp_core 0", "Vcore_n bn bn_core 0", f"Vout s 0 {conveyor.OUT_LEVEL:g}",
+        "Xcore_p bp_core s 0 core_mirror", "Xcore_n bn_core s 0 core_mirror",
+        ".control",
+        f"tran {step:g} {periods / frequency:g} {(periods - 1) / frequency:g}",
+        "let span = time[length(time) - 1] - time[0]",
+        "let positive_charge = integ(i(vcore_p))",
+        "let negative_charge = integ(i(vcore_n))",
+        "let positive_mean = (positive_charge[length(time) - 1] - positive_charge[0]) / span",
+        "let negative_mean = (negative_charge[length(time) - 1] - negative_charge[0]) / span",
+        "print positive_mean negative_mean",
+        ".endc", ".end", ""])
+    return spice.collect(spice.simulate(deck, name=f"halves_{corner}"), expect=("positive_mean", "negative_mean"))
+
+
+@pytest.mark.xfail(strict=False, raises=Miss,
+                   reason="at ss_hot the positive half keeps 0.254 of its 100 kHz mean at 10 MHz and the"
+                          " negative half 0.138: M8/M9 (12 fingers of 4/2 um) load the negative feed")
+def test_each_half_keeps_its_10mhz_mean_through_the_mirrors(sized):
+    """Design review row 37: a signed current through M8/M9 cost one half 3.6% more than the other at 10 MHz."""
+    checked, _ = sized
+    cells = conveyor.netlists(checked["devices"], checked["capacitors"])
+    slow = half_means(cells, "ss_hot", 100e3, 3)
+    fast = half_means(cells, "ss_hot", 10e6, 40)
+    ratios = {half: fast[f"{half}_mean"] / slow[f"{half}_mean"] for half in ("positive", "negative")}
+    assert all(value > 0 for value in ratios.values()), ratios
+    if abs(ratios["positive"] - ratios["negative"]) > 0.02:
+        raise Miss(f"10 MHz over 100 kHz: positive {ratios['positive']:.3f}, negative {ratios['negative']:.3f}")
