@@ -73,7 +73,7 @@ def _device(model, w, l, nf):
 
 
 def _fingers(found, model, finger, currents, test):
-    """Least finger count whose gate voltage at each corner's current passes test(gate, corner)."""
+    """Least finger count for which test(device, corner, current) holds at every corner."""
     for count in FINGER_COUNTS:
         device = _device(model, finger[0], finger[1], count)
         if all(test(device, corner, current) for corner, current in currents.items()):

@@ -26,12 +26,6 @@ CATCH_SENSE_LENGTHS = (0.5, 1.0, 2.0)
 CATCH_LOAD = {"model": "pfet_01v8", "w": 0.5, "l": 8.0, "nf": 1}
 CATCH_FOLLOWER_FINGERS = (1, 2, 4, 8)
 
-# Node A's own load besides its devices: the isolated p-well's junction to deep n-well as the
-# kit's diode model gives it at 0.9 V, and wiring
-JUNCTION_A = 11e-15
-WIRING_A = 5e-15
-
-
 class InputPathError(Exception):
     """An input path that can't be sized. The message is one line."""
 
@@ -371,11 +365,3 @@ def size(spec, found, level, log=print):
         "tail": path["MO3"]["nf"] * network["unit"],
         "clip": clip,
     }
-
-def node_a(found, level, corner):
-    """Node A's load besides the drive devices: RA's two devices, the deep n-well junction and wiring."""
-    resistor = level["resistor"]
-    unit = {"model": resistor["model"], "w": resistor["w"], "l": resistor["l"], "nf": resistor["nf"], "units": 1}
-    half = 0.9
-    return float(devices.lookup(found, unit, corner, "cdiode_w", half, half) * devices.width(unit)
-                 + devices.gate_capacitance(found, unit, corner, half, half)) + JUNCTION_A + WIRING_A

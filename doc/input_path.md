@@ -59,7 +59,7 @@ The engine's figures come from its own runs of the path with RA and two cores (`
 
 The conveyor meets the stability and feed-error rows, where the class-AB path missed the feed row, and it tracks the 10 mV input within 1.2% at ss 125 C, against a loss of 36 to 50% before. The 10 mV row now passes at six corners and misses at ff 125 C (+11.0%). On the path with RA and two cores at ss 125 C the negative half keeps only 0.138 of its 100 kHz mean at 10 MHz against 0.254 for the positive half, because M8/M9 (12 fingers of 4/2 um, sized for the largest current with M8's gate at least 0.5 V up) load the negative feed (test_each_half_keeps_its_10mhz_mean_through_the_mirrors, a listed miss). The bandwidth rose twelvefold but is still a third of 10 MHz, because the loop crosses at 1.1 to 1.6 MHz at VREF and 8.0 to 9.4 MHz at VREF +/- 100 mV with 400 fF of compensation, and the loop gain at 100 kHz is 16 to 20 dB short of the plan's 40 dB.
 
-The catch row misses at 125 C for a reason that the bench shows. The bench holds VIN at VREF and reads each node's level before it sinks any reverse current. There the OTA's offset (-0.72 to -1.00 mV at 125 C) puts 0.15 to 0.25 uA through RA, which the positive feed drives into its core, so BP starts at the core's own gate voltage (0.282 V at ff 125 C) and falls to the catch's level (0.191 V) as soon as 4 uA is sunk. BN, whose core is off, moves only 4.7 mV over the same sweep. The positive 10 mV errors at 125 C (+7.6 to +11.0%) also come with the larger offset there, but that link has not been shown by a run. The Monte Carlo spread is far wider than the class-AB path's. A DC point of sample 8 (+236%) shows node A 2.3 mV off VIN, so the OTA's mismatch offset drives about 0.46 uA into one core at rest, while the sample's transient peaks (21 and 32 mV at 10 mV in) are not explained by that offset alone. Both are open on the pending list.
+The catch row misses at 125 C for a reason that the bench shows. The bench holds VIN at VREF and reads each node's level before it sinks any reverse current. There the OTA's offset (-0.72 to -1.00 mV at 125 C) puts 0.15 to 0.25 uA through RA, which the positive feed drives into its core, so BP starts at the core's own gate voltage (0.282 V at ff 125 C) and falls to the catch's level (0.191 V) as soon as 4 uA is sunk. BN, whose core is off, moves only 4.7 mV over the same sweep. The positive 10 mV errors at 125 C (+7.6 to +11.0%) also come with the larger offset there, but that link has not been shown by a run. The Monte Carlo spread is far wider than the class-AB path's. A DC point of sample 8 (+236%), taken on the first build of the conveyor (MO10 at 4 um, where that sample gave +223%), showed node A 2.3 mV off VIN, so the OTA's mismatch offset drove about 0.46 uA into one core at rest, while the sample's transient peaks there (21 and 32 mV at 10 mV in) are not explained by that offset alone. Both are open on the pending list.
 
 ## Conveyor study
 
