@@ -172,7 +172,7 @@ def netlists(all_devices, capacitors):
     return "\n".join(texts[cell] for cell in cells)
 
 
-def _models():
+def models_file():
     root = os.environ.get("PDK_ROOT")
     if not root or not (Path(root) / MODELS).is_file():
         raise ConveyorError("PDK_ROOT does not hold the sky130A model library")
@@ -184,7 +184,7 @@ def _deck(cells, corner, ibias, loop_only, tracking):
     points = " ".join(f"{offset:g}" for offset in POINTS)
     lines = [
         "* conveyor: the rendered input path with RA on node A and a core on each of BP and BN",
-        f".lib {_models()} {process}", f".temp {temperature}", cells,
+        f".lib {models_file()} {process}", f".temp {temperature}", cells,
         "Vdd vdd 0 1.8", f"Ibias vdd ibias {ibias:g}", "Vref vref 0 0.9",
         "Vin vin vref dc 0 sin(0 10m 100k)",
         "Xpath vdd 0 vin a bp bn ibias 0 0 fb input_path_loop",
@@ -263,7 +263,7 @@ def tracking(wave):
     return follower / source
 
 
-def _columns(text, name, rows=None):
+def columns(text, name, rows=None):
     count = rows if rows is not None else max(len(text.strip().splitlines()) - 1, 1)
     names, data = ngspice.read_wrdata(text, name, count, ConveyorError)
     return {column: data[:, index] for index, column in enumerate(names)}
@@ -271,25 +271,27 @@ def _columns(text, name, rows=None):
 
 def figures(texts, corner):
     """Figures of one corner's run: idle currents, offset, supply, the loop at every point, feeds and tracking."""
+    if "conveyor_idle.txt" not in texts:
+        raise ConveyorError(f"the run at {corner} wrote no conveyor_idle.txt")
+    idle = columns(texts["conveyor_idle.txt"], "conveyor_idle.txt", rows=1)
     missing = [name for name in _outputs(True, False) if name not in texts]
     if missing:
         raise ConveyorError(f"the run at {corner} wrote no {missing[0]}")
-    idle = _columns(texts["conveyor_idle.txt"], "conveyor_idle.txt", rows=1)
     found = {"idle_sink": float(idle["idle_sink"][0]), "idle_source": float(idle["idle_source"][0]),
              "supply": float(idle["supply"][0]), "offset": float(idle["offset"][0]), "loop": {}}
     for offset in POINTS:
         name = f"conveyor_loop_{offset:g}.txt"
-        columns = _columns(texts[name], name)
-        gain = columns["loop_re"] + 1j * columns["loop_im"]
-        result = stability.crossing(columns["frequency"], gain)
+        sweep = columns(texts[name], name)
+        gain = sweep["loop_re"] + 1j * sweep["loop_im"]
+        result = stability.crossing(sweep["frequency"], gain)
         found["loop"][point_name(offset)] = {"margin": None if result is None else result[0],
                                              "crossing": None if result is None else result[1]}
         if offset == 0:
-            found["gain_100khz_db"] = gain_db_at(columns["frequency"], gain, 100e3)
+            found["gain_100khz_db"] = gain_db_at(sweep["frequency"], gain, 100e3)
     margins = [entry["margin"] for entry in found["loop"].values()]
     found["least_margin"] = None if None in margins else min(margins)
     if "conveyor_dc.txt" in texts:
-        dc = _columns(texts["conveyor_dc.txt"], "conveyor_dc.txt")
+        dc = columns(texts["conveyor_dc.txt"], "conveyor_dc.txt")
         try:
             errors = stability.feed_errors(dc["offset"], dc["ir"], dc["into_bp"], dc["into_bn"])
         except MeasureError as error:
@@ -302,8 +304,8 @@ def figures(texts, corner):
         found["bp"] = (float(np.min(dc["bp_v"])), float(np.max(dc["bp_v"])))
         found["bn"] = (float(np.min(dc["bn_v"])), float(np.max(dc["bn_v"])))
     if "conveyor_small.txt" in texts:
-        columns = _columns(texts["conveyor_small.txt"], "conveyor_small.txt")
-        wave = {"time": columns["time"], "vin_rel": columns["vin_rel"], "a_rel": columns["a_rel"]}
+        small = columns(texts["conveyor_small.txt"], "conveyor_small.txt")
+        wave = {"time": small["time"], "vin_rel": small["vin_rel"], "a_rel": small["a_rel"]}
         try:
             found["tracking"] = tracking(wave)
         except MeasureError as error:

@@ -333,8 +333,9 @@ def size(spec, found, level, log=print):
     tracking_share = runs[corner]["tracking"] - 1
     offset = corners[corner]["offset"]
     offset_share = (offset / small) ** 2 / 2
-    worked_small = float(catch["levels"][corner])
-    leak, _ = _catch_leak(found, catch["devices"], corner, worked_small + 0.05, vdd, network["gates"]["p"][corner])
+    # The conducting core holds its node at the diode's gate voltage at the small peak
+    conducting = float(devices.gate_for(found, core, corner, peak))
+    leak, _ = _catch_leak(found, catch["devices"], corner, conducting, vdd, network["gates"]["p"][corner])
     mean = 2 / np.pi * peak
     catch_share = 2 * leak / mean
     output_share = level["offset"]["sigma"] / (2 / np.pi * small)

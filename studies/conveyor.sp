@@ -37,7 +37,8 @@ op
 let idle_sink = @m.xpath.xm2.msky130_fd_pr__nfet_01v8[id]
 let idle_source = @m.xpath.xm3.msky130_fd_pr__pfet_01v8[id]
 let supply = -i(vdd)
-wrdata conveyor_idle.txt idle_sink idle_source supply
+let offset = v(vin) - v(a)
+wrdata conveyor_idle.txt idle_sink idle_source supply offset
 foreach point {points}
   alter vin dc = $point
   ac dec 20 1k 3g
@@ -52,7 +53,9 @@ let offset = v(vin) - v(vref)
 let ir = i(vra)
 let into_bp = i(vcore_p)
 let into_bn = i(vcore_n)
-wrdata conveyor_dc.txt offset ir into_bp into_bn
+let bp_v = v(bp)
+let bn_v = v(bn)
+wrdata conveyor_dc.txt offset ir into_bp into_bn bp_v bn_v
 tran 10n 40u 10u
 let vin_rel = v(vin) - v(vref)
 let a_rel = v(a) - v(vref)

@@ -3,6 +3,7 @@ import importlib.util
 import numpy as np
 import pytest
 
+from breve_sizer import conveyor as engine_conveyor
 from breve_sizer.measure import MeasureError
 from conftest import ROOT
 
@@ -38,5 +39,5 @@ def test_core_ratio_without_current_fails():
 
 def test_garbled_idle_file_fails():
     texts = {"conveyor_idle.txt": " idle_sink idle_source supply\n 0 1e-6 x 4e-5\n"}
-    with pytest.raises(conveyor.StudyError, match="unparsed line"):
+    with pytest.raises(engine_conveyor.ConveyorError, match="unparsed line"):
         conveyor.figures(texts, "tt")

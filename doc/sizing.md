@@ -259,10 +259,10 @@ Each term's share of the half-wave mean at 10 mV peak. The tracking term is node
 | feed errors | 0.21% |
 | tracking | -1.24% |
 | offset | 0.260% |
-| catch leakage (56 pA) | 0.012% |
-| systematic, magnitudes added | 1.72% |
+| catch leakage (13 pA) | 0.003% |
+| systematic, magnitudes added | 1.71% |
 | output offset, signed sigma | 6.05% |
-| systematic plus one sigma | 7.77% |
+| systematic plus one sigma | 7.76% |
 
 The limit is 10%. The systematic terms alone stay within it.
 
