@@ -39,14 +39,17 @@ FEED_CEILING = 1.0
 # The OTA, the control pair and the bias lines as the conveyor study sized them, finger W, L and
 # count. The diodes of the cascode lines are long so that the lines sit high enough at -40 C.
 PAIR = ("nfet_01v8_lvt", 4.0, 1.0, 2)
-LOAD = ("pfet_01v8_lvt", 4.0, 0.5, 2)
+LOAD = ("pfet_01v8_lvt", 4.0, 1.0, 2)
+LOAD_CASCODE = ("pfet_01v8_lvt", 4.0, 0.5, 2)
 MIRROR = ("nfet_01v8", 4.0, 0.5, 2)
 CONTROL_N = ("nfet_01v8", 1.0, 1.0, 8)
 CONTROL_P = ("pfet_01v8_lvt", 2.0, 0.5, 8)
 LINE_DIODE_LENGTH = 16.0
 
-# The OTA's PMOS cascode line: at 4 um the mirror devices sat 80 mV from triode at ff 125 C, and
-# the two output paths' ratios differed by 2.5%, a 1.4 mV offset. At 8 um it is 1.0 mV.
+# The OTA's offset at 125 C. The output cascodes' drains sit at Y (near 1.1 V) and D8 (near
+# 0.55 V), and their DIBL leaves MO6 and MO7 about 20 mV apart in drain voltage. With the mirror
+# devices at 0.5 um that split the two paths' ratios by 1.7%, a 1.0 mV offset at ff 125 C, and at
+# 1 um by 0.6%, 0.35 mV. The line's diode at 4 um left them 80 mV from triode there (1.4 mV).
 ROOM_DIODE_LENGTH = 8.0
 BIAS_UNIT = (2.0, 4.0)
 
@@ -121,7 +124,7 @@ def path_devices(found, peaks, vdd, tail, unit):
     drive = drive_devices(found, peaks, vdd)
     unit_n = _device("nfet_01v8", *BIAS_UNIT, 1)
     unit_p = _device("pfet_01v8", *BIAS_UNIT, 1)
-    pair, load, mirror = (_device(*entry) for entry in (PAIR, LOAD, MIRROR))
+    pair, load, load_cascode, mirror = (_device(*entry) for entry in (PAIR, LOAD, LOAD_CASCODE, MIRROR))
     parts = {
         "MBI4": dict(unit_p), "MBI5": dict(unit_n), "MBI6": dict(unit_n), "MBI7": dict(unit_p),
         "MBI8": dict(unit_n), "MBI9": dict(unit_p),
@@ -136,8 +139,10 @@ def path_devices(found, peaks, vdd, tail, unit):
         "MCN": _device("nfet_01v8_lvt", 0.5, LINE_DIODE_LENGTH, 1),
         "MCP": _device("pfet_01v8_lvt", 0.5, LINE_DIODE_LENGTH, 1),
     }
-    for name in ("MO4", "MO5", "MO6", "MO7", "MO4C", "MO5C", "MO6C", "MO7C"):
+    for name in ("MO4", "MO5", "MO6", "MO7"):
         parts[name] = dict(load)
+    for name in ("MO4C", "MO5C", "MO6C", "MO7C"):
+        parts[name] = dict(load_cascode)
     for device_name, copies in (("M2", ("M6N", "M7N")), ("M3", ("M6P", "M7P"))):
         device, cascode = drive[device_name], _cascode(drive[device_name])
         parts[device_name], parts[device_name + "C"] = dict(device), dict(cascode)

@@ -8,7 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
+# The kit's models pick a device's bin by its width per finger only in this compatibility mode, which
+# the kit's own spinit and the sign-off runs set. Without it a 32-finger cascode took another bin.
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 TROUBLE = re.compile(r"error|warning|failed|no such|not available|too small", re.IGNORECASE)
 
 

@@ -35,10 +35,12 @@ TOP = 3.0
 # of it, and M24's current into RB lowers MB1's by about half as much
 SIGNAL_SUPPLY = 1.5
 
-# The feeds are planned as the class-AB split, whose copy errors the trim removes, so they are
-# what the gain sigma counts. Each half's current is drawn from VDD twice (the OTA's PMOS source
-# and its copy, or the PMOS mirror's diode and copy), over four branches of quiescent current.
-FEED_SUPPLY = 2.0
+# The conveyor draws each half's current from VDD three and a half times. In the positive half
+# M6P, M7P into M10, and BN's catch under M11 each carry it. In the negative half M7N's copy
+# through M8, M9 into BN, and BP's catch under M6N. RA's pair adds half of it in either half,
+# the drive device supplying IR while the pair's other device gives up IR / 2. Its copy errors
+# are what the gain sigma counts, because the trim removes them.
+FEED_SUPPLY = 3.5
 FEED_BRANCHES = 4
 
 
@@ -456,7 +458,7 @@ def level(spec, found, coefficients, target, simulate=False, log=print):
             "RA pair": resistor["corners"][corner]["current"],
             "RB pair": rb["corners"][corner]["current"],
             "VREF replica": replica["corners"][corner]["current"],
-            "feeds, each half's current twice": FEED_SUPPLY * 2 / math.pi * peak,
+            "feeds, 3.5 times each half's current": FEED_SUPPLY * 2 / math.pi * peak,
             "feeds, quiescent": FEED_BRANCHES * planning_currents["feed_quiescent"],
             "signal": SIGNAL_SUPPLY * 2 / math.pi * peak,
             "IBIAS and its PMOS reference": 2 * planning_currents["ibias"],

@@ -28,12 +28,12 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - The off core's diode node falls near ground, so at ss 125 C the 10 MHz mean drops to 0.59 to 0.85 of its 100 kHz value.
      - high
      - Catch devices hold BP and BN below turn-on, and the engine budgets their charge.
-     - bandwidth bench, spec:bandwidth/schematic (pending: 3.38 MHz at ss_cold); catch_move bench (pending: 91.9 mV at ff_hot, from the OTA's offset at VREF); test_10mhz_mean_against_the_charge_loss (listed miss)
+     - bandwidth bench, spec:bandwidth/schematic (pending: 3.41 MHz at ss_cold); catch_move bench (pending: 90.4 mV at ff_hot, from the catch's soft knee at 125 C); test_10mhz_mean_against_the_charge_loss (listed miss)
    * - 4
      - A fixed IQ against an RA that spreads from 0.77 to 1.31 of its tt value costs about 6% at ss 125 C and nearly runs out at ff -40 C.
      - high
      - IQ covers the peak at the lowest-RA corner by 30%, and may track RA through a replica.
-     - small_signal bench at every corner, spec:small_input_error/schematic (pending, worst at ss_hot); stability bench at VREF, VREF +/- 10, +/- 30 and +/- 100 mV (met, 60.8 deg at ff_hot, VREF + 30 mV with the p-well diode)
+     - small_signal bench at every corner, spec:small_input_error/schematic (pending, worst at ff_hot); stability bench at VREF, VREF +/- 10, +/- 30 and +/- 100 mV (met, 60.1 deg at ff_hot)
    * - 5
      - A standard-VT OTA pair at ss -40 C leaves its tail in triode with VIN at 0.80 V.
      - high
@@ -43,7 +43,7 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - A five-transistor OTA has 5.6 mV of systematic offset at ss -40 C.
      - high
      - A symmetrical OTA whose output rests at an NMOS replica's VGS keeps it under 0.5 mV.
-     - small_signal bench, spec:small_input_error/schematic (pending); the conveyor's offset in the engine's runs (-0.11 to -1.00 mV, over the 0.5 mV limit at the hot corners)
+     - small_signal bench, spec:small_input_error/schematic (pending); the conveyor's offset in the engine's runs (-0.04 to -0.37 mV with MO4 to MO7 at 1 um; -1.00 mV at ff_hot before)
    * - 7
      - The trim range reaches far enough below the nominal code to trim away the planted 8% mirror fault.
      - high
@@ -83,7 +83,7 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - A follower catch lets BP fall to 0.05 to 0.08 V at the reverse peak (ss 125 C).
      - high
      - The catch level is held by feedback and may move at most 30 mV.
-     - catch_move bench, spec:catch_move/schematic (pending: 4.2 to 7.5 mV at 27 C and -40 C, 84.0 to 91.9 mV at 125 C, where the OTA's offset feeds BP's core at VREF); test_catch_move_just_past_the_limit
+     - catch_move bench, spec:catch_move/schematic (pending: 4.2 to 6.6 mV at 27 C and -40 C, 80.5 to 90.4 mV at 125 C, where the bench's start sits on the catch's soft knee); test_catch_move_just_past_the_limit
    * - 15
      - Feed copies at BP carry 2.1 to 3.4% less than M2, which is 38 to 61% of the mean error per half.
      - high
@@ -189,7 +189,7 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - A sink copy pulls from BP, so its drain sits near 0.25 to 0.35 V while M2's is at 0.9 V. At 1 uA and 2/0.5 um the copy carries 76 to 124 nA less over the corners, which fails the 25 nA feed row everywhere (review of the architecture, row 19).
      - high
      - M2, M3 and every copy cascoded with one common gate per type (low-VT cascodes eight times as wide, gate lines from 16 um diodes), and M8 to M11 cascoded on the same lines. The drawn conveyor's worst feed error is 20.3 nA at ff_cold on the whole rectifier. With four-finger cascodes and plain M8 to M11 the conveyor study left 146 to 191 nA at -40 C.
-     - feed_error bench, spec:feed_error/schematic (met, 20.3 nA at ff_cold with the drawn conveyor); test_feed_error_against_the_feed_error_bench (listed miss, the engine's 12.4 nA); conveyor.py (study)
+     - feed_error bench, spec:feed_error/schematic (met, 20.6 nA at ff_cold with the drawn conveyor); test_feed_error_against_the_feed_error_bench (passes since the engine's runs set the kit's compatibility mode); test_feed_error_row_at_every_corner; conveyor.py (study)
    * - 36
      - A flipped-voltage-follower catch holding BP at 0.24 V (tt) sinks the whole forward current, so the core carries 0.33 nA of +2 to +26 uA fed in (review of the architecture, row 20).
      - high
@@ -199,7 +199,7 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
      - With signed feeds M8 carries I(M7N) - I(M7P), which is negative in the positive half, so M8/M9 cut off and their node swings 0.7 to 1.8 V every cycle. At 10 MHz and ss 125 C the negative mean falls to 0.902 of its 100 kHz value against 0.935 fed directly (review of the architecture, row 21).
      - medium
      - Each mirror carries one unsigned copy: M2's copy through M8/M9 sources into BN, M3's copy through M10/M11 sinks from it, as the conveyor draws it. The mirrors still cost the negative half more than the positive one at 10 MHz, so the row is not closed.
-     - test_each_half_keeps_its_10mhz_mean_through_the_mirrors (listed miss: at ss_hot, on the drawn path with RA and two cores, the negative half keeps 0.138 of its 100 kHz mean at 10 MHz and the positive half 0.254, because M8/M9 are 12 fingers of 4/2 um); bandwidth bench (3.38 to 4.49 MHz, spec:bandwidth/schematic pending)
+     - test_each_half_keeps_its_10mhz_mean_through_the_mirrors (listed miss: at ss_hot, on the drawn path with RA and two cores, the negative half keeps 0.147 of its 100 kHz mean at 10 MHz and the positive half 0.254, because M8/M9 are 12 fingers of 4/2 um); bandwidth bench (3.41 to 4.57 MHz, spec:bandwidth/schematic pending)
    * - 38
      - With room r below the nominal code the faulted gain is 1.08 (1 - r), which fails the 3% row only for r under 4.63%. At r = 5% the mis-sized mirror fault is not caught (review of the architecture, row 22).
      - medium

@@ -3,7 +3,7 @@
 * a finger: drive_n (M2 and its NMOS copies), drive_p (M3 and its PMOS copies), each cascoded by
 * cascode_factor times as many low-VT fingers on one gate line per type (VCN, VCP).
 .param tail_fingers=32 pair_w=4 pair_fingers=2 pair_l=1
-.param load_w=4 load_l=0.5 mirror_w=4 mirror_l=0.5 mirror_fingers=2
+.param load_w=4 load_l=1 load_cascode_l=0.5 mirror_w=4 mirror_l=0.5 mirror_fingers=2
 .param control_n_fingers=8 control_p_fingers=8
 .param drive_n_w=1 drive_n_fingers=4 drive_p_w=2 drive_p_fingers=4 drive_l=0.5 cascode_factor=8
 .param feed_w=4 feed_fingers=4 feed_l=2
@@ -22,13 +22,13 @@ XMO3 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W={2*tail_fingers} L=4 nf={tail_
 XMO1 D1 VIN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W={pair_w*pair_fingers} L={pair_l} nf={pair_fingers}
 XMO2 D2 FB TAIL VSS sky130_fd_pr__nfet_01v8_lvt W={pair_w*pair_fingers} L={pair_l} nf={pair_fingers}
 XMO4 N4 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W={2*load_w} L={load_l} nf=2
-XMO4C D1 VCO N4 VDD sky130_fd_pr__pfet_01v8_lvt W={2*load_w} L={load_l} nf=2
+XMO4C D1 VCO N4 VDD sky130_fd_pr__pfet_01v8_lvt W={2*load_w} L={load_cascode_l} nf=2
 XMO5 N5 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W={2*load_w} L={load_l} nf=2
-XMO5C D2 VCO N5 VDD sky130_fd_pr__pfet_01v8_lvt W={2*load_w} L={load_l} nf=2
+XMO5C D2 VCO N5 VDD sky130_fd_pr__pfet_01v8_lvt W={2*load_w} L={load_cascode_l} nf=2
 XMO6 N6 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W={2*load_w} L={load_l} nf=2
-XMO6C Y VCO N6 VDD sky130_fd_pr__pfet_01v8_lvt W={2*load_w} L={load_l} nf=2
+XMO6C Y VCO N6 VDD sky130_fd_pr__pfet_01v8_lvt W={2*load_w} L={load_cascode_l} nf=2
 XMO7 N7 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W={2*load_w} L={load_l} nf=2
-XMO7C D8 VCO N7 VDD sky130_fd_pr__pfet_01v8_lvt W={2*load_w} L={load_l} nf=2
+XMO7C D8 VCO N7 VDD sky130_fd_pr__pfet_01v8_lvt W={2*load_w} L={load_cascode_l} nf=2
 XMO8C D8 VCNO N8 VSS sky130_fd_pr__nfet_01v8 W={mirror_w*mirror_fingers} L={mirror_l} nf={mirror_fingers}
 XMO8 N8 D8 VSS VSS sky130_fd_pr__nfet_01v8 W={mirror_w*mirror_fingers} L={mirror_l} nf={mirror_fingers}
 XMO9C X VCNO N9 VSS sky130_fd_pr__nfet_01v8 W={mirror_w*mirror_fingers} L={mirror_l} nf={mirror_fingers}

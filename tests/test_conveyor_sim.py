@@ -2,12 +2,13 @@
 
 import subprocess
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 import spice
-from breve_sizer import conveyor, stability, tables
+from breve_sizer import conveyor, stability, tables, transient
 
 ROOT = spice.ROOT
 NETLISTS = ROOT / "build" / "netlists"
@@ -21,10 +22,14 @@ class Miss(AssertionError):
     """A listed miss: the engine and the bench disagree by more than the tolerance."""
 
 
-def run_in_folder(bench, corner, folder):
-    """Run a bench deck at one corner in folder, which keeps the files it writes."""
+def bench_text(bench, corner):
     process, temperature = tables.CORNERS[corner]
-    deck = spice.bench_deck(ROOT / "benches" / bench, CELLS, corner=process, temp=temperature)
+    return spice.bench_deck(ROOT / "benches" / bench, CELLS, corner=process, temp=temperature)
+
+
+def run_in_folder(bench, corner, folder, deck=None):
+    """Run a bench deck at one corner in folder, which keeps the files it writes."""
+    deck = deck if deck is not None else bench_text(bench, corner)
     (folder / ".spiceinit").write_text(spice.SPICEINIT)
     (folder / "deck.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
@@ -52,11 +57,6 @@ def test_least_margin_against_the_stability_bench(sized, loop_bench):
     assert predicted == pytest.approx(simulated, rel=TOLERANCE)
 
 
-# The engine runs the path alone, with the cores' outputs held at 1.2 V and no trim segments on BP
-# and BN, while the bench holds the whole rectifier
-@pytest.mark.xfail(strict=False, raises=Miss,
-                   reason="at ss_hot the engine's loop gain at 100 kHz is 23.5 dB and the stability bench's"
-                          " 25.6 dB, a ratio of 0.78")
 def test_loop_gain_at_100khz_against_the_stability_bench(sized, loop_bench):
     _, simulated_db = loop_bench
     predicted_db = sized[1]["input_path"]["corners"][LOOP_CORNER]["gain_100khz_db"]
@@ -65,9 +65,6 @@ def test_loop_gain_at_100khz_against_the_stability_bench(sized, loop_bench):
         raise Miss(f"the engine gives {predicted_db:.1f} dB, the bench {simulated_db:.1f} dB")
 
 
-@pytest.mark.xfail(strict=False, raises=Miss,
-                   reason="at ff_cold the engine's worst feed error is 12.4 nA and the feed_error bench's"
-                          " 20.3 nA on the whole rectifier")
 def test_feed_error_against_the_feed_error_bench(sized):
     with tempfile.TemporaryDirectory(prefix="conveyor_feed_") as folder:
         figures = stability.feed_error(run_in_folder("feed_error.sp", FEED_CORNER, Path(folder)))
@@ -103,7 +100,7 @@ def half_means(cells, corner, frequency, periods):
 
 @pytest.mark.xfail(strict=False, raises=Miss,
                    reason="at ss_hot the positive half keeps 0.254 of its 100 kHz mean at 10 MHz and the"
-                          " negative half 0.138: M8/M9 (12 fingers of 4/2 um) load the negative feed")
+                          " negative half 0.147: M8/M9 (12 fingers of 4/2 um) load the negative feed")
 def test_each_half_keeps_its_10mhz_mean_through_the_mirrors(sized):
     """Design review row 37: a signed current through M8/M9 cost one half 3.6% more than the other at 10 MHz."""
     checked, _ = sized
@@ -114,3 +111,98 @@ def test_each_half_keeps_its_10mhz_mean_through_the_mirrors(sized):
     assert all(value > 0 for value in ratios.values()), ratios
     if abs(ratios["positive"] - ratios["negative"]) > 0.02:
         raise Miss(f"10 MHz over 100 kHz: positive {ratios['positive']:.3f}, negative {ratios['negative']:.3f}")
+
+
+# Tracking and supply against the whole rectifier
+
+@pytest.fixture(scope="module")
+def tracking_bench():
+    """Node A's mean over VIN's at 10 mV and 100 kHz on the small_signal bench, where the engine runs it."""
+    corner = conveyor.TRACKING_CORNER
+    deck = bench_text("small_signal.sp", corner)
+    written = "wrdata small_signal.txt vin_rel vout_rel"
+    assert written in deck
+    deck = deck.replace(written, "let a_rel = v(xdut.a) - v(vref)\nwrdata small_signal.txt vin_rel a_rel")
+    deck = "* small_signal with node A written\n" + deck.partition("\n")[2]
+    with tempfile.TemporaryDirectory(prefix="conveyor_tracking_") as folder:
+        folder = run_in_folder("small_signal.sp", corner, Path(folder), deck=deck)
+        wave = conveyor.columns((folder / "small_signal.txt").read_text(), "small_signal.txt")
+    return conveyor.tracking(wave)
+
+
+def test_tracking_against_the_small_signal_bench(sized, tracking_bench):
+    assert sized[1]["input_path"]["tracking"]["corner"] == conveyor.TRACKING_CORNER
+    assert sized[1]["input_path"]["tracking"]["value"] == pytest.approx(tracking_bench, rel=TOLERANCE)
+
+
+# The loss, not the ratio, is the term that the 10 mV budget carries
+def test_tracking_loss_against_the_small_signal_bench(sized, tracking_bench):
+    predicted = 1 - sized[1]["input_path"]["tracking"]["value"]
+    simulated = 1 - tracking_bench
+    assert simulated > 0
+    if abs(predicted / simulated - 1) > TOLERANCE:
+        raise Miss(f"the engine loses {predicted * 100:.2f}%, the bench {simulated * 100:.2f}%")
+
+
+def path_supply(corner):
+    """Current from VDD into the input path, RA's bias and IBIAS in the whole rectifier, VIN at VREF."""
+    process, temperature = tables.CORNERS[corner]
+    rectifier = (NETLISTS / "rectifier.spice").read_text()
+    taps = {"Xinput VDD ": "Xinput VDD_PATH ", "Xra VDD ": "Xra VDD_RA "}
+    for original, tapped in taps.items():
+        assert rectifier.count(original) == 1, original
+        rectifier = rectifier.replace(original, tapped)
+    opening = rectifier.index("\n", rectifier.index(".subckt rectifier "))
+    while rectifier.startswith("\n+", opening):
+        opening = rectifier.index("\n", opening + 1)
+    rectifier = (rectifier[:opening] + "\nVpath VDD VDD_PATH 0\nVra_supply VDD VDD_RA 0" + rectifier[opening:])
+    cells = "\n".join((NETLISTS / f"{cell}.spice").read_text() for cell in ("mos_resistor", "core_mirror"))
+    pins = " ".join(f"trim{half}{bit}" for half in "pn" for bit in range(5))
+    deck = "\n".join([
+        "* the input path's supply inside the whole rectifier at VREF",
+        f".lib {spice.pdk_root() / spice.MODELS} {process}", f".temp {temperature}", cells, rectifier,
+        f".include {NETLISTS / 'trim_code.param'}",
+        "Vdd vdd 0 1.8", "Ibias vdd ibias 2u", "Iclp vdd iclp 0", "Icln vdd icln 0",
+        "Eref vin 0 vref 0 1",
+        *(f"V{pin} {pin} 0 {{{pin}*1.8}}" for pin in pins.split()),
+        f"Xdut vdd 0 vin vref vout ibias iclp icln {pins} rectifier",
+        "Cload vout 0 0.5p",
+        ".control", "op",
+        "let path_supply = i(v.xdut.vpath) + i(v.xdut.vra_supply) + 2u",
+        "print path_supply", ".endc", ".end", ""])
+    return spice.collect(spice.simulate(deck, name=f"path_supply_{corner}"), expect=("path_supply",))["path_supply"]
+
+
+def test_path_supply_against_the_whole_rectifier(sized):
+    corner = FEED_CORNER
+    predicted = sized[1]["input_path"]["corners"][corner]["supply"]
+    simulated = path_supply(corner)
+    assert simulated > 10e-6
+    assert predicted == pytest.approx(simulated, rel=TOLERANCE)
+
+
+# The feed row at every corner
+
+@pytest.fixture(scope="module")
+def feed_benches():
+    def one(corner):
+        with tempfile.TemporaryDirectory(prefix=f"feed_{corner}_") as folder:
+            return corner, stability.feed_error(run_in_folder("feed_error.sp", corner, Path(folder)))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(pool.map(one, tables.CORNERS))
+
+
+@pytest.mark.parametrize("corner", list(tables.CORNERS))
+def test_feed_error_row_at_every_corner(sized, feed_benches, corner):
+    """Design review row 21: each sink copy's DC error at VREF +/- 10 mV, held to the feed row."""
+    limit = sized[1]["input_path"]["worst_feed"]["limit"] * 1e9
+    assert 0 < feed_benches[corner]["feed_error_na"] <= limit, feed_benches[corner]
+
+
+def test_study_supply_against_the_supply_bench(sized):
+    """The study's planned supply at its worst corner against the whole rectifier's mean at 100 mV and 100 kHz."""
+    supply = sized[1]["level"]["supply"]
+    with tempfile.TemporaryDirectory(prefix="study_supply_") as folder:
+        simulated = transient.supply(run_in_folder("supply.sp", supply["corner"], Path(folder)))["idd_ua"]
+    assert supply["total"] * 1e6 == pytest.approx(simulated, rel=TOLERANCE)

@@ -91,10 +91,6 @@ class Miss(AssertionError):
     """A listed miss."""
 
 
-@pytest.mark.xfail(strict=False, raises=Miss,
-                   reason="at ff_hot the positive half's full-clip current is 17.94 uA against 16.22 uA by"
-                          " hand, 10.6% over: the feed's peak is 16.69 uA, and the clip copy, its drain at"
-                          " the catch level, needs 7.5% more than that")
 def test_clip_current_by_hand(sized):
     """A half clips fully near its peak current, 100 mV over RA, plus what the feed adds."""
     path = sized[1]["input_path"]

@@ -18,7 +18,7 @@ The sizes below are those that `make` draws for spec/rectifier.yaml (build/sizin
 | group | devices | job |
 |---|---|---|
 | bias | MBI1 (diode, 8 fingers of 2/4 um), MBI2 and MBI3 (PMOS line PB), MBI4 to MBI9 (one 250 nA unit each) | one unit is IBIAS / 8; MBI4 and MBI5 feed the control stacks (VBN, VBP), MBI6 and MBI9 the OTA's cascode lines (VCO, VCNO), MBI7 and MBI8 the drive's cascode lines (VCN, VCP) |
-| OTA | MO1, MO2 (nfet_01v8_lvt, two fingers of 4/1 um), MO3 (tail, 32 units, 8 uA), MO4 to MO7 with cascodes MO4C to MO7C (pfet_01v8_lvt, two fingers of 4/0.5 um, line VCO from MO10, 0.5/8 um), MO8/MO9 with cascodes MO8C/MO9C (two fingers of 4/0.5 um, line VCNO from MO11, 0.5/16 um) | symmetrical OTA; MO6C sources the copy of MO2's current into Y, MO9C sinks the copy of MO1's from X |
+| OTA | MO1, MO2 (nfet_01v8_lvt, two fingers of 4/1 um), MO3 (tail, 32 units, 8 uA), MO4 to MO7 (pfet_01v8_lvt, two fingers of 4/1 um) with cascodes MO4C to MO7C (pfet_01v8_lvt, two fingers of 4/0.5 um, line VCO from MO10, 0.5/8 um), MO8/MO9 with cascodes MO8C/MO9C (two fingers of 4/0.5 um, line VCNO from MO11, 0.5/16 um) | symmetrical OTA; MO6C sources the copy of MO2's current into Y, MO9C sinks the copy of MO1's from X |
 | drive | M2 (four fingers of 1/0.5 um, gate X), M3 (pfet, four fingers of 2/0.5 um, gate Y), each under a low-VT cascode of 32 fingers (M2C on VCN, M3C on VCP) | sink and source of node A |
 | class-AB control | MC1 (nfet, eight fingers of 1/1 um, gate VBN) and MC2 (pfet_01v8_lvt, eight fingers of 2/0.5 um, gate VBP) from Y to X; replica stacks MC4 on MC3C/MC3 and MC6 on MC5C/MC5 | one finger of M2 and of M3 under their cascodes on one unit each, so M2 and M3 idle near four units (1 uA) |
 | cascode lines | MCN (nfet_01v8_lvt diode, 0.5/16 um) and MCP (pfet_01v8_lvt diode, 0.5/16 um) | one gate line per type for every drive device and copy |
@@ -30,9 +30,11 @@ The sizes below are those that `make` draws for spec/rectifier.yaml (build/sizin
 
 ## Sizing
 
-The engine takes M2 and M3 from the tables. Each is the fewest fingers of 1/0.5 um (M2) or 2/0.5 um (M3) that carries 1.3 times the largest half current of every corner with X at most 0.9 V and Y at least 0.45 V, so that MC2 and the OTA's PMOS output keep about 0.9 V and MC1 and the NMOS output keep 0.45 V. Every copy is drawn as its device, and every cascode has eight low-VT fingers for each of its device's. The cascode lines are fixed, so at the peak a cascode must pass the whole current with its device's drain still off ground. With four fingers a cascode the conveyor study left the negative feed 100 to 300 nA out at -40 C. M8 and M10 are the fewest fingers of 4/2 um that carry the same current with M8's gate at least 0.5 V above VSS and M10's at most 1.0 V. The OTA, the control pair and the bias lines keep the sizes of the conveyor study below, apart from MO10, whose 8 um length leaves the OTA's PMOS mirror devices further from triode at ff 125 C (the offset there fell from -1.41 to -1.00 mV).
+The engine takes M2 and M3 from the tables. Each is the fewest fingers of 1/0.5 um (M2) or 2/0.5 um (M3) that carries 1.3 times the largest half current of every corner with X at most 0.9 V and Y at least 0.45 V, so that MC2 and the OTA's PMOS output keep about 0.9 V and MC1 and the NMOS output keep 0.45 V. Every copy is drawn as its device, and every cascode has eight low-VT fingers for each of its device's. The cascode lines are fixed, so at the peak a cascode must pass the whole current with its device's drain still off ground. With four fingers a cascode the conveyor study left the negative feed 100 to 300 nA out at -40 C. M8 and M10 are the fewest fingers of 4/2 um that carry the same current with M8's gate at least 0.5 V above VSS and M10's at most 1.0 V. The OTA, the control pair and the bias lines keep the sizes of the conveyor study below, apart from MO10 (8 um, which moved the OTA's offset at ff 125 C from -1.41 to -1.00 mV) and MO4 to MO7 at 1 um under 0.5 um cascodes. At 125 C the output cascodes' drains sit at Y (near 1.1 V) and D8 (near 0.55 V), and their DIBL leaves MO6 and MO7 about 20 mV apart in drain voltage. At 0.5 um that split the two output paths' copy ratios by 1.7%, and the loop balanced it by an offset of -1.00 mV at ff 125 C. At 1 um the split is 0.6% and the offset -0.37 mV.
 
-The compensation is chosen by simulation. For each of 200, 300, 400 and 600 fF the engine renders the path with its capacitors, RA and two cores, runs the loop broken at MO2's gate at VREF, VREF +/- 10 mV, +/- 30 mV and +/- 100 mV at the seven corners, and takes the least capacitor that keeps 60 degrees at every point. For spec/rectifier.yaml 200 fF gives 49.4 degrees at worst, 300 fF 58.7 degrees and 400 fF 62.5 degrees, so 400 fF is drawn. The plan expected tens of femtofarads (Small-input budget). The runs show that this much is needed because node A carries about 0.9 pF of RA's gate and the drive's transconductance grows five to six times by VREF +/- 30 mV. A second run at every corner with the drawn capacitors gives the figures that the engine prints (below), and a 10 mV, 100 kHz transient at ss 125 C gives the tracking term of the 10 mV budget. These runs take about 135 s of the engine's time on one core.
+The compensation is chosen by simulation. For each of 200, 300, 400 and 600 fF the engine renders the path with its capacitors, RA and two cores, runs the loop broken at MO2's gate at VREF, VREF +/- 10 mV, +/- 30 mV and +/- 100 mV at the seven corners, and takes the least capacitor that keeps 60 degrees at every point. For spec/rectifier.yaml 200 fF gives 44.0 degrees at worst, 300 fF 54.4 degrees and 400 fF 60.3 degrees, so 400 fF is drawn. The plan expected tens of femtofarads (Small-input budget). The runs show that this much is needed because node A carries about 0.9 pF of RA's gate and the drive's transconductance grows five to six times by VREF +/- 30 mV. A second run at every corner with the drawn capacitors gives the figures that the engine prints (below), and a 10 mV, 100 kHz transient at ss 125 C gives the tracking term of the 10 mV budget. These runs take about 151 s of the engine's time on one core.
+
+Every engine run of ngspice sets `ngbehavior=hsa`, as the kit's own spinit and the sign-off runs do. Without that mode the kit's models pick a multi-finger device's bin by its total width rather than by its finger width. A 32-finger cascode such as M2C then took another bin (0.965 against 0.891 mA at ss 125 C), and M2 idled at 0.75 uA where the whole rectifier's bench gave 1.04 uA. Before this mode was set, the engine's loop gain at 100 kHz read 23.5 dB against the stability bench's 25.6 dB at ss 125 C and its worst feed error 12.4 against 20.3 nA at ff -40 C. The same decks in the same mode agree to 0.005 dB and 0.005 nA, and tests/test_ngspice.py holds the engine's runs and the benches' runs to one current for such a device.
 
 The input range is worked from equation (8). Each half carries (VIN - VREF) / RA, and the range ends where M20 leaves saturation at S (a diode voltage of M23 under VDD) or M24 leaves it at OUT. For spec/rectifier.yaml neither does within 450 mV at any corner, so the engine predicts 450 mV as a bound. Equation (7) for the published follower (M1 to M4 and MI1 to MI5 at 5/1 um and 10 uA) is printed beside it and leaves no range at all on 1.8 V.
 
@@ -42,38 +44,45 @@ The engine's figures come from its own runs of the path with RA and two cores (`
 
 | figure | engine, conveyor | rectifier benches, conveyor | class-AB path |
 |---|---|---|---|
-| idle current of M2 and M3 at VREF | 0.40 to 0.75 uA and 0.46 to 0.86 uA | | 76 to 89 nA and 9.5 to 24 nA (DC study) |
-| offset VIN - A at VREF | -0.11 mV (ss_cold) to -1.00 mV (ff_hot) | | 0.26 to 0.45 mV (DC study) |
-| loop gain at VREF and 100 kHz | 19.7 dB (ff_cold) to 23.5 dB (ss_hot) | | 4.5 to 6.4 dB at 1 kHz (loop study) |
-| least phase margin over the seven points | 62.5 degrees (ff_hot) | 60.8 degrees (ff_hot, VREF + 30 mV, with the p-well diode) | 61.1 degrees (ff_hot) |
-| worst feed DC error at VREF +/- 10 mV | 12.4 nA (ff_cold) | 20.3 nA (ff_cold) | 45.1 nA (ff_hot) |
-| tracking of node A at 10 mV and 100 kHz, ss 125 C | 0.988 | | 0.50 to 0.64 (sine study) |
-| 10 mV mean error (small_signal row) | budget 1.7% without and 7.8% with one output sigma, ss_hot | -0.9% (ss_cold) to +11.0% (ff_hot) | -40.4 to -50.5% |
-| -3 dB bandwidth at 100 mV (bandwidth row) | | 3.38 MHz (ss_cold) to 4.49 MHz (ff_hot) | 0.274 to 0.348 MHz |
-| supply of the path at VREF / of the rectifier at 100 mV | 41.7 to 46.1 uA | 113.3 to 163.1 uA (ff_cold) | 83.8 to 123.5 uA |
-| catch move up to 32 uA (catch_move row) | 9.3 mV at ff_hot | 4.2 to 7.5 mV at 27 C and -40 C, 84.0 to 91.9 mV at 125 C | 4.1 to 8.4 mV |
-| input range error (range_prediction row) | 450 mV bound at every corner | 0 to 36.1% (ff_cold) | 19.1 to 267.5% |
-| full-clip control current error | | 4.8 to 7.7% (ff_hot) | 2.2 to 5.3% |
-| clip rows (clip_effect, clip_monotonic, clip_to_zero) | | met at every corner (0.0006%, no rising step, 0.039%) | met |
-| 10 mV mean error on 30 Monte Carlo samples (stretch, tt) | | -2.2% to +236%, 22 samples outside +/-10% | -58.9 to -24.1% |
+| idle current of M2 and M3 at VREF | 0.59 to 1.10 uA and 0.60 to 1.15 uA | | 76 to 89 nA and 9.5 to 24 nA (DC study) |
+| offset VIN - A at VREF | -0.04 mV (ss_cold) to -0.37 mV (ff_hot) | | 0.26 to 0.45 mV (DC study) |
+| loop gain at VREF and 100 kHz | 23.0 dB (ss_cold) to 26.0 dB (ss_hot) | 26.0 dB at ss_hot (stability bench) | 4.5 to 6.4 dB at 1 kHz (loop study) |
+| least phase margin over the seven points | 60.3 degrees (ff_hot) | 60.1 degrees (ff_hot) | 61.1 degrees (ff_hot, three points) |
+| worst feed DC error at VREF +/- 10 mV | 20.6 nA (ff_cold) | 20.6 nA (ff_cold) | 45.1 nA (ff_hot) |
+| tracking of node A at 10 mV and 100 kHz, ss 125 C | 0.9959 | 0.9959 (small_signal bench, node A) | 0.50 to 0.64 (sine study) |
+| 10 mV mean error (small_signal row) | budget 0.6% without and 6.7% with one output sigma, ss_hot | -0.2% (ss_cold) to +11.7% (ff_hot) | -40.4 to -50.5% |
+| -3 dB bandwidth at 100 mV (bandwidth row) | | 3.41 MHz (ss_cold) to 4.57 MHz (tt) | 0.274 to 0.348 MHz |
+| supply of the path, RA's bias and IBIAS at VREF | 41.4 to 46.5 uA | 46.2 uA at ff_cold (inside the whole rectifier) | |
+| supply of the rectifier at 100 mV (supply row) | 168.1 uA at ff_cold (the study's plan) | 113.2 to 163.2 uA (ff_cold) | 83.8 to 123.5 uA |
+| catch move up to 32 uA (catch_move row) | 9.2 mV at ff_hot | 4.2 to 6.6 mV at 27 C and -40 C, 80.5 to 90.4 mV at 125 C | 4.1 to 8.4 mV |
+| input range error (range_prediction row) | 450 mV bound at every corner | 0 to 34.4% (ff_cold) | 19.1 to 267.5% |
+| full-clip control current error | | 3.2 to 5.7% (ff_hot) | 2.2 to 5.3% |
+| clip rows (clip_effect, clip_monotonic, clip_to_zero) | | met at every corner (0.0006%, no rising step, 0.038%) | met |
+| 10 mV mean error on 30 Monte Carlo samples (stretch, tt) | | -5.7% to +162%, 20 samples outside +/-10% | -58.9 to -24.1% |
 
-The conveyor meets the stability and feed-error rows, where the class-AB path missed the feed row, and it tracks the 10 mV input within 1.2% at ss 125 C, against a loss of 36 to 50% before. The 10 mV row now passes at six corners and misses at ff 125 C (+11.0%). On the path with RA and two cores at ss 125 C the negative half keeps only 0.138 of its 100 kHz mean at 10 MHz against 0.254 for the positive half, because M8/M9 (12 fingers of 4/2 um, sized for the largest current with M8's gate at least 0.5 V up) load the negative feed (test_each_half_keeps_its_10mhz_mean_through_the_mirrors, a listed miss). The bandwidth rose twelvefold but is still a third of 10 MHz, because the loop crosses at 1.1 to 1.6 MHz at VREF and 8.0 to 9.4 MHz at VREF +/- 100 mV with 400 fF of compensation, and the loop gain at 100 kHz is 16 to 20 dB short of the plan's 40 dB.
+The engine's loop gain, feed error, tracking and path supply each agree with a run of the whole rectifier within a fifth (tests/test_conveyor_sim.py), and so does the study's planned supply with the supply bench. The conveyor meets the stability and feed-error rows, where the class-AB path missed the feed row, and node A tracks the 10 mV input within 0.5% at ss 125 C, against a loss of 36 to 50% before. On the path with RA and two cores at ss 125 C the negative half keeps only 0.147 of its 100 kHz mean at 10 MHz against 0.254 for the positive half, because M8/M9 (12 fingers of 4/2 um, sized for the largest current with M8's gate at least 0.5 V up) load the negative feed (test_each_half_keeps_its_10mhz_mean_through_the_mirrors, a listed miss). Shorter mirrors balance the halves but cost the matching that the trim needs (What was tried). The bandwidth rose twelvefold but is still a third of 10 MHz, because the loop crosses at 1.5 to 2.1 MHz at VREF and 7.6 to 9.1 MHz at VREF +/- 100 mV with 400 fF of compensation.
 
-The catch row misses at 125 C for a reason that the bench shows. The bench holds VIN at VREF and reads each node's level before it sinks any reverse current. There the OTA's offset (-0.72 to -1.00 mV at 125 C) puts 0.15 to 0.25 uA through RA, which the positive feed drives into its core, so BP starts at the core's own gate voltage (0.282 V at ff 125 C) and falls to the catch's level (0.191 V) as soon as 4 uA is sunk. BN, whose core is off, moves only 4.7 mV over the same sweep. The positive 10 mV errors at 125 C (+7.6 to +11.0%) also come with the larger offset there, but that link has not been shown by a run. The Monte Carlo spread is far wider than the class-AB path's. A DC point of sample 8 (+236%), taken on the first build of the conveyor (MO10 at 4 um, where that sample gave +223%), showed node A 2.3 mV off VIN, so the OTA's mismatch offset drove about 0.46 uA into one core at rest, while the sample's transient peaks there (21 and 32 mV at 10 mV in) are not explained by that offset alone. Both are open on the pending list.
+The loop gain at 100 kHz is 14 to 17 dB short of the plan's 40 dB, and this loop can't close the gap. The gain at 100 kHz falls as the compensation grows (about 3 dB from 400 to 600 fF), and 200 and 300 fF, which would raise it, keep only 44.0 and 54.4 degrees. A 16 uA tail and three replica units of idle were tried in the conveyor study below and lost the margin or the idle's spread over the corners.
+
+The 10 mV row misses only at ff 125 C (+11.7%), at the nominal trim code. There the 100 mV mean is already 4.1% high (66.28 mV at 100 kHz), the halves' peaks at 10 mV in are 11.48 and 10.66 mV, and node A rests 0.37 mV above VREF, which drives about 73 nA into BP. The gain part is what the trim is for, and the row is judged again once the trim bench exists. The catch's sourcing in the forward half is not the cause: at ff 125 C the two catches carry 0.002 and 0.06 nA on average while their own node conducts (a scratch copy of the small_signal deck with MK1 and MK2 written).
+
+The catch row misses at 125 C because of the catch's knee. The bench holds VIN at VREF, reads the current into each core, takes that current off the node with a bench source, and then sinks the reverse current. At ff 125 C the OTA's offset still drives 68.5 nA into BP's core. With that taken off, the catch's amplifier, whose knee is soft at 125 C, already sources about 55 nA, so BP starts at 0.279 V and the core still carries 13.5 nA (operating points of the bench at 0 to 100 nA taken off). BP falls to 0.191 V by 4 uA of reverse current and moves 2.3 mV more up to 32 uA, so the row reads the knee and not the flat part. Cutting the offset from -1.00 to -0.37 mV moved the row only from 91.9 to 90.4 mV. BN, whose core carries 2.3 nA at rest, moves 5.8 mV. The Monte Carlo spread is far wider than the class-AB path's and is not yet explained. A DC point of sample 8 on the first build of the conveyor showed node A 2.3 mV off VIN, so the OTA's mismatch offset drove about 0.46 uA into one core at rest, while that sample's transient peaks (21 and 32 mV at 10 mV in) are not explained by that offset alone. These misses are open on the pending list.
 
 ## Conveyor study
 
-The engine's sizes came from a hand-sized conveyor, which studies/conveyor.spice keeps and studies/conveyor.py runs with the drawn RA on node A and a drawn core on each of BP and BN (the cores' outputs at 1.2 V), the clip copies' drains and 51 fF of p-well junction on A. Its sizes are parameters at the top of the file, and `--set` changes one for a run. Its final sizes are the engine's, apart from M8 to M11 (four fingers of 4/2 um each), MO10 (4 um), and 300 fF of compensation. On the build of this release it gives the figures below (`.venv/bin/python studies/conveyor.py`, 13 to 25 s a corner on one core), the worst of the seven corners.
+The engine's sizes came from a hand-sized conveyor, which studies/conveyor.spice keeps and studies/conveyor.py runs with the drawn RA on node A and a drawn core on each of BP and BN (the cores' outputs at 1.2 V), the clip copies' drains and 51 fF of p-well junction on A. Its sizes are parameters at the top of the file, and `--set` changes one for a run. Its final sizes are the engine's, apart from M8 to M11 (four fingers of 4/2 um each), MO10 (4 um), and 300 fF of compensation. On the build of this release it gives the figures below (`.venv/bin/python studies/conveyor.py --jobs 4`, 13 to 15 s a corner on one core), the worst of the seven corners.
 
 | figure | conveyor study | worst corner |
 |---|---|---|
-| idle current of M2 and M3 at VREF | 0.40 to 0.75 uA and 0.46 to 0.90 uA | |
-| loop gain at VREF and 100 kHz | 21.1 to 25.5 dB | ff_cold |
-| least phase margin over VREF, +/- 10, +/- 30 and +/- 100 mV | 60.0 degrees (VREF + 30 and + 100 mV) | ff_hot |
-| node A's mean over VIN's at 10 mV and 100 kHz | 0.972 | ss_cold |
-| cores' mean at 100 mV, 10 MHz over 100 kHz | 0.253 | ss_cold |
-| worst feed DC error at VREF +/- 10 mV | 24.5 nA (negative feed, driven side) | ff_cold |
-| supply of the path at VREF, and mean at 100 mV and 100 kHz | 41.8 to 46.2 uA, 74.4 to 105.9 uA | ff_cold |
+| idle current of M2 and M3 at VREF | 0.60 to 1.08 uA and 0.62 to 1.17 uA | |
+| loop gain at VREF and 100 kHz | 25.0 to 28.2 dB | ss_cold |
+| least phase margin over VREF, +/- 10, +/- 30 and +/- 100 mV | 55.5 degrees (VREF + 100 mV) | ff_hot |
+| node A's mean over VIN's at 10 mV and 100 kHz | 0.987 | ss_cold |
+| cores' mean at 100 mV, 10 MHz over 100 kHz | 0.320 | ss_cold |
+| worst feed DC error at VREF +/- 10 mV | 35.4 nA | ff_cold |
+| supply of the path at VREF, and mean at 100 mV and 100 kHz | 41.5 to 46.6 uA, 74.3 to 104.5 uA | ff_cold |
+
+With its 300 fF and its own M8 to M11 the study's deck misses 60 degrees and 25 nA, where the engine's sizes meet both. The attempts below ran before the engine's runs set the kit's compatibility mode (Sizing), so their figures can be compared with each other but not with the table above.
 
 These runs also show what limits the loop. By hand, RA's two devices (9.72/8 um) put about 0.9 pF of gate on node A (two thirds of W L Cox each), so with RA near 5 kOhm node A has a pole near 35 MHz. With an ideal 5 kOhm resistor in place of RA the least margin (50 fF capacitors, tt, ss 125 C and ff -40 C, scratch copy) rose only from -1.0 to 26.7 degrees, so the OTA's mirror poles near the crossing cost as much. The drive's transconductance grows five to six times from VREF to VREF +/- 30 mV at 0.5 to 1 uA idle, so a crossing of 2 to 5 MHz at VREF (21 to 30 dB at 100 kHz) already reaches 10 to 25 MHz there. Raising the idle current to three replica units made it spread from 1.0 to 13 uA over the corners, because the cascoded replicas did not hold it.
 
@@ -105,6 +114,32 @@ Attempts on the same bench, in the order they were run (least margin over the se
 The last rows cascode M8 to M11 on the same gate lines as the copies, which the first sizes left plain, and lengthen the lines' diodes. The engine then took these sizes, chose 400 fF by its own runs and MO10 at 8 um, which cut the OTA's offset at ff 125 C from 1.41 to 1.00 mV.
 
 ## What was tried
+
+### The OTA's offset and the feed mirrors
+
+The offset at 125 C was worked on the engine's own path (RA, two cores, 400 fF) in scratch copies, one change at a time, before the kit's compatibility mode was set. Operating points showed that the two PMOS output paths copied with different ratios (MO6 and MO7 about 20 mV apart in drain voltage), that the NMOS mirror matched (4.7285 against 4.7270 uA at ff 125 C), and that junction leakage on X, Y, D1, D2 and D8 was 0.07 to 0.14 nA against an imbalance of 47 to 66 nA. Offset VIN - A in mV at the 125 C corners and ff -40 C, with the least phase margin over the corners:
+
+| attempt | tt_hot | ss_hot | ff_hot | ff_cold | least margin |
+|---|---|---|---|---|---|
+| as built then (MO4 to MO7 and cascodes at 0.5 um) | -0.85 | -0.72 | -1.00 | -0.22 | 62.5 degrees |
+| MO10 at 16 um | -0.91 | -0.75 | -1.13 | -0.20 | 61.5 degrees |
+| MO10 standard-VT, 0.5/8 um | -1.95 | -1.11 | -3.24 | -0.21 | 60.7 degrees |
+| MO4C to MO7C at 1 um | -0.39 | -0.33 | -0.47 | -0.11 | 61.5 degrees |
+| MO4C to MO7C at 2 um | -0.31 | -0.25 | -0.41 | -0.09 | 58.9 degrees (63.6 at 600 fF) |
+| MO4 to MO7 at 1 um (drawn) | -0.32 | -0.28 | -0.35 | -0.08 | 61.5 degrees |
+
+The drawn change gives -0.37 mV at ff 125 C and 60.3 degrees in the kit's mode.
+
+Shorter feed mirrors were tried on the drawn path in the kit's mode, each half's 10 MHz mean over its 100 kHz mean at ss 125 C with the worst feed error at ff -40 C. The ratio sigma is the fitted one of the M8/M9 mirror at 10 uA and tt.
+
+| M8/M9, M10/M11 | positive half | negative half | feed error | M8/M9 ratio sigma |
+|---|---|---|---|---|
+| 12 x 4/2 um, 2 x 4/2 um (drawn) | 0.254 | 0.147 | 20.6 nA | 1.18% |
+| 6 x 4/1 um, 2 x 4/2 um | 0.254 | 0.217 | 19.8 nA | 2.34% |
+| 4 x 4/0.5 um, 2 x 4/2 um | 0.255 | 0.228 | 19.0 nA | 4.20% |
+| 4 x 4/0.5 um, 1 x 4/0.5 um | 0.256 | 0.270 | 19.0 nA | 4.20% |
+
+The last row balances the halves, but the negative half's gain sigma would take the M8/M9 mirror's 4.20% in place of 1.18%, so the drawn mirrors stay until the trim's matching is worked.
 
 ### The class-AB split and the class-A feed
 

@@ -23,38 +23,38 @@ Made by `breve-sizer mismatch (make tables)` from the kit's own Monte Carlo (sec
 
 | device | A of VT difference (mV um) | largest residual | A of current-factor ratio (% um) | largest residual |
 |---|---|---|---|---|
-| nfet_01v8 | 5.855 | 35% | 0.044 | 62% |
-| pfet_01v8 | 8.299 | 2% | 0.103 | 92% |
+| nfet_01v8 | 5.907 | 28% | 0.045 | 58% |
+| pfet_01v8 | 8.429 | 4% | 0.104 | 92% |
 
 The VT coefficient grows for narrow and short devices, so the engine uses a fit of A(W, L) = A_wide + a / W + b / L to every size, by least squares on the relative error:
 
 | device | A_wide (mV um) | a (mV um2) | b (mV um2) | largest residual |
 |---|---|---|---|---|
-| nfet_01v8 | 4.398 | 1.512 | 0.344 | 4% |
-| pfet_01v8 | 8.329 | -0.061 | 0.034 | 2% |
+| nfet_01v8 | 4.510 | 1.342 | 0.476 | 6% |
+| pfet_01v8 | 8.432 | 0.085 | -0.145 | 3% |
 
 The points behind the fit, each the signed sigma over the pairs of one area:
 
 | device | W/L (um) | sigma of VT difference (mV) | sigma of current-factor ratio (%) |
 |---|---|---|---|
-| nfet_01v8 | 1/1 | 6.252 | 0.017 |
-| nfet_01v8 | 2/2 | 2.719 | 0.023 |
-| nfet_01v8 | 4/4 | 1.184 | 0.015 |
-| nfet_01v8 | 8/4 | 0.837 | 0.011 |
-| nfet_01v8 | 8/8 | 0.583 | 0.007 |
-| nfet_01v8 | 0.5/2 | 7.894 | 0.052 |
-| nfet_01v8 | 0.5/8 | 3.620 | 0.016 |
-| nfet_01v8 | 1/4 | 2.974 | 0.022 |
-| nfet_01v8 | 2/0.5 | 5.795 | 0.024 |
-| pfet_01v8 | 1/1 | 8.344 | 0.089 |
-| pfet_01v8 | 2/2 | 4.148 | 0.060 |
-| pfet_01v8 | 4/4 | 2.115 | 0.049 |
-| pfet_01v8 | 8/4 | 1.468 | 0.033 |
-| pfet_01v8 | 8/8 | 1.037 | 0.023 |
-| pfet_01v8 | 0.5/2 | 8.147 | 0.042 |
-| pfet_01v8 | 0.5/8 | 4.169 | 0.004 |
-| pfet_01v8 | 1/4 | 4.068 | 0.036 |
-| pfet_01v8 | 2/0.5 | 8.372 | 0.034 |
+| nfet_01v8 | 1/1 | 6.638 | 0.019 |
+| nfet_01v8 | 2/2 | 2.558 | 0.021 |
+| nfet_01v8 | 4/4 | 1.248 | 0.016 |
+| nfet_01v8 | 8/4 | 0.864 | 0.011 |
+| nfet_01v8 | 8/8 | 0.610 | 0.008 |
+| nfet_01v8 | 0.5/2 | 7.538 | 0.049 |
+| nfet_01v8 | 0.5/8 | 3.660 | 0.016 |
+| nfet_01v8 | 1/4 | 2.849 | 0.022 |
+| nfet_01v8 | 2/0.5 | 6.091 | 0.026 |
+| pfet_01v8 | 1/1 | 8.256 | 0.088 |
+| pfet_01v8 | 2/2 | 4.292 | 0.062 |
+| pfet_01v8 | 4/4 | 2.046 | 0.048 |
+| pfet_01v8 | 8/4 | 1.465 | 0.033 |
+| pfet_01v8 | 8/8 | 1.065 | 0.023 |
+| pfet_01v8 | 0.5/2 | 8.405 | 0.043 |
+| pfet_01v8 | 0.5/8 | 4.309 | 0.004 |
+| pfet_01v8 | 1/4 | 4.382 | 0.039 |
+| pfet_01v8 | 2/0.5 | 8.237 | 0.033 |
 
 The kit draws VT mismatch alone, so the current-factor figures are what a VT draw leaves through mobility.
 
@@ -62,21 +62,21 @@ The core mirror's signed sigma predicted from the geometry fit and the table's g
 
 | core, a side | current | gm/ID (1/V) | predicted signed sigma | direct signed sigma | difference |
 |---|---|---|---|---|---|
-| 2 x 2 fingers of 2/4 um | 1 uA | 19.60 | 1.82% | 1.94% | -6.4% |
-| 2 x 2 fingers of 2/4 um | 5 uA | 12.80 | 1.19% | 1.27% | -6.6% |
-| 2 x 2 fingers of 2/4 um | 10 uA | 9.43 | 0.87% | 0.94% | -6.9% |
-| 2 x 2 fingers of 0.5/4 um | 1 uA | 12.91 | 3.43% | 3.34% | +2.6% |
-| 2 x 2 fingers of 0.5/4 um | 5 uA | 6.06 | 1.61% | 1.59% | +1.2% |
-| 2 x 2 fingers of 0.5/4 um | 10 uA | 4.15 | 1.10% | 1.11% | -0.7% |
-| 2 x 1 finger of 1/4 um | 1 uA | 13.50 | 2.86% | 3.05% | -6.1% |
-| 2 x 1 finger of 1/4 um | 5 uA | 6.30 | 1.33% | 1.44% | -7.3% |
-| 2 x 1 finger of 1/4 um | 10 uA | 4.28 | 0.91% | 1.00% | -8.8% |
-| 2 x 1 finger of 2/1.5 um | 1 uA | 20.14 | 4.43% | 4.63% | -4.4% |
-| 2 x 1 finger of 2/1.5 um | 5 uA | 14.00 | 3.08% | 3.20% | -3.8% |
-| 2 x 1 finger of 2/1.5 um | 10 uA | 10.73 | 2.36% | 2.45% | -3.7% |
-| 2 x 1 finger of 2/1 um | 1 uA | 20.76 | 5.71% | 5.65% | +1.0% |
-| 2 x 1 finger of 2/1 um | 5 uA | 15.58 | 4.28% | 4.23% | +1.3% |
-| 2 x 1 finger of 2/1 um | 10 uA | 12.53 | 3.44% | 3.40% | +1.3% |
+| 2 x 2 fingers of 2/4 um | 1 uA | 19.60 | 1.84% | 1.94% | -5.4% |
+| 2 x 2 fingers of 2/4 um | 5 uA | 12.80 | 1.20% | 1.27% | -5.6% |
+| 2 x 2 fingers of 2/4 um | 10 uA | 9.43 | 0.88% | 0.94% | -5.9% |
+| 2 x 2 fingers of 0.5/4 um | 1 uA | 12.91 | 3.34% | 3.34% | -0.1% |
+| 2 x 2 fingers of 0.5/4 um | 5 uA | 6.06 | 1.57% | 1.59% | -1.4% |
+| 2 x 2 fingers of 0.5/4 um | 10 uA | 4.15 | 1.07% | 1.11% | -3.3% |
+| 2 x 1 finger of 1/4 um | 1 uA | 13.50 | 2.85% | 3.05% | -6.5% |
+| 2 x 1 finger of 1/4 um | 5 uA | 6.30 | 1.33% | 1.44% | -7.7% |
+| 2 x 1 finger of 1/4 um | 10 uA | 4.28 | 0.90% | 1.00% | -9.2% |
+| 2 x 1 finger of 2/1.5 um | 1 uA | 20.14 | 4.52% | 4.63% | -2.4% |
+| 2 x 1 finger of 2/1.5 um | 5 uA | 14.00 | 3.14% | 3.20% | -1.8% |
+| 2 x 1 finger of 2/1.5 um | 10 uA | 10.73 | 2.41% | 2.45% | -1.7% |
+| 2 x 1 finger of 2/1 um | 1 uA | 20.76 | 5.87% | 5.65% | +3.9% |
+| 2 x 1 finger of 2/1 um | 5 uA | 15.58 | 4.41% | 4.23% | +4.2% |
+| 2 x 1 finger of 2/1 um | 10 uA | 12.53 | 3.54% | 3.40% | +4.2% |
 
 The direct runs come from `signoff sim signoff/rectifier.toml mirror_ratio --corner tt --samples 300` with each core drawn.
 
@@ -86,33 +86,33 @@ At each signal level the engine sizes the resistors, the output mirror, the core
 
 | RA at tt | core finger W/L, fingers | charge loss | swing bound | half sigma | least room below | supply (worst corner) | margins: charge, trim, window, supply |
 |---|---|---|---|---|---|---|---|
-| 5 kOhm (chosen) | 2/1 um, 2 | 0.122 | 0.298 | 2.84% | 7.72% | 142.5 uA (ff_cold) | +19%, -28%, -28%, +29% |
-| 7.5 kOhm | 2/1.5 um, 2 | 0.197 | 0.431 | 2.48% | 7.35% | 105.0 uA (ff_cold) | -31%, +1%, -51%, +47% |
-| 10 kOhm | 2/1.5 um, 2 | 0.279 | 0.583 | 2.81% | 8.59% | 86.4 uA (ff_cold) | -86%, +1%, -77%, +57% |
-| 14 kOhm | 1.5/1.5 um, 2 | 0.330 | 0.683 | 3.38% | 9.65% | 70.3 uA (ff_cold) | -120%, -9%, -99%, +65% |
-| 20 kOhm | 0.75/1 um, 6 | 0.211 | 0.433 | 5.36% | 14.86% | 58.6 uA (ff_cold) | -40%, -75%, -206%, +71% |
+| 5 kOhm (chosen) | 2/1 um, 2 | 0.124 | 0.301 | 2.91% | 7.85% | 168.1 uA (ff_cold) | +17%, -30%, -30%, +16% |
+| 7.5 kOhm | 0.75/1.5 um, 6 | 0.256 | 0.553 | 2.81% | 8.71% | 122.4 uA (ff_cold) | -70%, +1%, -79%, +39% |
+| 10 kOhm | 2/1.5 um, 2 | 0.284 | 0.593 | 2.86% | 8.79% | 99.2 uA (ff_cold) | -89%, +1%, -81%, +50% |
+| 14 kOhm | 2/1 um, 2 | 0.324 | 0.682 | 4.37% | 12.03% | 79.8 uA (ff_cold) | -116%, -45%, -148%, +60% |
+| 20 kOhm | 0.5/1.5 um, 8 | 0.305 | 0.583 | 4.69% | 12.95% | 64.9 uA (ff_cold) | -103%, -54%, -167%, +68% |
 
-No level meets the charge, trim and supply budgets together. RA = 5 kOhm comes nearest and is sized, and it fails trim by 28.2%, window by 28.2%. Its misses stand on signoff/pending.
+No level meets the charge, trim and supply budgets together. RA = 5 kOhm comes nearest and is sized, and it fails trim by 29.9%, window by 29.9%. Its misses stand on signoff/pending.
 
 ### Core and charge loss
 
-The core is 2 units of 1 finger of 2/1 um a device (nfet_01v8), chosen from 122 candidates that fit the headroom at every corner. At ss_hot the node holds 289 fF at the peak, the catch sits at 0.256 V, the swing to the peak's gate voltage is 490 mV and the node ends the half 363 mV above the catch. The loss is 0.122 and the swing bound 0.298.
+The core is 2 units of 1 finger of 2/1 um a device (nfet_01v8), chosen from 121 candidates that fit the headroom at every corner. At ss_hot the node holds 292 fF at the peak, the catch sits at 0.255 V, the swing to the peak's gate voltage is 491 mV and the node ends the half 363 mV above the catch. The loss is 0.124 and the swing bound 0.301.
 
 | corner | charge loss | swing bound |
 |---|---|---|
-| ff_hot | 0.109 | 0.273 |
-| ss_hot | 0.122 | 0.298 |
-| tt_hot | 0.116 | 0.285 |
+| ff_hot | 0.110 | 0.276 |
+| ss_hot | 0.124 | 0.301 |
+| tt_hot | 0.117 | 0.288 |
 
 | corner | peak input current (uA) | core gate at the peak (V) | catch level (V) | untrimmed gain | half sigma |
 |---|---|---|---|---|---|
-| tt | 19.99 | 0.785 | 0.332 | 1.0000 | 2.84% |
-| tt_cold | 25.26 | 0.827 | 0.398 | 0.9824 | 3.02% |
-| tt_hot | 15.57 | 0.730 | 0.237 | 1.0219 | 2.67% |
-| ss_cold | 23.72 | 0.842 | 0.416 | 0.9803 | 3.06% |
-| ss_hot | 14.94 | 0.746 | 0.256 | 1.0197 | 2.67% |
-| ff_cold | 26.84 | 0.813 | 0.380 | 0.9845 | 2.99% |
-| ff_hot | 16.22 | 0.714 | 0.218 | 1.0241 | 2.66% |
+| tt | 19.99 | 0.785 | 0.332 | 1.0000 | 2.91% |
+| tt_cold | 25.26 | 0.827 | 0.398 | 0.9824 | 3.11% |
+| tt_hot | 15.57 | 0.730 | 0.237 | 1.0219 | 2.74% |
+| ss_cold | 23.72 | 0.842 | 0.417 | 0.9806 | 3.14% |
+| ss_hot | 14.94 | 0.746 | 0.255 | 1.0197 | 2.75% |
+| ff_cold | 26.84 | 0.813 | 0.380 | 0.9842 | 3.07% |
+| ff_hot | 16.22 | 0.714 | 0.219 | 1.0242 | 2.73% |
 
 The output mirror M23/M24 is 16 fingers of 6/4 um a device (pfet_01v8). The untrimmed gain is each corner's, relative to tt, from the drain voltages of M20 and M24 against their diodes.
 
@@ -122,26 +122,26 @@ Signed sigmas at tt from the fitted coefficients. The resistor nulls enter at th
 
 | term | positive half | negative half |
 |---|---|---|
-| core mirror | 2.59% | 2.59% |
+| core mirror | 2.67% | 2.67% |
 | output mirror | 0.48% | 0.48% |
 | RA against RB | 0.10% | 0.10% |
-| feed copies | 0.53% | 0.78% |
-| resistor nulls | 0.38% | 0.69% |
-| total | 2.72% | 2.84% |
+| feed copies | 0.53% | 0.80% |
+| resistor nulls | 0.39% | 0.70% |
+| total | 2.79% | 2.91% |
 
 ### Trim
 
-The unit device is 0.71/1 um, and a segment lighter than it is a series stack, so the LSB weighs 0.0444 um of M20's width. The segments, LSB first, are 16 in series, 8 in series, 4 in series, 4 in series, 4 in series (52 unit devices a half). The nominal code is 12 and one nominal step moves the gain by 0.98%. The segment weights are simulated at each corner (one operating point of every segment), and on them the trim does not cover each corner's 3 sigma (at tt 8.51%) on both sides. Stacks carry less than their share, and the deepest the least, so the largest step is where a cell segment turns on. The mis-sized mirror fault fails the gain row where the room below is under 4.85%.
+The unit device is 0.72/1 um, and a segment lighter than it is a series stack, so the LSB weighs 0.0450 um of M20's width. The segments, LSB first, are 16 in series, 8 in series, 4 in series, 4 in series, 4 in series (52 unit devices a half). The nominal code is 12 and one nominal step moves the gain by 0.99%. The segment weights are simulated at each corner (one operating point of every segment), and on them the trim does not cover each corner's 3 sigma (at tt 8.73%) on both sides. Stacks carry less than their share, and the deepest the least, so the largest step is where a cell segment turns on. The mis-sized mirror fault fails the gain row where the room below is under 4.85%.
 
 | corner | room below the nominal code | room above | largest step |
 |---|---|---|---|
-| tt | 10.31% | 12.84% | 0.85% |
-| tt_cold | 12.29% | 10.58% | 0.81% |
-| tt_hot | 7.95% | 15.29% | 0.89% |
-| ss_cold | 12.53% | 8.96% | 0.75% |
-| ss_hot | 8.18% | 13.56% | 0.82% |
-| ff_cold | 12.05% | 12.19% | 0.87% |
-| ff_hot | 7.72% | 16.97% | 0.96% |
+| tt | 10.45% | 12.98% | 0.86% |
+| tt_cold | 12.43% | 10.70% | 0.82% |
+| tt_hot | 8.09% | 15.45% | 0.90% |
+| ss_cold | 12.64% | 9.17% | 0.76% |
+| ss_hot | 8.32% | 13.73% | 0.83% |
+| ff_cold | 12.23% | 12.20% | 0.88% |
+| ff_hot | 7.85% | 17.13% | 0.97% |
 
 ### Supply
 
@@ -155,10 +155,10 @@ At ff_cold, the worst corner. The pair currents come from the tables at the null
 | RB pair | 24.6 |
 | VREF replica | 5.4 |
 | catch (two a half) | 8.0 |
-| feeds, each half's current twice | 34.2 |
+| feeds, 3.5 times each half's current | 59.8 |
 | feeds, quiescent | 2.0 |
 | signal | 25.6 |
-| total | 142.5 |
+| total | 168.1 |
 
 ### Resistors and output offset
 
@@ -178,15 +178,15 @@ M2 has 4 fingers of 1/0.5 um and M3 4 of 2/0.5 um, the fewest that reach 1.3 tim
 
 | corner | M2 idle (uA) | M3 idle (uA) | offset VIN - A (mV) | supply at VREF (uA) | worst feed error (nA) |
 |---|---|---|---|---|---|
-| tt | 0.52 | 0.61 | -0.44 | 43.5 | 2.6 |
-| tt_cold | 0.45 | 0.49 | -0.17 | 43.9 | 9.1 |
-| tt_hot | 0.65 | 0.79 | -0.85 | 44.0 | 3.3 |
-| ss_cold | 0.48 | 0.51 | -0.11 | 41.7 | 5.9 |
-| ss_hot | 0.75 | 0.86 | -0.72 | 42.6 | 4.0 |
-| ff_cold | 0.40 | 0.46 | -0.22 | 46.1 | 12.4 |
-| ff_hot | 0.57 | 0.73 | -1.00 | 46.1 | 2.7 |
+| tt | 0.87 | 0.90 | -0.16 | 44.4 | 3.0 |
+| tt_cold | 0.65 | 0.67 | -0.06 | 44.0 | 17.1 |
+| tt_hot | 1.08 | 1.13 | -0.33 | 44.9 | 2.6 |
+| ss_cold | 0.59 | 0.60 | -0.04 | 41.4 | 14.0 |
+| ss_hot | 1.10 | 1.15 | -0.30 | 43.4 | 2.4 |
+| ff_cold | 0.64 | 0.66 | -0.07 | 46.2 | 20.6 |
+| ff_hot | 1.06 | 1.12 | -0.37 | 46.5 | 2.8 |
 
-The worst feed error is 12.4 nA at ff_cold against 25 nA. It is what each feed drives into its core at VREF +/- 10 mV beyond RA's own current once the feed's gain at VREF +/- 100 mV is taken out, the idle half's forward current included.
+The worst feed error is 20.6 nA at ff_cold against 25 nA. It is what each feed drives into its core at VREF +/- 10 mV beyond RA's own current once the feed's gain at VREF +/- 100 mV is taken out, the idle half's forward current included.
 
 ### Loop
 
@@ -194,21 +194,21 @@ Phase margin of the loop broken at MO2's gate, in degrees, at VREF and VREF +/- 
 
 | corner | vref | up10 | down10 | up30 | down30 | up100 | down100 | least | loop gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 70 | 66 | 68 | 65 | 67 | 66 | 69 | 65 | 21.5 |
-| tt_cold | 73 | 68 | 70 | 70 | 69 | 73 | 71 | 68 | 20.5 |
-| tt_hot | 68 | 65 | 67 | 63 | 65 | 65 | 66 | 63 | 22.5 |
-| ss_cold | 72 | 69 | 69 | 70 | 69 | 72 | 71 | 69 | 21.1 |
-| ss_hot | 67 | 64 | 67 | 63 | 65 | 65 | 67 | 63 | 23.5 |
-| ff_cold | 74 | 68 | 70 | 69 | 70 | 73 | 71 | 68 | 19.7 |
-| ff_hot | 68 | 64 | 66 | 62 | 64 | 64 | 65 | 62 | 21.7 |
+| tt | 69 | 65 | 67 | 62 | 65 | 62 | 66 | 62 | 25.2 |
+| tt_cold | 72 | 66 | 69 | 66 | 68 | 71 | 68 | 66 | 23.6 |
+| tt_hot | 68 | 63 | 65 | 61 | 63 | 61 | 63 | 61 | 25.6 |
+| ss_cold | 71 | 66 | 69 | 68 | 67 | 70 | 68 | 66 | 23.0 |
+| ss_hot | 67 | 63 | 65 | 61 | 63 | 61 | 64 | 61 | 26.0 |
+| ff_cold | 73 | 67 | 70 | 65 | 68 | 70 | 68 | 65 | 23.2 |
+| ff_hot | 68 | 64 | 65 | 60 | 62 | 60 | 62 | 60 | 25.5 |
 
 ### Catch
 
-The catch's level is aimed at 0.332 V at tt and moves by 9.3 mV at ff_hot from 1 nA to the largest reverse current, 31.6 uA, against 30 mV. Its load draws 74 nA at that corner.
+The catch's level is aimed at 0.332 V at tt and moves by 9.2 mV at ff_hot from 1 nA to the largest reverse current, 31.6 uA, against 30 mV. Its load draws 74 nA at that corner.
 
 | corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| catch level (V) | 0.329 | 0.406 | 0.217 | 0.433 | 0.237 | 0.380 | 0.196 |
+| catch level (V) | 0.329 | 0.406 | 0.217 | 0.433 | 0.237 | 0.380 | 0.197 |
 
 ### Input range, equations (7) and (8)
 
@@ -228,13 +228,13 @@ Equation (8) in this circuit: each node's span over VIN = VREF +/- 100 mV and it
 
 | corner | BP | BN | S | OUT |
 |---|---|---|---|---|
-| tt | 0.327 to 0.787 V, 206 | 0.327 to 0.786 V, 206 | 0.627 to 1.160 V, 445 | 0.900 to 1.000 V, 654 |
-| tt_cold | 0.405 to 0.829 V, 299 | 0.405 to 0.829 V, 299 | 0.515 to 1.002 V, 354 | 0.900 to 1.000 V, 660 |
-| tt_hot | 0.213 to 0.733 V, 72 | 0.213 to 0.731 V, 72 | 0.794 to 1.382 V, 418 | 0.900 to 1.000 V, 646 |
-| ss_cold | 0.430 to 0.844 V, 326 | 0.430 to 0.843 V, 326 | 0.509 to 0.992 V, 350 | 0.900 to 1.000 V, 663 |
-| ss_hot | 0.232 to 0.749 V, 92 | 0.232 to 0.748 V, 92 | 0.786 to 1.371 V, 429 | 0.900 to 1.000 V, 648 |
-| ff_cold | 0.379 to 0.815 V, 272 | 0.379 to 0.814 V, 272 | 0.522 to 1.013 V, 359 | 0.900 to 1.000 V, 657 |
-| ff_hot | 0.193 to 0.717 V, 50 | 0.193 to 0.715 V, 50 | 0.801 to 1.393 V, 407 | 0.900 to 1.000 V, 645 |
+| tt | 0.324 to 0.785 V, 204 | 0.324 to 0.784 V, 205 | 0.627 to 1.160 V, 446 | 0.900 to 1.000 V, 654 |
+| tt_cold | 0.403 to 0.828 V, 298 | 0.403 to 0.827 V, 298 | 0.515 to 1.002 V, 355 | 0.900 to 1.000 V, 660 |
+| tt_hot | 0.209 to 0.730 V, 69 | 0.209 to 0.730 V, 69 | 0.794 to 1.382 V, 418 | 0.900 to 1.000 V, 646 |
+| ss_cold | 0.428 to 0.843 V, 325 | 0.428 to 0.842 V, 325 | 0.509 to 0.992 V, 351 | 0.900 to 1.000 V, 663 |
+| ss_hot | 0.228 to 0.747 V, 89 | 0.228 to 0.746 V, 89 | 0.786 to 1.371 V, 429 | 0.900 to 1.000 V, 648 |
+| ff_cold | 0.377 to 0.813 V, 270 | 0.377 to 0.812 V, 270 | 0.522 to 1.013 V, 360 | 0.900 to 1.000 V, 657 |
+| ff_hot | 0.190 to 0.714 V, 49 | 0.190 to 0.713 V, 49 | 0.802 to 1.393 V, 407 | 0.900 to 1.000 V, 645 |
 
 ### Predictions
 
@@ -242,27 +242,27 @@ RA, the input range and the control current at which each half clips fully, at e
 
 | corner | RA (kOhm) | range below / above VREF (mV) | full-clip control current, positive / negative (uA) |
 |---|---|---|---|
-| tt | 5.00 | 450 / 450 | 21.43 / 21.21 |
-| tt_cold | 3.96 | 450 / 450 | 26.86 / 26.61 |
-| tt_hot | 6.42 | 450 / 450 | 17.09 / 16.80 |
-| ss_cold | 4.22 | 450 / 450 | 25.22 / 25.01 |
-| ss_hot | 6.69 | 450 / 450 | 16.33 / 16.10 |
-| ff_cold | 3.73 | 450 / 450 | 28.55 / 28.25 |
-| ff_hot | 6.17 | 450 / 450 | 17.94 / 17.59 |
+| tt | 5.00 | 450 / 450 | 21.01 / 20.89 |
+| tt_cold | 3.96 | 450 / 450 | 26.45 / 26.20 |
+| tt_hot | 6.42 | 450 / 450 | 16.68 / 16.55 |
+| ss_cold | 4.22 | 450 / 450 | 24.81 / 24.61 |
+| ss_hot | 6.69 | 450 / 450 | 15.94 / 15.83 |
+| ff_cold | 3.73 | 450 / 450 | 28.15 / 27.84 |
+| ff_hot | 6.17 | 450 / 450 | 17.50 / 17.35 |
 
 ### 10 mV budget at ss_hot
 
-Each term's share of the half-wave mean at 10 mV peak. The tracking term is node A's mean over VIN's in a 10 mV, 100 kHz transient of the path, less one. The feeds' term is pi d / (4 A) for the worst feed error d at that corner, and the offset's (Vos / 10 mV)^2 / 2 for Vos = -0.72 mV.
+Each term's share of the half-wave mean at 10 mV peak. The tracking term is node A's mean over VIN's in a 10 mV, 100 kHz transient of the path, less one. The feeds' term is pi d / (4 A) for the worst feed error d at that corner, and the offset's (Vos / 10 mV)^2 / 2 for Vos = -0.30 mV.
 
 | term | share of the mean |
 |---|---|
-| feed errors | 0.21% |
-| tracking | -1.24% |
-| offset | 0.260% |
+| feed errors | 0.13% |
+| tracking | -0.41% |
+| offset | 0.045% |
 | catch leakage (13 pA) | 0.003% |
-| systematic, magnitudes added | 1.71% |
-| output offset, signed sigma | 6.05% |
-| systematic plus one sigma | 7.76% |
+| systematic, magnitudes added | 0.59% |
+| output offset, signed sigma | 6.14% |
+| systematic plus one sigma | 6.73% |
 
 The limit is 10%. The systematic terms alone stay within it.
 
