@@ -173,6 +173,7 @@ MEASURES = {
     "stability": "stability:stability",
     "feed_error": "stability:feed_error",
     "catch_move": "stability:catch_move",
+    "trim_codes": "codes:trim_codes",
 }
 
 

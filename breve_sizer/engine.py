@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from breve_sizer import equations, input_path, mismatch, sizes, spec as spec_module, study, tables
+from breve_sizer import equations, input_path, mismatch, sizes, spec as spec_module, study, tables, trim
 
 MIRROR_CURRENTS = (1e-6, 5e-6, 10e-6)
 
@@ -77,7 +77,7 @@ def _sizes(specification, chosen, path):
         devices[name] = dict(mirror)
     for name, entry in path["devices"].items():
         devices[name] = dict(entry)
-    segments = chosen["trim"]
+    splitter = chosen["trim"]
     return {
         "targets": {"ra_kohm": chosen["ra_ohm"] / 1e3, "vdd": specification["targets"]["vdd"]},
         "feed": path["feed"],
@@ -85,9 +85,10 @@ def _sizes(specification, chosen, path):
         "capacitors": {name: dict(entry) for name, entry in path["capacitors"].items()},
         "trim": {
             "bits": specification["trim_bits"],
-            "nominal_code": segments["nominal_code"],
-            "unit": {"model": core["model"], "w": segments["unit_w"], "l": core["l"]},
-            "segments": segments["segments"],
+            "nominal_code": splitter["nominal_code"],
+            "fingers": splitter["fingers"],
+            "cascode": dict(trim.CASCODE),
+            "bias": dict(trim.BIAS),
         },
     }
 

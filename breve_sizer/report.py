@@ -52,15 +52,15 @@ def _study(predictions):
         f" the three budgets, each at its worst corner (`{SIZE_COMMAND}`). The charge loss is the share of a"
         f" half's mean that BP or BN loses at {charge['frequency'] / 1e6:g} MHz, the worst of the three 125 C"
         " corners, found by integrating the node from the catch level over two periods with the tables' diode"
-        " current and node capacitance, every trim segment's gate on the node. The swing bound beside it charges the node's capacitance at the peak all the way from the"
+        " current and node capacitance, the trim's two fingers on the node. The swing bound beside it charges the node's capacitance at the peak all the way from the"
         " catch level to the peak's gate voltage. It overstates the loss, because the charge above the node's level"
         " at the end of the half comes back through the diode as the current falls. The trim margin is the lesser"
         " of two: the least room on either side of the nominal code over that corner's 3 sigma, less 1, and 1"
         " minus the largest step over half the asymmetry row. The window margin is 1 minus the least room below"
         " the nominal code over the room under which the mis-sized mirror fault still fails the gain row. The"
         " charge, trim and supply budgets guard rows of the specification, and the window only the fault. Only"
-        " the level taken has its trim worked on simulated segment weights, and the other rows take a stack of"
-        " n units as 1/n of one, which flatters their trim.",
+        " the level taken has its trim worked on simulated weights, and the other rows take the 32 cascodes as"
+        " alike.",
         "",
         "| RA at tt | core finger W/L, fingers | charge loss | swing bound | half sigma | least room below |"
         " supply (worst corner) | margins: charge, trim, window, supply |",
@@ -144,26 +144,27 @@ def _study(predictions):
         "### Trim",
         "",
     ]
-    drawn = sum(part["series"] * part["parallel"] for part in trim["segments"])
-    parts = ", ".join(f"{part['series']} in series" if part["series"] > 1 else f"{part['parallel']} in parallel"
-                      for part in trim["segments"])
     lines += [
-        f"The unit device is {trim['unit_w']:g}/{core['l']:g} um, and a segment lighter than it is a series stack,"
-        f" so the LSB weighs {trim['unit']:.4f} um of M20's width. The segments, LSB first, are {parts}"
-        f" ({drawn} unit devices a half). The nominal code is {trim['nominal_code']} and one nominal step moves the"
-        f" gain by {_percent(trim['step'], 2)}. The segment weights are"
-        f" {'simulated at each corner (one operating point of every segment)' if trim['simulated'] else 'taken as 1/n of a unit for a stack of n'},"
+        f"Two fingers of M20's own finger ({core['w']:g}/{core['l']:g} um) feed node T, and 32 equal cascodes split"
+        " their current. One always goes to a dump at VDD, and the code's bits steer groups of 1, 2, 4, 8 and 16 to S"
+        " or to the dump, so the main current passes no switch. The LSB weighs"
+        f" {trim['unit']:.4f} um of M20's width, the nominal code is {trim['nominal_code']} and one nominal step moves"
+        f" the gain by {_percent(trim['step'], 2)}. The weights are"
+        f" {'simulated at each corner (every code of the splitter at the peak, and at a tenth of it for the steps)' if trim['simulated'] else 'taken as equal shares'},"
         f" and on them the trim {'covers' if trim['covers'] else 'does not cover'} each corner's 3 sigma"
-        f" (at tt {_percent(3 * sigma['half'], 2)}) on both sides. Stacks carry less than their share, and the"
-        " deepest the least, so the largest step is where a cell segment turns on. The mis-sized mirror fault"
-        f" fails the gain row where the room below is under {_percent(level['fault_room'], 2)}.",
+        f" (at tt {_percent(3 * sigma['half'], 2)}) on both sides. The mis-sized mirror fault fails the gain row"
+        f" where the room below is under {_percent(level['fault_room'], 2)}, and the study holds the least room"
+        f" below at {_percent(level['window_room'], 2)} or less.",
         "",
-        "| corner | room below the nominal code | room above | largest step |",
-        "|---|---|---|---|",
+        "| corner | room below the nominal code | room above | largest step | T at the peak (V) | T over M20T's saturation voltage (V) |",
+        "|---|---|---|---|---|---|",
     ]
+    levels, margins = trim.get("t_level") or {}, trim.get("t_margin") or {}
     for corner in tables.CORNERS:
+        t_level = f"{levels[corner]:.3f}" if corner in levels else "not run"
+        t_margin = f"{margins[corner]:.3f}" if corner in margins else "not run"
         lines.append(f"| {corner} | {_percent(trim['room_below'][corner], 2)} | {_percent(trim['room_above'][corner], 2)} |"
-                     f" {_percent(trim['largest_step'][corner], 2)} |")
+                     f" {_percent(trim['largest_step'][corner], 2)} | {t_level} | {t_margin} |")
 
     # Supply
     worst = supply["corners"][supply["corner"]]

@@ -50,9 +50,8 @@ MIM_MINIMUM = 2.0
 ARTICLES = {"nfet": "an", "pfet": "a"}
 TARGETS = ("ra_kohm", "vdd")
 DEVICE_KEYS = ("model", "w", "l", "nf", "units")
-TRIM_KEYS = ("bits", "nominal_code", "unit", "segments")
+TRIM_KEYS = ("bits", "nominal_code", "fingers", "cascode", "bias")
 UNIT_KEYS = ("model", "w", "l")
-SEGMENT_KEYS = ("series", "parallel")
 
 # Every MOS resistor pair is drawn by the mos_resistor generator
 PAIRS = (("MA1", "MA2"), ("MB1", "MB2"), ("MR1", "MR2"))
@@ -201,46 +200,32 @@ def _table_of(entry, keys, where):
             raise SizesError(f"{where}.{key}: unknown key")
 
 
+def _trim_device(entry, where):
+    _table_of(entry, UNIT_KEYS, where)
+    model = entry["model"]
+    if model not in ("nfet_01v8", "nfet_01v8_lvt"):
+        raise SizesError(f"{where}.model: the splitter is drawn from NMOS devices, not {model!r}")
+    w = _number(entry["w"], f"{where}.w")
+    l = _number(entry["l"], f"{where}.l")
+    if w < MINIMUM_W[model]:
+        raise SizesError(f"{where}.w: {w:g} um is below the {model} minimum of {MINIMUM_W[model]:g} um")
+    if not _on_grid(w, WIDTH_GRID):
+        raise SizesError(f"{where}.w: {w:g} um is off the {WIDTH_GRID:g} um finger-width grid")
+    if l < MINIMUM_L[model]:
+        raise SizesError(f"{where}.l: {l:g} um is below the {model} minimum of {MINIMUM_L[model]:g} um")
+    return {"model": model, "w": w, "l": l}
+
+
 def _trim(entry, devices):
-    """The trim segments of M20 and M22: binary weights from unit devices at M20's length."""
+    """The current-steering trim of M20 and M22: trim fingers of M20's finger, unit cascodes and their line."""
     _table_of(entry, TRIM_KEYS, "trim")
     bits = _count(entry["bits"], "trim.bits")
     code = entry["nominal_code"]
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 1 << bits:
         raise SizesError(f"trim.nominal_code: expected a whole number from 0 to {(1 << bits) - 1}, got {code!r}")
-
-    unit = entry["unit"]
-    _table_of(unit, UNIT_KEYS, "trim.unit")
-    main = devices["M20"]
-    if unit["model"] != main["model"]:
-        raise SizesError(f"trim.unit.model: the segments are drawn like M20 ({main['model']}), not {unit['model']!r}")
-    w = _number(unit["w"], "trim.unit.w")
-    l = _number(unit["l"], "trim.unit.l")
-    if l != main["l"]:
-        raise SizesError(f"trim.unit.l: the segments share M20's length ({main['l']:g} um), got {l:g}")
-    if w < MINIMUM_W[main["model"]]:
-        raise SizesError(f"trim.unit.w: {w:g} um is below the {main['model']} minimum of {MINIMUM_W[main['model']]:g} um")
-    if not _on_grid(w, WIDTH_GRID):
-        raise SizesError(f"trim.unit.w: {w:g} um is off the {WIDTH_GRID:g} um finger-width grid")
-
-    parts = entry["segments"]
-    if not isinstance(parts, list) or len(parts) != bits:
-        raise SizesError(f"trim.segments: expected a list of {bits} segments, LSB first")
-    clean = []
-    for bit, part in enumerate(parts):
-        where = f"trim.segments[{bit}]"
-        _table_of(part, SEGMENT_KEYS, where)
-        series = _count(part["series"], f"{where}.series")
-        parallel = _count(part["parallel"], f"{where}.parallel")
-        clean.append({"series": series, "parallel": parallel})
-
-    # Binary weights: each segment twice the one below it
-    weights = [part["parallel"] / part["series"] for part in clean]
-    for bit in range(1, bits):
-        if abs(weights[bit] - 2 * weights[bit - 1]) > 1e-9 * weights[bit]:
-            raise SizesError(f"trim.segments[{bit}]: weighs {weights[bit]:g} units, twice segment {bit - 1}'s"
-                             f" {weights[bit - 1]:g} expected")
-    return {"bits": bits, "nominal_code": code, "unit": {"model": unit["model"], "w": w, "l": l}, "segments": clean}
+    fingers = _count(entry["fingers"], "trim.fingers")
+    return {"bits": bits, "nominal_code": code, "fingers": fingers,
+            "cascode": _trim_device(entry["cascode"], "trim.cascode"), "bias": _trim_device(entry["bias"], "trim.bias")}
 
 
 def check(data):

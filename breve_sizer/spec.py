@@ -25,7 +25,7 @@ DEVICE_KEYS = ("model", "w", "l", "nf")
 
 # Budgets of the current-level study: quantities with their units, and plain fractions
 BUDGET_QUANTITIES = {"turn_on": "A", "catch_below": "V"}
-BUDGET_FRACTIONS = ("charge_loss", "mirror_fault", "gain_error", "largest_step")
+BUDGET_FRACTIONS = ("charge_loss", "mirror_fault", "gain_error", "largest_step", "window_room")
 
 # Planning values of the parts that the input path sizes later
 PLANNING_DEVICES = ("feed_source", "feed_sink", "clip_copy", "catch")

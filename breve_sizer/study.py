@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 
-from breve_sizer import charge, equations, mismatch, sizes, tables, trim
+from breve_sizer import charge, conveyor, devices, equations, mismatch, sizes, tables, trim
 
 TYPICAL = "tt"
 CHARGE_CORNERS = ("ss_hot", "tt_hot", "ff_hot")
@@ -14,8 +14,11 @@ CHARGE_CORNERS = ("ss_hot", "tt_hot", "ff_hot")
 # candidate is drawn as two units, so the finger count is even.
 WIDTHS = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 LENGTHS = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
-FINGERS = (2, 4, 6, 8, 12, 16)
+FINGERS = (2, 4, 6, 8, 10, 12, 16)
 UNITS = 2
+
+# The trim's steps are also simulated at the peak current over this
+LOW_CURRENT = 10
 
 # Headroom, in V. BP at the peak stays FEED_HEADROOM under VDD for the feed source, M20 keeps
 # SATURATION over its VDSAT at S, the catch level stays at CATCH_FLOOR or above so that the feed
@@ -208,39 +211,29 @@ def _extra_capacitance(found, devices, corner, voltages, vdd):
     return total
 
 
-def _feed_sigma(found, devices, coefficients, current, corner=TYPICAL):
-    """Ratio sigma of the positive feed copy and of the negative one with its PMOS mirror."""
+def _cascode_of(device):
+    return {"model": device["model"] + "_lvt", "w": device["w"], "l": device["l"],
+            "nf": device["nf"] * conveyor.CASCODE_FACTOR}
+
+
+def _feed_sigma(found, drive, coefficients, current, corner=TYPICAL):
+    """Ratio sigma of the conveyor's positive feed (M6P over M3) and of its negative one (M7N over M2, M9 over M8)."""
     values = {}
-    for name in ("feed_source", "feed_sink"):
-        device = devices[name]
+    for name in ("M3", "M2", "M8"):
+        device = drive[name]
         table = found[device["model"], corner]
         gate = equations.diode_gate_voltage(table, device["w"], device["l"], current / device["nf"])
         gm_id = table.lookup("gm_id", device["l"], device["w"], gate, gate)
         values[name] = mismatch.mirror_ratio_sigma(gm_id, device["w"] * device["l"] * device["nf"], coefficients,
                                                    device["model"], device["w"], device["l"])
-    return values["feed_source"], math.hypot(values["feed_source"], values["feed_sink"])
-
-
-def _segment_widths(entry, bits):
-    """Gate width of the trim's single devices and of its stacked ones, every segment counted."""
-    if entry is None:
-        return 0.0, 0.0
-    single = stacked = 0.0
-    for part in trim.segments(entry["series"], bits):
-        width = part["series"] * part["parallel"] * entry["unit_w"]
-        if part["series"] > 1:
-            stacked += width
-        else:
-            single += width
-    return single, stacked
+    return values["M3"], math.hypot(values["M2"], values["M8"])
 
 
 def _charge(found, model, w, l, fingers, segment_w, peaks, gates, catches, output, planning, vdd, frequency):
     """Charge loss and swing bound of each candidate core at each low-current (hot) corner.
 
-    segment_w holds each candidate's trim gate width as (single devices, stacked devices). A
-    stacked device sits at a small drain voltage, near triode, where its gate holds more than
-    in saturation, so it is counted at the table's lowest VDS.
+    segment_w holds each candidate's trim gate width as (devices at S's drain voltage, devices
+    near triode). The splitter's fingers sit at T, a few hundred mV up, and count with the first.
     """
     width = (fingers * w)[:, None]
     single = np.array([pair[0] for pair in segment_w], dtype=float)[:, None]
@@ -271,34 +264,6 @@ def _charge(found, model, w, l, fingers, segment_w, peaks, gates, catches, outpu
             "end": np.array([np.interp(end, np.arange(charge.POINTS), row) for end, row in zip(ends, voltages)]),
         }
     return works
-
-
-def _simulated_trim(core, main, entry, conditions, gains, sigma, bits, kit, attempts=4, log=print):
-    """The trim on simulated segment weights, its unit widened until it covers 3 sigma again.
-
-    Each attempt widens the unit by the share of the trim's span that the worst corner falls short.
-    """
-    codes = (1 << bits) - 1
-    for attempt in range(1, attempts + 1):
-        log(f"size: simulating the trim segments of a {entry['unit_w']:g} um unit at {len(conditions)} corners"
-            f" (attempt {attempt} of {attempts})")
-        try:
-            weights = trim.simulated_weights(core, entry["unit_w"], entry["segments"], conditions, kit, log=log)
-        except tables.TableError as error:
-            raise StudyError(f"trim weights: {error}") from None
-        settled = trim.settle(main, entry, gains, sigma, bits, weights)
-        log(f"size: trim of a {entry['unit_w']:g} um unit on simulated weights"
-            f" {'covers' if settled['covers'] else 'falls short of'} 3 sigma")
-        if settled["covers"]:
-            return settled
-        need = trim.needs(sigma, gains)
-        short = -trim.shortfall(settled["room_below"], settled["room_above"], need)
-        span = min(trim.width_at(main, entry["unit"], codes, own) / main - 1 for own in weights.values())
-        scale = 1 + short / max(span, 1e-3) + 0.01
-        width = math.ceil(entry["unit_w"] * scale / sizes.WIDTH_GRID) * sizes.WIDTH_GRID
-        entry = dict(entry, unit_w=round(width, 6), unit=width / entry["series"],
-                     drawn_w=trim.devices(entry["series"], bits) * width)
-    return settled
 
 
 # One level
@@ -356,7 +321,14 @@ def level(spec, found, coefficients, target, simulate=False, log=print):
     replica_null = null_sigma(replica_w, replica_l, resistor["nf"], coefficients, resistor["model"], vdt)
     resistance = math.sqrt(2) * conductance_sigma(resistor["w"], resistor["l"], resistor["nf"], coefficients,
                                                   resistor["model"], vdt)
-    feeds = {corner: _feed_sigma(found, planning, coefficients, peaks[corner], corner) for corner in peaks}
+    try:
+        drive = conveyor.drive_devices(found, peaks, vdd)
+    except conveyor.ConveyorError as error:
+        raise StudyError(f"RA = {target / 1e3:g} kOhm: {error}") from None
+    feeds = {corner: _feed_sigma(found, drive, coefficients, peaks[corner], corner) for corner in peaks}
+
+    # The feeds' drains on the node are the cascodes of the conveyor's copies
+    planning = dict(planning, feed_source=_cascode_of(drive["M3"]), feed_sink=_cascode_of(drive["M2"]))
     offset_positive = math.sqrt(2) * rnull / peak_voltage
     offset_negative = math.sqrt(2 * rnull ** 2 + 4 * replica_null ** 2) / peak_voltage
     halves = {}
@@ -377,22 +349,21 @@ def level(spec, found, coefficients, target, simulate=False, log=print):
     trims = []
     for index in range(len(w)):
         try:
-            trims.append(trim.design(fingers[index] * w[index], {corner: float(values[index])
-                                                                 for corner, values in relative.items()},
+            trims.append(trim.design(fingers[index] * w[index], float(w[index]),
+                                     {corner: float(values[index]) for corner, values in relative.items()},
                                      {corner: float(values[index]) for corner, values in sigmas.items()}, bits))
         except trim.TrimError:
             trims.append(None)
-    # Any segment can be on at one corner or another once mismatch is counted, so every segment's
-    # gate loads the node
     frequency = targets["bandwidth"]
-    segment_w = [_segment_widths(entry, bits) for entry in trims]
+    segment_w = [(trim.FINGERS * float(width), 0.0) for width in w]
     works = _charge(found, model, w, l, fingers, segment_w, peaks, gates, catches, output, planning, vdd, frequency)
     losses = np.max([works[corner]["loss"] for corner in CHARGE_CORNERS], axis=0)
 
     # Budgets of each candidate
     fault = trim.fault_room(budgets["mirror_fault"], budgets["gain_error"])
+    window = min(fault, trim.held_room(budgets["window_room"]))
     charge_margins = charge_margin(losses, budgets["charge_loss"])
-    window_margins = np.array([window_margin(min(entry["room_below"].values()), fault) if entry else -np.inf
+    window_margins = np.array([window_margin(min(entry["room_below"].values()), window) if entry else -np.inf
                                for entry in trims])
     trim_margins = np.array([trim_margin(entry["room_below"], entry["room_above"], entry["step"],
                                          {corner: values[index] for corner, values in sigmas.items()},
@@ -406,26 +377,49 @@ def level(spec, found, coefficients, target, simulate=False, log=print):
     if chosen is None:
         raise StudyError(f"RA = {target / 1e3:g} kOhm: no core candidate has a drawable trim")
 
-    # The search takes a stack of n units as 1/n of one. Long stacks carry less than that, so the
-    # chosen trim's weights come from an operating point of every segment at each corner, and
-    # the nominal code, rooms and window are worked again on them.
+    # The search takes the cascodes as alike. The chosen trim's weights come from an operating
+    # point of the splitter at each corner, and the nominal code, rooms and window are worked
+    # again on them.
     main = fingers[best] * w[best]
+    pick_one = np.array([best])
     core = {"model": model, "w": float(w[best]), "l": float(l[best]), "nf": int(fingers[best]) // UNITS,
             "units": UNITS}
     gains_best = {corner: float(values[best]) for corner, values in relative.items()}
     sigmas_best = {corner: float(values[best]) for corner, values in sigmas.items()}
+    levels = low = None
     if simulate:
         conditions = {corner: (float(gates[corner][best]), vdd - output["vsg"][corner]) for corner in peaks}
-        chosen = _simulated_trim(core, main, chosen, conditions, gains_best, sigmas_best, bits, spec["kit"], log=log)
+        # The steps are widest in weak inversion, so the codes are also run at a tenth of the peak
+        quiet = {corner: (float(_diode(found[model, corner], w[pick_one], l[pick_one], fingers[pick_one],
+                                       peaks[corner] / LOW_CURRENT)[0]), drain)
+                 for corner, (_, drain) in conditions.items()}
+        log(f"size: simulating the trim splitter at {len(conditions)} corners, at the peak and a tenth of it")
+        try:
+            weights, levels = trim.simulated_weights(core, bits, conditions, vdd, spec["kit"], log=log)
+            low, _ = trim.simulated_weights(core, bits, quiet, vdd, spec["kit"], log=log)
+        except (tables.TableError, trim.TrimError) as error:
+            raise StudyError(f"trim weights: {error}") from None
     else:
-        weights = {corner: [chosen["unit"] * (1 << bit) for bit in range(bits)] for corner in peaks}
-        chosen = trim.settle(main, chosen, gains_best, sigmas_best, bits, weights)
+        weights = {corner: trim.ideal_weights(float(w[best]), bits) for corner in peaks}
+    chosen = trim.settle(main, chosen, gains_best, sigmas_best, bits, weights)
     chosen["simulated"] = simulate
+    chosen["t_level"] = levels
+    if low:
+        codes = (1 << bits) - 1
+        chosen["largest_step"] = {
+            corner: max(step, trim.largest_step(main, chosen["unit"], chosen["nominal_code"], codes, low[corner]))
+            for corner, step in chosen["largest_step"].items()}
 
-    # A widened unit adds gate to the node, so the chosen core's charge is worked again
-    pick_one = np.array([best])
+    # T must leave the trim fingers saturated at the peak
+    if levels:
+        fingers_device = dict(core, nf=trim.FINGERS, units=1)
+        chosen["t_margin"] = {corner: level - float(devices.lookup(found, fingers_device, corner, "vdsat",
+                                                                   float(gates[corner][best]), level))
+                              for corner, level in levels.items()}
+
+    # The chosen core's charge is worked again with the same gate on the node
     works_best = _charge(found, model, w[pick_one], l[pick_one], fingers[pick_one],
-                         [_segment_widths(chosen, bits)], peaks,
+                         [segment_w[best]], peaks,
                          {corner: values[pick_one] for corner, values in gates.items()},
                          {corner: values[pick_one] for corner, values in catches.items()}, output, planning, vdd,
                          frequency)
@@ -438,7 +432,7 @@ def level(spec, found, coefficients, target, simulate=False, log=print):
     charge_corner = worst({corner: float(work["loss"][best]) for corner, work in works.items()})
     trim_margins[best] = trim_margin(chosen["room_below"], chosen["room_above"],
                                      max(chosen["largest_step"].values()), sigmas_best, budgets["largest_step"])
-    window_margins[best] = (window_margin(min(chosen["room_below"].values()), fault) if chosen["covers"]
+    window_margins[best] = (window_margin(min(chosen["room_below"].values()), window) if chosen["covers"]
                             else min(-1e-9, trim_margins[best]))
 
     # RB corrects the design point's gain at the nominal code, drawn from the RA unit
@@ -511,6 +505,7 @@ def level(spec, found, coefficients, target, simulate=False, log=print):
         "offset": {"rb_null": rb_null, "replica_null": replica_null, "sigma": offset,
                    "share": offset / small_mean},
         "fault_room": fault,
+        "window_room": window,
         "margins": {"charge": float(charge_margins[best]), "trim": float(trim_margins[best]),
                     "window": float(window_margins[best]), "supply": supply_margin(supply, targets["supply_max"])},
     }

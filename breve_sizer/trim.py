@@ -1,38 +1,45 @@
-"""The 5-bit trim of M20 and M22: unit, segments, nominal code and the room on each side of it."""
+"""The 5-bit current-steering trim of M20 and M22: nominal code, rooms and weights by the bit."""
 
-import math
 import os
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from breve_sizer import ngspice, sizes, tables
+from breve_sizer import ngspice, tables
 
 
 class TrimError(Exception):
     """A trim that can't be drawn or can't cover its range. The message is one line."""
 
 
-def segments(series, bits):
-    """Series and parallel counts of each binary segment, LSB first, with the LSB a stack of series units.
+# Two fingers of M20's own finger feed 32 equal cascodes, one of which always goes to the dump,
+# so code c steers c / 32 of their current to S
+FINGERS = 2
 
-    A stack carries less than 1/n of a unit, and the deeper the less, so only the two lightest
-    segments are stacks of their own depth. Every heavier segment is parallel copies of one cell,
-    a stack a quarter as deep as the LSB's, so those segments stay binary among themselves.
-    """
-    cell = max(1, series // 4)
-    parts = []
-    for bit in range(bits):
-        if (1 << bit) * cell >= series:
-            parts.append({"series": cell, "parallel": (1 << bit) * cell // series})
-        else:
-            parts.append({"series": series >> bit, "parallel": 1})
-    return parts
+# The cascodes' gate line VCT is a standard-VT diode on one bias unit, so T rises with
+# temperature as M20T's saturation voltage does. The cascodes run in weak inversion, and those
+# at the dump (VDD) carry more than those at S by their DIBL, which bows the code curve: at 1 um
+# the largest step reached 0.79% at ff -40 C, at 4 um 0.68%. With 2 um cascodes and an 8 um
+# diode T sat only 2 mV over M20T's saturation voltage at the ff -40 C peak, and at 4 um and
+# 16 um it is 87 mV.
+CASCODE = {"model": "nfet_01v8_lvt", "w": 4.0, "l": 4.0}
+BIAS = {"model": "nfet_01v8", "w": 0.42, "l": 16.0}
+BIAS_CURRENT = 250e-9
 
 
-def devices(series, bits):
-    """Unit devices drawn for all segments together."""
-    return sum(part["series"] * part["parallel"] for part in segments(series, bits))
+def ideal_weights(finger_w, bits, fingers=FINGERS):
+    """Each bit's share of M20's width with every cascode alike, LSB first."""
+    unit = fingers * finger_w / (1 << bits)
+    return [unit * (1 << bit) for bit in range(bits)]
+
+
+def design(main, finger_w, gains, sigma, bits, fingers=FINGERS):
+    """The splitter on ideal weights: the lowest nominal code that leaves 3 sigma below, and its rooms."""
+    if not (main > 0 and finger_w > 0 and gains):
+        raise TrimError("the trim needs a main width and a finger above zero and corner gains")
+    weights = ideal_weights(finger_w, bits, fingers)
+    entry = {"unit": weights[0], "nominal_code": 0, "fingers": fingers}
+    return settle(main, entry, gains, sigma, bits, {corner: list(weights) for corner in ("tt", *gains)})
 
 
 def rooms(main, unit, code, gains, codes, weights=None, design="tt"):
@@ -66,15 +73,19 @@ def shortfall(below, above, need):
 
 
 def settle(main, entry, gains, sigma, bits, weights, design="tt"):
-    """The trim again with simulated segment weights: the lowest nominal code that leaves 3 sigma below.
+    """The trim again on given weights: the lowest nominal code that leaves 3 sigma below.
 
-    covers is False when no code leaves 3 sigma on both sides at every corner. The code kept is
-    then the one that comes closest.
+    Each corner's weights are either a list of one a bit, LSB first, or {"codes": widths} with
+    the trim's width at every code, which holds a curve that bits alone can't. covers is False
+    when no code leaves 3 sigma on both sides at every corner. The code kept is then the one that
+    comes closest.
     """
     codes = (1 << bits) - 1
     for corner in [design, *gains]:
-        if len(weights.get(corner, ())) != bits:
-            raise TrimError(f"trim weights at {corner}: expected {bits}, got {len(weights.get(corner, ()))}")
+        own = weights.get(corner, ())
+        count, expected = (len(own["codes"]), codes + 1) if isinstance(own, dict) else (len(own), bits)
+        if count != expected:
+            raise TrimError(f"trim weights at {corner}: expected {expected}, got {count}")
     need = needs(sigma, gains)
     best = None
     for code in range(codes + 1):
@@ -90,16 +101,20 @@ def settle(main, entry, gains, sigma, bits, weights, design="tt"):
     settled.update({
         "nominal_code": code, "room_below": below, "room_above": above, "covers": covers, "weights": weights,
         "ideal_code": entry["nominal_code"],
-        "step": entry["unit"] / width_at(main, entry["unit"], code),
+        "step": (width_at(main, entry["unit"], min(code + 1, codes), weights[design])
+                 - width_at(main, entry["unit"], min(code, codes - 1), weights[design]))
+                / width_at(main, entry["unit"], code, weights[design]),
         "largest_step": {corner: largest_step(main, entry["unit"], code, codes, own) for corner, own in weights.items()},
     })
     return settled
 
 
 def width_at(main, unit, code, weights=None):
-    """M20's width with the segments of code on."""
+    """M20's width with the trim at code: from the unit, from a weight a bit, or from a width a code."""
     if weights is None:
         return main + code * unit
+    if isinstance(weights, dict):
+        return main + weights["codes"][code]
     return main + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
 
 
@@ -109,7 +124,7 @@ def largest_step(main, unit, code, codes, weights=None):
     return max(abs(high - low) for low, high in zip(widths, widths[1:])) / width_at(main, unit, code, weights)
 
 
-# Segment weights from ngspice
+# Weights from ngspice
 
 def _finger(name, drain, gate, source, model, w, l):
     area, perimeter = w * tables.DIFFUSION, 2 * (w + tables.DIFFUSION)
@@ -117,55 +132,71 @@ def _finger(name, drain, gate, source, model, w, l):
             f" ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
 
 
-def weights_deck(core, unit_w, parts, corner, gate, drain, models):
-    """One operating point of M20 and every segment, each drain on its own source at S's voltage."""
+def weights_deck(core, bits, corner, gate, drain, vdd, models, fingers=FINGERS, cascode=CASCODE, bias=BIAS):
+    """M20 and its splitter at every code, the S-side cascodes' drains and M20's on sources at S's voltage.
+
+    The gate lines take VCT or 0 from behavioural sources, as the switches pass them.
+    """
     process, temperature = tables.CORNERS[corner]
     lines = [
-        f"* M20 and its trim segments at {corner}",
+        f"* M20 and its trim splitter at {corner}",
         f".lib {models} {process}",
         f".temp {temperature}",
+        f"Vdd vdd 0 {vdd:g}",
         f"Vg g 0 {gate:.6g}",
         f"Vmain dmain 0 {drain:.6g}",
+        f"Vs ds 0 {drain:.6g}",
+        "Vcode code 0 0",
+        f"Ibias vdd vct {BIAS_CURRENT:g}",
+        _finger("bias", "vct", "vct", "0", bias["model"], bias["w"], bias["l"]),
     ]
     for finger in range(core["nf"] * core["units"]):
         lines.append(_finger(f"main{finger}", "dmain", "g", "0", core["model"], core["w"], core["l"]))
-    for bit, part in enumerate(parts):
-        lines.append(f"Vseg{bit} dseg{bit} 0 {drain:.6g}")
-        for copy in range(part["parallel"]):
-            nodes = ["0"] + [f"n{bit}_{copy}_{step}" for step in range(1, part["series"])] + [f"dseg{bit}"]
-            for step in range(part["series"]):
-                lines.append(_finger(f"s{bit}_{copy}_{step}", nodes[step + 1], "g", nodes[step], core["model"], unit_w,
-                                     core["l"]))
-    currents = " ".join(["i(vmain)"] + [f"i(vseg{bit})" for bit in range(len(parts))])
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc vg {gate:.6g} {gate:.6g} 0.1",
-              f"wrdata weights.txt {currents}", ".endc", ".end", ""]
+    for finger in range(fingers):
+        lines.append(_finger(f"trim{finger}", "t", "g", "0", core["model"], core["w"], core["l"]))
+    lines.append(_finger("dump", "vdd", "vct", "t", cascode["model"], cascode["w"], cascode["l"]))
+    for bit in range(bits):
+        level = f"(floor(floor(v(code) + 0.5) / {1 << bit}) - 2 * floor(floor(v(code) + 0.5) / {2 << bit}))"
+        lines.append(f"Bs{bit} gs{bit} 0 V = v(vct) * {level}")
+        lines.append(f"Bd{bit} gd{bit} 0 V = v(vct) * (1 - {level})")
+        for copy in range(1 << bit):
+            lines.append(_finger(f"s{bit}_{copy}", "ds", f"gs{bit}", "t", cascode["model"], cascode["w"], cascode["l"]))
+            lines.append(_finger(f"d{bit}_{copy}", "vdd", f"gd{bit}", "t", cascode["model"], cascode["w"],
+                                 cascode["l"]))
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"dc vcode 0 {(1 << bits) - 1} 1",
+              "wrdata weights.txt i(vmain) i(vs) v(t)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulated_weights(core, unit_w, parts, conditions, kit=tables.PDK, log=None):
-    """Each corner's segment weights in M20 widths, LSB first, from one operating point a corner.
+def simulated_weights(core, bits, conditions, vdd, kit=tables.PDK, log=None):
+    """Each corner's trim width at every code, {"codes": widths} in M20 widths, and T's level at the top code.
 
     conditions holds each corner's (gate voltage, drain voltage) of M20 at the trim point. When
     log is given, a line goes to it as each corner's run ends.
     """
     models = tables.models_file(kit)
     main = core["w"] * core["nf"] * core["units"]
+    count = 1 << bits
 
     def one(item):
         corner, (gate, drain) = item
-        deck = weights_deck(core, unit_w, parts, corner, gate, drain, models)
+        deck = weights_deck(core, bits, corner, gate, drain, vdd, models)
         text = ngspice.run(deck, f"trim_{corner}", ["weights.txt"], TrimError)["weights.txt"]
-        _, data = ngspice.read_wrdata(text, f"trim weights at {corner}", 1, TrimError)
-        currents = np.abs(data[0, 1:])
-        if len(currents) != len(parts) + 1 or not np.all(currents > 0):
-            raise TrimError(f"trim weights at {corner}: expected {len(parts) + 1} currents above zero")
+        _, data = ngspice.read_wrdata(text, f"trim weights at {corner}", count, TrimError)
+        if data.shape[1] != 4 or np.any(np.abs(data[:, 0] - np.arange(count)) > 1e-6):
+            raise TrimError(f"trim weights at {corner}: expected the codes 0 to {count - 1} with two currents and T")
+        main_current, trim_current = np.abs(data[:, 1]), np.abs(data[:, 2])
+        if not np.all(main_current > 0):
+            raise TrimError(f"trim weights at {corner}: M20 carries no current")
         if log:
-            log(f"size: trim segment weights at {corner}")
-        return corner, [float(current / currents[0] * main) for current in currents[1:]]
+            log(f"size: trim weights at {corner}")
+        widths = [float(value) for value in trim_current / main_current * main]
+        return corner, ({"codes": widths}, float(data[-1, 3]))
 
     # One ngspice thread a run, as many runs at once as this process may use cores
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        return dict(pool.map(one, conditions.items()))
+        found = dict(pool.map(one, conditions.items()))
+    return {corner: value[0] for corner, value in found.items()}, {corner: value[1] for corner, value in found.items()}
 
 
 def fault_room(widening, limit):
@@ -173,50 +204,7 @@ def fault_room(widening, limit):
     return (1 + widening) / (1 + limit) - 1
 
 
-def design(main, gains, sigma, bits, minimum=sizes.MINIMUM_W["nfet_01v8"], grid=sizes.WIDTH_GRID, widest=8.0,
-           longest_series=32):
-    """Smallest unit that covers every corner's gain and 3 sigma on both sides, and its nominal code.
+def held_room(room):
+    """The room below as this module counts it (a gain that may sit 1 + r high) for a room r counted as 1 - r."""
+    return 1 / (1 - room) - 1
 
-    The unit is one device of width unit_w at M20's length, and a segment lighter than it is
-    a series stack of them. Of the stack depths, the one that comes closest to the lightest
-    unit wins, so the step is as fine as the range allows. A tie goes to the least drawn width.
-    """
-    if not (main > 0 and gains):
-        raise TrimError("the trim needs a main width above zero and corner gains")
-    codes = (1 << bits) - 1
-    need = needs(sigma, gains)
-    if not all(0 <= value < 1 for value in need.values()) or min(gains.values()) <= 0:
-        raise TrimError(f"3 sigma of {max(need.values()) * 100:.1f}% can't be trimmed by widening M20")
-    high = max((1 + need[corner]) * gain for corner, gain in gains.items())
-    low = min((1 - need[corner]) * gain for corner, gain in gains.items())
-    lightest = main * (high / low - 1) / codes
-
-    options = []
-    series = 1
-    while series <= longest_series:
-        width = max(minimum, math.ceil(max(lightest, 0.0) * series / grid - 1e-9) * grid)
-        while width <= widest:
-            unit = width / series
-            code = max(0, math.ceil((high - 1) * main / unit - 1e-9))
-            if code <= codes:
-                below, above = rooms(main, unit, code, gains, codes)
-                if shortfall(below, above, need) >= -1e-12:
-                    drawn = devices(series, bits) * width
-                    options.append((drawn, series, round(width, 6), unit, code, below, above))
-                    break
-            width = round(width + grid, 6)
-        series *= 2
-    if not options:
-        raise TrimError(f"no drawable {bits}-bit trim covers the corners and 3 sigma ({max(need.values()) * 100:.1f}%)")
-    drawn, series, width, unit, code, below, above = min(options, key=lambda option: (round(option[3], 9), option[0]))
-    return {
-        "unit_w": width,
-        "series": series,
-        "unit": unit,
-        "step": unit / (main + code * unit),
-        "nominal_code": code,
-        "segments": segments(series, bits),
-        "drawn_w": drawn,
-        "room_below": below,
-        "room_above": above,
-    }

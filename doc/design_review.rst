@@ -107,13 +107,13 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
    * - 19
      - The charge budget counted only the trim segments on at one code, but the codes that the hot corners trim to switch on the long series stacks, whose gates hold the most area. At ss 125 C the core alone then keeps 0.721 (code 9) and 0.603 (code 7) of its 100 kHz mean, against 0.884 at code 8.
      - high
-     - Every segment's gate counts on the node, and the loss is worked at ss, tt and ff 125 C, the worst of them taken.
-     - test_charge_loss_against_core_alone (every segment on); the charge column of the study table
+     - Every segment's gate counts on the node, and the loss is worked at ss, tt and ff 125 C, the worst of them taken. The current-steering trim has since replaced the segments, and its two fingers are the only trim gate on the node.
+     - test_charge_loss_against_core_alone (the trim's two fingers on the node); the charge column of the study table
    * - 20
      - The trim assumed a stack of n units weighs 1/n of one. At 4 um the 32-deep stack carries about 7% less, so the room below the nominal code at the hot corners fell under 3 sigma while the window was reported as met.
      - medium
-     - The chosen trim's weights come from an operating point of every segment at each corner, the nominal code and rooms are worked again on them, and the unit is widened until 3 sigma is covered. The step at the MSB is still up to 2.6%, against 0.75% nominal.
-     - test_simulated_weight_of_one_finger and test_settle_takes_the_lowest_code_that_covers; the largest step per corner in Sizing (Trim); plan:cell:trim_logic (pending)
+     - The chosen trim's weights come from an operating point of every segment at each corner, the nominal code and rooms are worked again on them, and the unit is widened until 3 sigma is covered. The step at the MSB is still up to 2.6%, against 0.75% nominal. With the current-steering trim the weights come from one operating point of the splitter a corner.
+     - test_simulated_weights_of_the_splitter_by_hand and test_settle_takes_the_lowest_code_that_covers; the largest step per corner in Sizing (Trim); plan:cell:trim_logic (pending)
    * - 21
      - The core's ratio sigma was predicted at 0.65% for 0.5 um fingers, where the kit's Monte Carlo gave about 0.77% at 13.34 uA (the review's deck, nf = 2 instances) and the mirror bench 1.11% at 10 uA (single fingers, as Magic extracts them).
      - medium
@@ -122,8 +122,8 @@ The short decks of the second to fourth rounds ran on the cells, cores and trims
    * - 22
      - Stacks carry 0.74 to 0.83 of their share and the one-unit MSB 0.93, so the step from code 15 to 16 is 2.2 to 2.6% of gain, over the 1.5% asymmetry row. A half 2.4% low trims to 0.9812 while a nominal half stays at 1.000 (1.90%).
      - high
-     - Every segment above the two lightest is parallel copies of one cell, a stack a quarter as deep as the LSB's, so they stay binary among themselves. A trim budget holds the largest step on simulated weights to half the asymmetry row, at every corner.
-     - test_segments_are_binary_and_drawable and test_trim_budget_edge; the trim column of the study table; plan:engine:sizing (pending, no level meets it)
+     - Every segment above the two lightest is parallel copies of one cell, a stack a quarter as deep as the LSB's, so they stay binary among themselves. A trim budget holds the largest step on simulated weights to half the asymmetry row, at every corner. The current-steering trim replaced the segments, and the trim_codes bench measures every code of each half at every corner.
+     - test_trim_budget_edge; the trim column of the study table; trim_codes bench, spec:trim_largest_step/schematic and spec:trim_monotonic/schematic
    * - 23
      - Coverage was worked with the tt sigma at every corner, while the core's sigma is 2.29 to 2.35% at -40 C against 2.07% at tt, which leaves ss -40 C short of 3 sigma on the high side.
      - medium

@@ -33,7 +33,9 @@ trim_bits: 5
 # the off core catch_below under the diode's gate voltage at turn_on. The mis-sized mirror
 # fault widens M20 by mirror_fault and must then fail the gain row, which allows gain_error.
 # A trimmed half lands within one step of its target, so the trim's largest step is held to
-# half the asymmetry row.
+# half the asymmetry row. The least room below the nominal code, counted as the share that
+# the trim can take off a high gain, is held to window_room, under the 4.63% below which the
+# widened M20 still fails the gain row.
 budgets:
   charge_loss: 0.15
   turn_on: 50 nA
@@ -41,6 +43,7 @@ budgets:
   mirror_fault: 0.08
   gain_error: 0.03
   largest_step: 0.0075
+  window_room: 0.04
 
 # Design choices. Each level is a signal current level, given as RA at tt 27 C; the study
 # sizes the resistors, cores, output mirror and trim at each and picks one.

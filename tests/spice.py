@@ -47,24 +47,17 @@ def pdk_root():
     return Path(root)
 
 
-def simulate(deck, name="deck"):
-    """Run one deck in batch mode in a folder of its own; return stdout and stderr together."""
-    with tempfile.TemporaryDirectory(prefix=f"spice_{name}_") as folder:
-        folder = Path(folder)
-        (folder / ".spiceinit").write_text(SPICEINIT)
-        path = folder / f"{name}.sp"
-        path.write_text(deck)
-        try:
-            result = subprocess.run(
-                ["ngspice", "-b", path.name],
-                cwd=folder,
-                stdin=subprocess.DEVNULL,
-                capture_output=True,
-                text=True,
-            )
-        except FileNotFoundError:
-            raise SpiceError("ngspice is not on PATH") from None
-
+def run_in(folder, deck, name="deck"):
+    """Run one deck in batch mode in folder, which keeps the files it writes; return stdout and stderr together."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
     output = result.stdout + result.stderr
     if result.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited with {result.returncode}\n{_tail(output)}")
@@ -72,6 +65,12 @@ def simulate(deck, name="deck"):
         if any(pattern.search(line) for pattern in TROUBLE):
             raise SpiceError(f"{name}: ngspice reported: {line.strip()}\n{_tail(output)}")
     return output
+
+
+def simulate(deck, name="deck"):
+    """Run one deck in batch mode in a folder of its own; return stdout and stderr together."""
+    with tempfile.TemporaryDirectory(prefix=f"spice_{name}_") as folder:
+        return run_in(folder, deck, name)
 
 
 def read_figures(output):

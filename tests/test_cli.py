@@ -168,32 +168,6 @@ def test_study_prints_each_level_and_the_simulated_trim(monkeypatch):
         assert re.match(pattern + TIME, line), line
 
 
-@pytest.mark.parametrize("scale, covers", [(1.0, True), (0.05, False)])
-def test_simulated_trim_prints_each_attempt(monkeypatch, scale, covers):
-    gains = {"tt": 1.0, "ss_hot": 1.02}
-    sigmas = {"tt": 0.01, "ss_hot": 0.01}
-    main = 8.0
-    entry = trim.design(main, gains, sigmas, 5)
-
-    def weights(core, unit_w, parts, conditions, kit, log=None):
-        unit = unit_w / entry["series"]
-        return {corner: [scale * unit * (1 << bit) for bit in range(5)] for corner in conditions}
-
-    monkeypatch.setattr(trim, "simulated_weights", weights)
-    lines = []
-    settled = study._simulated_trim({}, main, entry, {"tt": (0.8, 1.0), "ss_hot": (0.7, 1.0)}, gains, sigmas, 5,
-                                    "sky130A", log=lines.append)
-    assert settled["covers"] == covers
-    attempts = 1 if covers else 4
-    assert len(lines) == 2 * attempts
-    for attempt in range(1, attempts + 1):
-        started, ended = lines[2 * attempt - 2:2 * attempt]
-        assert re.match(rf"size: simulating the trim segments of a [\d.]+ um unit at 2 corners \(attempt {attempt}"
-                        rf" of 4\)$", started), started
-        assert re.match(rf"size: trim of a [\d.]+ um unit on simulated weights"
-                        rf" {'covers' if covers else 'falls short of'} 3 sigma$", ended), ended
-
-
 def test_compensation_prints_each_choice(monkeypatch):
     margins = iter([40.0, 55.0, None, 65.0])
     monkeypatch.setattr(conveyor, "netlists", lambda parts, capacitors: None)

@@ -1,6 +1,5 @@
 """The engine's conveyor figures against runs of the whole rectifier's benches, at the corner where each binds."""
 
-import subprocess
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,15 +28,7 @@ def bench_text(bench, corner):
 
 def run_in_folder(bench, corner, folder, deck=None):
     """Run a bench deck at one corner in folder, which keeps the files it writes."""
-    deck = deck if deck is not None else bench_text(bench, corner)
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    (folder / "deck.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output[-2000:]
-    trouble = [line for line in output.splitlines() if any(pattern.search(line) for pattern in spice.TROUBLE)]
-    assert not trouble, trouble[0]
+    spice.run_in(folder, deck if deck is not None else bench_text(bench, corner))
     return folder
 
 

@@ -190,12 +190,16 @@ def test_every_device_carries_its_diffusion():
             name = re.match(r"X(\w+?)(?:_\d+)? ", line).group(1)
             if name in table["devices"]:
                 device = table["devices"][name]
-            elif re.match(r"MT[PN]\d", name):
-                device = {**table["trim"]["unit"], "nf": 1}
+            elif re.match(r"M20T[PN]$", name):
+                device = {**table["devices"]["M20"], "nf": table["trim"]["fingers"]}
+            elif re.match(r"MC[DSK][PN]", name):
+                device = {**table["trim"]["cascode"], "nf": 1}
+            elif name == "MTB4":
+                device = {**table["trim"]["bias"], "nf": 1}
             else:
-                # Trim switches and inverters, drawn at fixed sizes
-                width, length = (float(value) for value in re.search(r" W=(\S+) L=(\S+) ", line).groups())
-                device = {"w": width, "l": length, "nf": 1}
+                # Trim switches, inverters and bias units, drawn at fixed sizes
+                width, length, fingers = re.search(r" W=(\S+) L=(\S+) nf=(\d+) ", line).groups()
+                device = {"w": float(width) / int(fingers), "l": float(length), "nf": int(fingers)}
             expected = render.diffusion(device["w"], device["l"], device["nf"])
             assert devices(line)[0][3] == pytest.approx(expected, rel=1e-5), line
 

@@ -18,11 +18,9 @@ def table():
 
 
 def set_cores(table, key, value):
-    """Both cores alike, and the trim units where they share M20's length or model."""
+    """Both cores alike; the trim's fingers are M20's own."""
     for name in ("M19", "M20", "M21", "M22"):
         table["devices"][name][key] = value
-    if key in ("l", "model"):
-        table["trim"]["unit"][key] = value
 
 
 def error_of(data):
@@ -282,9 +280,9 @@ def test_trim_is_required(table):
     assert error_of(table) == "trim: missing"
 
 
-def test_trim_unit_shares_m20_length(table):
-    table["trim"]["unit"]["l"] = 2.0
-    assert error_of(table) == "trim.unit.l: the segments share M20's length (4 um), got 2"
+def test_trim_cascode_must_be_an_nfet(table):
+    table["trim"]["cascode"]["model"] = "pfet_01v8_lvt"
+    assert error_of(table) == "trim.cascode.model: the splitter is drawn from NMOS devices, not 'pfet_01v8_lvt'"
 
 
 @pytest.mark.parametrize("code, passed", [(31, True), (32, False), (-1, False), (1.5, False)])
@@ -296,25 +294,28 @@ def test_trim_nominal_code_range(table, code, passed):
         assert error_of(table).startswith("trim.nominal_code: expected a whole number from 0 to 31")
 
 
-def test_trim_segments_must_be_binary(table):
-    table["trim"]["segments"][2] = {"series": 3, "parallel": 1}
-    assert error_of(table) == "trim.segments[2]: weighs 0.333333 units, twice segment 1's 0.125 expected"
+@pytest.mark.parametrize("fingers, passed", [(1, True), (0, False), (2.5, False)])
+def test_trim_finger_count(table, fingers, passed):
+    table["trim"]["fingers"] = fingers
+    if passed:
+        assert sizes.check(table)["trim"]["fingers"] == fingers
+    else:
+        assert error_of(table).startswith("trim.fingers:")
 
 
-def test_trim_segments_of_parallel_stacks(table):
-    table["trim"]["segments"][2:] = [{"series": 4, "parallel": 1}, {"series": 4, "parallel": 2},
-                                     {"series": 4, "parallel": 4}]
-    assert sizes.check(table)["trim"]["segments"][4] == {"series": 4, "parallel": 4}
+@pytest.mark.parametrize("part, key, value, message", [
+    ("cascode", "w", 0.41, "trim.cascode.w: 0.41 um is below the nfet_01v8_lvt minimum"),
+    ("bias", "w", 0.425, "trim.bias.w: 0.425 um is off the"),
+    ("bias", "l", 0.1, "trim.bias.l: 0.1 um is below the nfet_01v8 minimum"),
+])
+def test_trim_devices_below_minimum_or_off_grid(table, part, key, value, message):
+    table["trim"][part][key] = value
+    assert error_of(table).startswith(message)
 
 
-def test_trim_segment_count(table):
-    table["trim"]["segments"].pop()
-    assert error_of(table) == "trim.segments: expected a list of 5 segments, LSB first"
-
-
-def test_trim_unit_below_minimum(table):
-    table["trim"]["unit"]["w"] = 0.41
-    assert error_of(table).startswith("trim.unit.w: 0.41 um is below the nfet_01v8 minimum")
+def test_trim_unknown_key(table):
+    table["trim"]["segments"] = []
+    assert error_of(table) == "trim.segments: unknown key"
 
 
 # The input path

@@ -21,15 +21,27 @@ def _device(name, drain, gate, source, body, model, w, l):
             f" ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
 
 
-def core_alone(level, frequency, clamp=1e-2):
+def _instance(name, device, drain, gate, source, body):
+    values = render.diffusion(device["w"], device["l"], device["nf"])
+    junctions = " ".join(f"{key}={value:.6g}" for key, value in values.items())
+    return (f"X{name} {drain} {gate} {source} {body} sky130_fd_pr__{device['model']} W={device['w'] * device['nf']:g}"
+            f" L={device['l']:g} nf={device['nf']} {junctions}")
+
+
+# The catch as drawn, on its bias line PB from IBIAS
+CATCH = (("MBI1", "ib", "ib", "0", "0"), ("MBI2", "pb", "ib", "0", "0"), ("MBI3", "pb", "pb", "vdd", "vdd"),
+         ("MK1", "vdd", "g1", "bp", "0"), ("MKA1", "g1", "bp", "0", "0"), ("MKL1", "g1", "pb", "vdd", "vdd"))
+
+
+def core_alone(level, frequency, clamp=1e-2, drawn=None):
     """The chosen core at the charge corner: a sine into the diode, its reverse half into an ideal clamp.
 
-    The node holds what the engine counts on it: M19, M20 and every trim segment, drains at S, and
-    the planning devices' drains held off.
+    The node holds what the engine counts on it: M19, M20 with its drains at S, the trim's two
+    fingers with theirs at T's level, and the planning devices' drains held off.
     """
     corner = level["charge"]["corner"]
     process, temperature = tables.CORNERS[corner]
-    core, segments = level["core"], level["trim"]
+    core, splitter = level["core"], level["trim"]
     vs = 1.8 - level["output"]["vsg"][corner]
     period = 1 / frequency
     lines = [
@@ -37,23 +49,24 @@ def core_alone(level, frequency, clamp=1e-2):
         f".lib {spice.pdk_root() / MODELS} {process}",
         f".temp {temperature}",
         f"Iin 0 bp SIN(0 {level['peaks'][corner]:g} {frequency:g})",
-        f"Bclamp 0 bp I = {clamp:g} * max(0, {level['charge']['catch_v']:.6g} - v(bp))",
+        *([f"Bclamp 0 bp I = {clamp:g} * max(0, {level['charge']['catch_v']:.6g} - v(bp))"] if drawn is None else
+          ["Ibias vdd ib 2u"] + [_instance(name, drawn[name], *nodes) for name, *nodes in CATCH]),
         f"Vs s 0 {vs:.6g}",
+        f"Vt t 0 {splitter['t_level'][corner]:.6g}",
         "Vdd vdd 0 1.8",
     ]
     for finger in range(core["nf"] * core["units"]):
         lines.append(_device(f"d{finger}", "bp", "bp", "0", "0", core["model"], core["w"], core["l"]))
         lines.append(_device(f"o{finger}", "s", "bp", "0", "0", core["model"], core["w"], core["l"]))
-    for bit, part in enumerate(segments["segments"]):
-        for copy in range(part["parallel"]):
-            nodes = ["0"] + [f"t{bit}_{copy}_{step}" for step in range(1, part["series"])] + ["s"]
-            for step in range(part["series"]):
-                lines.append(_device(f"t{bit}_{copy}_{step}", nodes[step + 1], "bp", nodes[step], "0", core["model"],
-                                     segments["unit_w"], core["l"]))
+    for finger in range(splitter["fingers"]):
+        lines.append(_device(f"t{finger}", "t", "bp", "0", "0", core["model"], core["w"], core["l"]))
+    # The planning devices' gates are driven 0.3 V past their rails, because a low-VT drain held
+    # at VGS = 0 leaks into the node at 125 C
+    lines += ["Vpoff poff 0 2.1", "Vnoff noff 0 -0.3"]
     for name, device in level["planning"].items():
-        rail = "vdd" if device["model"].startswith("p") else "0"
+        rail, off = ("vdd", "poff") if device["model"].startswith("p") else ("0", "noff")
         for finger in range(device["nf"]):
-            lines.append(_device(f"{name}{finger}", "bp", rail, rail, rail, device["model"], device["w"], device["l"]))
+            lines.append(_device(f"{name}{finger}", "bp", off, rail, rail, device["model"], device["w"], device["l"]))
     lines += [
         ".control",
         f"tran {period / 1000:g} {2 * period:g} 0 {period / 1000:g}",
@@ -85,6 +98,29 @@ def test_charge_loss_against_core_alone(sized, simulated_loss):
     assert abs(estimate / simulated - 1) <= 1 / 3, (estimate, simulated)
 
 
+class Miss(AssertionError):
+    """A listed miss: the engine and the transient disagree by more than the test allows."""
+
+
+@pytest.mark.xfail(strict=False, raises=Miss,
+                   reason="at ss_hot the core with its catch as drawn loses 0.432 at 10 MHz against the engine's"
+                          " 0.157, which takes the catch as an ideal clamp at its level")
+def test_charge_loss_against_core_with_its_catch(sized):
+    """The engine's loss within a fifth of a transient of the core with the catch as drawn."""
+    level = sized[1]["level"]
+    means = {}
+    for frequency in (level["charge"]["frequency"], level["charge"]["frequency"] / 100):
+        output = spice.simulate(core_alone(level, frequency, drawn=sized[0]["devices"]), name="core_catch")
+        found = re.findall(r"^mean_current\s*=\s*(\S+)\s+from=", output, re.MULTILINE)
+        assert len(found) == 1, output[-2000:]
+        means[frequency] = -float(found[0])
+    assert all(value > 0 for value in means.values())
+    high, low = sorted(means, reverse=True)
+    simulated = 1 - means[high] / means[low]
+    if abs(level["charge"]["loss"] / simulated - 1) > 1 / 5:
+        raise Miss(f"the engine gives {level['charge']['loss']:.3f}, the transient {simulated:.3f}")
+
+
 def test_swing_bound_lies_above_the_loss(sized, simulated_loss):
     """The catch-to-peak swing overstates the loss, because most of the charge comes back as the current falls."""
     bound = sized[1]["level"]["charge"]["bound"]
@@ -92,11 +128,10 @@ def test_swing_bound_lies_above_the_loss(sized, simulated_loss):
 
 
 def test_mean_at_100khz_is_the_half_wave_mean(sized, simulated_loss):
-    """At 100 kHz the output is the half-wave mean, scaled by M20's drain and all of its segments."""
+    """At 100 kHz the output is the half-wave mean, scaled by M20's drain; the trim's share goes to T."""
     level = sized[1]["level"]
-    corner, core, segments = level["charge"]["corner"], level["core"], level["trim"]
-    main = core["w"] * core["nf"] * core["units"]
-    scale = level["core_ratio"][corner] * (main + sum(segments["weights"][corner])) / main
+    corner = level["charge"]["corner"]
+    scale = level["core_ratio"][corner]
     low = min(simulated_loss[1])
     assert simulated_loss[1][low] == pytest.approx(level["peaks"][corner] / math.pi * scale, rel=0.02)
 
@@ -292,20 +327,19 @@ def test_pick_least_in_both_orders(reverse):
 
 # Trim
 
-def test_segments_are_binary_and_drawable():
-    parts = trim.segments(16, 5)
-    assert parts == [{"series": 16, "parallel": 1}, {"series": 8, "parallel": 1}, {"series": 4, "parallel": 1},
-                     {"series": 4, "parallel": 2}, {"series": 4, "parallel": 4}]
-    assert trim.devices(16, 5) == 52
-    assert [part["parallel"] / part["series"] for part in trim.segments(2, 5)] == [0.5, 1, 2, 4, 8]
+def test_splitter_weights_by_hand():
+    # Two 0.5 um fingers over 32 cascodes: the LSB carries 1/32 of 1 um
+    assert trim.ideal_weights(0.5, 5) == pytest.approx([1 / 32, 2 / 32, 4 / 32, 8 / 32, 16 / 32])
+    assert trim.ideal_weights(0.5, 5, fingers=4)[0] == pytest.approx(2 / 32)
 
 
 def test_trim_covers_three_sigma_at_every_corner():
     gains = {"tt": 1.0, "ss_hot": 1.012, "ff_cold": 0.991}
-    result = trim.design(4.0, gains, 0.01, 5)
+    result = trim.design(4.0, 1.0, gains, 0.01, 5)
+    assert result["covers"]
     for corner in gains:
         assert result["room_below"][corner] >= 0.03 and result["room_above"][corner] >= 0.03
-    assert result["unit"] == pytest.approx(result["unit_w"] / result["series"])
+    assert result["unit"] == pytest.approx(2 / 32)
 
 
 def test_trim_rooms_by_hand():
@@ -315,9 +349,20 @@ def test_trim_rooms_by_hand():
     assert above["tt"] == pytest.approx(1 - 11.2 / 13.1)
 
 
-def test_trim_that_cannot_cover_fails():
+def test_trim_that_cannot_cover_says_so():
+    # Two fingers of ten span about 19%, short of 3 sigma of 12% on both sides
+    assert not trim.design(10.0, 1.0, {"tt": 1.0}, 0.04, 5)["covers"]
+
+
+@pytest.mark.parametrize("main, finger", [(0.0, 1.0), (10.0, 0.0)])
+def test_trim_without_width_fails(main, finger):
     with pytest.raises(trim.TrimError):
-        trim.design(4.0, {"tt": 1.0}, 0.34, 5)
+        trim.design(main, finger, {"tt": 1.0}, 0.01, 5)
+
+
+@pytest.mark.parametrize("room, held", [(0.04, 1 / 0.96 - 1), (0.0, 0.0)])
+def test_held_room_by_hand(room, held):
+    assert trim.held_room(room) == pytest.approx(held)
 
 
 def test_rooms_with_weights_by_hand():
@@ -331,7 +376,7 @@ def test_rooms_with_weights_by_hand():
 
 
 def test_settle_takes_the_lowest_code_that_covers():
-    entry = trim.design(10.0, {"tt": 1.0, "ss_hot": 1.01}, 0.01, 5)
+    entry = trim.design(10.0, 1.0, {"tt": 1.0, "ss_hot": 1.01}, 0.01, 5)
     ideal = {corner: [entry["unit"] * (1 << bit) for bit in range(5)] for corner in ("tt", "ss_hot")}
     settled = trim.settle(10.0, entry, {"tt": 1.0, "ss_hot": 1.01}, 0.01, 5, ideal)
     assert settled["covers"] and settled["nominal_code"] == entry["nominal_code"]
@@ -340,18 +385,25 @@ def test_settle_takes_the_lowest_code_that_covers():
 
 
 def test_settle_that_cannot_cover_says_so():
-    entry = trim.design(10.0, {"tt": 1.0}, 0.01, 5)
+    entry = trim.design(10.0, 1.0, {"tt": 1.0}, 0.01, 5)
     short = {"tt": [weight * 0.2 for weight in (entry["unit"] * (1 << bit) for bit in range(5))]}
     assert not trim.settle(10.0, entry, {"tt": 1.0}, 0.01, 5, short)["covers"]
 
 
-def test_simulated_weight_of_one_finger():
-    """A segment of one unit as wide as M20's finger weighs one finger, and a stack of two about half."""
-    core = {"model": "nfet_01v8", "w": 1.0, "l": 4.0, "nf": 1, "units": 2}
-    parts = [{"series": 2, "parallel": 1}, {"series": 1, "parallel": 1}]
-    weights = trim.simulated_weights(core, 1.0, parts, {"tt": (0.8, 0.9)})["tt"]
-    assert weights[1] == pytest.approx(1.0, rel=0.005)
-    assert weights[0] == pytest.approx(0.5, rel=0.1) and weights[0] < 0.5
+def test_simulated_weights_of_the_splitter_by_hand():
+    """Two fingers as wide as M20's split 32 ways: code c sends c / 32 of 2 um to S, within a fifth, rising.
+
+    The cascodes at the dump carry more than those at S, so the low codes fall short most (0.054 um
+    at code 1 against 0.0625 um at tt).
+    """
+    core = {"model": "nfet_01v8", "w": 1.0, "l": 4.0, "nf": 5, "units": 2}
+    weights, levels = trim.simulated_weights(core, 5, {"tt": (0.8, 1.1)}, 1.8)
+    widths = weights["tt"]["codes"]
+    assert widths[0] == pytest.approx(0.0, abs=1e-3)
+    for code in (1, 2, 4, 8, 16, 31):
+        assert widths[code] == pytest.approx(2.0 * code / 32, rel=0.2), code
+    assert all(high > low for low, high in zip(widths, widths[1:]))
+    assert 0.1 < levels["tt"] < 0.8
 
 
 def test_simulated_weights_without_the_kit():

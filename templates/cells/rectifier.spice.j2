@@ -3,25 +3,27 @@
 X{{ name }}{% if d.units > 1 %}_{{ unit }}{% endif %} {{ drain }} {{ gate }} {{ source }} {{ body }} {{ kit[d.model] }} W={{ (d.w * d.nf) | um }} L={{ d.l | um }} nf={{ d.nf }} {{ d | junctions }}
 {% endfor %}
 {% endmacro %}
-{% macro segments(half, diode) %}
-{% for part in trim.segments %}
-{% set bit = loop.index0 %}
-* bit {{ bit }}: {{ part.parallel }} x {{ part.series }} units in series from {{ "S" }} to VSS, gate G{{ half }}{{ bit }}
-{% for copy in range(part.parallel) %}
-{% for step in range(part.series) %}
-{% set top = "S" if step == part.series - 1 else "T%s%d_%d_%d" % (half, bit, copy, step + 1) %}
-{% set bottom = "VSS" if step == 0 else "T%s%d_%d_%d" % (half, bit, copy, step) %}
-{{ device("MT%s%d_%d_%d" % (half, bit, copy, step), unit, top, "G%s%d" % (half, bit), bottom, "VSS") }}
+{% macro splitter(half, diode) %}
+* {{ half }} half: two fingers of M20 into T{{ half }}, split over 32 cascodes that TRIM{{ half }}0 to 4 steer to S or to VDD
+{{ device("M20T" ~ half, trim_fingers, "T" ~ half, diode, "VSS", "VSS") }}
+{{ device("MCD" ~ half, cascode, "VDD", "VCT", "T" ~ half, "VSS") }}
+{% for bit in bits %}
+{% for copy in range(2 ** bit) %}
+{{ device("MCS%s%d_%d" % (half, bit, copy), cascode, "S", "GS%s%d" % (half, bit), "T" ~ half, "VSS") }}
+{{ device("MCK%s%d_%d" % (half, bit, copy), cascode, "VDD", "GD%s%d" % (half, bit), "T" ~ half, "VSS") }}
 {% endfor %}
-{% endfor %}
-{{ device("MTS%s%d" % (half, bit), switch_n, "G%s%d" % (half, bit), "TRIM%s%d" % (half, bit), diode, "VSS") }}
-{{ device("MTD%s%d" % (half, bit), switch_n, "G%s%d" % (half, bit), "TRIM%sB%d" % (half, bit), "VSS", "VSS") }}
 {{ device("MTIP%s%d" % (half, bit), switch_p, "TRIM%sB%d" % (half, bit), "TRIM%s%d" % (half, bit), "VDD", "VDD") }}
 {{ device("MTIN%s%d" % (half, bit), switch_n, "TRIM%sB%d" % (half, bit), "TRIM%s%d" % (half, bit), "VSS", "VSS") }}
+{{ device("MTSU%s%d" % (half, bit), switch_n, "GS%s%d" % (half, bit), "TRIM%s%d" % (half, bit), "VCT", "VSS") }}
+{{ device("MTSD%s%d" % (half, bit), switch_n, "GS%s%d" % (half, bit), "TRIM%sB%d" % (half, bit), "VSS", "VSS") }}
+{{ device("MTDU%s%d" % (half, bit), switch_n, "GD%s%d" % (half, bit), "TRIM%sB%d" % (half, bit), "VCT", "VSS") }}
+{{ device("MTDD%s%d" % (half, bit), switch_n, "GD%s%d" % (half, bit), "TRIM%s%d" % (half, bit), "VSS", "VSS") }}
 {% endfor %}
 {% endmacro %}
 {% set suffix = "_loop" if loop_break | default(false) else "" %}
-{% set unit = {"model": trim.unit.model, "w": trim.unit.w, "l": trim.unit.l, "nf": 1, "units": 1} %}
+{% set trim_fingers = {"model": devices.M20.model, "w": devices.M20.w, "l": devices.M20.l, "nf": trim.fingers, "units": 1} %}
+{% set cascode = {"model": trim.cascode.model, "w": trim.cascode.w, "l": trim.cascode.l, "nf": 1, "units": 1} %}
+{% set bias = {"model": trim.bias.model, "w": trim.bias.w, "l": trim.bias.l, "nf": 1, "units": 1} %}
 {% set switch_n = {"model": "nfet_01v8", "w": 0.42, "l": 0.15, "nf": 1, "units": 1} %}
 {% set switch_p = {"model": "pfet_01v8", "w": 0.84, "l": 0.15, "nf": 1, "units": 1} %}
 {% set bits = range(trim.bits) %}
@@ -38,11 +40,16 @@ X{{ name }}{% if d.units > 1 %}_{{ unit }}{% endif %} {{ drain }} {{ gate }} {{ 
 Xinput VDD VSS VIN A BP BN IBIAS ICLP ICLN{% if loop_break | default(false) %} FB{% endif %} input_path{{ suffix }}
 * input resistor RA
 Xra VDD VSS A mos_resistor
-* cores, each with its trim segments on the diode node (codes on DC levels at the pins)
+* cores, each with its trim splitter (codes on DC levels at the pins)
 Xcore_p BP S VSS core_mirror
 Xcore_n BN S VSS core_mirror
-{{ segments("P", "BP") }}
-{{ segments("N", "BN") }}
+* VCT, the splitters' cascode line: one bias unit from IBIAS into a diode
+{{ device("MTB1", devices.MBI5, "PT", "IBIAS", "VSS", "VSS") }}
+{{ device("MTB2", devices.MBI4, "PT", "PT", "VDD", "VDD") }}
+{{ device("MTB3", devices.MBI4, "VCT", "PT", "VDD", "VDD") }}
+{{ device("MTB4", bias, "VCT", "VCT", "VSS", "VSS") }}
+{{ splitter("P", "BP") }}
+{{ splitter("N", "BN") }}
 * output mirror and the output resistor RB (MB1 in an isolated p-well, body on VOUT)
 {{ device("M23", devices.M23, "S", "S", "VDD", "VDD") }}
 {{ device("M24", devices.M24, "VOUT", "S", "VDD", "VDD") }}

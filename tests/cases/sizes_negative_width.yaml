@@ -490,13 +490,12 @@ capacitors:
 trim:
   bits: 5
   nominal_code: 15
-  unit:
+  fingers: 2
+  cascode:
+    model: nfet_01v8_lvt
+    w: 4.0
+    l: 4.0
+  bias:
     model: nfet_01v8
     w: 0.42
-    l: 4.0
-  segments:
-    - {series: 16, parallel: 1}
-    - {series: 8, parallel: 1}
-    - {series: 4, parallel: 1}
-    - {series: 2, parallel: 1}
-    - {series: 1, parallel: 1}
+    l: 16.0

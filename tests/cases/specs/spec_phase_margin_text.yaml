@@ -24,6 +24,7 @@ budgets:
   mirror_fault: 0.08
   gain_error: 0.03
   largest_step: 0.0075
+  window_room: 0.04
 
 # Design choices. Each level is a signal current level, given as RA at tt 27 C; the study
 # sizes the resistors, cores, output mirror and trim at each and picks one.

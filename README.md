@@ -9,10 +9,10 @@ The project is built up one block at a time. This release has the whole sizing e
 | mos_resistor | MA1 in an isolated p-well over deep n-well (body on X), MA2 from X to VSS | VDD, VSS, X |
 | core_mirror | M19 (diode) and M20 (output), common centroid with dummies in a p+ guard ring | IN, OUT, VSS |
 | input_path (schematic only) | bias, OTA, class-AB drive and control, cascoded feeds (each a source copy minus a sink copy), catches, clip control, MIM compensation capacitors | VDD, VSS, VIN, A, BP, BN, IBIAS, ICLP, ICLN |
-| rectifier (schematic only) | input_path, RA (mos_resistor), two cores (core_mirror) each with five gate-switched trim segments and their switches, output mirror M23/M24, RB (MB1/MB2), VREF replica (MR1/MR2) | VDD, VSS, VIN, VREF, VOUT, IBIAS, ICLP, ICLN, TRIMP0 to TRIMP4, TRIMN0 to TRIMN4 |
+| rectifier (schematic only) | input_path, RA (mos_resistor), two cores (core_mirror) each with a current-steering trim (two more fingers of M20 split over 32 unit cascodes, which the code's bits steer to S or to VDD by their gates, on the line VCT), output mirror M23/M24, RB (MB1/MB2), VREF replica (MR1/MR2) | VDD, VSS, VIN, VREF, VOUT, IBIAS, ICLP, ICLN, TRIMP0 to TRIMP4, TRIMN0 to TRIMN4 |
 | rectifier_loop (schematic, for the stability bench) | the rectifier with MO2's gate on its own pin FB and node A on a pin | the rectifier's, then A, FB |
 
-doc/cells.md describes the cells and their benches, doc/input_path.md the input path and what was tried for it, doc/sizing.md the engine's tables, mismatch fit, current-level study, input-path figures and resistance prediction, and doc/characterisation.md the whole rectifier's transients and clip transfer (runs outside CI).
+doc/cells.md describes the cells and their benches, doc/input_path.md the input path and what was tried for it, doc/trim.md the gain trim, doc/sizing.md the engine's tables, mismatch fit, current-level study, input-path figures and resistance prediction, and doc/characterisation.md the whole rectifier's transients and clip transfer (runs outside CI).
 
 ## Benches of the whole rectifier
 
@@ -28,6 +28,7 @@ Each bench is an ngspice deck in benches/ with its inputs in tests/cases/, and a
 | stability | AC injection between A and FB of rectifier_loop at VREF, VREF +/- 10 mV, +/- 30 mV and +/- 100 mV, with and without the kit's p-well to deep n-well diode on A and VOUT | phase_margin_min_deg (project row, at least 60) |
 | feed_error | DC sweep of VIN, copies of RA and the cores at their nodes | feed_error_na at VREF +/- 10 mV (project row, at most 25) |
 | catch_move | VIN at VREF, reverse current sunk from BP and BN up to the engine's largest | catch_move_mv (project row, at most 30) |
+| trim_codes | DC input at VREF +/- 10 mV and +/- 50 mV, each half's code swept from 0 to 31 while the other half holds the nominal code | largest_step_pct (project row, at most 0.75) and falling_steps (project row, none) |
 
 The small_signal bench also runs on 30 fixed-seed Monte Carlo samples as a stretch row. The rows are judged on the schematic (items ROW/schematic) until the rectifier is laid out, and signoff/pending lists every miss with its worst figure.
 

@@ -46,27 +46,27 @@ The engine's figures come from its own runs of the path with RA and two cores (`
 |---|---|---|---|
 | idle current of M2 and M3 at VREF | 0.59 to 1.10 uA and 0.60 to 1.15 uA | | 76 to 89 nA and 9.5 to 24 nA (DC study) |
 | offset VIN - A at VREF | -0.04 mV (ss_cold) to -0.37 mV (ff_hot) | | 0.26 to 0.45 mV (DC study) |
-| loop gain at VREF and 100 kHz | 23.0 dB (ss_cold) to 26.0 dB (ss_hot) | 26.0 dB at ss_hot (stability bench) | 4.5 to 6.4 dB at 1 kHz (loop study) |
+| loop gain at VREF and 100 kHz | 23.0 dB (ss_cold) to 25.9 dB (ss_hot) | 26.0 dB at ss_hot (stability bench) | 4.5 to 6.4 dB at 1 kHz (loop study) |
 | least phase margin over the seven points | 60.3 degrees (ff_hot) | 60.1 degrees (ff_hot) | 61.1 degrees (ff_hot, three points) |
-| worst feed DC error at VREF +/- 10 mV | 20.6 nA (ff_cold) | 20.6 nA (ff_cold) | 45.1 nA (ff_hot) |
+| worst feed DC error at VREF +/- 10 mV | 20.7 nA (ff_cold) | 20.8 nA (ff_cold) | 45.1 nA (ff_hot) |
 | tracking of node A at 10 mV and 100 kHz, ss 125 C | 0.9959 | 0.9959 (small_signal bench, node A) | 0.50 to 0.64 (sine study) |
-| 10 mV mean error (small_signal row) | budget 0.6% without and 6.7% with one output sigma, ss_hot | -0.2% (ss_cold) to +11.7% (ff_hot) | -40.4 to -50.5% |
-| -3 dB bandwidth at 100 mV (bandwidth row) | | 3.41 MHz (ss_cold) to 4.57 MHz (tt) | 0.274 to 0.348 MHz |
+| 10 mV mean error (small_signal row) | budget 0.6% without and 6.8% with one output sigma, ss_hot | -1.08% (ss_cold) to +5.57% (ff_hot) | -40.4 to -50.5% |
+| -3 dB bandwidth at 100 mV (bandwidth row) | | 3.22 MHz (ss_cold) to 4.03 MHz (tt) | 0.274 to 0.348 MHz |
 | supply of the path, RA's bias and IBIAS at VREF | 41.4 to 46.5 uA | 46.2 uA at ff_cold (inside the whole rectifier) | |
-| supply of the rectifier at 100 mV (supply row) | 168.1 uA at ff_cold (the study's plan) | 113.2 to 163.2 uA (ff_cold) | 83.8 to 123.5 uA |
-| catch move up to 32 uA (catch_move row) | 9.2 mV at ff_hot | 4.2 to 6.6 mV at 27 C and -40 C, 80.5 to 90.4 mV at 125 C | 4.1 to 8.4 mV |
-| input range error (range_prediction row) | 450 mV bound at every corner | 0 to 34.4% (ff_cold) | 19.1 to 267.5% |
-| full-clip control current error | | 3.2 to 5.7% (ff_hot) | 2.2 to 5.3% |
-| clip rows (clip_effect, clip_monotonic, clip_to_zero) | | met at every corner (0.0006%, no rising step, 0.038%) | met |
-| 10 mV mean error on 30 Monte Carlo samples (stretch, tt) | | -5.7% to +162%, 20 samples outside +/-10% | -58.9 to -24.1% |
+| supply of the rectifier at 100 mV (supply row) | 167.6 uA at ff_cold (the study's plan) | 113.9 to 164.6 uA (ff_cold) | 83.8 to 123.5 uA |
+| catch move up to 32 uA (catch_move row) | 9.4 mV at ff_hot | 4.2 to 6.3 mV at 27 C and -40 C, 78.7 to 83.1 mV at 125 C | 4.1 to 8.4 mV |
+| input range error (range_prediction row) | 450 mV bound at every corner | 8.0 to 26.6% (ff_cold) | 19.1 to 267.5% |
+| full-clip control current error | | 3.7 to 7.1% (ff_hot) | 2.2 to 5.3% |
+| clip rows (clip_effect, clip_monotonic, clip_to_zero) | | met at every corner (0.0008%, no rising step, 0.081%) | met |
+| 10 mV mean error on 30 Monte Carlo samples (stretch, tt) | | -11.5% to +157%, 16 samples outside +/-10% | -58.9 to -24.1% |
 
-The engine's loop gain, feed error, tracking and path supply each agree with a run of the whole rectifier within a fifth (tests/test_conveyor_sim.py), and so does the study's planned supply with the supply bench. The conveyor meets the stability and feed-error rows, where the class-AB path missed the feed row, and node A tracks the 10 mV input within 0.5% at ss 125 C, against a loss of 36 to 50% before. On the path with RA and two cores at ss 125 C the negative half keeps only 0.147 of its 100 kHz mean at 10 MHz against 0.254 for the positive half, because M8/M9 (12 fingers of 4/2 um, sized for the largest current with M8's gate at least 0.5 V up) load the negative feed (test_each_half_keeps_its_10mhz_mean_through_the_mirrors, a listed miss). Shorter mirrors balance the halves but cost the matching that the trim needs (What was tried). The bandwidth rose twelvefold but is still a third of 10 MHz, because the loop crosses at 1.5 to 2.1 MHz at VREF and 7.6 to 9.1 MHz at VREF +/- 100 mV with 400 fF of compensation.
+The engine's loop gain, feed error, tracking and path supply each agree with a run of the whole rectifier within a fifth (tests/test_conveyor_sim.py), and so does the study's planned supply with the supply bench. The conveyor meets the stability and feed-error rows, where the class-AB path missed the feed row, and node A tracks the 10 mV input within 0.5% at ss 125 C, against a loss of 36 to 50% before. On the path with RA and two cores at ss 125 C the negative half keeps only 0.147 of its 100 kHz mean at 10 MHz against 0.254 for the positive half, because M8/M9 (12 fingers of 4/2 um, sized for the largest current with M8's gate at least 0.5 V up) load the negative feed (test_each_half_keeps_its_10mhz_mean_through_the_mirrors, a listed miss). Shorter mirrors balance the halves but cost the matching that the trim needs (What was tried). The bandwidth rose more than tenfold but is still a third of 10 MHz, because the loop crosses at 1.5 to 2.1 MHz at VREF and 7.6 to 9.1 MHz at VREF +/- 100 mV with 400 fF of compensation.
 
 The loop gain at 100 kHz is 14 to 17 dB short of the plan's 40 dB, and this loop can't close the gap. The gain at 100 kHz falls as the compensation grows (about 3 dB from 400 to 600 fF), and 200 and 300 fF, which would raise it, keep only 44.0 and 54.4 degrees. A 16 uA tail and three replica units of idle were tried in the conveyor study below and lost the margin or the idle's spread over the corners.
 
-The 10 mV row misses only at ff 125 C (+11.7%), at the nominal trim code. There the 100 mV mean is already 4.1% high (66.28 mV at 100 kHz), the halves' peaks at 10 mV in are 11.48 and 10.66 mV, and node A rests 0.37 mV above VREF, which drives about 73 nA into BP. The gain part is what the trim is for, and the row is judged again once the trim bench exists. The catch's sourcing in the forward half is not the cause: at ff 125 C the two catches carry 0.002 and 0.06 nA on average while their own node conducts (a scratch copy of the small_signal deck with MK1 and MK2 written).
+The 10 mV row is met at every corner on this build (-1.08 to +5.57%), with the core that the current-steering trim brought (ten 0.75/3 um fingers). On the build before it (two 2/1 um fingers and gate-switched segments) it missed at ff 125 C (+11.7%), where the 100 mV mean was already 4.1% high and node A rested 0.37 mV above VREF. The catch's sourcing in the forward half was not the cause there: at ff 125 C the two catches carried 0.002 and 0.06 nA on average while their own node conducted (a scratch copy of the small_signal deck with MK1 and MK2 written).
 
-The catch row misses at 125 C because of the catch's knee. The bench holds VIN at VREF, reads the current into each core, takes that current off the node with a bench source, and then sinks the reverse current. At ff 125 C the OTA's offset still drives 68.5 nA into BP's core. With that taken off, the catch's amplifier, whose knee is soft at 125 C, already sources about 55 nA, so BP starts at 0.279 V and the core still carries 13.5 nA (operating points of the bench at 0 to 100 nA taken off). BP falls to 0.191 V by 4 uA of reverse current and moves 2.3 mV more up to 32 uA, so the row reads the knee and not the flat part. Cutting the offset from -1.00 to -0.37 mV moved the row only from 91.9 to 90.4 mV. BN, whose core carries 2.3 nA at rest, moves 5.8 mV. The Monte Carlo spread is far wider than the class-AB path's and is not yet explained. A DC point of sample 8 on the first build of the conveyor showed node A 2.3 mV off VIN, so the OTA's mismatch offset drove about 0.46 uA into one core at rest, while that sample's transient peaks (21 and 32 mV at 10 mV in) are not explained by that offset alone. These misses are open on the pending list.
+The catch row misses at 125 C because of the catch's knee. The bench holds VIN at VREF, reads the current into each core, takes that current off the node with a bench source, and then sinks the reverse current. On the build before the current-steering trim, the OTA's offset at ff 125 C drove 68.5 nA into BP's core. With that taken off, the catch's amplifier, whose knee is soft at 125 C, already sourced about 55 nA, so BP started at 0.279 V and the core still carried 13.5 nA (operating points of the bench at 0 to 100 nA taken off). BP fell to 0.191 V by 4 uA of reverse current and moved 2.3 mV more up to 32 uA, so the row reads the knee and not the flat part. Cutting the offset from -1.00 to -0.37 mV moved the row only from 91.9 to 90.4 mV, and this build reads 83.1 mV. The Monte Carlo spread is far wider than the class-AB path's and is not yet explained. A DC point of sample 8 on the first build of the conveyor showed node A 2.3 mV off VIN, so the OTA's mismatch offset drove about 0.46 uA into one core at rest, while that sample's transient peaks (21 and 32 mV at 10 mV in) are not explained by that offset alone. These misses are open on the pending list.
 
 ## Conveyor study
 

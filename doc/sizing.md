@@ -82,37 +82,37 @@ The direct runs come from `signoff sim signoff/rectifier.toml mirror_ratio --cor
 
 ## Current level
 
-At each signal level the engine sizes the resistors, the output mirror, the core and its trim and works the three budgets, each at its worst corner (`breve-sizer size spec/rectifier.yaml (run by make)`). The charge loss is the share of a half's mean that BP or BN loses at 10 MHz, the worst of the three 125 C corners, found by integrating the node from the catch level over two periods with the tables' diode current and node capacitance, every trim segment's gate on the node. The swing bound beside it charges the node's capacitance at the peak all the way from the catch level to the peak's gate voltage. It overstates the loss, because the charge above the node's level at the end of the half comes back through the diode as the current falls. The trim margin is the lesser of two: the least room on either side of the nominal code over that corner's 3 sigma, less 1, and 1 minus the largest step over half the asymmetry row. The window margin is 1 minus the least room below the nominal code over the room under which the mis-sized mirror fault still fails the gain row. The charge, trim and supply budgets guard rows of the specification, and the window only the fault. Only the level taken has its trim worked on simulated segment weights, and the other rows take a stack of n units as 1/n of one, which flatters their trim.
+At each signal level the engine sizes the resistors, the output mirror, the core and its trim and works the three budgets, each at its worst corner (`breve-sizer size spec/rectifier.yaml (run by make)`). The charge loss is the share of a half's mean that BP or BN loses at 10 MHz, the worst of the three 125 C corners, found by integrating the node from the catch level over two periods with the tables' diode current and node capacitance, the trim's two fingers on the node. The swing bound beside it charges the node's capacitance at the peak all the way from the catch level to the peak's gate voltage. It overstates the loss, because the charge above the node's level at the end of the half comes back through the diode as the current falls. The trim margin is the lesser of two: the least room on either side of the nominal code over that corner's 3 sigma, less 1, and 1 minus the largest step over half the asymmetry row. The window margin is 1 minus the least room below the nominal code over the room under which the mis-sized mirror fault still fails the gain row. The charge, trim and supply budgets guard rows of the specification, and the window only the fault. Only the level taken has its trim worked on simulated weights, and the other rows take the 32 cascodes as alike.
 
 | RA at tt | core finger W/L, fingers | charge loss | swing bound | half sigma | least room below | supply (worst corner) | margins: charge, trim, window, supply |
 |---|---|---|---|---|---|---|---|
-| 5 kOhm (chosen) | 2/1 um, 2 | 0.124 | 0.301 | 2.91% | 7.85% | 168.1 uA (ff_cold) | +17%, -30%, -30%, +16% |
-| 7.5 kOhm | 0.75/1.5 um, 6 | 0.256 | 0.553 | 2.81% | 8.71% | 122.4 uA (ff_cold) | -70%, +1%, -79%, +39% |
-| 10 kOhm | 2/1.5 um, 2 | 0.284 | 0.593 | 2.86% | 8.79% | 99.2 uA (ff_cold) | -89%, +1%, -81%, +50% |
-| 14 kOhm | 2/1 um, 2 | 0.324 | 0.682 | 4.37% | 12.03% | 79.8 uA (ff_cold) | -116%, -45%, -148%, +60% |
-| 20 kOhm | 0.5/1.5 um, 8 | 0.305 | 0.583 | 4.69% | 12.95% | 64.9 uA (ff_cold) | -103%, -54%, -167%, +68% |
+| 5 kOhm (chosen) | 0.75/3 um, 10 | 0.157 | 0.316 | 6.03% | 6.01% | 167.6 uA (ff_cold) | -5%, -57%, -57%, +16% |
+| 7.5 kOhm | 0.5/1.5 um, 8 | 0.089 | 0.171 | 7.40% | 6.69% | 122.0 uA (ff_cold) | +41%, -59%, -59%, +39% |
+| 10 kOhm | 0.5/2 um, 8 | 0.111 | 0.220 | 8.75% | 6.03% | 98.9 uA (ff_cold) | +26%, -66%, -66%, +51% |
+| 14 kOhm | 0.5/2 um, 8 | 0.148 | 0.281 | 9.87% | 5.96% | 79.2 uA (ff_cold) | +1%, -69%, -69%, +60% |
+| 20 kOhm | 0.5/2 um, 8 | 0.200 | 0.366 | 11.04% | 5.76% | 64.5 uA (ff_cold) | -33%, -73%, -73%, +68% |
 
-No level meets the charge, trim and supply budgets together. RA = 5 kOhm comes nearest and is sized, and it fails trim by 29.9%, window by 29.9%. Its misses stand on signoff/pending.
+No level meets the charge, trim and supply budgets together. RA = 5 kOhm comes nearest and is sized, and it fails charge by 4.9%, trim by 57.1%, window by 57.1%. Its misses stand on signoff/pending.
 
 ### Core and charge loss
 
-The core is 2 units of 1 finger of 2/1 um a device (nfet_01v8), chosen from 121 candidates that fit the headroom at every corner. At ss_hot the node holds 292 fF at the peak, the catch sits at 0.255 V, the swing to the peak's gate voltage is 491 mV and the node ends the half 363 mV above the catch. The loss is 0.124 and the swing bound 0.301.
+The core is 2 units of 5 fingers of 0.75/3 um a device (nfet_01v8), chosen from 132 candidates that fit the headroom at every corner. At ss_hot the node holds 278 fF at the peak, the catch sits at 0.249 V, the swing to the peak's gate voltage is 541 mV and the node ends the half 392 mV above the catch. The loss is 0.157 and the swing bound 0.316.
 
 | corner | charge loss | swing bound |
 |---|---|---|
-| ff_hot | 0.110 | 0.276 |
-| ss_hot | 0.124 | 0.301 |
-| tt_hot | 0.117 | 0.288 |
+| ff_hot | 0.136 | 0.279 |
+| ss_hot | 0.157 | 0.316 |
+| tt_hot | 0.147 | 0.297 |
 
 | corner | peak input current (uA) | core gate at the peak (V) | catch level (V) | untrimmed gain | half sigma |
 |---|---|---|---|---|---|
-| tt | 19.99 | 0.785 | 0.332 | 1.0000 | 2.91% |
-| tt_cold | 25.26 | 0.827 | 0.398 | 0.9824 | 3.11% |
-| tt_hot | 15.57 | 0.730 | 0.237 | 1.0219 | 2.74% |
-| ss_cold | 23.72 | 0.842 | 0.417 | 0.9806 | 3.14% |
-| ss_hot | 14.94 | 0.746 | 0.255 | 1.0197 | 2.75% |
-| ff_cold | 26.84 | 0.813 | 0.380 | 0.9842 | 3.07% |
-| ff_hot | 16.22 | 0.714 | 0.219 | 1.0242 | 2.73% |
+| tt | 19.99 | 0.826 | 0.328 | 1.0000 | 6.03% |
+| tt_cold | 25.26 | 0.872 | 0.398 | 0.9891 | 6.42% |
+| tt_hot | 15.57 | 0.765 | 0.226 | 1.0133 | 5.58% |
+| ss_cold | 23.72 | 0.893 | 0.420 | 0.9857 | 6.40% |
+| ss_hot | 14.94 | 0.790 | 0.249 | 1.0116 | 5.52% |
+| ff_cold | 26.84 | 0.850 | 0.376 | 0.9921 | 6.43% |
+| ff_hot | 16.22 | 0.741 | 0.203 | 1.0148 | 5.63% |
 
 The output mirror M23/M24 is 16 fingers of 6/4 um a device (pfet_01v8). The untrimmed gain is each corner's, relative to tt, from the drain voltages of M20 and M24 against their diodes.
 
@@ -122,26 +122,26 @@ Signed sigmas at tt from the fitted coefficients. The resistor nulls enter at th
 
 | term | positive half | negative half |
 |---|---|---|
-| core mirror | 2.67% | 2.67% |
+| core mirror | 0.96% | 0.96% |
 | output mirror | 0.48% | 0.48% |
 | RA against RB | 0.10% | 0.10% |
-| feed copies | 0.53% | 0.80% |
+| feed copies | 3.86% | 5.90% |
 | resistor nulls | 0.39% | 0.70% |
-| total | 2.79% | 2.91% |
+| total | 4.03% | 6.03% |
 
 ### Trim
 
-The unit device is 0.72/1 um, and a segment lighter than it is a series stack, so the LSB weighs 0.0450 um of M20's width. The segments, LSB first, are 16 in series, 8 in series, 4 in series, 4 in series, 4 in series (52 unit devices a half). The nominal code is 12 and one nominal step moves the gain by 0.99%. The segment weights are simulated at each corner (one operating point of every segment), and on them the trim does not cover each corner's 3 sigma (at tt 8.73%) on both sides. Stacks carry less than their share, and the deepest the least, so the largest step is where a cell segment turns on. The mis-sized mirror fault fails the gain row where the room below is under 4.85%.
+Two fingers of M20's own finger (0.75/3 um) feed node T, and 32 equal cascodes split their current. One always goes to a dump at VDD, and the code's bits steer groups of 1, 2, 4, 8 and 16 to S or to the dump, so the main current passes no switch. The LSB weighs 0.0469 um of M20's width, the nominal code is 14 and one nominal step moves the gain by 0.55%. The weights are simulated at each corner (every code of the splitter at the peak, and at a tenth of it for the steps), and on them the trim does not cover each corner's 3 sigma (at tt 18.10%) on both sides. The mis-sized mirror fault fails the gain row where the room below is under 4.85%, and the study holds the least room below at 4.17% or less.
 
-| corner | room below the nominal code | room above | largest step |
-|---|---|---|---|
-| tt | 10.45% | 12.98% | 0.86% |
-| tt_cold | 12.43% | 10.70% | 0.82% |
-| tt_hot | 8.09% | 15.45% | 0.90% |
-| ss_cold | 12.64% | 9.17% | 0.76% |
-| ss_hot | 8.32% | 13.73% | 0.83% |
-| ff_cold | 12.23% | 12.20% | 0.88% |
-| ff_hot | 7.85% | 17.13% | 0.97% |
+| corner | room below the nominal code | room above | largest step | T at the peak (V) | T over M20T's saturation voltage (V) |
+|---|---|---|---|---|---|
+| tt | 7.59% | 9.47% | 0.72% | 0.365 | 0.122 |
+| tt_cold | 8.78% | 8.44% | 0.78% | 0.319 | 0.099 |
+| tt_hot | 6.16% | 10.68% | 0.67% | 0.425 | 0.158 |
+| ss_cold | 9.15% | 8.17% | 0.79% | 0.334 | 0.112 |
+| ss_hot | 6.35% | 10.55% | 0.67% | 0.446 | 0.176 |
+| ff_cold | 8.45% | 8.68% | 0.77% | 0.307 | 0.087 |
+| ff_hot | 6.01% | 10.78% | 0.66% | 0.407 | 0.144 |
 
 ### Supply
 
@@ -152,21 +152,21 @@ At ff_cold, the worst corner. The pair currents come from the tables at the null
 | IBIAS and its PMOS reference | 4.0 |
 | OTA (twice its tail) | 16.0 |
 | RA pair | 22.7 |
-| RB pair | 24.6 |
+| RB pair | 24.1 |
 | VREF replica | 5.4 |
 | catch (two a half) | 8.0 |
 | feeds, 3.5 times each half's current | 59.8 |
 | feeds, quiescent | 2.0 |
 | signal | 25.6 |
-| total | 168.1 |
+| total | 167.6 |
 
 ### Resistors and output offset
 
 - RA: 2 fingers of 4.86/8 um a device.
-- RB: 2 fingers of 5.25/8 um a device.
+- RB: 2 fingers of 5.15/8 um a device.
 - VREF replica: 2 fingers of 2.43/16 um a device.
 
-RB's null against the replica's gives an output offset of 0.39 mV signed sigma (RB 0.26 mV, replica 0.29 mV), which is 6% of the 6.37 mV mean at the small peak. The trim can't remove it.
+RB's null against the replica's gives an output offset of 0.39 mV signed sigma (RB 0.27 mV, replica 0.29 mV), which is 6% of the 6.37 mV mean at the small peak. The trim can't remove it.
 
 ## Input path
 
@@ -178,15 +178,15 @@ M2 has 4 fingers of 1/0.5 um and M3 4 of 2/0.5 um, the fewest that reach 1.3 tim
 
 | corner | M2 idle (uA) | M3 idle (uA) | offset VIN - A (mV) | supply at VREF (uA) | worst feed error (nA) |
 |---|---|---|---|---|---|
-| tt | 0.87 | 0.90 | -0.16 | 44.4 | 3.0 |
-| tt_cold | 0.65 | 0.67 | -0.06 | 44.0 | 17.1 |
-| tt_hot | 1.08 | 1.13 | -0.33 | 44.9 | 2.6 |
-| ss_cold | 0.59 | 0.60 | -0.04 | 41.4 | 14.0 |
-| ss_hot | 1.10 | 1.15 | -0.30 | 43.4 | 2.4 |
-| ff_cold | 0.64 | 0.66 | -0.07 | 46.2 | 20.6 |
-| ff_hot | 1.06 | 1.12 | -0.37 | 46.5 | 2.8 |
+| tt | 0.87 | 0.90 | -0.16 | 44.4 | 3.1 |
+| tt_cold | 0.65 | 0.67 | -0.06 | 44.0 | 17.3 |
+| tt_hot | 1.08 | 1.13 | -0.33 | 44.9 | 3.2 |
+| ss_cold | 0.59 | 0.60 | -0.04 | 41.4 | 14.1 |
+| ss_hot | 1.10 | 1.15 | -0.30 | 43.4 | 3.2 |
+| ff_cold | 0.64 | 0.66 | -0.07 | 46.2 | 20.7 |
+| ff_hot | 1.06 | 1.12 | -0.37 | 46.5 | 3.1 |
 
-The worst feed error is 20.6 nA at ff_cold against 25 nA. It is what each feed drives into its core at VREF +/- 10 mV beyond RA's own current once the feed's gain at VREF +/- 100 mV is taken out, the idle half's forward current included.
+The worst feed error is 20.7 nA at ff_cold against 25 nA. It is what each feed drives into its core at VREF +/- 10 mV beyond RA's own current once the feed's gain at VREF +/- 100 mV is taken out, the idle half's forward current included.
 
 ### Loop
 
@@ -198,17 +198,17 @@ Phase margin of the loop broken at MO2's gate, in degrees, at VREF and VREF +/- 
 | tt_cold | 72 | 66 | 69 | 66 | 68 | 71 | 68 | 66 | 23.6 |
 | tt_hot | 68 | 63 | 65 | 61 | 63 | 61 | 63 | 61 | 25.6 |
 | ss_cold | 71 | 66 | 69 | 68 | 67 | 70 | 68 | 66 | 23.0 |
-| ss_hot | 67 | 63 | 65 | 61 | 63 | 61 | 64 | 61 | 26.0 |
+| ss_hot | 67 | 63 | 65 | 61 | 63 | 61 | 64 | 61 | 25.9 |
 | ff_cold | 73 | 67 | 70 | 65 | 68 | 70 | 68 | 65 | 23.2 |
 | ff_hot | 68 | 64 | 65 | 60 | 62 | 60 | 62 | 60 | 25.5 |
 
 ### Catch
 
-The catch's level is aimed at 0.332 V at tt and moves by 9.2 mV at ff_hot from 1 nA to the largest reverse current, 31.6 uA, against 30 mV. Its load draws 74 nA at that corner.
+The catch's level is aimed at 0.328 V at tt and moves by 9.4 mV at ff_hot from 1 nA to the largest reverse current, 31.6 uA, against 30 mV. Its load draws 74 nA at that corner.
 
 | corner | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| catch level (V) | 0.329 | 0.406 | 0.217 | 0.433 | 0.237 | 0.380 | 0.197 |
+| catch level (V) | 0.325 | 0.403 | 0.212 | 0.429 | 0.231 | 0.377 | 0.191 |
 
 ### Input range, equations (7) and (8)
 
@@ -216,25 +216,25 @@ The conveyor's range is how far VIN goes from VREF before S or OUT leaves its ra
 
 | corner | conveyor (mV) | published below (mV) | published above (mV) |
 |---|---|---|---|
-| tt | 450 (none within the span) | -1033 | -1033 |
-| tt_cold | 450 (none within the span) | -1146 | -1146 |
+| tt | 398 (M20) | -1033 | -1033 |
+| tt_cold | 329 (M20) | -1146 | -1146 |
 | tt_hot | 450 (none within the span) | -870 | -870 |
-| ss_cold | 450 (none within the span) | -1177 | -1177 |
+| ss_cold | 322 (M20) | -1177 | -1177 |
 | ss_hot | 450 (none within the span) | -903 | -903 |
-| ff_cold | 450 (none within the span) | -1115 | -1115 |
+| ff_cold | 335 (M20) | -1115 | -1115 |
 | ff_hot | 450 (none within the span) | -837 | -837 |
 
 Equation (8) in this circuit: each node's span over VIN = VREF +/- 100 mV and its margin to what bounds it (the clip copy below BP and BN at the full control current, M6PC and M9C above them, M20 below S, M24 above OUT). The figure is the least margin in mV.
 
 | corner | BP | BN | S | OUT |
 |---|---|---|---|---|
-| tt | 0.324 to 0.785 V, 204 | 0.324 to 0.784 V, 205 | 0.627 to 1.160 V, 446 | 0.900 to 1.000 V, 654 |
-| tt_cold | 0.403 to 0.828 V, 298 | 0.403 to 0.827 V, 298 | 0.515 to 1.002 V, 355 | 0.900 to 1.000 V, 660 |
-| tt_hot | 0.209 to 0.730 V, 69 | 0.209 to 0.730 V, 69 | 0.794 to 1.382 V, 418 | 0.900 to 1.000 V, 646 |
-| ss_cold | 0.428 to 0.843 V, 325 | 0.428 to 0.842 V, 325 | 0.509 to 0.992 V, 351 | 0.900 to 1.000 V, 663 |
-| ss_hot | 0.228 to 0.747 V, 89 | 0.228 to 0.746 V, 89 | 0.786 to 1.371 V, 429 | 0.900 to 1.000 V, 648 |
-| ff_cold | 0.377 to 0.813 V, 270 | 0.377 to 0.812 V, 270 | 0.522 to 1.013 V, 360 | 0.900 to 1.000 V, 657 |
-| ff_hot | 0.190 to 0.714 V, 49 | 0.190 to 0.713 V, 49 | 0.802 to 1.393 V, 407 | 0.900 to 1.000 V, 645 |
+| tt | 0.319 to 0.826 V, 200 | 0.319 to 0.825 V, 200 | 0.627 to 1.160 V, 385 | 0.900 to 1.000 V, 654 |
+| tt_cold | 0.398 to 0.873 V, 293 | 0.398 to 0.872 V, 293 | 0.515 to 1.002 V, 294 | 0.900 to 1.000 V, 660 |
+| tt_hot | 0.203 to 0.766 V, 63 | 0.203 to 0.765 V, 63 | 0.794 to 1.382 V, 418 | 0.900 to 1.000 V, 646 |
+| ss_cold | 0.424 to 0.889 V, 308 | 0.424 to 0.888 V, 320 | 0.509 to 0.992 V, 290 | 0.900 to 1.000 V, 663 |
+| ss_hot | 0.223 to 0.786 V, 84 | 0.223 to 0.785 V, 84 | 0.786 to 1.371 V, 429 | 0.900 to 1.000 V, 648 |
+| ff_cold | 0.373 to 0.857 V, 266 | 0.373 to 0.856 V, 266 | 0.522 to 1.013 V, 297 | 0.900 to 1.000 V, 657 |
+| ff_hot | 0.184 to 0.746 V, 42 | 0.184 to 0.745 V, 42 | 0.802 to 1.393 V, 407 | 0.900 to 1.000 V, 645 |
 
 ### Predictions
 
@@ -242,13 +242,13 @@ RA, the input range and the control current at which each half clips fully, at e
 
 | corner | RA (kOhm) | range below / above VREF (mV) | full-clip control current, positive / negative (uA) |
 |---|---|---|---|
-| tt | 5.00 | 450 / 450 | 21.01 / 20.89 |
-| tt_cold | 3.96 | 450 / 450 | 26.45 / 26.20 |
-| tt_hot | 6.42 | 450 / 450 | 16.68 / 16.55 |
-| ss_cold | 4.22 | 450 / 450 | 24.81 / 24.61 |
-| ss_hot | 6.69 | 450 / 450 | 15.94 / 15.83 |
-| ff_cold | 3.73 | 450 / 450 | 28.15 / 27.84 |
-| ff_hot | 6.17 | 450 / 450 | 17.50 / 17.35 |
+| tt | 5.00 | 398 / 398 | 21.02 / 20.90 |
+| tt_cold | 3.96 | 329 / 329 | 26.46 / 26.21 |
+| tt_hot | 6.42 | 450 / 450 | 16.70 / 16.57 |
+| ss_cold | 4.22 | 322 / 322 | 24.82 / 24.62 |
+| ss_hot | 6.69 | 450 / 450 | 15.96 / 15.85 |
+| ff_cold | 3.73 | 335 / 335 | 28.16 / 27.86 |
+| ff_hot | 6.17 | 450 / 450 | 17.63 / 17.48 |
 
 ### 10 mV budget at ss_hot
 
@@ -256,13 +256,13 @@ Each term's share of the half-wave mean at 10 mV peak. The tracking term is node
 
 | term | share of the mean |
 |---|---|
-| feed errors | 0.13% |
+| feed errors | 0.17% |
 | tracking | -0.41% |
 | offset | 0.045% |
-| catch leakage (13 pA) | 0.003% |
-| systematic, magnitudes added | 0.59% |
-| output offset, signed sigma | 6.14% |
-| systematic plus one sigma | 6.73% |
+| catch leakage (12 pA) | 0.003% |
+| systematic, magnitudes added | 0.63% |
+| output offset, signed sigma | 6.17% |
+| systematic plus one sigma | 6.80% |
 
 The limit is 10%. The systematic terms alone stay within it.
 

@@ -1,0 +1,45 @@
+# Gain trim
+
+Each half of the rectifier has a 5-bit gain trim that steers current rather than switching gates on the diode node. Two more fingers of M20's own finger (M20T, gate on BP or BN) feed node T, and T feeds 32 equal low-VT cascodes. One of them always goes to a dump at VDD, and the code's bits steer groups of 1, 2, 4, 8 and 16 to S or to the dump. Code c therefore sends c / 32 of M20T's current to S, and the main signal current passes no switch. The circuit, its devices and its gate switches are described in the Central cells document (Gain trim). The trim is drawn in the rectifier's schematic, with the code pins on DC levels at the nominal code until the calibration loop exists.
+
+The gate-switched segments that it replaced held up to 187 fF on BP at ss 125 C and stepped up to 0.98% at ff 125 C. The splitter puts only its two fingers on the node.
+
+## What the engine does
+
+The current-level study takes each core candidate with its two trim fingers, works the rooms on either side of each code from equal shares, and places the nominal code as the lowest one whose room below covers each corner's spread and 3 sigma of that corner's half gain. For the level that it takes, it then simulates the splitter at every code and every corner, once at the peak current (for the rooms) and once at a tenth of it (for the steps, which are widest in weak inversion). It prints the rooms, the largest step and T's level at the peak against M20T's saturation voltage (Sizing, Trim). The study holds the least room below at 4.0% counted as the share that the trim can take off a high gain (4.17% as the engine counts it, a gain that may sit 4.17% high), under the 4.63% below which M20 drawn 8% wider still fails the gain row.
+
+For spec/rectifier.yaml (`breve-sizer size spec/rectifier.yaml`, run by make) the engine takes RA = 5 kOhm with a core of ten 0.75/3 um fingers a device. The nominal code is 14 and one step there is 0.55% of the gain.
+
+## Code bench
+
+The trim_codes bench holds VIN at VREF +/- 10 mV and +/- 50 mV (about 2 and 10 uA into the core) and sweeps each half's code from 0 to 31 while the other half holds the nominal code. Its rows hold the largest step, over the gain at the lower code, to 0.75% and every step rising. The figures below are from the sign-off run of this build (schematic, nominal devices). The rooms are the bench's gain at the nominal code at tt over the corner's gain at code 0 or at code 31, at 10 uA, beside the engine's.
+
+| corner | largest step | every step rising | room below, bench (engine) | room above, bench (engine) |
+|---|---|---|---|---|
+| tt | 0.63% | yes | 7.52% (7.59%) | 9.47% (9.47%) |
+| tt_cold | 0.67% | yes | 8.80 to 9.01% (8.78%) | 8.21 to 8.39% (8.44%) |
+| tt_hot | 0.59% | yes | 5.62 to 6.27% (6.16%) | 10.54 to 11.08% (10.68%) |
+| ss_cold | 0.66% | yes | 9.06 to 9.36% (9.15%) | 7.69 to 7.94% (8.17%) |
+| ss_hot | 0.58% | yes | 5.85 to 6.35% (6.35%) | 10.26 to 10.69% (10.55%) |
+| ff_cold | 0.68% | yes | 8.58 to 8.68% (8.45%) | 8.72 to 8.80% (8.68%) |
+| ff_hot | 0.59% | yes | 5.40 to 6.20% (6.01%) | 10.80 to 11.47% (10.78%) |
+
+Where a range is given, the first figure is one half and the second the other. The engine's largest step (0.66 to 0.79%) lies above the bench's, because its deck holds S at the peak's level, where the cascodes at S have the least drain voltage. The cascodes run in weak inversion, and those at the dump carry more than those at S by their DIBL, so the code curve bows and the steps grow with the code. With 8/1 um cascodes the largest step on the whole rectifier reached 0.79% at ff -40 C, and with 4/4 um it is 0.68%. tests/test_trim_sim.py compares the engine's step at the nominal code and its least room below with this bench within a fifth.
+
+## Matching
+
+The trim must cover each half's gain sigma, and here it can't. By the engine's fit at tt, the positive half's sigma is 4.03% and the negative half's 6.03%, and the conveyor's copies of its drive devices dominate both. M6P copies M3 (four fingers of 2/0.5 um) with a ratio sigma of 3.86%, and the negative feed takes M7N over M2 (four fingers of 1/0.5 um) and M9 over M8, 5.90% together. The core gives 0.96%, the output mirror 0.48% and the resistor nulls 0.39 and 0.70%. A 30-sample Monte Carlo of the positive half's gain at VREF + 100 mV gives 6.54% (test_half_sigma_against_monte_carlo, a listed miss), because the engine leaves out the OTA's input offset, whose low-VT pair has no fitted coefficient, and whatever else the samples carry. 3 sigma of either figure is more than the trim's whole range, so the window for the mis-sized mirror fault is far out of reach.
+
+Larger drive fingers were tried, with every copy drawn as its device. Each row is the engine on spec/rectifier.yaml in a scratch copy.
+
+| drive fingers (M2, M3) | half sigma at tt, RA = 5 kOhm | charge loss at 10 MHz | least phase margin |
+|---|---|---|---|
+| 1/0.5 and 2/0.5 um, four each (drawn) | 6.03% | 0.157 | 60.3 degrees at 400 fF |
+| 1/1 and 2/1 um, eight each | 3.17% | 0.173 | 65.4 degrees at 600 fF (59.4 at 400 fF) |
+| 2/2 and 4/2 um, four each | 2.03% | 0.210 | 45.7 degrees at 600 fF |
+
+A half sigma of about 1.3% needs copies of some tens of square microns each, which loads X, Y and the diode nodes more than the loop and the charge budget allow. The drawn sizes stay, and the window and the trim budget stand on the pending list.
+
+## Charge on the diode node
+
+The engine integrates the node's charge with an ideal catch at its level, and its loss at ss 125 C (0.157) agrees with a transient of the core with such a clamp within a third. With the catch as drawn (its amplifier and bias line) the same core loses 0.432 at 10 MHz (test_charge_loss_against_core_with_its_catch, a listed miss). In that run the node falls to -0.44 V in the off half, where the ideal clamp holds it at 0.247 V, so the catch's amplifier does not follow a 10 MHz reversal and the node has far further to charge. The run sinks the reverse half with an ideal source, which has no floor, while the conveyor's sink copy would leave saturation near VSS, so the figure overstates the loss in the rectifier, but the catch's speed is part of why the bandwidth row misses.
