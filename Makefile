@@ -24,7 +24,7 @@ NETLISTS = $(CELLS:%=$(BUILD)/netlists/%.spice) $(SCHEMATICS:%=$(BUILD)/netlists
 LAYOUTS = $(CELLS:%=$(BUILD)/gds/%.gds)
 PACKAGE = $(wildcard breve_sizer/*.py)
 
-.PHONY: all venv tables sizes netlists layout check-layout test report clean FORCE
+.PHONY: all venv tables sizes netlists layout check-layout cosim test report clean FORCE
 .DELETE_ON_ERROR:
 
 # The environment is made once and installed again only when requirements.txt changes. Its own
@@ -91,8 +91,24 @@ $(BUILD)/gds/%.gds: layout/%.tcl $(wildcard layout/*.tcl) $(SIZES)
 check-layout: $(LAYOUTS) | $(VENV_READY)
 	$(PYTHON) layout/check_rules.py --rules layout/rules.yaml $(LAYOUTS)
 
+# The calibration state machine as a library for ngspice's d_cosim, built by Verilator through
+# vlnggen. vlnggen writes into its working folder and exits 0 after a failed build, so it runs in a
+# fresh $(BUILD)/cosim and the missing library is the failure. CXXFLAGS and CPPFLAGS are cleared
+# because Verilator's own make would add them from the environment to its -Os and vlnggen's -fpic.
+COSIM = $(BUILD)/cosim/trim_cal.so
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/trim_cal.v
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	echo "set num_threads=1" >$(BUILD)/cosim/.spiceinit
+	cd $(BUILD)/cosim && env -u CXXFLAGS -u CPPFLAGS ngspice vlnggen $(abspath $<) </dev/null >vlnggen.out 2>&1 \
+	  || { tail -n 20 vlnggen.out; exit 1; }
+	@test -s $@ || { echo "make: vlnggen wrote no $@"; tail -n 20 $(BUILD)/cosim/vlnggen.out; exit 1; }
+
 # Every step runs even when an earlier one fails, so CI always prints the sign-off table and the pending list
-test: all
+test: all cosim
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory check-layout || status=1; \

@@ -174,6 +174,7 @@ MEASURES = {
     "feed_error": "stability:feed_error",
     "catch_move": "stability:catch_move",
     "trim_codes": "codes:trim_codes",
+    "trim": "codes:trim",
 }
 
 

@@ -224,8 +224,13 @@ def _trim(entry, devices):
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 1 << bits:
         raise SizesError(f"trim.nominal_code: expected a whole number from 0 to {(1 << bits) - 1}, got {code!r}")
     fingers = _count(entry["fingers"], "trim.fingers")
+    bias = entry["bias"]
+    if not isinstance(bias, dict) or "nf" not in bias:
+        raise SizesError("trim.bias.nf: missing")
+    units = _count(bias["nf"], "trim.bias.nf")
+    device = _trim_device({key: value for key, value in bias.items() if key != "nf"}, "trim.bias")
     return {"bits": bits, "nominal_code": code, "fingers": fingers,
-            "cascode": _trim_device(entry["cascode"], "trim.cascode"), "bias": _trim_device(entry["bias"], "trim.bias")}
+            "cascode": _trim_device(entry["cascode"], "trim.cascode"), "bias": dict(device, nf=units)}
 
 
 def check(data):

@@ -23,7 +23,11 @@ FINGERS = 2
 # diode T sat only 2 mV over M20T's saturation voltage at the ff -40 C peak, and at 4 um and
 # 16 um it is 87 mV.
 CASCODE = {"model": "nfet_01v8_lvt", "w": 4.0, "l": 4.0}
-BIAS = {"model": "nfet_01v8", "w": 0.42, "l": 16.0}
+
+# VCT carries the charge that the gate lines take as they switch, so its diode runs on eight bias
+# units, one finger a unit. On one unit it recovered with about 1 us and the search's output crept
+# by 1 mV after each step.
+BIAS = {"model": "nfet_01v8", "w": 0.42, "l": 16.0, "nf": 8}
 BIAS_CURRENT = 250e-9
 
 
@@ -147,9 +151,10 @@ def weights_deck(core, bits, corner, gate, drain, vdd, models, fingers=FINGERS, 
         f"Vmain dmain 0 {drain:.6g}",
         f"Vs ds 0 {drain:.6g}",
         "Vcode code 0 0",
-        f"Ibias vdd vct {BIAS_CURRENT:g}",
-        _finger("bias", "vct", "vct", "0", bias["model"], bias["w"], bias["l"]),
+        f"Ibias vdd vct {BIAS_CURRENT * bias['nf']:g}",
     ]
+    for finger in range(bias["nf"]):
+        lines.append(_finger(f"bias{finger}", "vct", "vct", "0", bias["model"], bias["w"], bias["l"]))
     for finger in range(core["nf"] * core["units"]):
         lines.append(_finger(f"main{finger}", "dmain", "g", "0", core["model"], core["w"], core["l"]))
     for finger in range(fingers):

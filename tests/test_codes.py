@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from breve_sizer import codes
@@ -84,3 +85,63 @@ def test_bad_sweep(tmp_path, values, codes_written):
     write_file(tmp_path, "negative_high", values, codes_written)
     with pytest.raises(MeasureError, match="trim_codes_negative_high.txt"):
         codes.trim_codes(tmp_path)
+
+
+# The trim bench's figures
+
+def write_trim(folder, gains=(1.0, 1.0), untrimmed=(1.0, 1.0), codes=(14, 14), steps=(5.1, 5.1), log=None):
+    time = np.arange(0, 52e-6 + 1e-12, 10e-9)
+    sine = 0.1 * np.sin(2 * np.pi * 100e3 * time)
+    vin = np.where(time < 20e-6, sine, np.where(time < 32e-6, 0.1, 0.1 * np.sin(2 * np.pi * 100e3 * (time - 32e-6))))
+    pos, neg = np.where(time < 20e-6, untrimmed[0], gains[0]), np.where(time < 20e-6, untrimmed[1], gains[1])
+    vout = np.where(vin > 0, pos * vin, -neg * vin)
+    rows = [" time vin_rel vout_rel codep coden"]
+    rows += [f" {t:.9e} {a:.9e} {b:.9e} {codes[0]} {codes[1]}" for t, a, b in zip(time, vin, vout)]
+    (folder / "trim.txt").write_text("\n".join(rows) + "\n")
+    text = log if log is not None else (f"steps_pos = {steps[0]}\nsteps_neg = {steps[1]}\n"
+                                        "trim_period = 1e-05\nuntrimmed_end = 2e-05\n")
+    (folder / "run.log").write_text(text)
+
+
+@pytest.mark.parametrize("gain, error", [(1.031, 3.1), (0.969, -3.1), (1.029, 2.9)])
+def test_gain_error_either_side_of_the_row(tmp_path, gain, error):
+    write_trim(tmp_path, gains=(gain, 1.0))
+    figures = codes.trim(tmp_path)
+    assert figures["gain_error_pos_pct"] == pytest.approx(error, abs=0.01)
+    assert figures["gain_error_neg_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("gains", [(1.0075, 0.9925), (0.9925, 1.0075)])
+def test_asymmetry_in_both_orders(tmp_path, gains):
+    write_trim(tmp_path, gains=gains, untrimmed=gains[::-1])
+    figures = codes.trim(tmp_path)
+    assert figures["asymmetry_pct"] == pytest.approx(1.5, abs=0.01)
+    assert figures["untrimmed_asymmetry_pct"] == pytest.approx(1.5, abs=0.01)
+
+
+@pytest.mark.parametrize("gain, code, converged", [
+    (0.996, 14, 1), (0.99, 14, 0), (0.98, 31, 0), (1.02, 0, 0), (0.9999, 31, 1),
+])
+def test_converged_within_a_step_and_not_short_at_an_end(tmp_path, gain, code, converged):
+    write_trim(tmp_path, gains=(gain, 1.0), codes=(code, 14))
+    assert codes.trim(tmp_path)["converged"] == converged
+
+
+@pytest.mark.parametrize("steps, counted", [((5.1, 5.4), 5), ((5.2, 6.3), 6)])
+def test_steps_are_whole_settle_intervals(tmp_path, steps, counted):
+    write_trim(tmp_path, steps=steps)
+    assert codes.trim(tmp_path)["steps"] == counted
+
+
+@pytest.mark.parametrize("log", ["", "steps_pos = 5.1\nsteps_neg = x\ntrim_period = 1e-05\nuntrimmed_end = 2e-05\n"])
+def test_missing_or_garbled_timing_fails(tmp_path, log):
+    write_trim(tmp_path, log=log)
+    with pytest.raises(MeasureError):
+        codes.trim(tmp_path)
+
+
+def test_missing_waveform_fails(tmp_path):
+    write_trim(tmp_path)
+    (tmp_path / "trim.txt").unlink()
+    with pytest.raises(MeasureError, match="trim.txt"):
+        codes.trim(tmp_path)

@@ -195,7 +195,7 @@ def test_every_device_carries_its_diffusion():
             elif re.match(r"MC[DSK][PN]", name):
                 device = {**table["trim"]["cascode"], "nf": 1}
             elif name == "MTB4":
-                device = {**table["trim"]["bias"], "nf": 1}
+                device = dict(table["trim"]["bias"])
             else:
                 # Trim switches, inverters and bias units, drawn at fixed sizes
                 width, length, fingers = re.search(r" W=(\S+) L=(\S+) nf=(\d+) ", line).groups()

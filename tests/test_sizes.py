@@ -313,6 +313,15 @@ def test_trim_devices_below_minimum_or_off_grid(table, part, key, value, message
     assert error_of(table).startswith(message)
 
 
+@pytest.mark.parametrize("units, message", [(None, "trim.bias.nf: missing"), (0, "trim.bias.nf: must be at least 1")])
+def test_trim_bias_units(table, units, message):
+    if units is None:
+        del table["trim"]["bias"]["nf"]
+    else:
+        table["trim"]["bias"]["nf"] = units
+    assert error_of(table).startswith(message)
+
+
 def test_trim_unknown_key(table):
     table["trim"]["segments"] = []
     assert error_of(table) == "trim.segments: unknown key"

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import spice
-from breve_sizer import codes, tables
+from breve_sizer import codes, tables, transient
 
 ROOT = spice.ROOT
 NETLISTS = ROOT / "build" / "netlists"
@@ -99,3 +99,40 @@ def test_half_sigma_against_monte_carlo(sized):
     predicted = sized[1]["level"]["sigma"]["positive"]
     if not 1 / 1.5 <= predicted / simulated <= 1.5:
         raise Miss(f"the engine gives {predicted * 100:.2f}%, 30 samples {simulated * 100:.2f}%")
+
+
+# One trimmed gain against a plain transient with the found codes on DC pins
+
+def code_params(folder, positive, negative):
+    path = folder / "codes.param"
+    lines = [f".param trim_code={positive}"]
+    lines += [f".param trimp{bit}={positive >> bit & 1} trimn{bit}={negative >> bit & 1}" for bit in range(5)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_trimmed_gain_against_a_plain_transient(tmp_path):
+    """The trim bench at tt, then the 100 mV sine of the small_signal bench with the codes that it found."""
+    process, temperature = tables.CORNERS["tt"]
+    searched = tmp_path / "searched"
+    searched.mkdir()
+    output = spice.run_in(searched, spice.bench_deck(ROOT / "benches" / "trim.sp", CELLS, corner=process,
+                                                     temp=temperature), "run")
+    (searched / "run.log").write_text(output)
+    found = codes.trim(searched)
+    assert found["converged"] == 1
+
+    plain = tmp_path / "plain"
+    plain.mkdir()
+    stimulus = plain / "sine.param"
+    stimulus.write_text(".param amplitude=100m frequency=100k\n.param periods=3 kept=2 points=1000\n"
+                        ".param ibias=2u load=0.5p\n")
+    pins = code_params(plain, int(found["code_pos"]), int(found["code_neg"]))
+    deck = spice.bench_deck(ROOT / "benches" / "small_signal.sp", CELLS, corner=process, temp=temperature,
+                            includes={"tests/cases/small_signal.param": stimulus,
+                                      "build/netlists/trim_code.param": pins})
+    spice.run_in(plain, "* plain sine with the found codes\n" + deck.partition("\n")[2], "plain")
+    wave = transient.read_waveform(plain / "small_signal.txt", transient.OUTPUT)
+    gains = codes.half_gains(wave, wave["time"][-1] - 10e-6, wave["time"][-1])
+    assert gains["pos"] - 1 == pytest.approx(found["gain_error_pos_pct"] / 100, abs=0.002)
+    assert gains["neg"] - 1 == pytest.approx(found["gain_error_neg_pct"] / 100, abs=0.002)

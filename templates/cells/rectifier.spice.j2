@@ -23,7 +23,8 @@ X{{ name }}{% if d.units > 1 %}_{{ unit }}{% endif %} {{ drain }} {{ gate }} {{ 
 {% set suffix = "_loop" if loop_break | default(false) else "" %}
 {% set trim_fingers = {"model": devices.M20.model, "w": devices.M20.w, "l": devices.M20.l, "nf": trim.fingers, "units": 1} %}
 {% set cascode = {"model": trim.cascode.model, "w": trim.cascode.w, "l": trim.cascode.l, "nf": 1, "units": 1} %}
-{% set bias = {"model": trim.bias.model, "w": trim.bias.w, "l": trim.bias.l, "nf": 1, "units": 1} %}
+{% set bias = {"model": trim.bias.model, "w": trim.bias.w, "l": trim.bias.l, "nf": trim.bias.nf, "units": 1} %}
+{% set bias_copy = {"model": devices.MBI4.model, "w": devices.MBI4.w, "l": devices.MBI4.l, "nf": trim.bias.nf, "units": 1} %}
 {% set switch_n = {"model": "nfet_01v8", "w": 0.42, "l": 0.15, "nf": 1, "units": 1} %}
 {% set switch_p = {"model": "pfet_01v8", "w": 0.84, "l": 0.15, "nf": 1, "units": 1} %}
 {% set bits = range(trim.bits) %}
@@ -43,10 +44,10 @@ Xra VDD VSS A mos_resistor
 * cores, each with its trim splitter (codes on DC levels at the pins)
 Xcore_p BP S VSS core_mirror
 Xcore_n BN S VSS core_mirror
-* VCT, the splitters' cascode line: one bias unit from IBIAS into a diode
+* VCT, the splitters' cascode line: bias units from IBIAS into a diode of as many fingers
 {{ device("MTB1", devices.MBI5, "PT", "IBIAS", "VSS", "VSS") }}
 {{ device("MTB2", devices.MBI4, "PT", "PT", "VDD", "VDD") }}
-{{ device("MTB3", devices.MBI4, "VCT", "PT", "VDD", "VDD") }}
+{{ device("MTB3", bias_copy, "VCT", "PT", "VDD", "VDD") }}
 {{ device("MTB4", bias, "VCT", "VCT", "VSS", "VSS") }}
 {{ splitter("P", "BP") }}
 {{ splitter("N", "BN") }}

@@ -501,3 +501,4 @@ trim:
     model: nfet_01v8
     w: 0.42
     l: 16.0
+    nf: 8

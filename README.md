@@ -28,6 +28,7 @@ Each bench is an ngspice deck in benches/ with its inputs in tests/cases/, and a
 | stability | AC injection between A and FB of rectifier_loop at VREF, VREF +/- 10 mV, +/- 30 mV and +/- 100 mV, with and without the kit's p-well to deep n-well diode on A and VOUT | phase_margin_min_deg (project row, at least 60) |
 | feed_error | DC sweep of VIN, copies of RA and the cores at their nodes | feed_error_na at VREF +/- 10 mV (project row, at most 25) |
 | catch_move | VIN at VREF, reverse current sunk from BP and BN up to the engine's largest | catch_move_mv (project row, at most 30) |
+| trim | the calibration state machine through d_cosim searches TRIMP at VREF + 100 mV and TRIMN at VREF - 100 mV against VREF + 100 mV, between two 100 mV, 100 kHz sines | gain_error_pos_pct, gain_error_neg_pct, asymmetry_pct, untrimmed_asymmetry_pct, steps, converged |
 | trim_codes | DC input at VREF +/- 10 mV and +/- 50 mV, each half's code swept from 0 to 31 while the other half holds the nominal code | largest_step_pct (project row, at most 0.75) and falling_steps (project row, none) |
 
 The small_signal bench also runs on 30 fixed-seed Monte Carlo samples as a stretch row. The rows are judged on the schematic (items ROW/schematic) until the rectifier is laid out, and signoff/pending lists every miss with its worst figure.
@@ -35,17 +36,17 @@ The small_signal bench also runs on 30 fixed-seed Monte Carlo samples as a stret
 ## Commands
 
     make        # builds the tables, sizes spec/rectifier.yaml, renders the netlists and draws the layouts into build/
-    make test   # builds, then runs pytest, the layout rule script and the sign-off run
+    make test   # builds, builds the trim state machine (make cosim), then runs pytest, the layout rule script and the sign-off run
 
 The tables and mismatch coefficients are cached in build/tables and rebuilt by `make tables` when their generators change. `make SPEC=path/to/spec.yaml` sizes another specification, and `make SIZES_SRC=path/to/sizes.yaml` skips the engine and builds from a sizes file. The engine or the sizes check runs on every `make`, and the netlists and layouts are redrawn whenever the checked sizes differ from the last build, whatever the file's date. A specification or sizes file that is refused stops `make` with one line naming the key, followed by make's own error line, and make exits with status 2. It also removes the sizes, netlists and layouts of the earlier build, so nothing in build/ is left from other sizes. A target outside the range that the engine models (each range and its reason are in spec/rectifier.yaml's comments) is refused the same way, before any table is read, for example `targets.bandwidth: 10 GHz is outside the accepted range (above 100 kHz, up to 50 MHz)`. `make` also stops at once, writing nothing, when `$PDK_ROOT` holds no sky130A.
 
 The engine's own command line is `python3 -m breve_sizer` (its help calls it breve-sizer, and make runs it with .venv/bin/python), with the subcommands size, tables, mismatch, sizes, netlists, prediction and report. `size` writes build/sizing/sizes.json and predictions.json unless `-o` names another sizes.json. Each command writes its outputs whole, and when it refuses its input it removes its own outputs of an earlier run (size its sizes.json, predictions.json and stamp, sizes its sizes.json, netlists the three cell netlists), so nothing stale is left and nothing else in the folder is touched. tables, mismatch and size print a line for each step as it ends (a device and corner, a Monte Carlo run, a current level, a trim corner or an input-path stage). The first `make` on a clean clone took 674 s on one core (tables 231 s, mismatch fit 209 s, engine 213 s, the rest the environment, netlists and layouts), pinned to one core while other jobs ran on the rest of the machine. The tables and the fit use every core that make may use, and the engine's ngspice runs of the trim segments do too. In that run the current-level study took 152 s of the engine's 213 s, 130 s of it the ngspice runs of the trim segments (four attempts at seven corners), and the input path about 51 s. That run was made before the conveyor, whose compensation and figures the engine takes from runs of the rendered path (about 130 s on one core in a later run of `size`). make skips each step while nothing that it reads has changed.
 
-`make check-layout` runs the layout rule script (common centroid, dummies and guard rings) on the drawn cells. `make report` rewrites doc/sizing.md after a sign-off run. `make clean` removes build/.
+`make check-layout` runs the layout rule script (common centroid, dummies and guard rings) on the drawn cells. `make cosim` builds the trim calibration state machine (rtl/trim_cal.v) with Verilator through ngspice's vlnggen into build/cosim, where the trim bench loads it through d_cosim. `make report` rewrites doc/sizing.md after a sign-off run. `make clean` removes build/.
 
 ## Tools
 
-The project needs the sign-off command `signoff`, installed on the machine, together with Magic, netgen, ngspice, GNU make, `patch` (the sign-off run applies the planted faults with it) and the sky130A PDK under `$PDK_ROOT`. Python 3.11 or newer runs the project in a virtual environment of its own, .venv, because Debian's python3 refuses `pip install` outside one. `make` creates it with `python3 -m venv` on its first run and installs requirements.txt into it, and installs again whenever requirements.txt changes. Every Python step of make, the tests and the sign-off post script run .venv/bin/python. On Debian the venv module is the package python3-venv, and make stops with one line naming it where it is missing (`make venv` does this step alone, and `make SYSTEM_PYTHON=python3.12` picks another Python). CI runs .ci/run, which installs make, patch and python3-venv with apt where they are missing, then runs `make test` on a clean build.
+The project needs the sign-off command `signoff`, installed on the machine, together with Magic, netgen, ngspice (with its XSPICE code models and vlnggen script), Verilator, Icarus Verilog (iverilog and vvp, for the state machine's testbench), GNU make, `patch` (the sign-off run applies the planted faults with it) and the sky130A PDK under `$PDK_ROOT`. Python 3.11 or newer runs the project in a virtual environment of its own, .venv, because Debian's python3 refuses `pip install` outside one. `make` creates it with `python3 -m venv` on its first run and installs requirements.txt into it, and installs again whenever requirements.txt changes. Every Python step of make, the tests and the sign-off post script run .venv/bin/python. On Debian the venv module is the package python3-venv, and make stops with one line naming it where it is missing (`make venv` does this step alone, and `make SYSTEM_PYTHON=python3.12` picks another Python). CI runs .ci/run, which installs make, patch and python3-venv with apt where they are missing, then runs `make test` on a clean build.
 
 ## Sign-off
 

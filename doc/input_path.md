@@ -50,12 +50,12 @@ The engine's figures come from its own runs of the path with RA and two cores (`
 | least phase margin over the seven points | 60.3 degrees (ff_hot) | 60.1 degrees (ff_hot) | 61.1 degrees (ff_hot, three points) |
 | worst feed DC error at VREF +/- 10 mV | 20.7 nA (ff_cold) | 20.8 nA (ff_cold) | 45.1 nA (ff_hot) |
 | tracking of node A at 10 mV and 100 kHz, ss 125 C | 0.9959 | 0.9959 (small_signal bench, node A) | 0.50 to 0.64 (sine study) |
-| 10 mV mean error (small_signal row) | budget 0.6% without and 6.8% with one output sigma, ss_hot | -1.08% (ss_cold) to +5.57% (ff_hot) | -40.4 to -50.5% |
+| 10 mV mean error (small_signal row) | budget 0.6% without and 6.8% with one output sigma, ss_hot | -1.07% (ss_cold) to +5.58% (ff_hot) | -40.4 to -50.5% |
 | -3 dB bandwidth at 100 mV (bandwidth row) | | 3.22 MHz (ss_cold) to 4.03 MHz (tt) | 0.274 to 0.348 MHz |
 | supply of the path, RA's bias and IBIAS at VREF | 41.4 to 46.5 uA | 46.2 uA at ff_cold (inside the whole rectifier) | |
-| supply of the rectifier at 100 mV (supply row) | 167.6 uA at ff_cold (the study's plan) | 113.9 to 164.6 uA (ff_cold) | 83.8 to 123.5 uA |
+| supply of the rectifier at 100 mV (supply row) | 167.6 uA at ff_cold (the study's plan) | 115.7 to 166.5 uA (ff_cold) | 83.8 to 123.5 uA |
 | catch move up to 32 uA (catch_move row) | 9.4 mV at ff_hot | 4.2 to 6.3 mV at 27 C and -40 C, 78.7 to 83.1 mV at 125 C | 4.1 to 8.4 mV |
-| input range error (range_prediction row) | 450 mV bound at every corner | 8.0 to 26.6% (ff_cold) | 19.1 to 267.5% |
+| input range error (range_prediction row) | 450 mV bound at every corner | 7.8 to 26.5% (ff_cold) | 19.1 to 267.5% |
 | full-clip control current error | | 3.7 to 7.1% (ff_hot) | 2.2 to 5.3% |
 | clip rows (clip_effect, clip_monotonic, clip_to_zero) | | met at every corner (0.0008%, no rising step, 0.081%) | met |
 | 10 mV mean error on 30 Monte Carlo samples (stretch, tt) | | -11.5% to +157%, 16 samples outside +/-10% | -58.9 to -24.1% |
@@ -64,7 +64,7 @@ The engine's loop gain, feed error, tracking and path supply each agree with a r
 
 The loop gain at 100 kHz is 14 to 17 dB short of the plan's 40 dB, and this loop can't close the gap. The gain at 100 kHz falls as the compensation grows (about 3 dB from 400 to 600 fF), and 200 and 300 fF, which would raise it, keep only 44.0 and 54.4 degrees. A 16 uA tail and three replica units of idle were tried in the conveyor study below and lost the margin or the idle's spread over the corners.
 
-The 10 mV row is met at every corner on this build (-1.08 to +5.57%), with the core that the current-steering trim brought (ten 0.75/3 um fingers). On the build before it (two 2/1 um fingers and gate-switched segments) it missed at ff 125 C (+11.7%), where the 100 mV mean was already 4.1% high and node A rested 0.37 mV above VREF. The catch's sourcing in the forward half was not the cause there: at ff 125 C the two catches carried 0.002 and 0.06 nA on average while their own node conducted (a scratch copy of the small_signal deck with MK1 and MK2 written).
+The 10 mV row is met at every corner on this build (-1.07 to +5.58%), with the core that the current-steering trim brought (ten 0.75/3 um fingers). On the build before it (two 2/1 um fingers and gate-switched segments) it missed at ff 125 C (+11.7%), where the 100 mV mean was already 4.1% high and node A rested 0.37 mV above VREF. The catch's sourcing in the forward half was not the cause there: at ff 125 C the two catches carried 0.002 and 0.06 nA on average while their own node conducted (a scratch copy of the small_signal deck with MK1 and MK2 written).
 
 The catch row misses at 125 C because of the catch's knee. The bench holds VIN at VREF, reads the current into each core, takes that current off the node with a bench source, and then sinks the reverse current. On the build before the current-steering trim, the OTA's offset at ff 125 C drove 68.5 nA into BP's core. With that taken off, the catch's amplifier, whose knee is soft at 125 C, already sourced about 55 nA, so BP started at 0.279 V and the core still carried 13.5 nA (operating points of the bench at 0 to 100 nA taken off). BP fell to 0.191 V by 4 uA of reverse current and moved 2.3 mV more up to 32 uA, so the row reads the knee and not the flat part. Cutting the offset from -1.00 to -0.37 mV moved the row only from 91.9 to 90.4 mV, and this build reads 83.1 mV. The Monte Carlo spread is far wider than the class-AB path's and is not yet explained. A DC point of sample 8 on the first build of the conveyor showed node A 2.3 mV off VIN, so the OTA's mismatch offset drove about 0.46 uA into one core at rest, while that sample's transient peaks (21 and 32 mV at 10 mV in) are not explained by that offset alone. These misses are open on the pending list.
 

@@ -28,7 +28,7 @@ Where a range is given, the first figure is one half and the second the other. T
 
 ## Matching
 
-The trim must cover each half's gain sigma, and here it can't. By the engine's fit at tt, the positive half's sigma is 4.03% and the negative half's 6.03%, and the conveyor's copies of its drive devices dominate both. M6P copies M3 (four fingers of 2/0.5 um) with a ratio sigma of 3.86%, and the negative feed takes M7N over M2 (four fingers of 1/0.5 um) and M9 over M8, 5.90% together. The core gives 0.96%, the output mirror 0.48% and the resistor nulls 0.39 and 0.70%. A 30-sample Monte Carlo of the positive half's gain at VREF + 100 mV gives 6.54% (test_half_sigma_against_monte_carlo, a listed miss), because the engine leaves out the OTA's input offset, whose low-VT pair has no fitted coefficient, and whatever else the samples carry. 3 sigma of either figure is more than the trim's whole range, so the window for the mis-sized mirror fault is far out of reach.
+The trim must cover each half's gain sigma, and here it can't. By the engine's fit at tt, the positive half's sigma is 4.03% and the negative half's 6.03%, and the conveyor's copies of its drive devices dominate both. M6P copies M3 (four fingers of 2/0.5 um) with a ratio sigma of 3.86%, and the negative feed takes M7N over M2 (four fingers of 1/0.5 um) and M9 over M8, 5.90% together. The core gives 0.96%, the output mirror 0.48% and the resistor nulls 0.39 and 0.70%. A 30-sample Monte Carlo of the positive half's gain at VREF + 100 mV gives 6.54% (test_half_sigma_against_monte_carlo, a listed miss). The engine leaves out the OTA's input offset, whose low-VT pair has no fitted coefficient, which may account for part of the difference, but no run has separated it. 3 sigma of either figure is more than the trim's whole range, so the window for the mis-sized mirror fault is far out of reach.
 
 Larger drive fingers were tried, with every copy drawn as its device. Each row is the engine on spec/rectifier.yaml in a scratch copy.
 
@@ -43,3 +43,53 @@ A half sigma of about 1.3% needs copies of some tens of square microns each, whi
 ## Charge on the diode node
 
 The engine integrates the node's charge with an ideal catch at its level, and its loss at ss 125 C (0.157) agrees with a transient of the core with such a clamp within a third. With the catch as drawn (its amplifier and bias line) the same core loses 0.432 at 10 MHz (test_charge_loss_against_core_with_its_catch, a listed miss). In that run the node falls to -0.44 V in the off half, where the ideal clamp holds it at 0.247 V, so the catch's amplifier does not follow a 10 MHz reversal and the node has far further to charge. The run sinks the reverse half with an ideal source, which has no floor, while the conveyor's sink copy would leave saturation near VSS, so the figure overstates the loss in the rectifier, but the catch's speed is part of why the bandwidth row misses.
+
+## Calibration
+
+The calibration state machine (rtl/trim_cal.v) searches TRIMP and then TRIMN by successive approximation, MSB first. Each step sets the bit under test, waits SETTLE clock cycles (4) for the output to settle, samples the comparison once and clears the bit when the output is above the reference. A rising edge on start begins a search from the nominal code 14, done is asserted when both codes are found, and a synchronous reset returns to idle with both codes at 14.
+
+| port | direction | use |
+|---|---|---|
+| clk, rst, start | input | clock, synchronous reset (active high), search on a rising edge |
+| above | input | the comparison: the output is above the reference level |
+| trimp[4:0], trimn[4:0] | output | codes of the positive and negative halves |
+| half | output | 0 while TRIMP is searched, 1 from the TRIMN search on |
+| done | output | both codes found and held |
+
+Its Icarus testbench (rtl/trim_cal_tb.v) runs every target code 0 to 31 of each half against a behavioural comparison, a reset in mid-search and after done, and the comparison held at 0 (both codes end at 31) and at 1 (both end at 0). tests/test_rtl.py runs it, checks that an inverted decision makes it fail, and checks that the Verilator build run through d_cosim ends the held searches at the codes that Icarus gives. `make cosim` builds the state machine with Verilator through ngspice's vlnggen into build/cosim/trim_cal.so (about 8 s on one core), and `make test` builds it from source on every run.
+
+The trim bench (benches/trim.sp, inputs in tests/cases/trim.param) loads that library through d_cosim, with bridges between its pins and the rectifier's. It runs two periods of a 100 mV, 100 kHz sine at the nominal codes, then holds VIN at VREF + 100 mV while TRIMP is searched and at VREF - 100 mV while TRIMN is, against VOUT at VREF + 100 mV, and then runs the sine again with both codes held. The comparison is an adc_bridge on VOUT - VREF - 100 mV with a 10 uV band, part of the bench and not of the block. The clock runs at 5 MHz, so each step settles for 800 ns. Each half's gain is the integral of the output over that of the input while VIN is on its side of VREF, over the last period.
+
+Figures of the bench at the seven corners, from the sign-off run of this build (schematic, nominal devices). A run takes 24 to 30 s on one core.
+
+| corner | codes TRIMP, TRIMN | gain error positive | gain error negative | asymmetry | asymmetry before the search |
+|---|---|---|---|---|---|
+| tt | 13, 15 | -0.24% | +0.02% | 0.27% | 0.77% |
+| tt_cold | 16, 18 | -0.14% | +0.03% | 0.17% | 0.90% |
+| tt_hot | 10, 12 | -0.05% | -0.15% | 0.10% | 1.13% |
+| ss_cold | 17, 18 | -0.07% | -0.38% | 0.31% | 0.82% |
+| ss_hot | 11, 12 | +0.21% | -0.33% | 0.54% | 1.04% |
+| ff_cold | 15, 17 | -0.30% | -0.24% | 0.06% | 1.01% |
+| ff_hot | 10, 11 | +0.20% | -0.51% | 0.72% | 1.14% |
+
+Every search takes five steps a half and ends within a step of the reference. tests/test_trim_sim.py runs the bench at tt and compares each half's trimmed gain with a plain 100 mV sine of the rectifier with the same codes on DC pins, within 0.2%.
+
+## Drift of the codes
+
+A start-up calibration trims at the corner where it runs. Codes found at tt 27 C and held at the other corners give the gain errors below (`.venv/bin/python studies/trim_drift.py`, 1.5 min on two cores). The codes found at tt were 13 and 15.
+
+| corner | gain error positive | gain error negative | asymmetry |
+|---|---|---|---|
+| tt | -0.24% | +0.01% | 0.25% |
+| tt_cold | -1.76% | -1.64% | 0.12% |
+| tt_hot | +1.61% | +1.50% | 0.10% |
+| ss_cold | -2.11% | -1.92% | 0.19% |
+| ss_hot | +1.32% | +1.29% | 0.03% |
+| ff_cold | -1.38% | -1.36% | 0.02% |
+| ff_hot | +1.90% | +1.71% | 0.19% |
+
+The halves drift together, so the asymmetry stays under 0.2%, while each half's gain moves by up to 2.1% over temperature.
+
+## Monte Carlo
+
+On 30 fixed-seed samples at tt (the sign-off run of this build) every search takes five steps a half, but only 6 samples converge and the trimmed asymmetry runs from 0.01 to 34.4% (21 samples over 1.5%). Before the search the asymmetry is 0.76 to 50.0%. The halves' mismatch (Matching, above) is larger than the trim's room, so most searches end at a code limit. The planted stuck bit (TRIMN bit 4 held at 0) is caught by the asymmetry row at ss -40 C (1.72%), where TRIMN must reach 18. M20 drawn 8% wider is not caught: the gain row reads +2.88% at ss 125 C with the fault, because the room below the nominal code is wider than the 4.63% under which the fault would fail it.

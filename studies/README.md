@@ -12,6 +12,7 @@ These runs back figures in Central cells, Input path, Characterisation and Desig
 | mirror.py shift | ratio_shift_300mv_pct of the mirror bench at tt on a schematic 1/4 um core | `.venv/bin/python studies/mirror.py shift` | 5 s |
 | characterise.py transient | VIN, node A and VOUT of the whole rectifier at 100 mV peak and tt: 100 kHz and 1 MHz with the control currents at zero, 1 MHz with the reference paper's Figure 4 currents, and 100 kHz with those currents scaled to our RA; peaks, mean, ripple and supply of the last period, and three plots | `.venv/bin/python studies/characterise.py transient` | 1 min |
 | characterise.py clip | output against both control currents together at tt, ss 125 C and ff -40 C: DC at +/-100 mV swept to 1.25 times the engine's full clip, and each half's peak at 100 kHz at the points of the reference paper's Table 1; rising steps, full clip and residual, and one plot | `.venv/bin/python studies/characterise.py clip` | 6 to 8 min |
+| trim_drift.py | the trim bench at tt, then each half's gain error and the asymmetry at every corner with those codes held on DC pins | `.venv/bin/python studies/trim_drift.py` | 1.5 min |
 
 The times are those of our runs on two cores, longer while other jobs shared the machine. The conveyor, mirror and characterisation studies use at most two ngspice processes at once (`--jobs` changes that for the conveyor and characterisation), each with one thread, and the Monte Carlo decks have fixed seeds.
 
