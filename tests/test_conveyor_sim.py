@@ -90,8 +90,8 @@ def half_means(cells, corner, frequency, periods):
 
 
 @pytest.mark.xfail(strict=False, raises=Miss,
-                   reason="at ss_hot the positive half keeps 0.254 of its 100 kHz mean at 10 MHz and the"
-                          " negative half 0.147: M8/M9 (12 fingers of 4/2 um) load the negative feed")
+                   reason="at ss_hot the positive half keeps 0.134 of its 100 kHz mean at 10 MHz and the"
+                          " negative half 0.036: M8/M9 (12 fingers of 4/2 um) load the negative feed")
 def test_each_half_keeps_its_10mhz_mean_through_the_mirrors(sized):
     """Design review row 37: a signed current through M8/M9 cost one half 3.6% more than the other at 10 MHz."""
     checked, _ = sized

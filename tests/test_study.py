@@ -103,7 +103,7 @@ class Miss(AssertionError):
 
 
 @pytest.mark.xfail(strict=False, raises=Miss,
-                   reason="at ss_hot the core with its catch as drawn loses 0.432 at 10 MHz against the engine's"
+                   reason="at ss_hot the core with its catch as drawn loses 0.468 at 10 MHz against the engine's"
                           " 0.157, which takes the catch as an ideal clamp at its level")
 def test_charge_loss_against_core_with_its_catch(sized):
     """The engine's loss within a fifth of a transient of the core with the catch as drawn."""

@@ -414,8 +414,8 @@ def test_bandwidth_bench_settles(runs):
 # rectified mean falls as |H| does and the two -3 dB points should agree within a factor of 1.5
 # (the loop speeds up towards the peak, where the AC point is taken)
 @pytest.mark.xfail(strict=False, raises=Miss,
-                   reason="at ss_hot the bench's mean falls to 0.707 at 4.30 MHz, while an AC run at"
-                          " VREF + 100 mV gives 8.79 MHz, a factor of 2")
+                   reason="at ss_hot the bench's mean falls to 0.707 at 3.70 MHz, while an AC run at"
+                          " VREF + 100 mV gives 7.15 MHz, a factor of 2")
 def test_bandwidth_against_ac_of_one_conducting_half(runs):
     figures = runs["bandwidth"].result()
     ac_f3db = runs["ac"].result()["f3db_pos"] / 1e6
@@ -429,8 +429,8 @@ def test_bandwidth_against_ac_of_one_conducting_half(runs):
 # a follower that tracks, the whole chain's 10 MHz mean should lose the same within a fifth, as the
 # engine's own check against a transient of the core holds it.
 @pytest.mark.xfail(strict=False, raises=Miss,
-                   reason="at ss_hot the 10 MHz mean is 0.172 of its 100 kHz value (a loss of 0.828)"
-                          " against a predicted loss of 0.124, because node A does not follow 10 MHz")
+                   reason="at ss_hot the 10 MHz mean is 0.077 of its 100 kHz value (a loss of 0.923)"
+                          " against a predicted loss of 0.157, because node A does not follow 10 MHz")
 def test_10mhz_mean_against_the_charge_loss(runs):
     loss = 1 - runs["bandwidth"].result()["ratio_10mhz"]
     predicted = runs["charge"]["corners"][CORNER]["loss"]

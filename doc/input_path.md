@@ -60,7 +60,7 @@ The engine's figures come from its own runs of the path with RA and two cores (`
 | clip rows (clip_effect, clip_monotonic, clip_to_zero) | | met at every corner (0.0008%, no rising step, 0.081%) | met |
 | 10 mV mean error on 30 Monte Carlo samples (stretch, tt) | | -11.5% to +157%, 16 samples outside +/-10% | -58.9 to -24.1% |
 
-The engine's loop gain, feed error, tracking and path supply each agree with a run of the whole rectifier within a fifth (tests/test_conveyor_sim.py), and so does the study's planned supply with the supply bench. The conveyor meets the stability and feed-error rows, where the class-AB path missed the feed row, and node A tracks the 10 mV input within 0.5% at ss 125 C, against a loss of 36 to 50% before. On the path with RA and two cores at ss 125 C the negative half keeps only 0.147 of its 100 kHz mean at 10 MHz against 0.254 for the positive half, because M8/M9 (12 fingers of 4/2 um, sized for the largest current with M8's gate at least 0.5 V up) load the negative feed (test_each_half_keeps_its_10mhz_mean_through_the_mirrors, a listed miss). Shorter mirrors balance the halves but cost the matching that the trim needs (What was tried). The bandwidth rose more than tenfold but is still a third of 10 MHz, because the loop crosses at 1.5 to 2.1 MHz at VREF and 7.6 to 9.1 MHz at VREF +/- 100 mV with 400 fF of compensation.
+The engine's loop gain, feed error, tracking and path supply each agree with a run of the whole rectifier within a fifth (tests/test_conveyor_sim.py), and so does the study's planned supply with the supply bench. The conveyor meets the stability and feed-error rows, where the class-AB path missed the feed row, and node A tracks the 10 mV input within 0.5% at ss 125 C, against a loss of 36 to 50% before. On the path with RA and two cores at ss 125 C the negative half keeps only 0.036 of its 100 kHz mean at 10 MHz against 0.134 for the positive half (0.147 and 0.254 with the earlier core of two 2/1 um fingers), because M8/M9 (12 fingers of 4/2 um, sized for the largest current with M8's gate at least 0.5 V up) load the negative feed (test_each_half_keeps_its_10mhz_mean_through_the_mirrors, a listed miss). Shorter mirrors balance the halves but cost the matching that the trim needs (What was tried). The bandwidth rose more than tenfold but is still a third of 10 MHz, because the loop crosses at 1.5 to 2.1 MHz at VREF and 7.6 to 9.1 MHz at VREF +/- 100 mV with 400 fF of compensation.
 
 The loop gain at 100 kHz is 14 to 17 dB short of the plan's 40 dB, and this loop can't close the gap. The gain at 100 kHz falls as the compensation grows (about 3 dB from 400 to 600 fF), and 200 and 300 fF, which would raise it, keep only 44.0 and 54.4 degrees. A 16 uA tail and three replica units of idle were tried in the conveyor study below and lost the margin or the idle's spread over the corners.
 
@@ -130,7 +130,7 @@ The offset at 125 C was worked on the engine's own path (RA, two cores, 400 fF) 
 
 The drawn change gives -0.37 mV at ff 125 C and 60.3 degrees in the kit's mode.
 
-Shorter feed mirrors were tried on the drawn path in the kit's mode, each half's 10 MHz mean over its 100 kHz mean at ss 125 C with the worst feed error at ff -40 C. The ratio sigma is the fitted one of the M8/M9 mirror at 10 uA and tt.
+Shorter feed mirrors were tried on the path of the build before the current-steering trim, in the kit's mode, each half's 10 MHz mean over its 100 kHz mean at ss 125 C with the worst feed error at ff -40 C. The ratio sigma is the fitted one of the M8/M9 mirror at 10 uA and tt.
 
 | M8/M9, M10/M11 | positive half | negative half | feed error | M8/M9 ratio sigma |
 |---|---|---|---|---|

@@ -42,7 +42,7 @@ A half sigma of about 1.3% needs copies of some tens of square microns each, whi
 
 ## Charge on the diode node
 
-The engine integrates the node's charge with an ideal catch at its level, and its loss at ss 125 C (0.157) agrees with a transient of the core with such a clamp within a third. With the catch as drawn (its amplifier and bias line) the same core loses 0.432 at 10 MHz (test_charge_loss_against_core_with_its_catch, a listed miss). In that run the node falls to -0.44 V in the off half, where the ideal clamp holds it at 0.247 V, so the catch's amplifier does not follow a 10 MHz reversal and the node has far further to charge. The run sinks the reverse half with an ideal source, which has no floor, while the conveyor's sink copy would leave saturation near VSS, so the figure overstates the loss in the rectifier, but the catch's speed is part of why the bandwidth row misses.
+The engine integrates the node's charge with an ideal catch at its level, and its loss at ss 125 C (0.157) agrees with a transient of the core with such a clamp within a third. With the catch as drawn (its amplifier and bias line) the same core loses 0.468 at 10 MHz (test_charge_loss_against_core_with_its_catch, a listed miss). In that run the node falls to -0.44 V in the off half, where the ideal clamp holds it at 0.247 V, so the catch's amplifier does not follow a 10 MHz reversal and the node has far further to charge. The run sinks the reverse half with an ideal source, which has no floor, while the conveyor's sink copy would leave saturation near VSS, so the figure overstates the loss in the rectifier, but the catch's speed is part of why the bandwidth row misses.
 
 ## Calibration
 
