@@ -58,7 +58,7 @@ The core is 1:1. The study sizes it with the current level, and for the default 
 
 ### Gain trim
 
-Each half's gain is trimmed by steering current rather than by switching gates on the diode node. Two more fingers of M20's own finger (M20T, gate on BP or BN) feed node T, and T feeds 32 equal low-VT cascodes. One cascode always goes to a dump at VDD, and the code's bits steer groups of 1, 2, 4, 8 and 16 to S or to the dump, so code c sends c / 32 of M20T's current to S and the main signal current passes no switch. Each group is a pair of cascode sets on the gate lines GS and GD, and two NMOS switches a line put it on VCT or on VSS, so every cascode is on at every code and only the drain changes. VCT is a standard-VT diode (0.42/16 um) on one 250 nA bias unit from IBIAS, so T rises with temperature as M20T's saturation voltage does. The trim is drawn in the rectifier's schematic only (templates/cells/rectifier.spice.j2), with the code pins on DC levels at the nominal code until the calibration loop exists.
+Each half's gain is trimmed by steering current rather than by switching gates on the diode node. Two more fingers of M20's own finger (M20T, gate on BP or BN) feed node T, and T feeds 32 equal low-VT cascodes. One cascode always goes to a dump at VDD, and the code's bits steer groups of 1, 2, 4, 8 and 16 to S or to the dump, so code c sends c / 32 of M20T's current to S and the main signal current passes no switch. Each group is a pair of cascode sets on the gate lines GS and GD, and two NMOS switches a line put it on VCT or on VSS, so every cascode is on at every code and only the drain changes. VCT is a standard-VT diode of eight 0.42/16 um fingers on eight 250 nA bias units from IBIAS, so T rises with temperature as M20T's saturation voltage does, and the line takes back quickly the charge that the gate lines draw as they switch. The trim is drawn in the rectifier's schematic only (templates/cells/rectifier.spice.j2), with the code pins on DC levels at the nominal code until the calibration loop exists.
 
 | device | per half | job |
 |---|---|---|
@@ -67,7 +67,7 @@ Each half's gain is trimmed by steering current rather than by switching gates o
 | MCS, MCK | 31 cascodes each to S and to VDD, gates on GS0..4 and GD0..4 | steer each bit's group |
 | MTIP, MTIN | an inverter a bit | TRIMB from TRIM |
 | MTSU, MTSD, MTDU, MTDD | four NMOS switches a bit | GS on VCT when the bit is 1, GD on VCT when it is 0, the other on VSS |
-| MTB1 to MTB4 | shared | one bias unit into the VCT diode |
+| MTB1 to MTB4 | shared | eight bias units into the VCT diode |
 
 The cascodes run in weak inversion, and those at the dump (drain at VDD) carry more than those at S by their DIBL, so the code curve bows and the steps grow with the code. With 1 um cascodes the largest step reached 0.79% at ff -40 C on the whole rectifier, and at 4 um it is 0.68% (trim_codes bench, scratch netlists of the first splitter sizes). The trim_codes bench measures every code of each half at every corner, and its rows hold the largest step to 0.75% and every step rising. The Gain trim document gives its figures and the trim's matching.
 

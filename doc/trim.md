@@ -24,11 +24,11 @@ The trim_codes bench holds VIN at VREF +/- 10 mV and +/- 50 mV (about 2 and 10 u
 | ff_cold | 0.68% | yes | 8.58 to 8.68% (8.45%) | 8.72 to 8.80% (8.68%) |
 | ff_hot | 0.59% | yes | 5.40 to 6.20% (6.01%) | 10.80 to 11.47% (10.78%) |
 
-Where a range is given, the first figure is one half and the second the other. The engine's largest step (0.66 to 0.79%) lies above the bench's, because its deck holds S at the peak's level, where the cascodes at S have the least drain voltage. The cascodes run in weak inversion, and those at the dump carry more than those at S by their DIBL, so the code curve bows and the steps grow with the code. With 8/1 um cascodes the largest step on the whole rectifier reached 0.79% at ff -40 C, and with 4/4 um it is 0.68%. tests/test_trim_sim.py compares the engine's step at the nominal code and its least room below with this bench within a fifth.
+Where a range is given, it spans the two halves. The engine's largest step (0.66 to 0.79%) lies above the bench's. Its deck holds S at the peak's level for both of its currents, which may explain part of that, but no run has separated the cause. The cascodes run in weak inversion, and those at the dump carry more than those at S by their DIBL, so the code curve bows and the steps grow with the code. With 8/1 um cascodes the largest step on the whole rectifier reached 0.79% at ff -40 C (on the earlier core of eight 0.5/4 um fingers), and with the drawn 4/4 um cascodes it is 0.68%. tests/test_trim_sim.py compares the engine's step at the nominal code and its least room below with this bench within a fifth.
 
 ## Matching
 
-The trim must cover each half's gain sigma, and here it can't. By the engine's fit at tt, the positive half's sigma is 4.03% and the negative half's 6.03%, and the conveyor's copies of its drive devices dominate both. M6P copies M3 (four fingers of 2/0.5 um) with a ratio sigma of 3.86%, and the negative feed takes M7N over M2 (four fingers of 1/0.5 um) and M9 over M8, 5.90% together. The core gives 0.96%, the output mirror 0.48% and the resistor nulls 0.39 and 0.70%. A 30-sample Monte Carlo of the positive half's gain at VREF + 100 mV gives 6.54% (test_half_sigma_against_monte_carlo, a listed miss). The engine leaves out the OTA's input offset, whose low-VT pair has no fitted coefficient, which may account for part of the difference, but no run has separated it. 3 sigma of either figure is more than the trim's whole range, so the window for the mis-sized mirror fault is far out of reach.
+The trim must cover each half's gain sigma, and here it can't. By the engine's fit at tt, the positive half's sigma is 4.03% and the negative half's 6.03%, and the conveyor's copies of its drive devices dominate both. M6P copies M3 (four fingers of 2/0.5 um) with a ratio sigma of 3.86%, and the negative feed takes M7N over M2 (four fingers of 1/0.5 um) and M9 over M8, 5.90% together. The core gives 0.96%, the output mirror 0.48% and the resistor nulls 0.39 and 0.70%. A 30-sample Monte Carlo of the positive half's gain at VREF + 100 mV gives 6.54% (test_half_sigma_against_monte_carlo, a listed miss). The engine leaves out the OTA's input offset, whose low-VT pair has no fitted coefficient, which may account for part of the difference, but no run has separated it. 3 sigma of either figure is more than the room on either side of the nominal code, so the window for the mis-sized mirror fault is far out of reach.
 
 Larger drive fingers were tried, with every copy drawn as its device. Each row is the engine on spec/rectifier.yaml in a scratch copy.
 
@@ -38,11 +38,11 @@ Larger drive fingers were tried, with every copy drawn as its device. Each row i
 | 1/1 and 2/1 um, eight each | 3.17% | 0.173 | 65.4 degrees at 600 fF (59.4 at 400 fF) |
 | 2/2 and 4/2 um, four each | 2.03% | 0.210 | 45.7 degrees at 600 fF |
 
-A half sigma of about 1.3% needs copies of some tens of square microns each, which loads X, Y and the diode nodes more than the loop and the charge budget allow. The drawn sizes stay, and the window and the trim budget stand on the pending list.
+By the fitted coefficients a half sigma of about 1.3% needs copies of some tens of square microns each, which loads X, Y and the diode nodes more than the loop and the charge budget allow. The drawn sizes stay, and the window and the trim budget stand on the pending list.
 
 ## Charge on the diode node
 
-The engine integrates the node's charge with an ideal catch at its level, and its loss at ss 125 C (0.157) agrees with a transient of the core with such a clamp within a third. With the catch as drawn (its amplifier and bias line) the same core loses 0.468 at 10 MHz (test_charge_loss_against_core_with_its_catch, a listed miss). In that run the node falls to -0.44 V in the off half, where the ideal clamp holds it at 0.247 V, so the catch's amplifier does not follow a 10 MHz reversal and the node has far further to charge. The run sinks the reverse half with an ideal source, which has no floor, while the conveyor's sink copy would leave saturation near VSS, so the figure overstates the loss in the rectifier, but the catch's speed is part of why the bandwidth row misses.
+The engine integrates the node's charge with an ideal catch at its level, and its loss at ss 125 C (0.157) lies 7% under that of a transient of the core with such a clamp (0.169, test_charge_loss_against_core_alone, which allows a third). With the catch as drawn (its amplifier and bias line) the same core loses 0.468 at 10 MHz (test_charge_loss_against_core_with_its_catch, a listed miss). In that run the node falls to -0.44 V in the off half, where the ideal clamp holds it at 0.247 V, so the catch's amplifier does not follow a 10 MHz reversal and the node has far further to charge. The run sinks the reverse half with an ideal source, which has no floor, while the conveyor's sink copy would leave saturation near VSS, so the figure overstates the loss in the rectifier, but the catch's speed is part of why the bandwidth row misses.
 
 ## Calibration
 
