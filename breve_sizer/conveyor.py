@@ -109,7 +109,7 @@ def drive_devices(found, peaks, vdd):
     }
 
 
-def _cascode(device):
+def cascode(device):
     model = device["model"] + "_lvt"
     return _device(model, device["w"], device["l"], device["nf"] * CASCODE_FACTOR)
 
@@ -144,18 +144,18 @@ def path_devices(found, peaks, vdd, tail, unit):
     for name in ("MO4C", "MO5C", "MO6C", "MO7C"):
         parts[name] = dict(load_cascode)
     for device_name, copies in (("M2", ("M6N", "M7N")), ("M3", ("M6P", "M7P"))):
-        device, cascode = drive[device_name], _cascode(drive[device_name])
-        parts[device_name], parts[device_name + "C"] = dict(device), dict(cascode)
+        device, device_cascode = drive[device_name], cascode(drive[device_name])
+        parts[device_name], parts[device_name + "C"] = dict(device), dict(device_cascode)
         for copy in copies:
-            parts[copy], parts[copy + "C"] = dict(device), dict(cascode)
+            parts[copy], parts[copy + "C"] = dict(device), dict(device_cascode)
         replica = "MC3" if device_name == "M2" else "MC5"
         parts[replica] = _device(device["model"], device["w"], device["l"], 1)
-        parts[replica + "C"] = _device(cascode["model"], device["w"], device["l"], CASCODE_FACTOR)
+        parts[replica + "C"] = _device(device_cascode["model"], device["w"], device["l"], CASCODE_FACTOR)
     for first, second in (("M8", "M9"), ("M10", "M11")):
         device = drive[first]
-        cascode = _device(device["model"] + "_lvt", device["w"], 0.5, device["nf"])
+        mirror_cascode = _device(device["model"] + "_lvt", device["w"], 0.5, device["nf"])
         parts[first], parts[second] = dict(device), dict(device)
-        parts[first + "C"], parts[second + "C"] = dict(cascode), dict(cascode)
+        parts[first + "C"], parts[second + "C"] = dict(mirror_cascode), dict(mirror_cascode)
     return parts
 
 

@@ -128,7 +128,8 @@ def _study(predictions):
         "### Gain sigma of each half",
         "",
         "Signed sigmas at tt from the fitted coefficients. The resistor nulls enter at the 100 mV trim point. The"
-        " feed terms come from the planning devices of spec/rectifier.yaml, which the input path replaces. The"
+        " feed terms are the conveyor's copies as the input path draws them (M6P over M3, and M7N over M2 with M9"
+        " over M8), at each corner's peak current. The"
         " mirror terms at the other corners scale with their gm/ID, and each corner's half sigma is in the table"
         " above.",
         "",

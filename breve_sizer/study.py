@@ -211,11 +211,6 @@ def _extra_capacitance(found, devices, corner, voltages, vdd):
     return total
 
 
-def _cascode_of(device):
-    return {"model": device["model"] + "_lvt", "w": device["w"], "l": device["l"],
-            "nf": device["nf"] * conveyor.CASCODE_FACTOR}
-
-
 def _feed_sigma(found, drive, coefficients, current, corner=TYPICAL):
     """Ratio sigma of the conveyor's positive feed (M6P over M3) and of its negative one (M7N over M2, M9 over M8)."""
     values = {}
@@ -229,15 +224,14 @@ def _feed_sigma(found, drive, coefficients, current, corner=TYPICAL):
     return values["M3"], math.hypot(values["M2"], values["M8"])
 
 
-def _charge(found, model, w, l, fingers, segment_w, peaks, gates, catches, output, planning, vdd, frequency):
+def _charge(found, model, w, l, fingers, trim_w, peaks, gates, catches, output, planning, vdd, frequency):
     """Charge loss and swing bound of each candidate core at each low-current (hot) corner.
 
-    segment_w holds each candidate's trim gate width as (devices at S's drain voltage, devices
-    near triode). The splitter's fingers sit at T, a few hundred mV up, and count with the first.
+    trim_w holds each candidate's trim gate width. The trim fingers' drains sit at T, a few hundred
+    mV under S, and their gates are counted at S's drain voltage as M20's are.
     """
     width = (fingers * w)[:, None]
-    single = np.array([pair[0] for pair in segment_w], dtype=float)[:, None]
-    stacked = np.array([pair[1] for pair in segment_w], dtype=float)[:, None]
+    trim_width = np.asarray(trim_w, dtype=float)[:, None]
     span = np.linspace(0.0, 1.0, charge.POINTS)
     rows = np.arange(len(w))
     works = {}
@@ -248,8 +242,7 @@ def _charge(found, model, w, l, fingers, segment_w, peaks, gates, catches, outpu
         drain = vdd - output["vsg"][corner]
         capacitance = (width * (table.lookup_array("cdiode_w", l[:, None], w[:, None], voltages, voltages)
                                 + table.lookup_array("cgg_w", l[:, None], w[:, None], voltages, drain))
-                       + single * table.lookup_array("cgg_w", l[:, None], w[:, None], voltages, drain)
-                       + stacked * table.lookup_array("cgg_w", l[:, None], w[:, None], voltages, 0.1)
+                       + trim_width * table.lookup_array("cgg_w", l[:, None], w[:, None], voltages, drain)
                        + _extra_capacitance(found, planning, corner, voltages, vdd))
         currents = width * table.lookup_array("id_w", l[:, None], w[:, None], voltages, voltages)
         losses, ends = charge.loss(currents, charge.node_charge(voltages, capacitance), peaks[corner], frequency,
@@ -328,7 +321,7 @@ def level(spec, found, coefficients, target, simulate=False, log=print):
     feeds = {corner: _feed_sigma(found, drive, coefficients, peaks[corner], corner) for corner in peaks}
 
     # The feeds' drains on the node are the cascodes of the conveyor's copies
-    planning = dict(planning, feed_source=_cascode_of(drive["M3"]), feed_sink=_cascode_of(drive["M2"]))
+    planning = dict(planning, feed_source=conveyor.cascode(drive["M3"]), feed_sink=conveyor.cascode(drive["M2"]))
     offset_positive = math.sqrt(2) * rnull / peak_voltage
     offset_negative = math.sqrt(2 * rnull ** 2 + 4 * replica_null ** 2) / peak_voltage
     halves = {}
@@ -355,8 +348,8 @@ def level(spec, found, coefficients, target, simulate=False, log=print):
         except trim.TrimError:
             trims.append(None)
     frequency = targets["bandwidth"]
-    segment_w = [(trim.FINGERS * float(width), 0.0) for width in w]
-    works = _charge(found, model, w, l, fingers, segment_w, peaks, gates, catches, output, planning, vdd, frequency)
+    trim_w = trim.FINGERS * w
+    works = _charge(found, model, w, l, fingers, trim_w, peaks, gates, catches, output, planning, vdd, frequency)
     losses = np.max([works[corner]["loss"] for corner in CHARGE_CORNERS], axis=0)
 
     # Budgets of each candidate
@@ -377,9 +370,9 @@ def level(spec, found, coefficients, target, simulate=False, log=print):
     if chosen is None:
         raise StudyError(f"RA = {target / 1e3:g} kOhm: no core candidate has a drawable trim")
 
-    # The search takes the cascodes as alike. The chosen trim's weights come from an operating
-    # point of the splitter at each corner, and the nominal code, rooms and window are worked
-    # again on them.
+    # The search takes the cascodes as alike. The chosen trim's widths come from a sweep of every
+    # code of the splitter at each corner, and the nominal code, rooms and window are worked again
+    # on them.
     main = fingers[best] * w[best]
     pick_one = np.array([best])
     core = {"model": model, "w": float(w[best]), "l": float(l[best]), "nf": int(fingers[best]) // UNITS,
@@ -419,7 +412,7 @@ def level(spec, found, coefficients, target, simulate=False, log=print):
 
     # The chosen core's charge is worked again with the same gate on the node
     works_best = _charge(found, model, w[pick_one], l[pick_one], fingers[pick_one],
-                         [segment_w[best]], peaks,
+                         trim_w[pick_one], peaks,
                          {corner: values[pick_one] for corner, values in gates.items()},
                          {corner: values[pick_one] for corner, values in catches.items()}, output, planning, vdd,
                          frequency)

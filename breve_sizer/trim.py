@@ -16,8 +16,8 @@ class TrimError(Exception):
 # so code c steers c / 32 of their current to S
 FINGERS = 2
 
-# The cascodes' gate line VCT is a standard-VT diode on one bias unit, so T rises with
-# temperature as M20T's saturation voltage does. The cascodes run in weak inversion, and those
+# The cascodes' gate line VCT is a standard-VT diode, so T rises with temperature as M20T's
+# saturation voltage does. The cascodes run in weak inversion, and those
 # at the dump (VDD) carry more than those at S by their DIBL, which bows the code curve: at 1 um
 # the largest step reached 0.79% at ff -40 C, at 4 um 0.68%. With 2 um cascodes and an 8 um
 # diode T sat only 2 mV over M20T's saturation voltage at the ff -40 C peak, and at 4 um and

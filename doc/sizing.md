@@ -118,7 +118,7 @@ The output mirror M23/M24 is 16 fingers of 6/4 um a device (pfet_01v8). The untr
 
 ### Gain sigma of each half
 
-Signed sigmas at tt from the fitted coefficients. The resistor nulls enter at the 100 mV trim point. The feed terms come from the planning devices of spec/rectifier.yaml, which the input path replaces. The mirror terms at the other corners scale with their gm/ID, and each corner's half sigma is in the table above.
+Signed sigmas at tt from the fitted coefficients. The resistor nulls enter at the 100 mV trim point. The feed terms are the conveyor's copies as the input path draws them (M6P over M3, and M7N over M2 with M9 over M8), at each corner's peak current. The mirror terms at the other corners scale with their gm/ID, and each corner's half sigma is in the table above.
 
 | term | positive half | negative half |
 |---|---|---|
