@@ -343,7 +343,9 @@ def _input_path(predictions):
         f"| systematic plus one sigma | {_percent(budget['with_sigma'], 2)} |",
         "",
         f"The limit is {_percent(mean_limit, 0)}. The systematic terms alone "
-        + ("stay within it." if budget["systematic"] <= mean_limit else "exceed it, so the budget does not close."),
+        + ("stay within it." if budget["systematic"] <= mean_limit else "exceed it, so the budget does not close.")
+        + " The budget has no term for the conveyor's input offset with mismatch, which is the largest term of the"
+        " small-input error on Monte Carlo samples (the small_signal stretch row).",
     ]
     return lines
 

@@ -1,8 +1,9 @@
 // Calibrates the gain trim of both rectifier halves, TRIMP first and then TRIMN, by a 5-step
-// successive approximation from the MSB down. Each step sets the bit under test, waits SETTLE
-// clock cycles for the output to settle and samples the comparator once, clearing the bit when
-// the output is above the reference. A rising edge on start begins a search from NOMINAL codes,
-// done is asserted once both codes are found, and rst (synchronous, active high) returns to idle.
+// successive approximation from the MSB down. Each step sets the bit under test, waits SETTLE clock
+// cycles for the output to settle and samples the comparator once, clearing the bit when the output
+// is above the reference. A rising edge on start begins a search from NOMINAL codes, done is
+// asserted once both codes are found, and rst (synchronous, active high) returns to idle. A search
+// also begins on the first clock after a reset when start is high then, as for a rising edge.
 
 module trim_cal #(
     parameter integer SETTLE = 4,

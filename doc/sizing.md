@@ -264,7 +264,7 @@ Each term's share of the half-wave mean at 10 mV peak. The tracking term is node
 | output offset, signed sigma | 6.17% |
 | systematic plus one sigma | 6.80% |
 
-The limit is 10%. The systematic terms alone stay within it.
+The limit is 10%. The systematic terms alone stay within it. The budget has no term for the conveyor's input offset with mismatch, which is the largest term of the small-input error on Monte Carlo samples (the small_signal stretch row).
 
 ## Input resistor
 

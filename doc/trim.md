@@ -28,7 +28,7 @@ Where a range is given, it spans the two halves. The engine's largest step (0.66
 
 ## Matching
 
-The trim must cover each half's gain sigma, and here it can't. By the engine's fit at tt, the positive half's sigma is 4.03% and the negative half's 6.03%, and the conveyor's copies of its drive devices dominate both. M6P copies M3 (four fingers of 2/0.5 um) with a ratio sigma of 3.86%, and the negative feed takes M7N over M2 (four fingers of 1/0.5 um) and M9 over M8, 5.90% together. The core gives 0.96%, the output mirror 0.48% and the resistor nulls 0.39 and 0.70%. A 30-sample Monte Carlo of the positive half's gain at VREF + 100 mV gives 6.54% (test_half_sigma_against_monte_carlo, a listed miss). The engine leaves out the OTA's input offset, whose low-VT pair has no fitted coefficient, which may account for part of the difference, but no run has separated it. 3 sigma of either figure is more than the room on either side of the nominal code, so the window for the mis-sized mirror fault is far out of reach.
+The trim must cover each half's gain sigma, and here it can't. By the engine's fit at tt, the positive half's sigma is 4.03% and the negative half's 6.03%, and the conveyor's copies of its drive devices dominate both. M6P copies M3 (four fingers of 2/0.5 um) with a ratio sigma of 3.86%, and the negative feed takes M7N over M2 (four fingers of 1/0.5 um) and M9 over M8, 5.90% together. The core gives 0.96%, the output mirror 0.48% and the resistor nulls 0.39 and 0.70%. A 30-sample Monte Carlo of the positive half's gain at VREF + 100 mV gives 6.54% (test_half_sigma_against_monte_carlo, a listed miss). The engine leaves out the OTA's input offset, whose low-VT pair has no fitted coefficient. With mismatch that offset is the largest term of the difference between the halves, because it raises one half's gain at 100 mV and lowers the other's. 3 sigma of either figure is more than the room on either side of the nominal code, so the window for the mis-sized mirror fault is far out of reach.
 
 Larger drive fingers were tried, with every copy drawn as its device. Each row is the engine on spec/rectifier.yaml in a scratch copy.
 
@@ -46,11 +46,11 @@ The engine integrates the node's charge with an ideal catch at its level, and it
 
 ## Calibration
 
-The calibration state machine (rtl/trim_cal.v) searches TRIMP and then TRIMN by successive approximation, MSB first. Each step sets the bit under test, waits SETTLE clock cycles (4) for the output to settle, samples the comparison once and clears the bit when the output is above the reference. A rising edge on start begins a search from the nominal code 14, done is asserted when both codes are found, and a synchronous reset returns to idle with both codes at 14.
+The calibration state machine (rtl/trim_cal.v) searches TRIMP and then TRIMN by successive approximation, MSB first. Each step sets the bit under test, waits SETTLE clock cycles (4) for the output to settle, samples the comparison once and clears the bit when the output is above the reference. A rising edge on start begins a search from the nominal code 14, done is asserted when both codes are found, and a synchronous reset returns to idle with both codes at 14. A search also begins on the first clock after a reset when start is high then, as for a rising edge.
 
 | port | direction | use |
 |---|---|---|
-| clk, rst, start | input | clock, synchronous reset (active high), search on a rising edge |
+| clk, rst, start | input | clock, synchronous reset (active high), search on a rising edge, or on start high as the reset is released |
 | above | input | the comparison: the output is above the reference level |
 | trimp[4:0], trimn[4:0] | output | codes of the positive and negative halves |
 | half | output | 0 while TRIMP is searched, 1 from the TRIMN search on |
@@ -58,7 +58,7 @@ The calibration state machine (rtl/trim_cal.v) searches TRIMP and then TRIMN by 
 
 Its Icarus testbench (rtl/trim_cal_tb.v) runs every target code 0 to 31 of each half against a behavioural comparison, a reset in mid-search and after done, and the comparison held at 0 (both codes end at 31) and at 1 (both end at 0). tests/test_rtl.py runs it, checks that an inverted decision makes it fail, and checks that the Verilator build run through d_cosim ends the held searches at the codes that Icarus gives. `make cosim` builds the state machine with Verilator through ngspice's vlnggen into build/cosim/trim_cal.so (about 8 s on one core), and `make test` builds it from source on every run.
 
-The trim bench (benches/trim.sp, inputs in tests/cases/trim.param) loads that library through d_cosim, with bridges between its pins and the rectifier's. It runs two periods of a 100 mV, 100 kHz sine at the nominal codes, then holds VIN at VREF + 100 mV while TRIMP is searched and at VREF - 100 mV while TRIMN is, against VOUT at VREF + 100 mV, and then runs the sine again with both codes held. The comparison is an adc_bridge on VOUT - VREF - 100 mV with a 10 uV band, part of the bench and not of the block. The clock runs at 5 MHz, so each step settles for 800 ns. Each half's gain is the integral of the output over that of the input while VIN is on its side of VREF, over the last period.
+The trim bench (benches/trim.sp, inputs in tests/cases/trim.param) loads that library through d_cosim, with bridges between its pins and the rectifier's. It runs two periods of a 100 mV, 100 kHz sine at the nominal codes, then holds VIN at VREF + 100 mV while TRIMP is searched and at VREF - 100 mV while TRIMN is, against VOUT at VREF + 100 mV, and then runs the sine again with both codes held. The comparison is an adc_bridge on VOUT - VREF - 100 mV with a 10 uV band, part of the bench and not of the block. In use, the comparison's offset and any error between the 100 mV applied at VIN and its reference add to each half's trimmed gain error (1 mV is 1%), so with codes found at 27 C, which drift by up to 2.11%, they must stay within about 0.9 mV. The clock runs at 5 MHz, so each step settles for 800 ns. Each half's gain is the integral of the output over that of the input while VIN is on its side of VREF, over the last period.
 
 Figures of the bench at the seven corners, from the sign-off run of this build (schematic, nominal devices). A run takes 24 to 30 s on one core.
 
@@ -76,7 +76,7 @@ Every search takes five steps a half and ends within a step of the reference. te
 
 ## Drift of the codes
 
-A start-up calibration trims at the corner where it runs. Codes found at tt 27 C and held at the other corners give the gain errors below (`.venv/bin/python studies/trim_drift.py`, 1.5 min on two cores). The codes found at tt were 13 and 15.
+A start-up calibration trims at the corner where it runs. Codes found near 27 C keep the gain row over the whole temperature range (table below). Codes found at one end of the range and held at the other miss it, so a chip is calibrated near 27 C, or again at the temperature where it is used. Codes found at tt 27 C and held at the other corners give the gain errors below (`.venv/bin/python studies/trim_drift.py`, 1.5 min on two cores). The codes found at tt were 13 and 15.
 
 | corner | gain error positive | gain error negative | asymmetry |
 |---|---|---|---|
@@ -88,7 +88,7 @@ A start-up calibration trims at the corner where it runs. Codes found at tt 27 C
 | ff_cold | -1.38% | -1.36% | 0.02% |
 | ff_hot | +1.90% | +1.71% | 0.19% |
 
-The halves drift together, so the asymmetry stays under 0.2%, while each half's gain moves by up to 2.1% over temperature.
+The halves drift together, so the asymmetry stays under 0.2%, while each half's gain moves by up to 2.1% over temperature. From either end of the range the drift is larger. Codes found at ss 125 C (TRIMP 11, TRIMN 12) and held at ss -40 C give -3.13% and -3.48%, and codes found at ss -40 C (17 and 18) and held at ff 125 C give +4.20% and +3.45% (the same study with `--found-at ss_hot` and `--found-at ss_cold`).
 
 ## Monte Carlo
 
