@@ -88,7 +88,7 @@ A start-up calibration trims at the corner where it runs. Codes found near 27 C 
 | ff_cold | -1.38% | -1.36% | 0.02% |
 | ff_hot | +1.90% | +1.71% | 0.19% |
 
-The halves drift together, so the asymmetry stays under 0.2%, while each half's gain moves by up to 2.1% over temperature. From either end of the range the drift is larger. Codes found at ss 125 C (TRIMP 11, TRIMN 12) and held at ss -40 C give -3.13% and -3.48%, and codes found at ss -40 C (17 and 18) and held at ff 125 C give +4.20% and +3.45% (the same study with `--found-at ss_hot` and `--found-at ss_cold`).
+The halves drift together, so the asymmetry stays under 0.2%, while each half's gain moves by up to 2.1% over temperature. Codes found at ss 125 C (TRIMP 11, TRIMN 12) and held at ss -40 C give -3.13% and -3.48%, and codes found at ss -40 C (17 and 18) and held at ff 125 C give +4.20% and +3.45% (the same study with `--found-at ss_hot` and `--found-at ss_cold`).
 
 ## Monte Carlo
 
